@@ -1,0 +1,2 @@
+# troic
+"""Size CMOS circuits by the inversion coefficient."""
