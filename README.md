@@ -1,0 +1,51 @@
+# troic
+
+troic sizes analog CMOS blocks by the inversion coefficient. It lays the blocks out from the IHP SG13G2 kit's own device cells and hands the layout and its schematic to sign-off. Its first block is bb_buffer, a microwatt class-AB rail-to-rail buffer for 1.2 V. The theory comes from the doctoral thesis on a low-power, low-voltage 434 MHz CMOS transceiver working from 1 V.
+
+## Quick start
+
+You need two commands in a fresh clone.
+
+```
+make        # sets up .venv, lays out the cells built so far, checks them and runs the sign-off
+make test   # sets up .venv and runs the unit tests
+```
+
+Both create the Python environment in `.venv` on first use. Everything they write goes under `build/`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | troic itself, with numpy, scipy, spicelib, gdstk and klayout from PyPI |
+| KLayout | the kit's PCells, run as `klayout -zz -r` |
+| IHP SG13G2 kit | device cells, models and rule decks, found under `PDK_ROOT` |
+| Magic and Netgen | extraction and LVS inside `signoff` |
+| ngspice | the benches inside `signoff` |
+| `signoff` | the project's sign-off command |
+
+`signoff run signoff/bb_buffer.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` signs a design off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`. Such a design is not signed off.
+
+## What is built
+
+| Stage | Command | Status |
+|---|---|---|
+| Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
+| Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
+| DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
+| Fit, distortion study, class-AB study, sizing, top-level layout, views, benches, datasheet | | not built yet |
+
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the review of the plan.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `src/troic/` | the package; `layout/` holds the PCell bridge and the generators |
+| `cells/` | schematic netlists of the cells, written apart from the layout |
+| `signoff/` | `bb_buffer.toml`, the locked `bb_buffer.limits.toml` and `pending` |
+| `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere, `tests/faults` the planted-fault patches |
+| `doc/` | user guide pages |
+| `.ci/run` | the CI script |
+
+`signoff/bb_buffer.limits.toml` is the locked specification. It is a copy of the project's lock and is never edited.
