@@ -31,7 +31,7 @@ Findings
      - Finding
      - Failing case
      - Severity
-     - Fix in the plan
+     - Fix in the architecture
      - Test or run
      - Status
    * - 1
@@ -186,7 +186,7 @@ the troic architecture, section Start-up, gives for the start-up bench.
      - Status
    * - 1
      - The start-up test passes a bias core that never starts.
-     - The start-up bench of the plan compares IB 50 us after the ramp with
+     - The start-up bench of the troic architecture compares IB 50 us after the ramp with
        the final value of the same waveform. A core that stays near zero
        current, for example at ss, −40 °C with a start-up path that is too
        weak, therefore passes. ``startup.settle_us`` has no row in the locked

@@ -1,12 +1,8 @@
 # Common-centroid input quad
 #
-# Each device of the pair is split between two rows. Row 0 reads A..B..B..A
-# and row 1 B..A..A..B along the gate, so both devices share one centroid.
-# A row is one kit PCell with shared diffusion, a dummy stands at each row
-# end with all terminals on the rail, and a closed tap ring encloses both
-# rows. Gate heads leave the rows into three bands (A below row 0, B between
-# the rows, A above row 1), drains and the tail run on Metal2 across the rows,
-# and Metal3 straps right of the ring join the two rows and carry the pins.
+# doc/input_quads.md describes the arrangement. The row layout reads gate and
+# strip positions off the kit's PCell and refuses a PCell whose geometry
+# differs from what the ring was sized for.
 from dataclasses import dataclass
 
 import gdstk

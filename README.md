@@ -35,7 +35,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
 | Fit, distortion study, class-AB study, sizing, top-level layout, views, benches, datasheet | | not built yet |
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the review of the plan.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
