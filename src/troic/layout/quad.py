@@ -21,6 +21,10 @@ STRAP_PITCH = 600
 STRAP_WIDTH = 300
 STRAP_MINIMUM = 600     # strap length, for the Metal3 minimum area
 POLY_OVERLAP = 100      # gate head overlap onto the PCell's gate end
+VIA_REACH = layers.VIA_SIZE // 2 + layers.VIA_ENDCAP   # via centre to a wire's end
+WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2        # metal beside a via across a bus
+STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
+NWELL_OVER_TAP = 240    # n-well beyond the ntap1's active, as the PCell draws it
 
 # PCell geometry (nm) that the row layout relies on and checks
 DIFFUSION_END = 340     # active edge to the first gate
@@ -195,7 +199,7 @@ def input_quad(name, kind, size, pcells):
             centre = _band_bar(cell, heads[0][0], heads[-1][1], contact)
             port = "INP" if letter == "A" else "INN"
             via_x = heads[-1][1] - layers.VIA_SIZE // 2 - layers.VIA_ENDCAP
-            draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, via_x, centre, 55, 55)
+            draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, via_x, centre, WIRE_SIDE, WIRE_SIDE)
             wires[port][centre] = min(via_x, wires[port].get(centre, via_x))
 
         # Drain and tail buses across the row
@@ -211,7 +215,7 @@ def input_quad(name, kind, size, pcells):
                     continue
                 centre_x = (x0 + x1) // 2
                 first = centre_x if first is None else first
-                draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, centre_x, bus_y[net], 25, 55)
+                draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, centre_x, bus_y[net], STRIP_SIDE, WIRE_SIDE)
             port = {"DA": "DP", "DB": "DN", "TAIL": "TAIL"}[net]
             wires[port][bus_y[net]] = first
 
@@ -233,7 +237,8 @@ def input_quad(name, kind, size, pcells):
     # Guard ring, and one n-well over the PMOS quad
     outer = ring.guard_ring(cell, pcells, spec["tap"], inner)
     if kind == "p":
-        draw.rect(cell, layers.NWELL, outer[0] - 240, outer[1] - 240, outer[2] + 240, outer[3] + 240)
+        draw.rect(cell, layers.NWELL, outer[0] - NWELL_OVER_TAP, outer[1] - NWELL_OVER_TAP,
+                  outer[2] + NWELL_OVER_TAP, outer[3] + NWELL_OVER_TAP)
     draw.pin(cell, layers.METAL1, spec["rail"], outer[0] + 200, outer[3] - 500, outer[2] - 200, outer[3] - 300)
 
     # Metal3 straps right of the ring, one a port
@@ -241,11 +246,11 @@ def input_quad(name, kind, size, pcells):
         strap_x = outer[2] + STRAP_OFFSET + index * STRAP_PITCH + STRAP_WIDTH // 2
         ys = []
         for y, start in sorted(wires[port].items()):
-            draw.rect(cell, layers.METAL2, start - 145, y - BUS_WIDTH // 2, strap_x + 145, y + BUS_WIDTH // 2)
-            draw.via_pad(cell, layers.VIA2, layers.METAL2, layers.METAL3, strap_x, y, 55, 55)
+            draw.rect(cell, layers.METAL2, start - VIA_REACH, y - BUS_WIDTH // 2, strap_x + VIA_REACH, y + BUS_WIDTH // 2)
+            draw.via_pad(cell, layers.VIA2, layers.METAL2, layers.METAL3, strap_x, y, WIRE_SIDE, WIRE_SIDE)
             ys.append(y)
         # Keep a strap with one wire above the Metal3 minimum area (M3.d).
-        low, high = min(ys) - 145, max(ys) + 145
+        low, high = min(ys) - VIA_REACH, max(ys) + VIA_REACH
         if high - low < STRAP_MINIMUM:
             low, high = low - (STRAP_MINIMUM - (high - low)) // 2, low + (STRAP_MINIMUM + (high - low)) // 2
         draw.pin(cell, layers.METAL3, port, strap_x - STRAP_WIDTH // 2, low, strap_x + STRAP_WIDTH // 2, high)
