@@ -31,9 +31,35 @@ def command_check_layout(arguments):
     return 1 if failed else 0
 
 
+def command_fit(arguments):
+    from troic import fit
+    requests = [(device, corner, temp) for device in arguments.device for corner in arguments.corner
+                for temp in arguments.temp]
+    fit.fit_tables(requests, build=arguments.build, jobs=arguments.jobs)
+    return 0
+
+
+def command_check_gmid(arguments):
+    from troic.checks import gmid
+    verdict, points = gmid.run_check(arguments.build, corners=arguments.corner)
+    gmid.report(verdict, points)
+    return 0 if verdict.passed else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="troic", description="Size CMOS circuits by the inversion coefficient.")
     commands = parser.add_subparsers(dest="command", required=True)
+
+    fitting = commands.add_parser("fit", help="fit the EKV model to the kit's devices in ngspice")
+    fitting.add_argument("--device", nargs="+", required=True, metavar="DEVICE",
+                         help="sg13_lv_nmos or sg13_lv_pmos; several may follow")
+    fitting.add_argument("--corner", nargs="+", required=True, metavar="CORNER",
+                         help="mos_tt, mos_ss, mos_ff, mos_sf or mos_fs; several may follow")
+    fitting.add_argument("--temp", nargs="+", required=True, metavar="TEMP",
+                         help="temperature in °C, -55 to 150; several may follow")
+    fitting.add_argument("--build", default="build", help="build folder (default: build)")
+    fitting.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    fitting.set_defaults(handler=command_fit)
 
     layout = commands.add_parser("layout", help="lay out a circuit's cells from the kit's PCells")
     layout.add_argument("circuit", choices=["amp"], help="amp: bb_buffer")
@@ -45,6 +71,11 @@ def main(argv=None):
     check_layout = checks.add_parser("layout", help="check each GDS for closed guard rings and row-end dummies")
     check_layout.add_argument("paths", nargs="+", metavar="GDS", help="GDS file with a single top cell")
     check_layout.set_defaults(handler=command_check_layout)
+    check_gmid = checks.add_parser("gmid", help="compare predicted gm/ID with ngspice at every corner, 27 °C")
+    check_gmid.add_argument("--build", default="build", help="build folder that holds the tables (default: build)")
+    check_gmid.add_argument("--corner", nargs="+", default=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
+                            metavar="CORNER", help="corners to check (default: all five)")
+    check_gmid.set_defaults(handler=command_check_gmid)
 
     arguments = parser.parse_args(argv)
     try:

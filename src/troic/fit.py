@@ -1,0 +1,350 @@
+# EKV fit of the kit's devices
+#
+# Sweeps single-finger devices of the kit in batch ngspice over a grid of
+# lengths, finger widths and source-to-bulk voltages, fits the EKV slope
+# factor n, the specific current IS, the threshold VT0 and a
+# velocity-saturation term λc to each sweep, and writes one lookup table per
+# device, corner and temperature. doc/fit.md describes the method.
+import json
+import math
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from troic import ekv, spice
+
+# Devices and their polarity
+DEVICES = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
+CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+TEMPERATURES = (-40, 27, 85)
+TEMPERATURE_RANGE = (-55.0, 150.0)
+
+# Sweep grid, in um and V. The gate sweep starts below 0 V because an NMOS
+# at ff and 85 °C still carries an IC near 0.01 at VGS = 0.
+LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0, 5.0, 7.0, 10.0)
+FINGER_WIDTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 5.0, 10.0)
+SOURCE_BULK = (0.0, 0.3, 0.6)
+GATE_SWEEP = (-0.2, 1.2, 0.005)
+DRAIN_VOLTAGE = 0.6
+DRAIN_SWEEP = (0.0, 1.2, 0.01)
+DRAIN_IC = (0.1, 1.0, 10.0)
+
+# Fit window and bounds
+IC_WINDOW = (0.01, 30.0)
+LEAKAGE_FLOOR = 1e-12   # A
+LEAST_POINTS = 20
+LAMBDA_BOUND = 5.0
+FORMAT = 1
+
+
+class FitError(RuntimeError):
+    """A device cannot be fitted."""
+
+
+def sweep_points(sweep):
+    # Return the points of a (start, stop, step) sweep.
+    start, stop, step = sweep
+    return start + step * np.arange(int(round((stop - start) / step)) + 1)
+
+
+def check_request(device, corner, temp):
+    # Refuse an unknown device, corner or temperature before any run.
+    if device not in DEVICES:
+        raise FitError("unknown device %r; the fit knows %s" % (device, ", ".join(DEVICES)))
+    if corner not in CORNERS:
+        raise FitError("unknown corner %r; the kit's MOS corners are %s" % (corner, ", ".join(CORNERS)))
+    try:
+        temp = float(temp)
+    except (TypeError, ValueError):
+        raise FitError("temperature %r is not a number" % (temp,))
+    low, high = TEMPERATURE_RANGE
+    if not low <= temp <= high or not math.isfinite(temp):
+        raise FitError("temperature %g °C is outside %g to %g °C" % (temp, low, high))
+    return temp
+
+
+def table_path(build, device, corner, temp):
+    """build/lut/<device>/<corner>_<temp>.json"""
+    return Path(build) / "lut" / device / ("%s_%g.json" % (corner, temp))
+
+
+# Decks
+
+def instance(device, index):
+    # Name the model instance inside the kit's subcircuit.
+    return "@n.xm%d.n%s" % (index, device)
+
+
+def deck_header(title, corner, temp):
+    return ["* %s" % title, ".lib cornerMOSlv.lib %s" % corner, ".temp %g" % temp]
+
+
+def save_vectors(device, count, quantities):
+    # Save each device's operating-point quantities at every sweep point.
+    probes = ["%s[%s]" % (instance(device, index), quantity)
+              for index in range(1, count + 1) for quantity in quantities]
+    return ["save " + " ".join(probes[start:start + 20]) for start in range(0, len(probes), 20)]
+
+
+def write_vectors(device, count, quantities, extra=()):
+    """Copy each device's operating-point quantities into plain vectors and write them.
+
+    extra holds more (name, expression) pairs to write.
+    """
+    pairs = [("%s_%d" % (quantity, index), "%s[%s]" % (instance(device, index), quantity))
+             for index in range(1, count + 1) for quantity in quantities] + list(extra)
+    names = [name for name, _ in pairs]
+    lines = ["let %s = %s" % pair for pair in pairs]
+    # Untype the copies, or ngspice writes a current as i(name)
+    for start in range(0, len(names), 50):
+        lines.append("settype notype " + " ".join(names[start:start + 50]))
+    lines.append("write %s %s" % (spice.RAW, " ".join(names)))
+    return lines
+
+
+def transfer_deck(device, corner, temp, source_bulk):
+    """Gate sweep of every length and finger width at one VSB, with VDS = 0.6 V."""
+    sign = DEVICES[device]
+    lines = deck_header("troic fit: %s %s %g C, VSB = %g V, gate sweep" % (device, corner, temp, source_bulk),
+                        corner, temp)
+    lines += ["vsweep sweep 0 0",
+              "vs s 0 %g" % (sign * source_bulk),
+              "eg g s sweep 0 %d" % sign,
+              "vd d s %g" % (sign * DRAIN_VOLTAGE)]
+    index = 0
+    for length in LENGTHS:
+        for width in FINGER_WIDTHS:
+            index += 1
+            lines.append("xm%d d g s 0 %s w=%gu l=%gu ng=1" % (index, device, width, length))
+    start, stop, step = GATE_SWEEP
+    lines += [".control"] + save_vectors(device, index, ("ids", "gm", "gds"))
+    lines += ["dc vsweep %g %g %g" % (start, stop, step)]
+    lines += write_vectors(device, index, ("ids", "gm", "gds"))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def drain_deck(device, corner, temp, gates):
+    """Drain sweep of every length and finger width at three gate voltages, VSB = 0.
+
+    gates[i][j] holds the three VGS of length i and finger width j.
+    """
+    sign = DEVICES[device]
+    lines = deck_header("troic fit: %s %s %g C, drain sweep" % (device, corner, temp), corner, temp)
+    lines += ["vsweep sweep 0 0", "ed d 0 sweep 0 %d" % sign]
+    index = 0
+    for i, length in enumerate(LENGTHS):
+        for j, width in enumerate(FINGER_WIDTHS):
+            for gate in gates[i][j]:
+                index += 1
+                lines.append("vg%d g%d 0 %.6f" % (index, index, sign * gate))
+                lines.append("xm%d d g%d 0 0 %s w=%gu l=%gu ng=1" % (index, index, device, width, length))
+    start, stop, step = DRAIN_SWEEP
+    lines += [".control"] + save_vectors(device, index, ("ids", "gds"))
+    lines += ["dc vsweep %g %g %g" % (start, stop, step)]
+    lines += write_vectors(device, index, ("ids", "gds"))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Fitting
+
+def fit_sweep(gate, current, gm, temp):
+    """Fit n, IS and λc to one gate sweep and read VT0 off it.
+
+    gate, current and gm are the sweep in V, A and S (magnitudes). Returns a
+    dict with n, is (A), lambda_c, vt0 (V) and the rms and largest relative
+    gm/ID error of the fit inside the IC window.
+    """
+    ut = ekv.thermal_voltage(temp)
+    # Drop the leakage floor, where gm/ID no longer follows the channel
+    usable = (current > LEAKAGE_FLOOR) & (gm < current / ut)
+    if usable.sum() < LEAST_POINTS:
+        raise FitError("the sweep carries current at only %d points" % usable.sum())
+    gate, current, ratio = gate[usable], current[usable], gm[usable] / current[usable]
+
+    # Start from the weak-inversion plateau and the IC = 2 point
+    peak = int(np.argmax(ratio))
+    n = 1.0 / (ut * ratio[peak])
+    half = peak + np.nonzero(ratio[peak:] * n * ut <= 0.5)[0]
+    if half.size == 0:
+        raise FitError("the sweep never leaves weak inversion (gm/ID stays above half its plateau)")
+    specific = current[half[0]] / 2.0
+    lambda_c = 0.0
+
+    # Fit log(gm/ID) inside the IC window, moving the window with IS
+    for _ in range(4):
+        ic = current / specific
+        window = (ic >= IC_WINDOW[0]) & (ic <= IC_WINDOW[1])
+        if window.sum() < LEAST_POINTS:
+            raise FitError("only %d points of the sweep fall inside IC %g to %g"
+                           % (window.sum(), IC_WINDOW[0], IC_WINDOW[1]))
+        x, y = current[window], ratio[window]
+
+        def residual(parameters):
+            slope, log_specific, velocity = parameters
+            model = ekv.normalized_gm(x / math.exp(log_specific), velocity) / (slope * ut)
+            return np.log(model / y)
+
+        solution = least_squares(residual, [n, math.log(specific), lambda_c],
+                                 bounds=([0.5, -60.0, 0.0], [4.0, 0.0, LAMBDA_BOUND]))
+        if not solution.success:
+            raise FitError("the least-squares fit did not converge: %s" % solution.message)
+        n, specific, lambda_c = solution.x[0], math.exp(solution.x[1]), solution.x[2]
+    errors = np.expm1(np.abs(solution.fun))
+
+    return {"n": n, "is": specific, "lambda_c": lambda_c,
+            "vt0": gate_at(gate, current, ekv.VT0_IC * specific),
+            "rms_error": float(np.sqrt(np.mean(errors ** 2))), "max_error": float(errors.max())}
+
+
+def gate_at(gate, current, target):
+    """VGS at which a rising sweep first carries a current, by interpolation in log ID."""
+    above = np.nonzero(current >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise FitError("the sweep does not cross %.3g A" % target)
+    k = above[0]
+    low, high = math.log(current[k - 1]), math.log(current[k])
+    return float(gate[k - 1] + (gate[k] - gate[k - 1]) * (math.log(target) - low) / (high - low))
+
+
+# Runs
+
+def task_folder(build, device, corner, temp, name):
+    return Path(build) / "lut" / "runs" / ("%s_%s_%g" % (device, corner, temp)) / name
+
+
+def run_transfer(build, device, corner, temp, source_bulk):
+    # Run the gate sweep at one VSB and return its arrays as [length][width][point].
+    folder = task_folder(build, device, corner, temp, "vsb_%g" % source_bulk)
+    rows = len(sweep_points(GATE_SWEEP))
+    vectors = spice.run(transfer_deck(device, corner, temp, source_bulk), folder, rows=rows)
+    shape = (len(LENGTHS), len(FINGER_WIDTHS), rows)
+    return {quantity: np.abs(np.array([vectors["%s_%d" % (quantity, k + 1)] for k in range(shape[0] * shape[1])]))
+            .reshape(shape) for quantity in ("ids", "gm", "gds")}
+
+
+def run_drain(build, device, corner, temp, gates):
+    # Run the drain sweeps and return arrays as [length][width][gate][point].
+    folder = task_folder(build, device, corner, temp, "drain")
+    rows = len(sweep_points(DRAIN_SWEEP))
+    vectors = spice.run(drain_deck(device, corner, temp, gates), folder, rows=rows)
+    shape = (len(LENGTHS), len(FINGER_WIDTHS), len(DRAIN_IC), rows)
+    count = shape[0] * shape[1] * shape[2]
+    return {quantity: np.abs(np.array([vectors["%s_%d" % (quantity, k + 1)] for k in range(count)])).reshape(shape)
+            for quantity in ("ids", "gds")}
+
+
+def fit_transfer(device, corner, temp, sweeps):
+    """Fit every length and finger width of the VSB = 0 sweep; return the parameter grids."""
+    gate = sweep_points(GATE_SWEEP)
+    zero = sweeps[0.0]
+    grids = {key: np.zeros((len(LENGTHS), len(FINGER_WIDTHS)))
+             for key in ("n", "is_square", "vt0", "lambda_c", "rms_error", "max_error")}
+    threshold = np.zeros((len(LENGTHS), len(FINGER_WIDTHS), len(SOURCE_BULK)))
+    for i, length in enumerate(LENGTHS):
+        for j, width in enumerate(FINGER_WIDTHS):
+            try:
+                result = fit_sweep(gate, zero["ids"][i, j], zero["gm"][i, j], temp)
+            except FitError as error:
+                raise FitError("%s %s %g °C, L = %g um, finger %g um: %s" % (device, corner, temp, length, width, error))
+            for key in ("n", "vt0", "lambda_c", "rms_error", "max_error"):
+                grids[key][i, j] = result[key]
+            grids["is_square"][i, j] = result["is"] * length / width
+            # Read the threshold at each VSB at the same current as VT0
+            for k, source_bulk in enumerate(SOURCE_BULK):
+                threshold[i, j, k] = gate_at(gate, sweeps[source_bulk]["ids"][i, j], ekv.VT0_IC * result["is"])
+    grids["vt_body"] = threshold
+    return grids
+
+
+def drain_gates(sweeps, grids):
+    # Pick the three VGS of each drain sweep from the fitted IS.
+    gate = sweep_points(GATE_SWEEP)
+    gates = np.zeros((len(LENGTHS), len(FINGER_WIDTHS), len(DRAIN_IC)))
+    for i, length in enumerate(LENGTHS):
+        for j, width in enumerate(FINGER_WIDTHS):
+            specific = grids["is_square"][i, j] * width / length
+            for k, ic in enumerate(DRAIN_IC):
+                gates[i, j, k] = gate_at(gate, sweeps[0.0]["ids"][i, j], ic * specific)
+    return gates
+
+
+def rounded(array, digits=6):
+    # Round to significant digits for a compact table.
+    return json.loads(np.array2string(np.asarray(array), separator=",", threshold=10 ** 9,
+                                      formatter={"float_kind": lambda v: "%.*g" % (digits, v)}))
+
+
+def make_table(device, corner, temp, sweeps, grids, gates, drain):
+    """Assemble the lookup table."""
+    return {
+        "format": FORMAT,
+        "written_by": "troic fit --device %s --corner %s --temp %g" % (device, corner, temp),
+        "device": device, "corner": corner, "temp": temp, "ut": ekv.thermal_voltage(temp),
+        "grid": {"lengths_um": list(LENGTHS), "finger_widths_um": list(FINGER_WIDTHS),
+                 "source_bulk": list(SOURCE_BULK), "gate_sweep": list(GATE_SWEEP),
+                 "drain_voltage": DRAIN_VOLTAGE, "drain_sweep": list(DRAIN_SWEEP), "drain_ic": list(DRAIN_IC),
+                 "ic_window": list(IC_WINDOW)},
+        "fit": {key: rounded(value) for key, value in grids.items()},
+        "sweep": {"ids": rounded([sweeps[v]["ids"] for v in SOURCE_BULK], 5),
+                  "gm": rounded([sweeps[v]["gm"] for v in SOURCE_BULK], 5),
+                  "gds": rounded(sweeps[0.0]["gds"], 5)},
+        "drain": {"vgs": rounded(gates), "ids": rounded(drain["ids"], 5), "gds": rounded(drain["gds"], 5)},
+    }
+
+
+def write_table(table, path):
+    # Write through a temporary file so that a crash leaves no half table.
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".part")
+    temporary.write_text(json.dumps(table, separators=(",", ":")) + "\n")
+    os.replace(temporary, path)
+
+
+def fit_table(build, device, corner, temp, threads=1):
+    """Sweep, fit and write one table; return its path. Runs in a worker process."""
+    with ThreadPoolExecutor(max_workers=threads) as pool:
+        runs = {source_bulk: pool.submit(run_transfer, build, device, corner, temp, source_bulk)
+                for source_bulk in SOURCE_BULK}
+        sweeps = {source_bulk: run.result() for source_bulk, run in runs.items()}
+    grids = fit_transfer(device, corner, temp, sweeps)
+    gates = drain_gates(sweeps, grids)
+    drain = run_drain(build, device, corner, temp, gates)
+    path = table_path(build, device, corner, temp)
+    write_table(make_table(device, corner, temp, sweeps, grids, gates, drain), path)
+    return path
+
+
+def fit_tables(requests, build="build", jobs=None, say=print):
+    """Fit every (device, corner, temp) of requests and return the table paths.
+
+    One worker a table, as many at once as jobs (default: the core count);
+    with fewer tables than jobs, each table runs its gate sweeps side by
+    side. A table is written only once its runs and fit have passed. After
+    the first failure no new table starts, and the failure is raised once
+    the running ones have ended.
+    """
+    requests = [(device, corner, check_request(device, corner, temp)) for device, corner, temp in requests]
+    spice.kit_models()
+    spice.ngspice()
+    jobs = max(jobs or os.cpu_count() or 1, 1)
+    threads = max(min(jobs // max(len(requests), 1), len(SOURCE_BULK)), 1)
+    started = time.monotonic()
+    paths = []
+    pool = ProcessPoolExecutor(max_workers=min(jobs, len(requests)) or 1)
+    try:
+        futures = {pool.submit(fit_table, build, *request, threads): request for request in requests}
+        for number, future in enumerate(as_completed(futures), 1):
+            path = future.result()
+            paths.append(path)
+            say("fit: [%d/%d] %s %s %g °C -> %s (%.0f s)" % (number, len(requests), *futures[future], path,
+                                                         time.monotonic() - started), flush=True)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return paths
