@@ -10,7 +10,17 @@ BIN := $(VENV)/bin
 INSTALLED := $(VENV)/.installed
 QUADS := build/gds/input_quad_n.gds build/gds/input_quad_p.gds
 
-.PHONY: all layout check-layout signoff test clean
+# Run troic from this tree's sources, so that a planted fault's copy runs its own
+TROIC := PYTHONPATH=src $(BIN)/python -m troic.cli
+
+# Device fit: both devices, five corners, three temperatures
+DEVICES := sg13_lv_nmos sg13_lv_pmos
+CORNERS := mos_tt mos_ss mos_ff mos_sf mos_fs
+TEMPERATURES := -40 27 85
+FITTED := build/lut/.fitted
+FIT_SOURCES := src/troic/fit.py src/troic/spice.py src/troic/ekv.py
+
+.PHONY: all fit check-gmid layout check-layout signoff test clean
 
 all: signoff
 
@@ -21,16 +31,27 @@ $(INSTALLED): pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
+# Lookup tables of the fit
+fit: $(FITTED)
+
+$(FITTED): $(INSTALLED) $(FIT_SOURCES)
+	$(TROIC) fit --device $(DEVICES) --corner $(CORNERS) --temp $(TEMPERATURES)
+	touch $@
+
+# Predicted against simulated gm/ID at every corner
+check-gmid: fit
+	$(TROIC) check gmid
+
 # Layout of the cells built so far
 layout: $(INSTALLED)
-	$(BIN)/troic layout amp
+	$(TROIC) layout amp
 
 # Guard ring and dummies of the input quads
 check-layout: layout
-	$(BIN)/troic check layout $(QUADS)
+	$(TROIC) check layout $(QUADS)
 
 # Sign-off; only a last line of SIGNOFF PASS signs the block off
-signoff: layout check-layout
+signoff: check-gmid layout check-layout
 	signoff run signoff/bb_buffer.toml
 
 test: $(INSTALLED)

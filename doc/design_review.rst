@@ -12,10 +12,10 @@ Each row gives the failing case, its severity, the fix that the troic
 architecture now carries or the reason it has none, and the test or run that
 must cover the finding. The status column says whether that test or run
 exists. So far the project holds its skeleton, CI, the layouts of the two
-input quads with signoff's DRC, LVS and extraction, and the check of guard
-ring and dummies. None of the tests and runs in the tables below exists yet.
-Every status therefore reads not built yet and names the row of the sign-off
-pending list that stands for it. CI prints that list at the end of each run.
+input quads with signoff's DRC, LVS and extraction, the check of guard ring
+and dummies, and the device fit with its gm/ID check. A status that reads not
+built yet names the row of the sign-off pending list that stands for it. CI
+prints that list at the end of each run.
 A row written as ``bb_buffer:spec:*`` followed by a name stands for that row
 of the locked specification. A status changes only when its test or run
 exists and passes in CI.
@@ -72,7 +72,9 @@ Findings
        and IS of that corner and temperature.
      - A unit test of the headroom table with one stack just past the limit
        and one just inside it.
-     - Not built yet. Pending row ``troic:size``.
+     - Part built. ``Device.vdsat`` gives UT·(2·sqrt(IC + 0.25) + 3) at the
+       table's temperature and has unit tests at IC = 0 and 2. The headroom
+       table and its test are not built yet. Pending row ``troic:size``.
    * - 4
      - The fit left out the body effect.
      - At ss, −40 °C the source of MPAB sits 0.54 V below its n-well. Its VSG
@@ -86,7 +88,14 @@ Findings
      - A fit test that holds the predicted VGS at VSB = 0.5 V to ngspice
        within 10 mV at every corner. An operating point at ss, −40 °C that
        reads the VABP node.
-     - Not built yet. Pending rows ``troic:fit`` and ``troic:size``.
+     - Fit part built and passing in CI. The fit sweeps VSB at 0, 0.3 and
+       0.6 V. ``Device.vgs`` reads VGS off the swept currents, and the fit
+       test holds it within 2.3 mV of ngspice at VSB = 0.5 V at all five
+       corners, 27 °C. The formula VG = VT0 + n·(VS + VP) with n fitted at
+       VSB = 0 does not hold to 10 mV. The same test prints it 26 to 83 mV
+       off for the NMOS, so ``vgs`` does not use it (doc/fit.md, Check
+       results). The VABP operating point is not built yet. Pending row
+       ``troic:size``.
    * - 5
      - Halving the output PMOS cannot make ``swing_high`` fail.
      - MPOUT is sized for a source peak of 20 times its quiescent current.
@@ -166,7 +175,12 @@ Findings
        until ``bb_buffer_1v0``.
      - Unit tests of ``width_for`` at 0.12 um and 10.5 um. The ``iq_ua``
        figure of the op bench. The ``low_supply`` rows.
-     - Not built yet. Pending rows ``troic:api``, ``bb_buffer:spec:*`` for
+     - Fit part built and passing in CI. The grid ends at 10 um, and
+       ``width_for`` refuses L = 0.12 um and 10.5 um, IC outside 0.01 to 30
+       and a finger outside 0.15 to 10 um with an error that names the
+       range. Unit tests cover each refusal and both ends of each range.
+       The series stacks, the op bench and the 1.0 V margins are not built
+       yet. Pending rows ``troic:size``, ``bb_buffer:spec:*`` for
        ``iq_total`` and the ``low_supply`` rows, and ``bb_buffer_1v0:*``.
 
 Cases from the second review

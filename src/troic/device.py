@@ -161,13 +161,11 @@ class Device:
         return ic * self.parameters["is_square"][i, j] * math.exp(self.widths[j] - self.lengths[i])
 
     def _gate_for(self, currents, target):
-        # VGS at which a rising sweep carries a current, interpolated in log ID.
-        above = np.nonzero(currents >= target)[0]
-        if above.size == 0 or above[0] == 0:
+        # VGS at which a rising sweep carries a current.
+        try:
+            return fitting.gate_at(self.gate, currents, target)
+        except fitting.FitError:
             raise RangeError("the current %.3g A lies outside the swept gate range" % target)
-        k = above[0]
-        low, high = math.log(currents[k - 1]), math.log(currents[k])
-        return self.gate[k - 1] + (self.gate[k] - self.gate[k - 1]) * (math.log(target) - low) / (high - low)
 
     # Sizing
 

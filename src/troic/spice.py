@@ -116,8 +116,10 @@ def read_raw(path):
         raise SpiceError("%s holds complex data, which this reader does not take" % path)
     if len(names) != count:
         raise SpiceError("%s lists %d variables where it announces %d" % (path, len(names), count))
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size != count * points:
-        raise SpiceError("%s holds %d values where %d x %d were announced" % (path, data.size, points, count))
+    start = marker + len(b"Binary:\n")
+    if len(blob) - start != 8 * count * points:
+        raise SpiceError("%s holds %d bytes of data where %d x %d values were announced"
+                         % (path, len(blob) - start, points, count))
+    data = np.frombuffer(blob, dtype="<f8", offset=start)
     table = data.reshape(points, count)
     return {name: table[:, index].copy() for index, name in enumerate(names)}

@@ -7,7 +7,7 @@ troic sizes analog CMOS blocks by the inversion coefficient. It lays the blocks 
 You need two commands in a fresh clone.
 
 ```
-make        # sets up .venv, lays out the cells built so far, checks them and runs the sign-off
+make        # sets up .venv, fits the devices, lays out the cells built so far, checks them and runs the sign-off
 make test   # sets up .venv and runs the unit tests
 ```
 
@@ -17,11 +17,11 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | troic itself, with numpy, scipy, spicelib, gdstk and klayout from PyPI |
+| Python 3.11 | troic itself, with numpy, scipy, gdstk, klayout and matplotlib from PyPI |
 | KLayout | the kit's PCells, run as `klayout -zz -r` |
 | IHP SG13G2 kit | device cells, models and rule decks, found under `PDK_ROOT` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| ngspice | the benches inside `signoff` |
+| ngspice | the device fit, the gm/ID check and the benches inside `signoff` |
 | `signoff` | the project's sign-off command |
 
 `signoff run signoff/bb_buffer.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` signs a design off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`. Such a design is not signed off.
@@ -30,22 +30,29 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 
 | Stage | Command | Status |
 |---|---|---|
+| Device fit | `troic fit --device ... --corner ... --temp ...` | built; `make fit` writes the 30 tables under `build/lut` |
+| gm/ID check | `troic check gmid` | built; `make` runs it at all five corners |
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
-| Fit, distortion study, class-AB study, sizing, top-level layout, views, benches, datasheet | | not built yet |
+| Planted fault of the fit | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check |
+| Distortion study, class-AB study, sizing, top-level layout, views, benches, datasheet | | not built yet |
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
+The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
+
+troic runs ngspice in batch itself and reads its binary raw files with its own short reader, so it does not use spicelib. spicelib renames vectors of current type (`i(name)`), and a batch run needs nothing more than the reader.
+
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `src/troic/` | the package; `layout/` holds the PCell bridge and the generators |
+| `src/troic/` | the package; `fit.py` and `device.py` hold the fit and its API, `checks/` the project's own checks, `layout/` the PCell bridge and the generators |
 | `cells/` | schematic netlists of the cells, written apart from the layout |
 | `signoff/` | `bb_buffer.toml`, the locked `bb_buffer.limits.toml` and `pending` |
 | `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere, `tests/faults` the planted-fault patches |
-| `doc/` | user guide pages |
+| `doc/` | user guide pages; `doc/fit_figures.py` makes the figure and tables of `doc/fit.md` |
 | `.ci/run` | the CI script |
 
 `signoff/bb_buffer.limits.toml` is the locked specification. It is a copy of the project's lock and is never edited.
