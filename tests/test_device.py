@@ -137,7 +137,7 @@ def test_gds_from_the_gate_sweeps_and_the_drain_sweeps_agree(nmos, pmos):
 
 
 def test_gds_against_the_raw_drain_sweep(nmos):
-    # Take gds at IC = 1 by hand as ΔID/ΔVDS between 0.55 and 0.65 V of the raw sweep.
+    # Work out gds at IC = 1 as ΔID/ΔVDS between 0.55 and 0.65 V of the raw sweep.
     i, j = fit.LENGTHS.index(1.0), fit.FINGER_WIDTHS.index(1.0)
     drain, current = nmos.drain, nmos.drain_ids[i, j, 1]
     low, high = int(round(0.55 / 0.01)), int(round(0.65 / 0.01))

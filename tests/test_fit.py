@@ -128,9 +128,9 @@ def test_tables_hold_every_grid_point(tables):
 
 @pytest.mark.parametrize("device", list(fit.DEVICES))
 def test_slope_factor_against_the_weak_inversion_slope(tables, device):
-    # Take n by hand from two points of the raw sweep at L = 1 um and a 1 um
-    # finger: n = ΔVG / (UT·ln(I2/I1)) between IC ≈ 0.002 and 0.01, where
-    # gm·n·UT/ID is above 0.99.
+    # Work out n as a hand calculation does, from two points of the raw sweep
+    # at L = 1 um and a 1 um finger: n = ΔVG / (UT·ln(I2/I1)) between
+    # IC ≈ 0.002 and 0.01, where gm·n·UT/ID is above 0.99.
     table = troic.Device.load(device, "mos_tt", 27, tables)
     i, j = fit.LENGTHS.index(1.0), fit.FINGER_WIDTHS.index(1.0)
     currents = table.sweep_ids[0, i, j]
@@ -139,7 +139,7 @@ def test_slope_factor_against_the_weak_inversion_slope(tables, device):
     second = int(np.argmax(currents >= 0.01 * specific))
     gate = table.gate
     hand = (gate[second] - gate[first]) / (ekv.thermal_voltage(27) * math.log(currents[second] / currents[first]))
-    print("%s: n by hand %.4f, fitted %.4f" % (device, hand, table.parameters["n"][i, j]))
+    print("%s: n from the slope %.4f, fitted %.4f" % (device, hand, table.parameters["n"][i, j]))
     assert table.parameters["n"][i, j] == pytest.approx(hand, rel=0.03)
 
 

@@ -333,7 +333,7 @@ def fit_tables(requests, build="build", jobs=None, say=print):
     requests = [(device, corner, check_request(device, corner, temp)) for device, corner, temp in requests]
     spice.kit_models()
     spice.ngspice()
-    jobs = max(jobs or os.cpu_count() or 1, 1)
+    jobs = max(jobs or len(os.sched_getaffinity(0)), 1)
     threads = max(min(jobs // max(len(requests), 1), len(SOURCE_BULK)), 1)
     started = time.monotonic()
     paths = []

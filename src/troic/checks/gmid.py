@@ -177,7 +177,7 @@ def run_check(build="build", corners=fit.CORNERS, devices=tuple(fit.DEVICES), jo
         say("check gmid: %s %s, %d points biased in %d steps"
             % (device, corner, sum(not p.refused for p in points), steps), flush=True)
 
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or len(os.sched_getaffinity(0))) as pool:
         for future in [pool.submit(work, group) for group in groups]:
             future.result()
     points = [point for _, _, group in groups for point in group]
