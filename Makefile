@@ -20,7 +20,7 @@ TEMPERATURES := -40 27 85
 FITTED := build/lut/.fitted
 FIT_SOURCES := src/troic/fit.py src/troic/spice.py src/troic/ekv.py
 
-.PHONY: all fit check-gmid layout check-layout signoff test clean
+.PHONY: all fit check-gmid layout check-layout signoff test test-classab clean
 
 all: signoff
 
@@ -56,6 +56,10 @@ signoff: check-gmid layout check-layout
 
 test: $(INSTALLED)
 	$(BIN)/pytest -q
+
+# Class-AB test alone, from this tree's sources
+test-classab: $(INSTALLED)
+	PYTHONPATH=src $(BIN)/pytest -q tests/test_classab.py
 
 clean:
 	rm -rf build

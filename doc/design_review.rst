@@ -13,9 +13,9 @@ architecture now carries or the reason it has none, and the test or run that
 must cover the finding. The status column says whether that test or run
 exists. So far the project holds its skeleton, CI, the layouts of the two
 input quads with signoff's DRC, LVS and extraction, the check of guard ring
-and dummies, and the device fit with its gm/ID check. A status that reads not
-built yet names the row of the sign-off pending list that stands for it. CI
-prints that list at the end of each run.
+and dummies, the device fit with its gm/ID check, and the class-AB study. A
+status that reads not built yet names the row of the sign-off pending list
+that stands for it. CI prints that list at the end of each run.
 A row written as ``bb_buffer:spec:*`` followed by a name stands for that row
 of the locked specification. A status changes only when its test or run
 exists and passes in CI.
@@ -136,8 +136,12 @@ Findings
        r = 20. Θ = 1.9 remains the study example.
      - A class-AB unit test of the ratio at Θ and of Θ(20). The sizing
        report prints IQ and IDmax. The classab bench.
-     - Not built yet. Pending rows ``troic:classab``, ``troic:size`` and
-       ``bb_buffer:spec:*`` for ``peak_source``.
+     - Study part built and passing in CI. ``troic classab --ratio 20``
+       takes Θ = 1.6235 rad, where the peak is 20 times the zero-crossing
+       current. The unit tests hold Θ(20), the ratios at Θ = 1.9 and π/2,
+       and equations 6.4 and 6.5 against an FFT of 4096 points. The sizing
+       report and the classab bench are not built yet. Pending rows
+       ``troic:size`` and ``bb_buffer:spec:*`` for ``peak_source``.
    * - 8
      - The output stage cannot sink 20 times its quiescent current.
      - MNOUT at IC ≈ 5, with its gate held near 0.69 V, reaches about 51 uA,

@@ -39,6 +39,20 @@ def command_fit(arguments):
     return 0
 
 
+def command_classab(arguments):
+    from troic import classab
+    if arguments.ratio is not None:
+        ratio = classab.parse_value(arguments.ratio, "ratio")
+        theta = classab.theta_for_ratio(ratio)
+        print("classab: a peak-to-quiescent ratio of %g takes Θ = arccos(-1/(r - 1))" % ratio)
+    else:
+        theta = classab.check_theta(classab.parse_value(arguments.theta, "theta"))
+    result = classab.study(theta, classab.parse_value(arguments.ipeak, "peak current"),
+                           classab.parse_value(arguments.vdd, "supply"))
+    classab.report(result)
+    return 0 if result["passed"] else 1
+
+
 def command_check_gmid(arguments):
     from troic.checks import gmid
     verdict, points = gmid.run_check(arguments.build, corners=arguments.corner)
@@ -60,6 +74,14 @@ def main(argv=None):
     fitting.add_argument("--build", default="build", help="build folder (default: build)")
     fitting.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
     fitting.set_defaults(handler=command_fit)
+
+    study = commands.add_parser("classab", help="conduction angle of a class-AB output, equations 6.2 to 6.7")
+    angle = study.add_mutually_exclusive_group(required=True)
+    angle.add_argument("--theta", metavar="RAD", help="half conduction angle in rad, over 0 and up to π")
+    angle.add_argument("--ratio", metavar="R", help="peak-to-quiescent current ratio, 2 or more")
+    study.add_argument("--ipeak", required=True, metavar="A", help="peak drain current IDmax, such as 60u")
+    study.add_argument("--vdd", default="1.2", metavar="V", help="supply for the output power (default: 1.2)")
+    study.set_defaults(handler=command_classab)
 
     layout = commands.add_parser("layout", help="lay out a circuit's cells from the kit's PCells")
     layout.add_argument("circuit", choices=["amp"], help="amp: bb_buffer")

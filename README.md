@@ -32,17 +32,18 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 |---|---|---|
 | Device fit | `troic fit --device ... --corner ... --temp ...` | built; `make fit` writes the 30 tables under `build/lut` |
 | gm/ID check | `troic check gmid` | built; `make` runs it at all five corners |
+| Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
-| Planted fault of the fit | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check |
-| Distortion study, class-AB study, sizing, top-level layout, views, benches, datasheet | | not built yet |
+| Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
+| Distortion study, sizing, top-level layout, views, benches, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
 troic runs ngspice in batch itself and reads its binary raw files with its own short reader, so it does not use spicelib. spicelib renames vectors of current type (`i(name)`), and a batch run needs nothing more than the reader.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
