@@ -13,9 +13,10 @@ architecture now carries or the reason it has none, and the test or run that
 must cover the finding. The status column says whether that test or run
 exists. So far the project holds its skeleton, CI, the layouts of the two
 input quads with signoff's DRC, LVS and extraction, the check of guard ring
-and dummies, the device fit with its gm/ID check, and the class-AB study. A
-status that reads not built yet names the row of the sign-off pending list
-that stands for it. CI prints that list at the end of each run.
+and dummies, the device fit with its gm/ID check, the class-AB study and the
+distortion study. A status that reads not built yet names the row of the
+sign-off pending list that stands for it. CI prints that list at the end of
+each run.
 A row written as ``bb_buffer:spec:*`` followed by a name stands for that row
 of the locked specification. A status changes only when its test or run
 exists and passes in CI.
@@ -165,7 +166,12 @@ Findings
      - Normalize by 2nUT·sqrt(IC).
      - A ``--simulate`` test on a square-law pair at IC = 10 that gives
        X1dB within 5% of the table value.
-     - Not built yet. Pending row ``troic:distort_diffpair``.
+     - Built and passing in CI. ``troic distort`` normalizes the
+       strong-inversion pair by 2nUT·sqrt(IC). The test runs a level-1
+       square-law pair at IC = 10 through ``--simulate`` and gets
+       X1dB = 0.7381 against the table's 0.738. A pair of sg13_lv_nmos
+       devices at IC = 10 and L = 2 um gives 0.7792, because the kit's
+       device is no pure square law there (doc/distortion.md).
    * - 10
      - Some device lengths fell outside the fit, and 1.0 V leaves no room.
      - MN3/MN4 and the start-up leak device asked for L of 11 to 100 um,

@@ -1,6 +1,5 @@
 # Figures and tables of doc/fit.md
 import argparse
-import io
 import json
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import matplotlib.pyplot as plt
 import matplotlib.ticker
 import numpy as np
 
+from svg_figure import write_svg
 from troic import ekv, fit
 
 plt.switch_backend("Agg")
@@ -119,12 +119,8 @@ def draw_figure(tables, path):
     axes.legend(fontsize=7, loc="lower left", frameon=False)
     figure.tight_layout()
 
-    # Write the SVG with the generated-file note after the XML declaration
-    buffer = io.StringIO()
-    figure.savefig(buffer, format="svg", metadata={"Date": None})
-    plt.close(figure)
-    declaration, rest = buffer.getvalue().split("\n", 1)
-    path.write_text("%s\n%s\n%s" % (declaration, HEADER, rest))
+    # Write the SVG with its generated-file note
+    write_svg(figure, path, HEADER)
     say("wrote %s (%d bytes)" % (path, path.stat().st_size))
 
 

@@ -33,17 +33,18 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Device fit | `troic fit --device ... --corner ... --temp ...` | built; `make fit` writes the 30 tables under `build/lut` |
 | gm/ID check | `troic check gmid` | built; `make` runs it at all five corners |
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
+| Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
-| Distortion study, sizing, top-level layout, views, benches, datasheet | | not built yet |
+| Sizing, top-level layout, views, benches, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
 troic runs ngspice in batch itself and reads its binary raw files with its own short reader, so it does not use spicelib. spicelib renames vectors of current type (`i(name)`), and a batch run needs nothing more than the reader.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
@@ -52,7 +53,7 @@ troic runs ngspice in batch itself and reads its binary raw files with its own s
 | `src/troic/` | the package; `fit.py` and `device.py` hold the fit and its API, `checks/` the project's own checks, `layout/` the PCell bridge and the generators |
 | `cells/` | schematic netlists of the cells, written apart from the layout |
 | `signoff/` | `bb_buffer.toml`, the locked `bb_buffer.limits.toml` and `pending` |
-| `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere, `tests/faults` the planted-fault patches |
+| `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere (the values of Table A.2), `tests/faults` the planted-fault patches |
 | `doc/` | user guide pages; `doc/fit_figures.py` makes the figure and tables of `doc/fit.md` |
 | `.ci/run` | the CI script |
 
