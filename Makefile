@@ -19,8 +19,10 @@ CORNERS := mos_tt mos_ss mos_ff mos_sf mos_fs
 TEMPERATURES := -40 27 85
 FITTED := build/lut/.fitted
 FIT_SOURCES := src/troic/fit.py src/troic/spice.py src/troic/ekv.py
+SIZED := build/size/bb_buffer.json
+SIZE_SOURCES := specs/bb_buffer.toml src/troic/device.py src/troic/classab.py $(wildcard src/troic/sizing/*.py)
 
-.PHONY: all fit check-gmid layout check-layout signoff test test-classab clean
+.PHONY: all fit size check-gmid layout check-layout signoff test test-classab clean
 
 all: signoff
 
@@ -42,8 +44,14 @@ $(FITTED): $(INSTALLED) $(FIT_SOURCES)
 check-gmid: fit
 	$(TROIC) check gmid
 
-# Layout of the cells built so far
-layout: $(INSTALLED)
+# Device table, netlists and sizing report of bb_buffer
+size: $(SIZED)
+
+$(SIZED): $(FITTED) $(SIZE_SOURCES)
+	$(TROIC) size amp specs/bb_buffer.toml
+
+# Layout of the cells built so far, from the device table
+layout: size
 	$(TROIC) layout amp
 
 # Guard ring and dummies of the input quads
@@ -51,7 +59,7 @@ check-layout: layout
 	$(TROIC) check layout $(QUADS)
 
 # Sign-off; only a last line of SIGNOFF PASS signs the block off
-signoff: check-gmid layout check-layout
+signoff: check-gmid size layout check-layout
 	signoff run signoff/bb_buffer.toml
 
 test: $(INSTALLED)

@@ -1,7 +1,23 @@
 # Shared test fixtures
+import json
+
 import pytest
 
 from troic import fit
+from troic.layout import quad
+
+# Input pair sizes of the quads that the layout tests draw
+QUAD_SIZES = {"n": quad.PairSize(w=12.5e-6, l=2e-6, fingers=4), "p": quad.PairSize(w=25e-6, l=1e-6, fingers=4)}
+
+
+def write_device_table(build):
+    """Write a device table that holds only the input pairs, as `troic layout amp` reads it."""
+    rows = [{"name": name, "w": QUAD_SIZES[kind].w, "l": QUAD_SIZES[kind].l, "fingers": QUAD_SIZES[kind].fingers}
+            for name, kind in (("MN1", "n"), ("MP1", "p"))]
+    path = build / "size" / "bb_buffer.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"devices": rows}))
+    return build
 
 
 @pytest.fixture(scope="session")

@@ -9,6 +9,7 @@ import shutil
 import klayout.db as db
 import pytest
 
+from conftest import QUAD_SIZES, write_device_table
 from troic import cli
 from troic.checks.layout import check_layout
 from troic.layout import amp, layers, quad, ring
@@ -23,7 +24,7 @@ def quads(tmp_path_factory):
         pytest.fail("klayout is not on PATH; the quads cannot be generated")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set; the quads cannot be generated")
-    paths = amp.layout_amp(build=tmp_path_factory.mktemp("build"))
+    paths = amp.layout_amp(build=write_device_table(tmp_path_factory.mktemp("build")))
     return {kind: next(path for path in paths if path.stem == cell) for kind, cell in CELLS.items()}
 
 
@@ -35,7 +36,7 @@ def fresh(quads, kind):
 
 
 def size_of(kind):
-    return amp.FIRST_SIZES[CELLS[kind]][1]
+    return QUAD_SIZES[kind]
 
 
 def geometry_of(kind):

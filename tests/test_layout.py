@@ -5,6 +5,7 @@ import shutil
 import gdstk
 import pytest
 
+from conftest import write_device_table
 from troic.layout import amp, bridge, quad
 
 
@@ -97,7 +98,7 @@ def test_bridge_needs_klayout(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def quads(tmp_path_factory):
-    build = tmp_path_factory.mktemp("build")
+    build = write_device_table(tmp_path_factory.mktemp("build"))
     paths = amp.layout_amp(build)
     return {path.stem: gdstk.read_gds(str(path)) for path in paths}
 
@@ -119,3 +120,8 @@ def test_quad_has_its_fingers_and_dummies(quads, name, unit, fingers):
              for p in top.get_polygons(layer=5, datatype=0, depth=None)}
     gates = [box for box in boxes if abs((box[3] - box[1]) - unit - 0.36) < 1e-6]
     assert len(gates) == 2 * fingers + 4
+
+
+def test_layout_needs_the_device_table(tmp_path):
+    with pytest.raises(RuntimeError, match="device table"):
+        amp.layout_amp(tmp_path)

@@ -3,6 +3,34 @@ import argparse
 import sys
 
 
+def command_size(arguments):
+    from troic.sizing import amp, predict, report, spec
+    command = "troic size amp %s" % arguments.spec
+    design_spec = spec.read_spec(arguments.spec)
+    say = lambda text, **keywords: print(text, flush=True)
+    say("size: sizing %s from %s" % (design_spec["name"], arguments.spec))
+    design = amp.size_amp(design_spec, arguments.build, say=say)
+    say("size: predicting %d corners at %s °C" % (len(predict.CORNERS),
+                                                  ", ".join("%g" % temp for temp in predict.TEMPERATURES)))
+    points = predict.predict(design, arguments.build, say=say)
+    predict.check(points)
+    stretch_vdd = design_spec["supply"]["stretch"]
+    say("size: predicting the stretch supply of %g V, refusing nothing" % stretch_vdd)
+    try:
+        stretch = predict.predict(design, arguments.build, say=say, vdd=stretch_vdd)
+    except predict.PredictionError as error:
+        stretch = "At %g V the prediction finds no operating point: %s." % (stretch_vdd, error)
+    switches = {(corner[0], temp): report.switch_point(design, arguments.build, corner, temp, say)
+                for corner in predict.CORNERS for temp in predict.TEMPERATURES}
+    worst = max(points, key=lambda point: point.total)
+    for path in report.write_outputs(design, points, stretch, switches, arguments.build, command):
+        say("size: wrote %s" % path)
+    say("size: worst predicted total %.2f uA at %s, %g °C; smallest margin %+.0f mV" % (
+        worst.total * 1e6, worst.corner, worst.temp,
+        1e3 * min(margin for point in points for margin in point.margins.values())))
+    return 0
+
+
 def command_layout(arguments):
     from troic.layout.amp import layout_amp
     layout_amp(arguments.build)
@@ -124,6 +152,12 @@ def main(argv=None):
     distort.add_argument("--corner", default=None, help="corner of the simulated devices (default: mos_tt)")
     distort.add_argument("--build", default="build", help="build folder with the lookup tables (default: build)")
     distort.set_defaults(handler=command_distort)
+
+    size = commands.add_parser("size", help="size a circuit from its specification file")
+    size.add_argument("circuit", choices=["amp"], help="amp: bb_buffer")
+    size.add_argument("spec", metavar="SPEC", help="specification file, such as specs/bb_buffer.toml")
+    size.add_argument("--build", default="build", help="build folder (default: build)")
+    size.set_defaults(handler=command_size)
 
     layout = commands.add_parser("layout", help="lay out a circuit's cells from the kit's PCells")
     layout.add_argument("circuit", choices=["amp"], help="amp: bb_buffer")

@@ -243,6 +243,28 @@ class Device:
             total += weight * float(np.polyval(curve, vsb))
         return total
 
+    def vgs_curve(self, ics, l, vsb=0.0, finger_width=REFERENCE_FINGER):
+        """|VGS| at many ICs at once, by the same interpolation as vgs."""
+        ics = np.asarray(ics, dtype=float)
+        for ic in (ics.min(), ics.max()):
+            check_range("IC", float(ic), IC_RANGE)
+        check_range("VSB", vsb, SOURCE_BULK_RANGE, 1.0, "%g V")
+        points = self.source_bulk
+        # Weigh the three swept VSB for a parabola through them
+        weights = [np.prod([(vsb - points[m]) / (points[k] - points[m]) for m in range(len(points)) if m != k])
+                   for k in range(len(points))]
+        total = np.zeros_like(ics)
+        for i, j, weight in self._corners(l, finger_width):
+            targets = np.log(ics * self._grid_current(i, j, 1.0))
+            for k, share in enumerate(weights):
+                currents = self.sweep_ids[k, i, j]
+                usable = currents > 0
+                logs = np.maximum.accumulate(np.log(currents[usable]))
+                if targets.min() <= logs[0] or targets.max() > logs[-1]:
+                    raise RangeError("an IC of %g to %g lies outside the swept gate range" % (ics.min(), ics.max()))
+                total += weight * share * np.interp(targets, logs, self.gate[usable])
+        return total
+
     def vdsat(self, ic):
         """VDSsat = UT·(2·sqrt(IC + 0.25) + 3) at the table's temperature."""
         check_range("IC", ic, (0.0, IC_RANGE[1]))

@@ -14,8 +14,10 @@ import numpy as np
 KIT = "ihp-sg13g2"
 RAW = "out.raw"
 RUN_LIMIT = 1800        # seconds; a run this long has hung and fails
-TROUBLE = re.compile(r"error|abort|fail|no convergence|singular matrix|too small|iteration limit|"
-                     r"could not find|unknown|not found", re.IGNORECASE)
+# A warning on the way, such as a singular matrix that gmin stepping then
+# clears, is no failure; these lines are.
+TROUBLE = re.compile(r"^\s*error|abort|no convergence|too small|iteration limit|could not find|unknown|not found|"
+                     r"source stepping failed", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):

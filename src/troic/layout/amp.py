@@ -1,19 +1,29 @@
 # bb_buffer layout
 #
-# Lays out the cells of bb_buffer that exist so far. Until `troic size`
-# writes the device table, the input pairs take the first sizes of the
-# troic architecture (Offset budget): NMOS pair L = 2 um and W = 12.5 um
-# each, PMOS pair L = 1 um and W = 25 um each.
+# Lays out the cells of bb_buffer that exist so far. The input pairs take
+# their sizes from the device table of `troic size`.
+import json
 from pathlib import Path
 
 import gdstk
 
 from troic.layout import bridge, quad
 
-FIRST_SIZES = {
-    "input_quad_n": ("n", quad.PairSize(w=12.5e-6, l=2e-6, fingers=4)),
-    "input_quad_p": ("p", quad.PairSize(w=25e-6, l=1e-6, fingers=4)),
-}
+QUADS = {"input_quad_n": ("n", "MN1"), "input_quad_p": ("p", "MP1")}
+
+
+def quad_sizes(build):
+    """Each quad's pair size from build/size/bb_buffer.json."""
+    path = Path(build) / "size" / "bb_buffer.json"
+    if not path.is_file():
+        raise RuntimeError("the device table %s is missing; run `troic size amp specs/bb_buffer.toml` first" % path)
+    try:
+        devices = {row["name"]: row for row in json.loads(path.read_text())["devices"]}
+        return {cell: (kind, quad.PairSize(w=devices[name]["w"], l=devices[name]["l"],
+                                           fingers=devices[name]["fingers"]))
+                for cell, (kind, name) in QUADS.items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise RuntimeError("the device table %s is garbled: %r" % (path, error))
 
 
 def write_cell(cell, path):
@@ -29,16 +39,17 @@ def write_cell(cell, path):
 def layout_amp(build="build"):
     """Make every leaf cell's GDS under build/gds and return their paths."""
     build = Path(build)
+    sizes = quad_sizes(build)
     # Collect every PCell variant for one KLayout run
     variants = {}
-    for kind, size in FIRST_SIZES.values():
+    for kind, size in sizes.values():
         for variant in quad.pcell_variants(kind, size):
             variants[variant["name"]] = variant
     print("layout: making %d kit PCell variants" % len(variants), flush=True)
     pcells = bridge.make_pcells(list(variants.values()), build / "pcells" / "bb_buffer_pcells.gds")
 
     written = []
-    for name, (kind, size) in FIRST_SIZES.items():
+    for name, (kind, size) in sizes.items():
         cell = quad.input_quad(name, kind, size, pcells)
         path = build / "gds" / ("%s.gds" % name)
         write_cell(cell, path)

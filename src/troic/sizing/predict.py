@@ -1,0 +1,377 @@
+# bb_buffer predictions over corners
+#
+# Works out the operating point of a sized bb_buffer at each corner and
+# temperature of the specification from the fitted tables of that corner:
+# the core current, every branch current, the split of the tail between the
+# pairs, the output quiescent current from the two translinear loops, the
+# headroom of each stack and the small-signal figures. A device away from
+# the fit's VDS of 0.6 V gets its VGS moved by (0.6 V − VDS)·gds/gm.
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from troic import ekv
+from troic.device import Device, RangeError, TableError
+from troic.sizing import passives
+
+# The specification's corners: MOS, resistor and capacitor library of each
+CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ"), ("ss", "mos_ss", "res_wcs", "cap_wcs"),
+           ("ff", "mos_ff", "res_bcs", "cap_bcs"), ("sf", "mos_sf", "res_wcs", "cap_bcs"),
+           ("fs", "mos_fs", "res_bcs", "cap_wcs"))
+TEMPERATURES = (-40.0, 27.0, 85.0)
+FIT_VDS = 0.6
+EPSILON_OXIDE = 3.9 * 8.854e-12
+OXIDE = {"nmos": 2.24e-9, "pmos": 1.97e-9}      # the kit's PSP oxide thickness
+TOTAL_LIMIT = 14e-6
+IC_GRID = np.logspace(-2, math.log10(30.0), 241)
+
+
+class PredictionError(ValueError):
+    """A corner at which the design has no operating point in the fitted model."""
+
+
+@dataclass
+class Point:
+    """The predicted operating point at one corner and temperature."""
+
+    corner: str
+    temp: float
+    vdd: float
+    currents: dict = field(default_factory=dict)
+    nodes: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+    @property
+    def total(self):
+        return sum(self.currents.values())
+
+
+class Tables:
+    """Fitted tables of both devices at one corner and temperature, with per-part helpers."""
+
+    def __init__(self, build, corner, temp, say):
+        self.devices = {}
+        for kind, device in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
+            try:
+                self.devices[kind] = Device.load(device, corner, temp, build)
+            except TableError:
+                say("size: no table of %s at %s, %g °C; fitting it" % (device, corner, temp))
+                self.devices[kind] = Device.fit(device, corner, temp, build=build, say=say)
+        self.temp = temp
+        self.curves = {}
+
+    def ic(self, part, current):
+        """IC of a part at a current; a series stack counts as one device of its whole length."""
+        table = self.devices[part.kind]
+        return table.ic_for(part.w, part.l, current, part.fingers) * part.series
+
+    def unit(self, part):
+        """Current of a part at IC = 1."""
+        table = self.devices[part.kind]
+        length = min(part.l * part.series, 10e-6)
+        return table.is_square(length, part.finger_width) * part.w / (part.l * part.series)
+
+    def curve(self, part, vsb):
+        """|VGS| of a part over the IC grid at one |VSB|, kept for later calls."""
+        vsb = round(min(max(vsb, 0.0), 0.6), 4)
+        key = (part.name, vsb)
+        if key not in self.curves:
+            table = self.devices[part.kind]
+            self.curves[key] = table.vgs_curve(IC_GRID, min(part.l * part.series, 10e-6), vsb, part.finger_width)
+        return self.curves[key]
+
+    def forward(self, part, gate, vsb=0.0):
+        """Saturation current of a part at a |VGS| and |VSB|, as the table holds it at VDS = 0.6 V.
+
+        Below IC = 0.01 the current follows the weak-inversion slope and above
+        IC = 30 the square law, so that solvers see one smooth, rising curve.
+        """
+        table = self.devices[part.kind]
+        gates = self.curve(part, vsb)
+        unit = self.unit(part)
+        slope = table.slope(min(part.l * part.series, 10e-6), part.finger_width) * ekv.thermal_voltage(self.temp)
+        if gate <= gates[0]:
+            return IC_GRID[0] * unit * math.exp((gate - gates[0]) / slope)
+        if gate >= gates[-1]:
+            root = math.sqrt(IC_GRID[-1]) + (gate - gates[-1]) / (2 * slope)
+            return unit * root * root
+        return unit * math.exp(float(np.interp(gate, gates, np.log(IC_GRID))))
+
+    def current(self, part, gate, vsb=0.0, vds=FIT_VDS):
+        """Drain current of a part at |VGS|, |VSB| and |VDS|.
+
+        Away from VDS = 0.6 V the forward current moves with gds/ID, and at a
+        small VDS the reverse current of EKV, the forward current seen from
+        the drain, is taken off.
+        """
+        vds = max(vds, 1e-3)
+        forward = self.forward(part, gate, vsb)
+        current = forward - self.forward(part, gate - vds, vsb + vds) if vds < FIT_VDS else forward
+        return current * max(1.0 + self.gds_ratio(part, forward) * (vds - FIT_VDS), 0.05)
+
+    def gate(self, part, current, vsb=0.0, vds=FIT_VDS):
+        """|VGS| of a part at a current, |VSB| and |VDS|, the inverse of current()."""
+        if not current > 0:
+            raise RangeError("%s carries no current" % part.name)
+        return brentq(lambda value: self.current(part, value, vsb, vds) - current, -0.5, 2.0, xtol=1e-8)
+
+    def diode(self, part, current, vsb=0.0):
+        """|VGS| of a diode-connected part, whose VDS is its own VGS."""
+        gate = self.gate(part, current, vsb)
+        for _ in range(3):
+            gate = self.gate(part, current, vsb, vds=gate)
+        return gate
+
+    def saturation(self, part, current):
+        """VDSsat of a part at its current."""
+        return self.devices[part.kind].vdsat(min(self.ic(part, current), 30.0))
+
+    def gm(self, part, current):
+        """gm of a part at a current."""
+        table = self.devices[part.kind]
+        ic = min(max(self.ic(part, current), 0.01), 30.0)
+        return table.gm_over_id(ic, min(part.l * part.series, 10e-6), part.finger_width) * current
+
+    def gds_ratio(self, part, current):
+        """gds/ID of a part at a current, VDS = 0.6 V, with IC held inside the fit's range."""
+        table = self.devices[part.kind]
+        ic = min(max(self.ic(part, current), 0.01), 30.0)
+        return table.gds(1.0, min(part.l * part.series, 10e-6), ic, finger_width=part.finger_width)
+
+
+def copy_current(tables, part, reference, current, vds, reference_vds):
+    """Current of a mirror copy at its VDS, driven by the gate of its reference at the reference's VDS."""
+    return tables.current(part, tables.gate(reference, current, vds=reference_vds), vds=vds)
+
+
+def core_current(tables, parts, ohms):
+    """IB of the constant-gm core: VGS(MB1) = VGS(MB2, VSB = IB·RB) + IB·RB."""
+    one, many = parts["MB1"], parts["MB2"]
+
+    def balance(current):
+        # MB1 is a diode; MB1C, a diode too, sets N1, and MB2C then sets MB2's drain X2.
+        source = current * ohms
+        gate = tables.diode(one, current)
+        top = gate + tables.diode(parts["MB1C"], current, vsb=gate)
+        drain = gate
+        for _ in range(3):
+            drain = top - tables.gate(parts["MB2C"], current, vsb=drain)
+        return gate - tables.gate(many, current, vsb=source, vds=drain - source) - source
+
+    # Bracket by the currents that keep both devices inside the fit's IC range
+    low = 0.0101 * tables.unit(many)
+    high = min(29.9 * tables.unit(one), 0.5 * tables.unit(many))
+    try:
+        return brentq(balance, low, high, xtol=1e-13)
+    except ValueError as error:
+        raise PredictionError("the core has no running state between %g and %g A (%s)" % (low, high, error))
+
+
+def predict_point(design, tables, resistors, corner, temp, vdd):
+    """The operating point of the design at one corner, temperature and supply."""
+    name, _, res, cap = corner
+    parts, spec = design.parts, design.spec
+    point = Point(name, temp, vdd)
+    ohms = {key: passives.resistance(resistors, res, temp, part.l) for key, part in parts.items()
+            if part.kind == "rppd"}
+
+    # Core and the PMOS unit's reference
+    bias = core_current(tables, parts, ohms["RB"])
+    vbp = vdd - tables.diode(parts["MB3"], bias)
+    reference_vds = vdd - vbp
+
+    def pmos_copy(key, node):
+        # Current of a PMOS unit copy whose drain sits at a node voltage.
+        return copy_current(tables, parts[key], parts["MB3"], bias, vdd - node, reference_vds)
+
+    # Cascode references and the NMOS sink reference
+    vcn_low = tables.diode(parts["MNR"], bias)
+    vcn = vcn_low + bias * ohms["RCN"]
+    sink_bias = pmos_copy("MBN", vcn)
+    vcn_low = tables.diode(parts["MNR"], sink_bias)
+    vcn = vcn_low + sink_bias * ohms["RCN"]
+
+    def sink(node):
+        # Current of an NMOS sink copy of MNR whose drain sits at a node voltage.
+        return copy_current(tables, parts["MSP"], parts["MNR"], sink_bias, node, vcn_low)
+
+    # VCP, VABP and VSW branches, each settled by three passes through its sink
+    vcp, vabp, vsw = vdd / 2, vdd / 2, vdd / 2
+    for _ in range(3):
+        sink_p, sink_ab, sink_sw = sink(vcp), sink(vabp), sink(vsw)
+        vcp = vdd - tables.diode(parts["MPR"], sink_p) - sink_p * ohms["RCP"]
+        p1 = vdd - tables.diode(parts["MPOR"], sink_ab)
+        vabp = p1 - tables.diode(parts["MPABR"], sink_ab)
+        drop = sink_sw * ohms["RSW"]
+        vsw = vdd - drop - tables.diode(parts["MPSWR"], sink_sw, vsb=drop)
+
+    # VABN branch
+    stack_n = bias
+    for _ in range(2):
+        n2 = tables.diode(parts["MNOR"], stack_n)
+        vabn = n2 + tables.diode(parts["MNABR"], stack_n, vsb=n2)
+        stack_n = pmos_copy("MBABN", vabn)
+
+    # Input stage at the common mode of mid-supply
+    common = vdd / 2
+    split = pair_split(tables, parts, common, vsw, pmos_copy, vdd)
+    tail, nmos_tail, tail_node = split["tail"], split["nmos"], split["tail_node"]
+
+    # Summing circuit
+    top = pmos_copy("MP3", vdd - 0.2)
+    control = top - nmos_tail / 2
+    tl = vcp + tables.gate(parts["MP5"], control)
+    top = pmos_copy("MP3", tl)
+    control = top - nmos_tail / 2
+    mirror = top - nmos_tail / 2 + (tail - nmos_tail) / 2
+    cascode_gate = tables.gate(parts["MN6"], control, vds=0.3)
+    mirror_vds = vcn - cascode_gate
+    mirror_gate = tables.gate(parts["MN3"], mirror, vds=max(mirror_vds, 0.05))
+
+    # Output quiescent current from the two translinear loops
+    loops = output_loops(tables, parts, control, sink_ab, stack_n, vdd)
+
+    # Currents drawn from VDD
+    point.currents = {
+        "core": 2 * bias, "start-up leak": parts["MS2"].id,
+        "references": sink_bias + stack_n + sink_p + sink_ab + sink_sw,
+        "input tail": tail, "summing": 2 * top, "output": loops["quiescent"],
+    }
+    node_a, node_b = loops["a"], loops["b"]
+    point.nodes = {"IB": bias, "VBP": vbp, "VCN": vcn, "VCP": vcp, "VABP": vabp, "VABN": vabn, "VSW": vsw,
+                   "TP": tail_node, "A": node_a, "B": node_b, "D5": mirror_gate, "VDS(MN3)": mirror_vds,
+                   "split": nmos_tail / tail, "I(MPAB)": loops["p"], "I(MNAB)": loops["n"], "TL": tl}
+
+    # Headroom of each stack
+    saturation = tables.saturation
+    point.margins = {
+        "A: MPOUT VSG over MP4 and MP6": (vdd - node_a) - saturation(parts["MP4"], top) -
+        saturation(parts["MP6"], control),
+        "B: MNOUT VGS over MN4 and MN6": node_b - max(mirror_vds, 0.0) - saturation(parts["MN6"], control),
+        "D5: MN3 VGS over MN3 and MN5": mirror_gate - max(mirror_vds, 0.0) - saturation(parts["MN5"], control),
+        "A - B across the class-AB control": (node_a - node_b) - max(saturation(parts["MPAB"], loops["p"]),
+                                                                      saturation(parts["MNAB"], loops["n"])),
+        "VDD - VABN over MBABN": (vdd - vabn) - saturation(parts["MBABN"], stack_n),
+        "VABP over MSABP": vabp - saturation(parts["MSABP"], sink_ab),
+        "VDD - TP over MPT": (vdd - tail_node) - saturation(parts["MPT"], tail),
+    }
+
+    # Small-signal figures
+    capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
+    gm_in = tables.gm(parts["MN1"], nmos_tail / 2) + tables.gm(parts["MP1"], (tail - nmos_tail) / 2)
+    gm_out = tables.gm(parts["MPOUT"], loops["quiescent"]) + tables.gm(parts["MNOUT"], loops["quiescent"])
+    load = spec["load"]["capacitance"]
+    zero_ohms = ohms["RZ1"]
+    pole = gm_out / (2 * math.pi * load)
+    if zero_ohms * gm_out <= 1.0:
+        raise PredictionError("RZ of %.0f ohm is under 1/gm of the output at %s, %g °C" % (zero_ohms, name, temp))
+    zero = 1.0 / (2 * math.pi * capacitance / 2 * (zero_ohms - 1.0 / gm_out))
+    point.figures = {
+        "gm_in_us": gm_in * 1e6, "gm_out_us": gm_out * 1e6,
+        "gbw_mhz": gm_in / (2 * math.pi * capacitance) * 1e-6,
+        "output_pole_mhz": pole * 1e-6, "zero_mhz": zero * 1e-6, "zero_to_pole": zero / pole,
+        "rz_pole_a_mhz": 1e-6 / (2 * math.pi * zero_ohms * gate_capacitance(parts["MPOUT"])),
+        "rz_pole_b_mhz": 1e-6 / (2 * math.pi * zero_ohms * gate_capacitance(parts["MNOUT"])),
+    }
+    return point
+
+
+def gate_capacitance(part):
+    """Gate capacitance of a MOS in saturation, 2/3·Cox·W·L."""
+    return 2.0 / 3.0 * EPSILON_OXIDE / OXIDE[part.kind] * part.w * part.l * part.series
+
+
+def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
+    """Split of the tail between the PMOS pair and the switch at a common mode.
+
+    Returns the tail current, the part the switch hands to the NMOS pair
+    through MN7 and MNT, and the tail node TP.
+    """
+    pair, switch = parts["MP1"], parts["MPSW"]
+
+    def shared(node):
+        # Current of the PMOS pair and of the switch with the tail node at a voltage.
+        vsb = vdd - node
+        pair_current = sum(device_current(tables, pair, node - common, vsb) for _ in range(2))
+        return pair_current, device_current(tables, switch, node - vsw, vsb)
+
+    tail = pmos_copy("MPT", vdd - 0.3)
+    for _ in range(2):
+        node = brentq(lambda value: sum(shared(value)) - tail, max(common, vsw), vdd, xtol=1e-7)
+        tail = pmos_copy("MPT", node)
+    pair_current, switch_current = shared(node)
+    # Hand the switch current to the NMOS tail through the 1:1 mirror, at the mirror's VDS
+    nmos_tail = switch_current
+    if switch_current > 1e-12:
+        mirror_vds = tables.diode(parts["MN7"], switch_current)
+        nmos_tail = copy_current(tables, parts["MNT"], parts["MN7"], switch_current, 0.4, mirror_vds)
+    return {"tail": tail, "nmos": min(nmos_tail, tail), "tail_node": node}
+
+
+def device_current(tables, part, gate, vsb):
+    """Current of a device at a |VGS| and |VSB| with VDS = 0.6 V."""
+    return tables.current(part, gate, vsb)
+
+
+def output_loops(tables, parts, control, stack_p, stack_n, vdd):
+    """Output quiescent current and the split of the class-AB current, from both translinear loops."""
+    replica_p = tables.diode(parts["MPOR"], stack_p)
+    reference_p = replica_p + tables.diode(parts["MPABR"], stack_p)
+    replica_n = tables.diode(parts["MNOR"], stack_n)
+    reference_n = replica_n + tables.diode(parts["MNABR"], stack_n, vsb=replica_n)
+
+    def pmos_side(current):
+        # Output current of the PMOS loop when MPAB carries a current.
+        gate = reference_p - tables.gate(parts["MPAB"], current, vds=0.4)
+        return device_current(tables, parts["MPOUT"], gate, 0.0), gate
+
+    def nmos_side(current):
+        # Output current of the NMOS loop when MNAB carries a current; MNAB's source is node B.
+        def balance(node):
+            return node + tables.gate(parts["MNAB"], current, vsb=node, vds=0.4) - reference_n
+        node = brentq(balance, 0.0, reference_n, xtol=1e-7)
+        return device_current(tables, parts["MNOUT"], node, 0.0), node
+
+    def mismatch(share):
+        return math.log(pmos_side(share * control)[0] / nmos_side((1 - share) * control)[0])
+
+    try:
+        share = brentq(mismatch, 0.02, 0.98, xtol=1e-6)
+    except ValueError:
+        raise PredictionError("the two class-AB loops find no common output current")
+    quiescent, gate_p = pmos_side(share * control)
+    _, node_b = nmos_side((1 - share) * control)
+    return {"quiescent": quiescent, "p": share * control, "n": (1 - share) * control,
+            "a": vdd - gate_p, "b": node_b}
+
+
+def predict(design, build, say=print, vdd=None):
+    """Predicted points at every corner and temperature of the specification."""
+    vdd = vdd or design.spec["supply"]["vdd"]
+    resistors = passives.resistor_table(build, design.spec["resistors"]["width"], TEMPERATURES)
+    points = []
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            tables = Tables(build, corner[1], temp, say)
+            try:
+                points.append(predict_point(design, tables, resistors, corner, temp, vdd))
+            except (RangeError, ValueError) as error:
+                raise PredictionError("no operating point at %s, %g °C, VDD = %g V: %s" % (corner[0], temp, vdd,
+                                                                                         error))
+    return points
+
+
+def check(points, limit=TOTAL_LIMIT):
+    """Refuse a design with a negative margin or a total above the limit; name the first offence."""
+    for point in points:
+        for label, margin in point.margins.items():
+            if margin < 0:
+                raise PredictionError("negative headroom at %s, %g °C: %s is %.0f mV" % (point.corner, point.temp,
+                                                                                       label, margin * 1e3))
+    worst = max(points, key=lambda point: point.total)
+    if worst.total > limit:
+        raise PredictionError("the predicted total current of %.2f uA at %s, %g °C exceeds %.0f uA"
+                              % (worst.total * 1e6, worst.corner, worst.temp, limit * 1e6))
