@@ -7,7 +7,7 @@ troic sizes analog CMOS blocks by the inversion coefficient. It lays the blocks 
 You need two commands in a fresh clone.
 
 ```
-make        # sets up .venv, fits the devices, lays out the cells built so far, checks them and runs the sign-off
+make        # sets up .venv, fits the devices, sizes bb_buffer, lays out the cells built so far and runs the sign-off
 make test   # sets up .venv and runs the unit tests
 ```
 
@@ -34,24 +34,28 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | gm/ID check | `troic check gmid` | built; `make` runs it at all five corners |
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
+| Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
+| op bench | `signoff run signoff/bb_buffer.toml` | built; runs on the schematic at all 15 corner-temperatures |
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
-| Sizing, top-level layout, views, benches, datasheet | | not built yet |
+| Top-level layout, the other benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
 troic runs ngspice in batch itself and reads its binary raw files with its own short reader, so it does not use spicelib. spicelib renames vectors of current type (`i(name)`), and a batch run needs nothing more than the reader.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer and its op bench, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | `src/troic/` | the package; `fit.py` and `device.py` hold the fit and its API, `checks/` the project's own checks, `layout/` the PCell bridge and the generators |
-| `cells/` | schematic netlists of the cells, written apart from the layout |
+| `specs/` | specification files that `troic size` reads |
+| `cells/` | schematic netlists of the cells, written by `troic size` and committed; signoff's rebuilt check holds them equal to `build/cells` |
+| `benches/` | ngspice decks that signoff runs, one per bench |
 | `signoff/` | `bb_buffer.toml`, the locked `bb_buffer.limits.toml` and `pending` |
 | `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere (the values of Table A.2), `tests/faults` the planted-fault patches |
 | `doc/` | user guide pages; `doc/fit_figures.py` makes the figure and tables of `doc/fit.md` |
