@@ -207,7 +207,7 @@ def size_amp(spec, build="build", say=print):
     mos(design, nmos, "MSABP", ("VABP", "RN", "VSS", "VSS"), "VABP stack sink", stack, replica_n)
     mos(design, pmos, "MBABN", ("VABN", "VBP", "VDD", "VDD"), "VABN stack source", stack, unit_p)
     mos(design, nmos, "MNABR", ("VABN", "VABN", "N2", "VSS"), "VABN stack, replica of MNAB", stack, control_n)
-    mos(design, nmos, "MNOR", ("N2", "N2", "VSS", "VSS"), "VABN stack, series replica of MNOUT", stack,
+    mos(design, nmos, "MNOR", ("N2", "N2", "VSS", "VSS"), "VABN stack, replica of MNOUT", stack,
         out_n_replica, series=series)
 
     # Current switch reference

@@ -263,6 +263,8 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
     gm_in = tables.gm(parts["MN1"], nmos_tail / 2) + tables.gm(parts["MP1"], (tail - nmos_tail) / 2)
     gm_out = tables.gm(parts["MPOUT"], loops["quiescent"]) + tables.gm(parts["MNOUT"], loops["quiescent"])
+    gds_out = (tables.gds_ratio(parts["MPOUT"], loops["quiescent"]) +
+               tables.gds_ratio(parts["MNOUT"], loops["quiescent"])) * loops["quiescent"]
     load = spec["load"]["capacitance"]
     zero_ohms = ohms["RZ1"]
     pole = gm_out / (2 * math.pi * load)
@@ -271,6 +273,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     zero = 1.0 / (2 * math.pi * capacitance / 2 * (zero_ohms - 1.0 / gm_out))
     point.figures = {
         "gm_in_us": gm_in * 1e6, "gm_out_us": gm_out * 1e6,
+        "output_gain_db": 20 * math.log10(gm_out / (1.0 / spec["load"]["resistance"] + gds_out)),
         "gbw_mhz": gm_in / (2 * math.pi * capacitance) * 1e-6,
         "output_pole_mhz": pole * 1e-6, "zero_mhz": zero * 1e-6, "zero_to_pole": zero / pole,
         "rz_pole_a_mhz": 1e-6 / (2 * math.pi * zero_ohms * gate_capacitance(parts["MPOUT"])),
@@ -300,7 +303,8 @@ def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
 
     tail = pmos_copy("MPT", vdd - 0.3)
     for _ in range(2):
-        node = brentq(lambda value: sum(shared(value)) - tail, max(common, vsw), vdd, xtol=1e-7)
+        # The tail node sits above the lower of the two gates and below VDD.
+        node = brentq(lambda value: sum(shared(value)) - tail, min(common, vsw), vdd, xtol=1e-7)
         tail = pmos_copy("MPT", node)
     pair_current, switch_current = shared(node)
     # Hand the switch current to the NMOS tail through the 1:1 mirror, at the mirror's VDS
@@ -366,12 +370,12 @@ def predict(design, build, say=print, vdd=None):
 
 def check(points, limit=TOTAL_LIMIT):
     """Refuse a design with a negative margin or a total above the limit; name the first offence."""
+    # Write each test so that a value that is not a number fails it too
     for point in points:
         for label, margin in point.margins.items():
-            if margin < 0:
+            if not margin >= 0:
                 raise PredictionError("negative headroom at %s, %g °C: %s is %.0f mV" % (point.corner, point.temp,
                                                                                        label, margin * 1e3))
-    worst = max(points, key=lambda point: point.total)
-    if worst.total > limit:
-        raise PredictionError("the predicted total current of %.2f uA at %s, %g °C exceeds %.0f uA"
-                              % (worst.total * 1e6, worst.corner, worst.temp, limit * 1e6))
+        if not point.total <= limit:
+            raise PredictionError("the predicted total current of %.2f uA at %s, %g °C exceeds %.0f uA"
+                                  % (point.total * 1e6, point.corner, point.temp, limit * 1e6))

@@ -3,13 +3,14 @@
 # Turns a sized and predicted design into the device table, the netlists and
 # the markdown report, and writes them only when every one of them is made.
 import json
-import math
 import os
 from pathlib import Path
 
 from scipy.optimize import brentq
 
 from troic.sizing import netlist, predict
+
+SWITCH_SEARCH = (0.25, 0.85)    # common modes searched for the switch point, as fractions of VDD
 
 
 def switch_point(design, build, corner, temp, say):
@@ -29,9 +30,9 @@ def switch_point(design, build, corner, temp, say):
         return split["nmos"] / split["tail"] - 0.5
 
     try:
-        return brentq(share, 0.25 * vdd, 0.85 * vdd, xtol=1e-4)
+        return brentq(share, SWITCH_SEARCH[0] * vdd, SWITCH_SEARCH[1] * vdd, xtol=1e-4)
     except ValueError:
-        return math.nan
+        return None
 
 
 def table_rows(design):
@@ -116,7 +117,10 @@ def report_text(design, points, stretch, switches, command):
         point_lines(points) + ["", "## Headroom at %g V, in mV" % design.spec["supply"]["vdd"], ""] + \
         margin_lines(points) + ["", "## Current switch", "",
                                 "| Corner | Temp (°C) | Common mode of an equal split (V) |", "|---|---|---|"]
-    lines += ["| %s | %g | %.3f |" % (corner, temp, value) for (corner, temp), value in switches.items()]
+    lines += ["| %s | %g | %s |" % (corner, temp, "%.3f" % value if value is not None else
+                                    "no equal split from %.2f to %.2f V" % tuple(bound * design.spec["supply"]["vdd"]
+                                                                                for bound in SWITCH_SEARCH))
+              for (corner, temp), value in switches.items()]
     lines += ["", "## Class-AB output", "",
               "| Figure | Value |", "|---|---|",
               "| Θ for a peak of %g times the quiescent current | %.4f rad |" % (

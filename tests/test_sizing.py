@@ -1,0 +1,378 @@
+# Sizing tests
+import dataclasses
+import json
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from troic import classab, cli, fit, spice
+from troic.sizing import amp, netlist, passives, predict
+from troic.sizing.spec import SpecError, read_spec
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "specs" / "bb_buffer.toml"
+OUTPUTS = ("size/bb_buffer.json", "size/bb_buffer.md", "cells/bb_buffer.spice", "cells/input_quad_n.spice",
+           "cells/input_quad_p.spice")
+KIT_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "input_quad_n", "input_quad_p"}
+CORE = ("MB3", "MB4", "MB1C", "MB2C", "MB1", "MB2", "RB", "MS2", "MS3", "MS1")
+STACK_A = "A: MPOUT VSG over MP4 and MP6"
+BOLTZMANN, CHARGE, ZERO_CELSIUS = 1.380649e-23, 1.602176634e-19, 273.15
+TYPICAL_CORNER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27"]
+
+
+@dataclasses.dataclass
+class Sized:
+    """bb_buffer as `troic size amp` wrote it, with the tt, 27 °C tables."""
+
+    build: Path
+    data: dict
+    design: amp.Design
+    points: list
+    tables: predict.Tables
+    resistors: dict
+
+    def point(self, corner="tt", temp=27.0):
+        return next(point for point in self.points if point.corner == corner and point.temp == temp)
+
+
+def say(text, **keywords):
+    # Print a progress line of the sizing at once.
+    print(text, flush=True)
+
+
+def point_from_row(row):
+    # Rebuild a predicted point from its row of the device table.
+    return predict.Point(row["corner"], row["temp"], row["vdd"], currents=dict(row["currents"]),
+                         nodes=dict(row["nodes"]), margins=dict(row["margins"]), figures=dict(row["figures"]))
+
+
+def design_from_table(data):
+    # Rebuild the Design from the device table that the command wrote.
+    parts = {row["name"]: amp.Part(**dict(row, nodes=tuple(row["nodes"]))) for row in data["devices"]}
+    return amp.Design(data["spec"], parts, data["values"])
+
+
+@pytest.fixture(scope="module")
+def sized(tables, tmp_path_factory):
+    """Size bb_buffer once through the command into its own build folder."""
+    build = tmp_path_factory.mktemp("sized")
+
+    # Copy the session's 27 °C tables and fit the other temperatures
+    for device in fit.DEVICES:
+        for corner in fit.CORNERS:
+            source, target = fit.table_path(tables, device, corner, 27), fit.table_path(build, device, corner, 27)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+    missing = [(device, corner, temp) for device in fit.DEVICES for corner in fit.CORNERS
+               for temp in fit.TEMPERATURES if not fit.table_path(build, device, corner, temp).is_file()]
+    print("\nsizing: fitting %d tables into %s" % (len(missing), build), flush=True)
+    fit.fit_tables(missing, build=build)
+
+    # Sizing, predictions and outputs
+    print("sizing: troic size amp %s --build %s" % (SPEC, build), flush=True)
+    assert cli.main(["size", "amp", str(SPEC), "--build", str(build)]) == 0
+    data = json.loads((build / "size" / "bb_buffer.json").read_text())
+    return Sized(build, data, design_from_table(data), [point_from_row(row) for row in data["predicted"]],
+                 predict.Tables(build, "mos_tt", 27.0, say),
+                 passives.resistor_table(build, data["spec"]["resistors"]["width"], predict.TEMPERATURES))
+
+
+def spec_copy(folder, old, new):
+    # Write a copy of the bb_buffer specification with one piece of text changed.
+    text = SPEC.read_text()
+    assert old in text, "the specification holds no %r" % old
+    path = Path(folder) / "bb_buffer.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def written(build):
+    # List the files under a build folder.
+    return sorted(str(path.relative_to(build)) for path in Path(build).rglob("*") if path.is_file())
+
+
+def saturation_by_rule(tables, part, current):
+    # Work out VDSsat = UT·(2·sqrt(IC + 0.25) + 3) as a hand calculation does.
+    thermal = BOLTZMANN * (tables.temp + ZERO_CELSIUS) / CHARGE
+    return thermal * (2.0 * math.sqrt(tables.ic(part, current) + 0.25) + 3.0)
+
+
+def summing_currents(point):
+    # Return the currents of MP4 and MP6 at a predicted point.
+    top = point.currents["summing"] / 2
+    return top, top - point.nodes["split"] * point.currents["input tail"] / 2
+
+
+# Headroom
+
+def test_output_stack_margin_is_vsg_less_two_saturation_voltages(sized):
+    point, tables, parts = sized.point(), sized.tables, sized.design.parts
+    top, control = summing_currents(point)
+    saturation_top = tables.saturation(parts["MP4"], top)
+    saturation_cascode = tables.saturation(parts["MP6"], control)
+    source_gate = tables.gate(parts["MPOUT"], point.currents["output"])
+    recomputed = source_gate - saturation_top - saturation_cascode
+    print("\nMP4 %.3f uA: VDSsat %.2f mV (rule %.2f mV); MP6 %.3f uA: VDSsat %.2f mV (rule %.2f mV)" % (
+        top * 1e6, saturation_top * 1e3, saturation_by_rule(tables, parts["MP4"], top) * 1e3, control * 1e6,
+        saturation_cascode * 1e3, saturation_by_rule(tables, parts["MP6"], control) * 1e3))
+    print("VSG(MPOUT) %.2f mV; margin %.3f mV predicted, %.3f mV recomputed" % (
+        source_gate * 1e3, point.margins[STACK_A] * 1e3, recomputed * 1e3))
+    assert saturation_top == pytest.approx(saturation_by_rule(tables, parts["MP4"], top), rel=1e-9)
+    assert saturation_cascode == pytest.approx(saturation_by_rule(tables, parts["MP6"], control), rel=1e-9)
+    assert point.vdd - point.nodes["A"] == pytest.approx(source_gate, abs=1e-6)
+    assert point.margins[STACK_A] == pytest.approx(recomputed, abs=1e-6)
+
+
+def test_a_stack_one_millivolt_past_its_limit_is_refused_and_one_inside_passes(sized):
+    point, tables, parts = sized.point(), sized.tables, sized.design.parts
+    top, control = summing_currents(point)
+    # Find the smallest VSG of MPOUT that keeps MP4 and MP6 saturated
+    limit = tables.saturation(parts["MP4"], top) + tables.saturation(parts["MP6"], control)
+    print("\nsmallest VSG(MPOUT) at tt, 27 °C: %.2f mV" % (limit * 1e3))
+    margins = {}
+    for offset in (-1e-3, 1e-3):
+        source_gate = limit + offset
+        margins[offset] = source_gate - tables.saturation(parts["MP4"], top) - tables.saturation(parts["MP6"], control)
+        print("VSG %.2f mV gives a margin of %+.3f mV" % (source_gate * 1e3, margins[offset] * 1e3))
+    assert margins[-1e-3] < 0 < margins[1e-3]
+
+    # Refuse the stack past its limit
+    past = dataclasses.replace(point, margins=dict(point.margins, **{STACK_A: margins[-1e-3]}))
+    with pytest.raises(predict.PredictionError, match=re.escape("at tt, 27 °C: %s is -1 mV" % STACK_A)):
+        predict.check([past])
+
+    # Pass the stack inside its limit
+    inside = dataclasses.replace(point, margins=dict(point.margins, **{STACK_A: margins[1e-3]}))
+    predict.check([inside])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: MN3 and MN4 run below their VDSsat at every corner by design; "
+                                      "the troic architecture, section Offset budget, asks for their VDS to be equal "
+                                      "with MN5 and MN6 saturated, not for their saturation")
+def test_the_bottom_mirror_stays_saturated_at_every_corner(sized):
+    # The B and D5 rows take the VDS of MN4 and MN3, and no row holds their own VDSsat.
+    parts = sized.design.parts
+    libraries = {corner[0]: corner[1] for corner in predict.CORNERS}
+    margins = {}
+    print()
+    for point in sized.points:
+        tables = predict.Tables(sized.build, libraries[point.corner], point.temp, say)
+        tail = point.currents["input tail"]
+        nmos_tail = point.nodes["split"] * tail
+        mirror = point.currents["summing"] / 2 - nmos_tail / 2 + (tail - nmos_tail) / 2
+        saturation = saturation_by_rule(tables, parts["MN3"], mirror)
+        margins[(point.corner, point.temp)] = point.nodes["VDS(MN3)"] - saturation
+        print("%s, %g °C: MN3 at %.3f uA, VDS %.1f mV, VDSsat %.1f mV, margin %+.1f mV" % (
+            point.corner, point.temp, mirror * 1e6, point.nodes["VDS(MN3)"] * 1e3, saturation * 1e3,
+            margins[(point.corner, point.temp)] * 1e3))
+    worst = min(margins, key=margins.get)
+    assert margins[worst] >= 0, "MN3 leaves saturation at %s, %g °C" % worst
+
+
+# Total current
+
+def total_point(corner, temp, total):
+    # Make a point whose currents add up to a total.
+    return predict.Point(corner, temp, 1.2, currents={"core": 0.5e-6, "output": total - 0.5e-6})
+
+
+def test_a_total_just_above_the_limit_is_refused():
+    points = [total_point("tt", 27.0, 13.0e-6), total_point("ss", -40.0, 14.01e-6)]
+    print("\ntotals %s uA against %g uA" % (", ".join("%.2f" % (point.total * 1e6) for point in points),
+                                          predict.TOTAL_LIMIT * 1e6))
+    with pytest.raises(predict.PredictionError, match=re.escape("14.01 uA at ss, -40 °C exceeds 14 uA")):
+        predict.check(points)
+
+
+def test_a_total_just_below_the_limit_passes():
+    points = [total_point("tt", 27.0, 13.0e-6), total_point("ff", 85.0, 13.99e-6)]
+    print("\ntotals %s uA against %g uA" % (", ".join("%.2f" % (point.total * 1e6) for point in points),
+                                          predict.TOTAL_LIMIT * 1e6))
+    predict.check(points)
+
+
+def test_the_command_refuses_a_design_over_the_total_and_writes_nothing(sized, tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "size").mkdir(parents=True)
+    (build / "lut").symlink_to(sized.build / "lut", target_is_directory=True)
+    for path in (sized.build / "size").glob("rppd_*.json"):
+        shutil.copyfile(path, build / "size" / path.name)
+    # Raise the quiescent current so that the worst corner draws over 14 uA
+    spec = spec_copy(tmp_path, "quiescent = 4.3e-6", "quiescent = 5.5e-6")
+    status = cli.main(["size", "amp", str(spec), "--build", str(build)])
+    error = capsys.readouterr().err
+    print("\nexit %d: %s" % (status, error.strip()))
+    assert status == 1
+    assert re.search(r"troic: error: .*(negative headroom|total current of [\d.]+ uA) at (tt|ss|ff|sf|fs), "
+                     r"(-40|27|85) °C", error)
+    for name in OUTPUTS:
+        assert not (build / name).exists(), name
+    assert not list(build.rglob("*.part"))
+
+
+# Specification file
+
+SPEC_FAULTS = {
+    "missing file": (None, None, r"bb_buffer\.toml does not exist"),
+    "malformed": ("[supply]", "[supply", r"cannot be read"),
+    "unknown section": ("[resistors]", "[extra]\nvalue = 1\n\n[resistors]", r"unknown sections extra"),
+    "missing section": ("[resistors]\nwidth = 0.5e-6\n", "", r"lacks the section \[resistors\]"),
+    "missing key": ("startup_leak = 50e-9\n", "", r"lacks startup_leak in \[bias\]"),
+    "unknown key": ("[load]\n", "[load]\ngain = 3\n", r"unknown keys gain in \[load\]"),
+    "negative": ("current = 250e-9", "current = -250e-9", r"\[bias\] current = -2\.5e-07 is not a positive number"),
+    "zero": ("capacitance = 10e-12", "capacitance = 0", r"\[load\] capacitance = 0 is not a positive number"),
+    "fractional core ratio": ("core_ratio = 4\n", "core_ratio = 4.5\n", r"\[bias\] core_ratio = 4\.5 must be a whole"),
+    "unknown device": ('nmos = "sg13_lv_nmos"', 'nmos = "nokit"', r"\[devices\] nmos = 'nokit' is no NMOS device"),
+}
+
+
+@pytest.mark.parametrize("fault", SPEC_FAULTS)
+def test_a_faulty_specification_is_refused(fault, tmp_path, capsys):
+    old, new, message = SPEC_FAULTS[fault]
+    spec = tmp_path / "bb_buffer.toml" if old is None else spec_copy(tmp_path, old, new)
+    # Read it directly
+    with pytest.raises(SpecError, match=message):
+        read_spec(spec)
+
+    # Run it through the command
+    build = tmp_path / "build"
+    status = cli.main(["size", "amp", str(spec), "--build", str(build)])
+    error = capsys.readouterr().err
+    print("\n%s: exit %d: %s" % (fault, status, error.strip()))
+    assert status == 1
+    assert error.startswith("troic: error: ") and re.search(message, error)
+    assert written(build) == []
+
+
+# Missing kit
+
+def test_a_table_that_cannot_be_fitted_stops_the_command(tmp_path, monkeypatch, capsys):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    build = tmp_path / "build"
+    build.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    status = cli.main(["size", "amp", str(SPEC), "--build", str(build)])
+    error = capsys.readouterr().err
+    print("\nexit %d: %s" % (status, error.strip()))
+    assert status == 1
+    assert "troic: error: " in error and spice.KIT in error and str(kit) in error
+    assert written(build) == []
+
+
+# Simulated operating point
+
+def test_the_core_current_matches_ngspice(sized, tmp_path):
+    parts = sized.design.parts
+    ohms = passives.resistance(sized.resistors, "res_typ", 27.0, parts["RB"].l)
+    predicted = predict.core_current(sized.tables, parts, ohms)
+    # Build a deck of the core and its start-up alone
+    lines = ["* sizing test: bb_buffer core at tt, 27 C"] + TYPICAL_CORNER + [".subckt core VDD VSS"]
+    for name in CORE:
+        lines += netlist.part_lines(parts[name])
+    lines += [".ends core", "xcore vdd 0 core", "vdd vdd 0 %g" % sized.design.spec["supply"]["vdd"],
+              ".control", "op", "let ib = @n.xcore.xmb1.nsg13_lv_nmos[ids]", "settype notype ib",
+              "write %s ib" % spice.RAW, ".endc", ".end", ""]
+    simulated = float(spice.run("\n".join(lines), tmp_path / "core", rows=1)["ib"][0])
+    print("\nIB: predicted %.2f nA (device table %.2f nA), ngspice %.2f nA, error %+.2f %%" % (
+        predicted * 1e9, sized.point().nodes["IB"] * 1e9, simulated * 1e9, (predicted / simulated - 1) * 100))
+    assert predicted == pytest.approx(sized.point().nodes["IB"], rel=1e-6)
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+def test_the_total_current_matches_the_op_bench(sized, tmp_path):
+    cells = sized.build / "cells"
+    vdd = sized.design.spec["supply"]["vdd"]
+    predicted = sized.point().total
+    # Build the follower of benches/op.sp on the written netlists
+    lines = ["* sizing test: bb_buffer follower at mid-supply, tt, 27 C"] + TYPICAL_CORNER
+    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
+                                                          "input_quad_p.spice")]
+    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % vdd, "vinp inp 0 %g" % (vdd / 2),
+              "rload out mid %g" % sized.design.spec["load"]["resistance"],
+              "cload out mid %g" % sized.design.spec["load"]["capacitance"], "vmid mid 0 %g" % (vdd / 2),
+              ".control", "op", "let iq = -i(vdd)", "let out = v(out)", "settype notype iq out",
+              "write %s iq out" % spice.RAW, ".endc", ".end", ""]
+    vectors = spice.run("\n".join(lines), tmp_path / "op", rows=1)
+    simulated = float(vectors["iq"][0])
+    print("\nIq: predicted %.3f uA, op bench %.3f uA, error %+.2f %%; OUT at %.4f V" % (
+        predicted * 1e6, simulated * 1e6, (predicted / simulated - 1) * 100, vectors["out"][0]))
+    assert predicted == pytest.approx(simulated, rel=0.10)
+
+
+# Written netlist and device table
+
+def test_the_netlists_hold_only_kit_devices(sized):
+    rows = {row["name"]: row for row in sized.data["devices"]}
+    named = set()
+    for cell in ("bb_buffer", "input_quad_n", "input_quad_p"):
+        lines = (sized.build / "cells" / ("%s.spice" % cell)).read_text().splitlines()
+        print("\n%s: %s / %s" % (cell, lines[0], lines[1]), end="")
+        assert lines[0].startswith("* %s:" % cell)
+        assert lines[1].startswith("* Written by `troic size amp ")
+        for line in lines:
+            if not line.strip() or line.startswith("*") or line.split()[0].lower() in (".subckt", ".ends"):
+                continue
+            assert line.startswith("X"), line
+            cells = [token for token in line.split()[1:] if "=" not in token]
+            assert cells[-1] in KIT_CELLS, line
+            # Take a series stack's element back to its part
+            name = line.split()[0][1:]
+            if name not in rows and name.rsplit("_", 1)[0] in rows:
+                name = name.rsplit("_", 1)[0]
+                assert rows[name]["series"] > 1, line
+            if cells[-1] not in netlist.QUADS:
+                named.add(name)
+    print()
+    assert named == set(rows)
+
+
+def test_the_device_table_holds_every_part_within_the_kit_sizes(sized):
+    rows = sized.data["devices"]
+    assert set(row["name"] for row in rows) == set(sized.design.parts)
+    for row in rows:
+        assert row["w"] > 0 and row["l"] > 0, row["name"]
+    devices = [row for row in rows if row["kind"] in ("nmos", "pmos")]
+    fingers = [row["w"] / row["fingers"] for row in devices]
+    longest = max(devices, key=lambda row: row["l"] * row["series"])
+    print("\n%d MOS: finger widths %.3f to %.3f um; longest %s, %d x %.1f um" % (
+        len(devices), min(fingers) * 1e6, max(fingers) * 1e6, longest["name"], longest["series"],
+        longest["l"] * 1e6))
+    for row in devices:
+        assert 0.15e-6 - 1e-12 <= row["w"] / row["fingers"] <= 10e-6 + 1e-12, row["name"]
+        assert row["l"] <= 10e-6 + 1e-12, row["name"]
+        if row["l"] * row["series"] > 10e-6 + 1e-12:
+            assert row["series"] > 1, row["name"]
+
+
+# Class-AB design point
+
+def test_the_report_prints_the_ratio_twenty_design_point(sized):
+    report = (sized.build / "size" / "bb_buffer.md").read_text()
+    quiescent = sized.design.spec["output"]["quiescent"]
+    theta = classab.theta_for_ratio(20)
+    angle = re.search(r"\| Θ for a peak of 20 times the quiescent current \| ([\d.]+) rad \|", report)
+    peak = re.search(r"\| IDmax \| ([\d.]+) uA \|", report)
+    print("\nΘ %.6f rad, report %s rad; IDmax in the report %s uA, 20 x %.2f uA = %.1f uA" % (
+        theta, angle and angle.group(1), peak and peak.group(1), quiescent * 1e6, 20 * quiescent * 1e6))
+    assert sized.design.spec["output"]["peak_ratio"] == 20
+    assert theta == pytest.approx(1.6235, abs=5e-5)
+    assert angle and angle.group(1) == "1.6235"
+    assert peak and float(peak.group(1)) == pytest.approx(20 * quiescent * 1e6, abs=0.05)
+    assert sized.design.values["classab"]["idmax"] == pytest.approx(20 * quiescent, rel=1e-12)
+
+
+def test_a_margin_that_is_not_a_number_is_refused():
+    point = total_point("tt", 27.0, 9e-6)
+    point.margins = {"A: MPOUT VSG over MP4 and MP6": float("nan")}
+    with pytest.raises(predict.PredictionError, match="A: MPOUT"):
+        predict.check([point])
+
+
+def test_a_total_that_is_not_a_number_is_refused():
+    point = total_point("tt", 27.0, float("nan"))
+    with pytest.raises(predict.PredictionError, match="total"):
+        predict.check([point])

@@ -1,0 +1,331 @@
+# Sizing of bb_buffer
+
+`troic size` turns a specification file into the device table, the schematic netlists and a sizing report of bb_buffer. It sizes every device by its inversion coefficient IC from the fitted tables of tt, 27 °C, and it then predicts the operating point at the 15 corner-temperatures of the specification from the tables of each corner and temperature. The op bench of the sign-off run measures the same circuit in ngspice. The troic architecture, sections Flow and bb_buffer, gives the plan behind both.
+
+## Running the sizing
+
+You size bb_buffer with one command.
+
+```
+troic size amp specs/bb_buffer.toml
+```
+
+`make size` runs the same command, after `make fit` when the fit is missing or older than its sources. It runs again whenever the specification file or a source file of the sizing changes.
+
+| Option | Description |
+|---|---|
+| `amp` | the circuit, bb_buffer, the only one so far |
+| `SPEC` | the specification file |
+| `--build` | build folder, `build` by default |
+
+troic reads the specification file and the lookup tables of both devices at the five corners and three temperatures under `build/lut`. It fits a table that is missing, as `troic fit` would, so a first run in a fresh clone takes the time of the fit. It also characterizes the kit's rppd at every resistor corner and temperature in ngspice and keeps the result in `build/size/rppd_0.5u.json`, with the decks in `build/size/runs`.
+
+| File | Contents |
+|---|---|
+| `build/size/bb_buffer.json` | the device table, the specification, the design values and every predicted point at 1.2 V and 1.0 V |
+| `build/size/bb_buffer.md` | the sizing report, with the tables that this page quotes |
+| `build/cells/bb_buffer.spice` | the top level as kit devices, with the input pairs as instances of the quads |
+| `build/cells/input_quad_n.spice`, `build/cells/input_quad_p.spice` | the two input quads |
+
+The command prints one line per stage and ends with the worst predicted total and the smallest headroom margin. The netlists under `cells/` are the committed copies. When the design changes, you copy `build/cells/*.spice` to `cells/` and commit them, because signoff's rebuilt check fails while the two differ.
+
+### Refusals
+
+troic refuses a design when a headroom margin at 1.2 V is negative at any of the 15 points, or when the predicted total supply current at any point exceeds 14 uA. The limit keeps 1 uA of the specification's 15 uA for the error of the prediction. It then prints `troic: error:` with the offending point and figure, exits with status 1 and writes no file. The files of a run are written beside their places first and moved only when every one of them is made, so a failed run also leaves the previous outputs as they were.
+
+These refusals come from `troic size amp` on a copy of `specs/bb_buffer.toml` with one key changed.
+
+| Key changed | What you get |
+|---|---|
+| `[output] quiescent = 5e-6` | The predicted total passes the limit at ff and fs, 85 °C, and troic prints `the predicted total current of ... uA at ...` with one of them |
+| `[summing] mirror_ic = 2.0` | `negative headroom at tt, 85 °C: D5: MN3 VGS over MN3 and MN5 is -73 mV` |
+
+At the stretch supply of 1.0 V troic prints the margins and refuses nothing.
+
+### Errors
+
+troic prints each error as `troic: error: ...` and exits with status 1. A faulty specification file stops the command before it writes anything.
+
+| Cause | What you get |
+|---|---|
+| The specification file does not exist | `the specification file ... does not exist` |
+| A file that is not valid TOML | `the specification file ... cannot be read:` with the parser's message and line |
+| A missing section or key | `... lacks the section [resistors]`, or `... lacks zero_ratio in [compensation]` |
+| An unknown section or key | `... holds unknown sections ...`, or `... holds unknown keys gain in [load]` |
+| A value that is not a positive number | `[input] tail = -1e-06 is not a positive number` |
+| A fractional `core_ratio` or `nmos_replica_series` | `... must be a whole number` |
+| A device the fit does not know, such as nokit | `[devices] nmos = 'nokit' is no NMOS device the fit knows (sg13_lv_nmos, sg13_lv_pmos)` |
+| A table that cannot be fitted, such as with the kit missing under `PDK_ROOT` | the error of the fit, naming the missing kit file |
+| A length, IC or finger width outside the fit | `L = 12 um is outside the range 0.13 um to 10 um`, and likewise for IC and finger width |
+| A branch current that is no whole number of the unit | `... is no whole number of the ... A unit` |
+| A corner with no operating point in the fitted model | `no operating point at` the corner, temperature and supply, with the reason |
+| No width of the class-AB control that gives the quiescent current | `no width of the class-AB control gives ... A of output current at tt, 27 °C` |
+
+## Specification file
+
+`specs/bb_buffer.toml` holds the design inputs, with currents at tt, 27 °C and lengths and widths in metres. The limits of the specification live in the locked sign-off file and are not repeated. Every key must be present with a positive number, and troic refuses unknown keys.
+
+| Section | Keys | What they set |
+|---|---|---|
+| top level | `name` | the block's name, a plain identifier, used for every output file |
+| `[devices]` | `nmos`, `pmos` | the kit devices, which must be sg13_lv_nmos and sg13_lv_pmos |
+| `[supply]` | `vdd`, `stretch` | the supply that the refusals judge, and the stretch supply that is printed only |
+| `[load]` | `resistance`, `capacitance` | the load, of which the output pole takes the capacitance |
+| `[bias]` | `current`, `core_ic`, `core_ratio`, `core_length`, `cascode_ic`, `cascode_length`, `unit_ic`, `unit_length`, `startup_leak`, `startup_length` | the unit current IB, the constant-gm core and its cascodes, the PMOS unit that copies IB to every branch, and the start-up pull-up |
+| `[input]` | `tail`, `nmos_length`, `nmos_area`, `pmos_length`, `pmos_area`, `switch_ratio`, `tail_mirror_ic`, `tail_mirror_length` | the tail current, the gate area of each pair device, the width of the switch over a pair device and the NMOS tail mirror |
+| `[summing]` | `top_current`, `top_cascode_ic`, `top_cascode_length`, `mirror_ic`, `mirror_area`, `bottom_cascode_ic`, `bottom_cascode_length` | the top sources, the PMOS and NMOS cascodes and the bottom mirror |
+| `[output]` | `quiescent`, `peak_ratio`, `pmos_ic`, `pmos_length`, `nmos_ic`, `nmos_length`, `nmos_replica_series`, `control_ic`, `control_length`, `stack_current` | the output quiescent current, the ratio of peak to quiescent current, the output devices, the class-AB control and the current of the class-AB stacks, which must equal IB |
+| `[compensation]` | `capacitance`, `zero_ratio` | CC of each side and RZ over RB |
+| `[references]` | `cascode_n_ratio`, `cascode_p_ratio`, `switch_ratio` | RCN, RCP and RSW over RB |
+| `[resistors]` | `width` | the width of every rppd resistor |
+
+## Circuit
+
+bb_buffer is a two-stage amplifier with a rail-to-rail input and a class-AB output, as the troic architecture, section Topology, draws it. Node names are those of the netlist.
+
+| Group | Devices | Nodes | Operation |
+|---|---|---|---|
+| Core | MB1, MB2 with RB in its source, cascodes MB1C and MB2C, PMOS mirror MB3 and MB4 | VBP, N1, X1, X2, NS | MB1 (one unit) and MB2 (four units) force VGS(MB1) = VGS(MB2) + IB·RB, which sets IB. MB3 is the diode whose gate VBP drives every PMOS unit copy |
+| Start-up | MS1, MS2, MS3 | SU | MS2, a series stack of PMOS with gates at VSS, pulls SU up. MS1 then pulls VBP down until the core runs and MS3, a copy of MB1, pulls SU down |
+| References | MBN, RCN, MNR (VCN), MPR, RCP, MSP (VCP), MPOR, MPABR, MSABP (VABP), MBABN, MNABR, MNOR (VABN), RSW, MPSWR, MSSW (VSW) | VCN, RN, VCP, RP, VABP, P1, VABN, N2, VSW, W1 | VCN is VGS of MNR, a replica of MN6, plus IB·RCN. VCP is VDD less VSG of MPR, a replica of MP6, less IB·RCP. VABP and VABN are the diode stacks of the two translinear loops. VSW is VDD less IB·RSW less VSG of MPSWR, a replica of MPSW. MNR also serves as the NMOS sink reference, and MSP, MSABP and MSSW copy it |
+| Input pairs and switch | MPT, MP1, MP2 (quad input_quad_p), MPSW, MN7, MNT, MN1, MN2 (quad input_quad_n) | TP, SW, TN | MPT feeds the PMOS pair and the switch MPSW at TP. As the common mode rises past VSW, MPSW steers the tail into MN7, which MNT mirrors into the NMOS pair's tail TN |
+| Summing circuit | MP3, MP4, MP5, MP6, MN3, MN4, MN5, MN6, floating source MPF and MNF | TL, TR, FL, BL, BR, D5, A, B | The NMOS pair folds into TL and TR under the top sources MP3 and MP4, and the PMOS pair into BL and BR over the bottom mirror MN3 and MN4. MN3 takes its gate D5 from the drain of its cascode MN5. MPF and MNF, between FL and D5, match the class-AB control in the mirror's input branch |
+| Class-AB control | MPAB, MNAB | A, B | MPAB (gate VABP, in its own well tied to A) and MNAB (gate VABN) lie in parallel between A and B. With the VABP and VABN stacks they form the two translinear loops that set the output quiescent current |
+| Output | MPOUT, MNOUT | OUT | common-source devices with their gates at A and B |
+| Miller compensation | CC1 and RZ1, CC2 and RZ2 | Z1, Z2 | CC1 runs from OUT to Z1 and RZ1 from Z1 to A. CC2 and RZ2 do the same to B |
+
+## How each group is sized
+
+Every MOS is sized with `width_for` of the tt, 27 °C table from a target IC, a current and a length. `width_for` returns the width with its finger count, keeps every finger at 10 um or less and refuses a length, IC or finger width outside the fit. A device that copies a unit current is built as a whole number of the unit's fingers at the unit's finger width, so that a mirror matches finger for finger. A replica takes the finger width and length of its main device.
+
+| Group | Rule |
+|---|---|
+| Core | MB1 and MB1C at the core and cascode IC for IB, MB2 and MB2C four copies of them. troic solves VGS(MB1) = VGS(MB2, VSB = VNS) + VNS with the fitted model, body effect included, and takes RB = VNS/IB. VNS comes out at 43.5 mV |
+| PMOS units | MB3, MB4, MBN and MBABN one unit, MPT, MP3 and MP4 four units each |
+| Start-up | MS2 is a stack of 0.15 um PMOS at `startup_length`. Its current at VSG = VDD lies past the fit's IC range, so troic estimates it from the square law with the fitted n, VT0 and IS and takes as many in series as give `startup_leak`. MS3 has the size of MB1. MS1 is one finger with W = L/20 |
+| References | MNR at the bottom cascode IC and length, MPR at the top cascode IC and length. MN5 and MN6 are three copies of MNR, and MP5 and MP6 three copies of MPR, because the cascodes carry the top current less a quarter of the tail. RCN, RCP and RSW are their ratios times RB |
+| Input | Each pair device has its gate area at its length, drawn as four fingers for the quads. MPSW has `switch_ratio` times the fingers of a PMOS pair device, and MPSWR a quarter of MPSW's fingers. MN7 and MNT are sized at the tail mirror IC for the whole tail |
+| Summing | MP3 and MP4 are units. MN3 and MN4 take the mirror IC at the top current, with the length that gives `mirror_area`, held to the fit's 10 um |
+| Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 17 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into the same number of fingers, and MNOR is a stack of `nmos_replica_series` such fingers, here one. MPABR and MNABR take the control IC and length |
+| Class-AB control | Each control device is first sized so that its translinear loop idles the output device at the quiescent current with half of the class-AB current. troic then scales the widths of MPAB, MNAB, MPF and MNF by one factor until the prediction of the whole circuit at tt, 27 °C gives an output current of 4.3 uA |
+| Compensation | CC1 and CC2 are square cap_cmim plates at the given capacitance. RZ1 and RZ2 are `zero_ratio` times RB |
+
+Every rppd has the length that gives its resistance at res_typ and 27 °C. The sizing report also prints the class-AB design point. From the peak ratio of 20 troic takes Θ = arccos(−1/(r − 1)) = 1.6235 rad, as the page on the class-AB conduction angle describes.
+
+### Departures from the troic architecture
+
+The design departs from the troic architecture, sections Topology, Headroom and Offset budget, in the values below. Where a reason names a refusal or a margin, it comes from `troic size amp` on a copy of `specs/bb_buffer.toml` with the one key changed that the row names.
+
+| Item | Architecture | This design | Reason |
+|---|---|---|---|
+| MB1 | IC ≈ 0.1, RB ≈ 159 kΩ | IC 0.3 (`[bias] core_ic`), with a larger RB | A higher IC raises the gate voltage of MB1, which sets the drain of MB2 through the cascodes, and keeps MB2 out of triode at 85 °C |
+| MN3, MN4 | IC ≈ 0.7 | IC 7 (`[summing] mirror_ic`), below VDSsat at equal VDS | The gate voltage of MN3 must hold both its own VDS and the VDSsat of MN5. At IC 7 it does, so MN5 and MN6 stay saturated. With `mirror_ic = 2.0` troic refuses the design, as the table of refusals shows |
+| Gate area of MN3, MN4 | W·L ≈ 110 um² | 17.9 um² each | `mirror_area` asks for 110 um², but at IC 7 that needs a length past the fit's 10 um, so troic holds L at 10 um |
+| VCN | VGS of a replica of MN6 plus IB·RCN, RCN ≈ 3.7·RB | the same with RCN = 2.6·RB (`[references] cascode_n_ratio`) | A lower VCN lowers the VDS of MN3 and MN4 and leaves the room to MN5. With 3.7 troic refuses the design at D5, −3 mV at tt, 85 °C |
+| NMOS sink reference | a PMOS unit into a long NMOS diode of its own | MNR, the VCN replica | The design saves the current of a separate branch |
+| MNOUT | series-stack replica at 20:1 | L = 3 um (`[output] nmos_length`) in 17 fingers of 0.16 um, MNOR one finger (`nmos_replica_series = 1`) | At L = 2 um the fingers would be 0.11 um, under the fit's 0.15 um. A stack of four in series would be 12 um long, past the fit's 10 um. troic refuses both |
+| MPOUT | IC ≈ 2 | IC 3 (`[output] pmos_ic`) | A higher IC gives MPOUT more VSG and less gate area, which leaves more headroom at node A and puts the RZ pole at A higher |
+| RSW | ≈ 6·RB | 4.9·RB (`[references] switch_ratio`) | With 6·RB troic refuses the design at D5, −10 mV at ff, 85 °C |
+| Cascodes | no IC given | MB1C, MB2C, MN5 and MN6 at IC 0.3, MP5 and MP6 at IC 0.5 | Low IC keeps each cascode's VDSsat near the weak-inversion 4·UT. With MN5 and MN6 at IC 0.5 the smallest margin falls to +1 mV |
+
+## Predictions
+
+`troic size` works out the operating point at each of the five corners at −40, 27 and 85 °C from that corner's own tables, with rppd at the resistor corner and cap_cmim at the capacitor corner that the specification pairs with it. It fits a missing table first.
+
+The fit holds each device at |VDS| = 0.6 V. A device at another VDS gets its current scaled by 1 + (gds/ID)·(VDS − 0.6 V), which moves its VGS at a fixed current by (0.6 V − VDS)·gds/gm. Under 0.6 V troic also takes off the EKV reverse current, the forward current seen from the drain at VGS − VDS and VSB + VDS. The reverse current matters only where VDS is under about VDSsat, that is in triode, as for MN3 and MN4. A diode takes its own VGS as its VDS. Body effect enters through the VSB of every device whose source is off its bulk.
+
+| Quantity | How troic predicts it |
+|---|---|
+| IB | the core balance VGS(MB1) = VGS(MB2, VSB = IB·RB) + IB·RB, with the drain of MB2 set by the cascodes, solved for IB |
+| Branch currents | each PMOS copy at its own drain voltage against MB3, each NMOS sink at its own drain voltage against MNR |
+| References | VCN, VCP, VABP, VABN and VSW, each settled with the current of its sink at its own voltage |
+| Tail split at mid-supply | the tail node TP where the PMOS pair and MPSW together carry MPT's current, with the current of MPSW mirrored by MN7 and MNT into the NMOS pair |
+| Summing currents | the top sources at their drain voltage, the cascode current as the top current less half the NMOS tail, and the current of MN3 and MN4 with half the PMOS tail added |
+| Output quiescent current | the two translinear loops solved together. The class-AB current splits between MPAB and MNAB at the share where both loops give the same output current |
+| Headroom | seven stacks, each with VDSsat = UT·(2·sqrt(IC + 0.25) + 3) of every device at its current and the IS of that corner |
+| Small-signal figures | gm of both pairs at their share of the tail, GBW = gm_in/(2π·(CC1 + CC2)), the output pole gm_out/(2π·CL), the zero 1/(2π·CC·(RZ − 1/gm_out)), and the RZ poles 1/(2π·RZ·C) with C = 2/3·Cox·W·L of MPOUT and MNOUT |
+
+The total supply current adds the core's two branches, the start-up leak, the five reference branches, the tail, the two top sources and the output.
+
+## Results at tt, 27 °C
+
+These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote, `build/size/bb_buffer.md`.
+
+### Devices
+
+ID is the design current at tt, 27 °C. MS2 lies past the fit's IC range, so its IC is the square-law estimate and the report gives no gm/ID for it.
+
+| Device | Type | W (um) | L (um) | Fingers | Series | ID (uA) | IC | gm/ID (1/V) |
+|---|---|---|---|---|---|---|---|---|
+| MB3 | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
+| MB4 | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
+| MB1C | NMOS | 4.200 | 4.00 | 1 | 1 | 0.250 | 0.3 | 25.8 |
+| MB2C | NMOS | 16.800 | 4.00 | 4 | 1 | 0.250 | 0.0749 | 29.9 |
+| MB1 | NMOS | 4.200 | 4.00 | 1 | 1 | 0.250 | 0.3 | 25.8 |
+| MB2 | NMOS | 16.800 | 4.00 | 4 | 1 | 0.250 | 0.0749 | 29.9 |
+| MS2 | PMOS | 0.150 | 10.00 | 1 | 16 | 0.049 | 196 | n/a |
+| MS3 | NMOS | 4.200 | 4.00 | 1 | 1 | 0.049 | 0.0588 | 30.3 |
+| MS1 | NMOS | 0.500 | 10.00 | 1 | 1 | 0.000 | 2.58e-05 | 31.8 |
+| MBN | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
+| MNR | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
+| MPR | PMOS | 4.820 | 2.00 | 1 | 1 | 0.250 | 0.5 | 23.4 |
+| MSP | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
+| MPOR | PMOS | 0.310 | 1.00 | 1 | 1 | 0.250 | 3.02 | 13.5 |
+| MPABR | PMOS | 1.080 | 1.00 | 1 | 1 | 0.250 | 1 | 19.6 |
+| MSABP | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
+| MBABN | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
+| MNABR | NMOS | 0.340 | 1.00 | 1 | 1 | 0.250 | 1.01 | 19.7 |
+| MNOR | NMOS | 0.160 | 3.00 | 1 | 1 | 0.250 | 6.56 | 10.5 |
+| MPSWR | PMOS | 12.500 | 1.00 | 2 | 1 | 0.250 | 0.0962 | 29.5 |
+| MSSW | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
+| MPT | PMOS | 13.200 | 5.50 | 4 | 1 | 1.000 | 2 | 15.9 |
+| MP1 | PMOS | 25.000 | 1.00 | 4 | 1 | 0.250 | 0.0481 | 30.7 |
+| MP2 | PMOS | 25.000 | 1.00 | 4 | 1 | 0.250 | 0.0481 | 30.7 |
+| MN1 | NMOS | 12.500 | 2.00 | 4 | 1 | 0.250 | 0.0514 | 30.5 |
+| MN2 | NMOS | 12.500 | 2.00 | 4 | 1 | 0.250 | 0.0514 | 30.5 |
+| MPSW | PMOS | 50.000 | 1.00 | 8 | 1 | 0.500 | 0.0481 | 30.7 |
+| MN7 | NMOS | 5.030 | 4.00 | 1 | 1 | 0.500 | 0.5 | 23.5 |
+| MNT | NMOS | 5.030 | 4.00 | 1 | 1 | 0.500 | 0.5 | 23.5 |
+| MP3 | PMOS | 13.200 | 5.50 | 4 | 1 | 1.000 | 2 | 15.9 |
+| MP4 | PMOS | 13.200 | 5.50 | 4 | 1 | 1.000 | 2 | 15.9 |
+| MP5 | PMOS | 14.460 | 2.00 | 3 | 1 | 0.750 | 0.5 | 23.4 |
+| MP6 | PMOS | 14.460 | 2.00 | 3 | 1 | 0.750 | 0.5 | 23.4 |
+| MN3 | NMOS | 1.790 | 10.00 | 1 | 1 | 1.000 | 6.98 | 10.0 |
+| MN4 | NMOS | 1.790 | 10.00 | 1 | 1 | 1.000 | 6.98 | 10.0 |
+| MN5 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
+| MN6 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
+| MPAB | PMOS | 1.300 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.7 |
+| MNAB | NMOS | 0.390 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.8 |
+| MPF | PMOS | 1.300 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.7 |
+| MNF | NMOS | 0.390 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.8 |
+| MPOUT | PMOS | 5.270 | 1.00 | 17 | 1 | 4.300 | 3.06 | 13.5 |
+| MNOUT | NMOS | 2.720 | 3.00 | 17 | 1 | 4.300 | 6.63 | 10.5 |
+
+The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.758.
+
+### Resistors and capacitors
+
+Every resistor is rppd of 0.5 um width.
+
+| Device | Value | L (um) |
+|---|---|---|
+| RB | 174.0 kΩ | 342.37 |
+| RCN | 452.4 kΩ | 890.61 |
+| RCP | 609.0 kΩ | 1198.99 |
+| RSW | 852.6 kΩ | 1678.69 |
+| RZ1, RZ2 | 191.4 kΩ | 376.64 |
+| CC1, CC2 | 0.800 pF | square of 23.04 um |
+
+### Headroom
+
+The margin of each stack is its room less the VDSsat of every device in it. The margins at nodes A, B and D5 are smallest at ff or fs, 85 °C, and those of the class-AB control, its stacks and MPT at ss.
+
+| Check | tt, 27 °C (mV) | Smallest of the 15 points (mV) | Where |
+|---|---|---|---|
+| A, VSG of MPOUT over MP4 and MP6 | +185 | +75 | ff, 85 °C |
+| B, VGS of MNOUT over MN4 and MN6 | +124 | +14 | ff, 85 °C |
+| D5, VGS of MN3 over MN3 and MN5 | +145 | +26 | fs, 85 °C |
+| A − B across the class-AB control | +236 | +90 | ss, 85 °C |
+| VDD − VABN over MBABN | +348 | +216 | ss, −40 °C |
+| VABP over MSABP | +220 | +136 | ss, 27 °C |
+| VDD − TP over MPT | +125 | +89 | ss, −40 °C |
+
+The checks of B and D5 take MN3 and MN4 at their predicted VDS, which lies under their VDSsat by design. At tt, 27 °C the device table's predictions put that VDS at 123 mV, while VDSsat of a device at IC 7 is about 0.22 V.
+
+At 1.0 V the report prints 12 negative margins. A − B is negative at all three ss points, at tt, 85 °C and at fs, 85 °C, down to −102 mV at ss, 85 °C. VABP is negative at all six ss and fs points, and D5 at ff, 85 °C. The 1.0 V stretch rows of the loop and swing benches are therefore expected to stay unmet until bb_buffer_1v0 is sized for that supply.
+
+### Class-AB output and small-signal figures
+
+| Figure | tt, 27 °C | Range over the 15 points |
+|---|---|---|
+| Predicted output quiescent current | 4.314 uA | |
+| IDmax at a peak of 20 times the quiescent current | 86.0 uA | |
+| gm of the input stage | 15.4 uS | |
+| GBW | 1.53 MHz | 1.22 MHz (ss, 85 °C) to 1.91 MHz (ff, 85 °C) |
+| Output pole | 1.64 MHz | |
+| Zero of RZ and CC | 1.09 MHz | |
+| Zero over output pole | 0.667 | 0.563 (ss, 85 °C) to 0.845 (ff, −40 °C) |
+| RZ pole at A | 13.5 MHz | |
+| RZ pole at B | 9.92 MHz | lowest 8.92 MHz (ss and sf, 85 °C) |
+
+The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. The op bench measures the same point as `cm_switch_v`, in the table of section The op bench, within 5 mV of the prediction at every point.
+
+## Predicted against simulated
+
+The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in the latest `signoff run signoff/bb_buffer.toml`, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
+
+| Corner | Temp (°C) | Iq predicted (uA) | Iq simulated (uA) | Error | IB predicted (nA) | IB simulated (nA) | Error |
+|---|---|---|---|---|---|---|---|
+| tt | −40 | 6.85 | 7.01 | +2.4% | 197.2 | 199.8 | +1.3% |
+| tt | 27 | 9.29 | 9.58 | +3.1% | 253.2 | 256.6 | +1.3% |
+| tt | 85 | 11.81 | 12.02 | +1.8% | 305.4 | 308.9 | +1.2% |
+| ss | −40 | 6.44 | 6.33 | −1.6% | 177.5 | 178.4 | +0.5% |
+| ss | 27 | 8.57 | 8.52 | −0.6% | 227.8 | 229.4 | +0.7% |
+| ss | 85 | 10.58 | 10.55 | −0.3% | 273.5 | 275.6 | +0.8% |
+| ff | −40 | 7.53 | 7.86 | +4.4% | 221.3 | 225.8 | +2.0% |
+| ff | 27 | 10.14 | 10.66 | +5.1% | 284.6 | 289.9 | +1.9% |
+| ff | 85 | 13.47 | 13.91 | +3.2% | 346.3 | 352.3 | +1.7% |
+| sf | −40 | 6.01 | 6.13 | +2.1% | 177.5 | 179.9 | +1.3% |
+| sf | 27 | 8.08 | 8.34 | +3.3% | 227.7 | 230.8 | +1.4% |
+| sf | 85 | 10.22 | 10.50 | +2.7% | 273.6 | 277.2 | +1.3% |
+| fs | −40 | 8.02 | 8.20 | +2.3% | 221.5 | 224.3 | +1.3% |
+| fs | 27 | 10.80 | 11.05 | +2.3% | 284.9 | 288.4 | +1.2% |
+| fs | 85 | 13.67 | 13.80 | +0.9% | 345.0 | 348.6 | +1.0% |
+
+The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.51 uA at most, at ff, 27 °C, which the margin of the refusal limit covers.
+
+## The op bench
+
+The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the input at mid-supply and the load of the corner to mid-supply. It runs an operating point and then sweeps the input from 0.2 to 1.0 V to follow the hand-over of the tail between the pairs. Its post script, `benches/op_post.py`, reads `ib_na` from the run's log, finds the prediction for that corner, temperature and supply in `build/size/bb_buffer.json` and prints `ib_error_pct`. So you run `troic size` before the sign-off run.
+
+| Figure | Meaning |
+|---|---|
+| `iq_ua` | current from VDD |
+| `ib_na` | drain current of MB1, the core current |
+| `vos_sys_mv` | OUT less INP at mid-supply, with no mismatch |
+| `vds_mn3_mn4_mv` | VDS of MN3 less VDS of MN4 |
+| `cascode_drains_mv` | D5 less B, the drains of MN5 and MN6 |
+| `nmos_share` | the current of MPSW over that of MPT, the NMOS pair's share of the tail |
+| `sat_mp3_mv` to `sat_mnout_mv`, `sat_min_mv` | \|VDS\| − \|VDSsat\| of MP3, MP4, MP5, MP6, MN5, MN6, MPOUT and MNOUT, and the smallest of them |
+| `cm_start_v`, `cm_switch_v`, `cm_end_v` | the common modes where the NMOS pair takes 10%, 50% and 90% of the tail |
+| `vos_start_mv`, `vos_end_mv` | the offset at 10% and at 90% |
+| `ib_error_pct` | from the post script, `ib_na` against the prediction |
+
+`signoff/bb_buffer.toml` judges four rows on these figures at every corner and temperature. iq_total is a row of the locked specification. The other three are the project's own rows.
+
+| Row | Figure | Limit | Result on the schematic |
+|---|---|---|---|
+| iq_total | `op.iq_ua` | at most 15 uA | met at all 15 points |
+| ib_prediction | `op.ib_error_pct` | within ±20% | met at all 15 points |
+| vos_sys | `op.vos_sys_mv` | within ±0.3 mV | missed at ff, −40 °C and ff, 27 °C |
+| stack_saturation | `op.sat_min_mv` | at least 0 mV | met at all 15 points |
+
+ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer has no layout yet, so every row is met or missed on the schematic only, and the sign-off run ends OPEN.
+
+| Corner | Temp (°C) | vos_sys_mv | sat_min_mv | nmos_share | cascode_drains_mv | cm_switch_v |
+|---|---|---|---|---|---|---|
+| tt | −40 | −0.17 | 30 | 0.42 | +33 | 0.608 |
+| tt | 27 | −0.03 | 44 | 0.65 | +8 | 0.580 |
+| tt | 85 | +0.06 | 59 | 0.77 | −16 | 0.554 |
+| ss | −40 | +0.12 | 32 | 0.73 | −44 | 0.575 |
+| ss | 27 | +0.16 | 44 | 0.84 | −61 | 0.548 |
+| ss | 85 | +0.21 | 56 | 0.87 | −75 | 0.527 |
+| ff | −40 | −0.94 | 28 | 0.14 | +109 | 0.643 |
+| ff | 27 | −0.64 | 41 | 0.40 | +97 | 0.613 |
+| ff | 85 | −0.22 | 24 | 0.65 | +47 | 0.576 |
+| sf | −40 | −0.29 | 28 | 0.19 | +39 | 0.635 |
+| sf | 27 | −0.15 | 41 | 0.44 | +26 | 0.608 |
+| sf | 85 | −0.03 | 55 | 0.60 | +6 | 0.585 |
+| fs | −40 | −0.05 | 33 | 0.67 | +18 | 0.582 |
+| fs | 27 | +0.01 | 45 | 0.82 | −5 | 0.553 |
+| fs | 85 | +0.07 | 54 | 0.88 | −28 | 0.523 |
+
+`iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
+
+### What misses
+
+vos_sys misses at ff, −40 °C and ff, 27 °C. The reason that `signoff/pending` gives is that at these points the NMOS pair takes only a small share of the tail at mid-supply, and the drains of the cascodes MN5 and MN6 lie far apart (`cascode_drains_mv` in the table above).
+
+The offset at the start of the hand-over, `vos_start_mv`, reaches −2.64 mV at ff, 85 °C, and it is −0.25 mV at its smallest, at ss, −40 °C. At the end of the hand-over, `vos_end_mv` stays within 0.21 mV, so the offset of this follower moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
+
+The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.79 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
