@@ -238,11 +238,11 @@ Findings of the feasibility run and of the changed plan
 
 After the review, a hand-sized netlist of the planned topology, with kit
 devices only, was simulated at all 15 corner-temperatures, with 40 mismatch
-samples at tt, 27 °C and at ff, 85 °C. That run found findings 11 to 15. The
-plan as changed by it was then read once more by hand, hunting faults at
-limits and mode changes, which found findings 16 to 20. The design review of
-the first plan, sections Feasibility simulation and Review of the changed
-plan, gives the reasoning. The columns are those of the table above.
+samples at tt, 27 °C and at ff, 85 °C. That run found findings 11 to 15. A
+further round on the changed architecture, by hand calculation, hunted
+faults at limits and mode changes and found findings 16 to 20. The design
+review of the first plan, sections Feasibility simulation and Review of the
+changed plan, gives the reasoning. The columns are those of the table above.
 
 .. list-table::
    :header-rows: 1

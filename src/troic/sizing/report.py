@@ -81,24 +81,24 @@ def point_lines(points):
     return lines
 
 
-def margin_lines(points):
-    # Markdown table of the headroom margins in mV.
-    keys = list(points[0].margins)
+def field_lines(points, field, form):
+    # Markdown table of one dict field of every point, each value written with a format function.
+    keys = list(getattr(points[0], field))
     lines = ["| Corner | Temp (°C) | " + " | ".join(keys) + " |", "|---|---|" + "---|" * len(keys)]
     for point in points:
-        lines.append("| %s | %g | %s |" % (point.corner, point.temp,
-                                           " | ".join("%+.0f" % (value * 1e3) for value in point.margins.values())))
+        values = getattr(point, field).values()
+        lines.append("| %s | %g | %s |" % (point.corner, point.temp, " | ".join(form(value) for value in values)))
     return lines
+
+
+def margin_lines(points):
+    # Markdown table of the headroom margins in mV.
+    return field_lines(points, "margins", lambda value: "%+.0f" % (value * 1e3))
 
 
 def figure_lines(points):
     # Markdown table of the small-signal figures.
-    keys = list(points[0].figures)
-    lines = ["| Corner | Temp (°C) | " + " | ".join(keys) + " |", "|---|---|" + "---|" * len(keys)]
-    for point in points:
-        lines.append("| %s | %g | %s |" % (point.corner, point.temp,
-                                           " | ".join("%.3g" % value for value in point.figures.values())))
-    return lines
+    return field_lines(points, "figures", lambda value: "%.3g" % value)
 
 
 def report_text(design, points, stretch, switches, command):

@@ -1,6 +1,6 @@
 # Distortion study
 
-`troic distort` recomputes Table A.2 of the doctoral thesis on a low-power, low-voltage 434 MHz CMOS transceiver working from 1 V, Appendix A. It drives the large-signal transfers of Table A.1 with a sampled sinusoid and takes the harmonics with an FFT. From them it finds the 1 dB point X1dB, the input for 1% THD X1% and the third-order intercept XIIP3, and prints each beside the table's entry. With `--simulate` it runs the single MOS and the differential pair on sg13_lv_nmos devices in ngspice as well. The troic architecture, section Distortion study, gives the plan behind it.
+`troic distort` recomputes Table A.2 of the doctoral thesis on a low-power, low-voltage 434 MHz CMOS transceiver working from 1 V, Appendix A. It drives the large-signal transfers of Table A.1 with a sampled sinusoid and takes the harmonics with an FFT. From them it finds the 1 dB point X1dB, the input for 1% THD X1% and the third-order intercept XIIP3, and prints each beside the table's entry. With `--simulate` it runs the single MOS and the differential pair on sg13_lv_nmos devices in ngspice as well. The troic architecture, section Distortion study, describes the design behind it.
 
 ## Running the study
 

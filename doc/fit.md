@@ -1,6 +1,6 @@
 # Device fit
 
-`troic fit` sweeps the kit's two low-voltage devices, sg13_lv_nmos and sg13_lv_pmos, in batch ngspice and fits the EKV model to every sweep. It writes one lookup table per device, corner and temperature. The class `troic.Device` reads a table and sizes a device from its inversion coefficient IC. The troic architecture, section Fit, gives the plan behind it.
+`troic fit` sweeps the kit's two low-voltage devices, sg13_lv_nmos and sg13_lv_pmos, in batch ngspice and fits the EKV model to every sweep. It writes one lookup table per device, corner and temperature. The class `troic.Device` reads a table and sizes a device from its inversion coefficient IC. The troic architecture, section Fit, describes the design behind it.
 
 ## Running the fit
 

@@ -1,6 +1,6 @@
 # Sizing of bb_buffer
 
-`troic size` turns a specification file into the device table, the schematic netlists and a sizing report of bb_buffer. It sizes every device by its inversion coefficient IC from the fitted tables of tt, 27 °C, and it then predicts the operating point at the 15 corner-temperatures of the specification from the tables of each corner and temperature. The op bench of the sign-off run measures the same circuit in ngspice. The troic architecture, sections Flow and bb_buffer, gives the plan behind both.
+`troic size` turns a specification file into the device table, the schematic netlists and a sizing report of bb_buffer. It sizes every device by its inversion coefficient IC from the fitted tables of tt, 27 °C, and it then predicts the operating point at the 15 corner-temperatures of the specification from the tables of each corner and temperature. The op bench of the sign-off run measures the same circuit in ngspice. The troic architecture, sections Flow and bb_buffer, describe the design behind both.
 
 ## Running the sizing
 
