@@ -8,7 +8,7 @@ from dataclasses import asdict, dataclass, field
 
 from scipy.optimize import brentq
 
-from troic import classab
+from troic import classab, ekv
 from troic.device import Device, TableError
 from troic.sizing import passives
 
@@ -91,10 +91,9 @@ def snap_quad(value):
 
 def mos(design, table, name, nodes, role, current, size, series=1, cell=""):
     """Add a MOS of a given size with its operating point at tt, 27 °C."""
-    ic = table.ic_for(size.w, size.l * series, current, size.fingers) if series == 1 else \
-        table.ic_for(size.w, size.l, current, size.fingers) * series
-    gm_id = table.gm_over_id(min(max(ic, 0.01), 30.0), size.l * series if size.l * series <= 10e-6 else 10e-6,
-                             size.finger_width)
+    # Count a series stack as one device of its whole length.
+    ic = table.ic_for(size.w, size.l, current, size.fingers) * series
+    gm_id = table.gm_over_id(min(max(ic, 0.01), 30.0), min(size.l * series, 10e-6), size.finger_width)
     kind = "nmos" if table.device == NMOS else "pmos"
     return design.add(Part(name, kind, nodes, role, w=size.w, l=size.l, fingers=size.fingers, series=series,
                            id=current, ic=ic, gm_id=gm_id, cell=cell))
@@ -359,8 +358,7 @@ def startup_stack(pmos, spec):
     width = 0.15e-6
     vdd = spec["supply"]["vdd"]
     slope, threshold = pmos.slope(length, width), pmos.threshold(length, width)
-    ut = 1.380649e-23 * (TEMP + 273.15) / 1.602176634e-19
-    ic = ((vdd - threshold) / slope / (2 * ut)) ** 2
+    ic = ((vdd - threshold) / slope / (2 * ekv.thermal_voltage(TEMP))) ** 2
     single = ic * pmos.is_square(length, width) * width / length
     series = max(int(round(single / spec["bias"]["startup_leak"])), 1)
     return {"w": width, "l": length, "series": series, "current": single / series, "ic": ic}

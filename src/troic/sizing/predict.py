@@ -298,8 +298,8 @@ def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
     def shared(node):
         # Current of the PMOS pair and of the switch with the tail node at a voltage.
         vsb = vdd - node
-        pair_current = sum(device_current(tables, pair, node - common, vsb) for _ in range(2))
-        return pair_current, device_current(tables, switch, node - vsw, vsb)
+        pair_current = sum(tables.current(pair, node - common, vsb) for _ in range(2))
+        return pair_current, tables.current(switch, node - vsw, vsb)
 
     tail = pmos_copy("MPT", vdd - 0.3)
     for _ in range(2):
@@ -315,11 +315,6 @@ def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
     return {"tail": tail, "nmos": min(nmos_tail, tail), "tail_node": node}
 
 
-def device_current(tables, part, gate, vsb):
-    """Current of a device at a |VGS| and |VSB| with VDS = 0.6 V."""
-    return tables.current(part, gate, vsb)
-
-
 def output_loops(tables, parts, control, stack_p, stack_n, vdd):
     """Output quiescent current and the split of the class-AB current, from both translinear loops."""
     replica_p = tables.diode(parts["MPOR"], stack_p)
@@ -330,14 +325,14 @@ def output_loops(tables, parts, control, stack_p, stack_n, vdd):
     def pmos_side(current):
         # Output current of the PMOS loop when MPAB carries a current.
         gate = reference_p - tables.gate(parts["MPAB"], current, vds=0.4)
-        return device_current(tables, parts["MPOUT"], gate, 0.0), gate
+        return tables.current(parts["MPOUT"], gate), gate
 
     def nmos_side(current):
         # Output current of the NMOS loop when MNAB carries a current; MNAB's source is node B.
         def balance(node):
             return node + tables.gate(parts["MNAB"], current, vsb=node, vds=0.4) - reference_n
         node = brentq(balance, 0.0, reference_n, xtol=1e-7)
-        return device_current(tables, parts["MNOUT"], node, 0.0), node
+        return tables.current(parts["MNOUT"], node), node
 
     def mismatch(share):
         return math.log(pmos_side(share * control)[0] / nmos_side((1 - share) * control)[0])
