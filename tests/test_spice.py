@@ -17,12 +17,13 @@ write out.raw current
 """
 
 
-def raw_file(path, names, rows, flags="real", count=None, extra=b""):
+def raw_file(path, names, rows, flags="real", count=None, extra=b"", plot="DC transfer characteristic"):
     # Write a small binary raw file of ngspice's layout.
-    header = ["Title: test", "Plotname: DC transfer characteristic", "Flags: %s" % flags,
+    header = ["Title: test", "Plotname: %s" % plot, "Flags: %s" % flags,
               "No. Variables: %d" % (len(names) if count is None else count), "No. Points: %d" % len(rows),
               "Variables:"] + ["\t%d\t%s\tvoltage" % (index, name) for index, name in enumerate(names)] + ["Binary:"]
-    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes() + extra)
+    data = np.asarray(rows, dtype="<c16" if flags == "complex" else "<f8")
+    path.write_bytes(("\n".join(header) + "\n").encode() + data.tobytes() + extra)
     return path
 
 
@@ -32,7 +33,16 @@ def test_read_raw_takes_every_vector(tmp_path):
     assert vectors["x"].tolist() == [1.0, 2.0]
 
 
-@pytest.mark.parametrize("damage", ["no binary marker", "short data", "count", "complex", "variable line"])
+def test_read_raw_takes_complex_vectors(tmp_path):
+    rows = [[1.0 + 0j, 0.5 - 0.25j], [10.0 + 0j, -0.125 + 2j]]
+    vectors = spice.read_raw(raw_file(tmp_path / "a.raw", ["frequency", "V(OUT)"], rows, flags="complex",
+                                      plot="AC Analysis"))
+    assert list(vectors) == ["frequency", "v(out)"]
+    assert vectors["v(out)"].tolist() == [0.5 - 0.25j, -0.125 + 2j]
+
+
+@pytest.mark.parametrize("damage", ["no binary marker", "short data", "count", "complex flag over real data",
+                                    "variable line", "same name twice", "two plots"])
 def test_read_raw_refuses_a_garbled_file(tmp_path, damage):
     path = tmp_path / "a.raw"
     if damage == "no binary marker":
@@ -42,18 +52,41 @@ def test_read_raw_refuses_a_garbled_file(tmp_path, damage):
         path.write_bytes(path.read_bytes()[:-4])
     elif damage == "count":
         raw_file(path, ["x"], [[1.0]], count=2)
-    elif damage == "complex":
+    elif damage == "complex flag over real data":
         raw_file(path, ["x"], [[1.0]], flags="complex")
-    else:
+        path.write_bytes(path.read_bytes()[:-8])
+    elif damage == "same name twice":
+        raw_file(path, ["v(sweep)", "x", "X"], [[0.0, 1.0, 2.0]])
+    elif damage == "two plots":
+        second = raw_file(tmp_path / "b.raw", ["v(sweep)", "x"], [[0.5, 3.0]] * 40)
+        raw_file(path, ["v(sweep)", "x"], [[0.0, 1.0]] * 40, extra=second.read_bytes())
+    elif damage == "variable line":
         path.write_bytes(b"Title: t\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\tzero\n" + b"Binary:\n" + bytes(8))
     with pytest.raises(spice.SpiceError):
         spice.read_raw(path)
 
 
-def test_run_returns_the_written_vectors(tmp_path):
+def test_run_returns_the_written_vectors(tmp_path, monkeypatch):
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
     vectors = spice.run(DECK, tmp_path / "run", rows=3)
     assert vectors["current"] == pytest.approx([0.0, 0.5e-3, 1e-3])
-    assert (tmp_path / "run" / ".spiceinit").is_file()
+    # Keep every file of the run in its folder, none where troic was started
+    assert {".spiceinit", "deck.sp", "deck.log", "deck.err", "out.raw"} <= {path.name for path in
+                                                                               (tmp_path / "run").iterdir()}
+    assert list(elsewhere.iterdir()) == []
+
+
+def test_run_returns_complex_vectors_of_an_ac_run(tmp_path):
+    deck = DECK.replace("v1 a 0 1", "v1 a 0 dc 1 ac 1").replace("r1 a 0 1k", "r1 a b 1k\nc1 b 0 1u").replace(
+        "dc v1 0 1 0.5\nlet current = -i(v1)\nsettype notype current\nwrite out.raw current",
+        "ac lin 3 100 300\nwrite out.raw v(b)")
+    vectors = spice.run(deck, tmp_path / "run", rows=3)
+    # Compare with the RC low-pass worked out by hand
+    expected = [1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-6) for frequency in (100.0, 200.0, 300.0)]
+    assert vectors["frequency"].real.tolist() == pytest.approx([100.0, 200.0, 300.0])
+    assert vectors["v(b)"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_run_refuses_a_wrong_point_count(tmp_path):

@@ -1,7 +1,8 @@
 # Batch ngspice
 #
-# Runs one deck in its own folder with the IHP SG13G2 models and reads back
-# the vectors it wrote. Every run is single-threaded; parallel runs are the
+# Runs one deck in its own folder with the IHP SG13G2 models through
+# spicelib's ngspice runner and reads back the vectors it wrote with
+# spicelib's raw reader. Every run is single-threaded; parallel runs are the
 # caller's, one folder each.
 import os
 import re
@@ -10,9 +11,12 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from spicelib.raw.raw_read import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 KIT = "ihp-sg13g2"
 RAW = "out.raw"
+DECK = "deck.sp"
 RUN_LIMIT = 1800        # seconds; a run this long has hung and fails
 # A warning on the way, such as a singular matrix that gmin stepping then
 # clears, is no failure; these lines are.
@@ -22,6 +26,16 @@ TROUBLE = re.compile(r"^\s*error|abort|no convergence|too small|iteration limit|
 
 class SpiceError(RuntimeError):
     """ngspice could not run, or its run cannot be trusted."""
+
+
+class KitNgspice(NGspiceSimulator):
+    """spicelib's ngspice runner as the kit needs it.
+
+    spicelib asks ngspice for a compatibility mode of its own choosing; the
+    kit's models are written for ngspice's default behaviour, so none is set.
+    """
+
+    _compatibility_mode = None
 
 
 def kit_models():
@@ -47,35 +61,41 @@ def ngspice():
 def run(deck, folder, rows=None):
     """Run a deck that ends in `write out.raw ...` and return its vectors by name.
 
-    rows, when given, is the number of points each vector must hold.
+    Names are lowercase, as ngspice writes them. rows, when given, is the
+    number of points each vector must hold.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     models = kit_models()
-    program = ngspice()
+    simulator = KitNgspice.create_from(ngspice())
 
     # Prepare the run folder
     shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as init:
         init.write("\nset num_threads=1\n")
     raw = folder / RAW
-    if raw.exists():
-        raw.unlink()
-    (folder / "deck.sp").write_text(deck)
+    logs = (folder / "deck.log", folder / "deck.err")
+    for stale in (raw,) + logs:
+        if stale.exists():
+            stale.unlink()
+    (folder / DECK).write_text(deck)
 
-    # Run ngspice
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    # Run ngspice; the kit's .spiceinit reads PDK from the environment. Its
+    # output goes to deck.log and its errors to deck.err. Standard output is
+    # a pipe, which lets Python notice the end of the run at once rather than
+    # by polling.
+    os.environ.update(PDK=KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=RUN_LIMIT)
+        with open(logs[1], "w") as errors:
+            code = simulator.run(folder / DECK, cwd=folder, timeout=RUN_LIMIT, stdout=subprocess.PIPE,
+                                 stderr=errors)
     except subprocess.TimeoutExpired:
         raise SpiceError("ngspice did not finish within %d s in %s" % (RUN_LIMIT, folder))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log = "".join(path.read_text(errors="replace") for path in logs if path.is_file())
     trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if result.returncode != 0 or trouble or not raw.is_file():
+    if code != 0 or trouble or not raw.is_file():
         detail = "\n".join(trouble[:10]) or log[-1500:]
-        raise SpiceError("ngspice failed in %s (exit %d):\n%s" % (folder, result.returncode, detail))
+        raise SpiceError("ngspice failed in %s (exit %d):\n%s" % (folder, code, detail))
 
     # Read the vectors back
     vectors = read_raw(raw)
@@ -88,40 +108,23 @@ def run(deck, folder, rows=None):
 
 
 def read_raw(path):
-    """Read a real binary raw file of ngspice into {name: array}."""
-    blob = Path(path).read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise SpiceError("%s is not a binary raw file" % path)
-    header = blob[:marker].decode("ascii", errors="replace").splitlines()
-    fields = {}
-    names = []
-    listing = False
-    for line in header:
-        if listing:
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit():
-                raise SpiceError("unreadable variable line in %s: %r" % (path, line))
-            names.append(parts[1].lower())
-            continue
-        key, _, value = line.partition(":")
-        if key == "Variables":
-            listing = True
-        else:
-            fields[key.strip()] = value.strip()
+    """Read a raw file of ngspice, real or complex, into {name: array}.
+
+    The file must hold one plot whose vectors have distinct names.
+    """
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise SpiceError("%s has no variable or point count" % path)
-    if "complex" in fields.get("Flags", ""):
-        raise SpiceError("%s holds complex data, which this reader does not take" % path)
-    if len(names) != count:
-        raise SpiceError("%s lists %d variables where it announces %d" % (path, len(names), count))
-    start = marker + len(b"Binary:\n")
-    if len(blob) - start != 8 * count * points:
-        raise SpiceError("%s holds %d bytes of data where %d x %d values were announced"
-                         % (path, len(blob) - start, points, count))
-    data = np.frombuffer(blob, dtype="<f8", offset=start)
-    table = data.reshape(points, count)
-    return {name: table[:, index].copy() for index, name in enumerate(names)}
+        plots = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False).plots
+        if len(plots) != 1:
+            raise SpiceError("%s holds %d plots where one was written" % (path, len(plots)))
+        plot = plots[0]
+        names = plot.get_trace_names()
+        if len(names) != plot.nVariables:
+            raise SpiceError("%s lists %d vectors where it announces %d" % (path, len(names), plot.nVariables))
+        if len(set(name.lower() for name in names)) != len(names):
+            raise SpiceError("%s names a vector twice" % path)
+        return {name.lower(): np.array(plot.get_wave(name)) for name in names}
+    except SpiceError:
+        raise
+    except Exception as error:
+        # spicelib raises its own, value and index errors on a garbled file
+        raise SpiceError("%s cannot be read: %s: %s" % (path, type(error).__name__, error))

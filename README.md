@@ -8,7 +8,7 @@ You need two commands in a fresh clone.
 
 ```
 make        # sets up .venv, fits the devices, sizes bb_buffer, lays out the cells built so far and runs the sign-off
-make test   # sets up .venv and runs the unit tests
+make test   # sets up .venv, fits the devices if they are not fitted yet and runs the unit tests
 ```
 
 Both create the Python environment in `.venv` on first use. Everything they write goes under `build/`.
@@ -17,11 +17,11 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | troic itself, with numpy, scipy, gdstk, klayout and matplotlib from PyPI |
+| Python 3.11 | troic itself, with numpy, scipy, spicelib, gdstk, klayout and matplotlib from PyPI |
 | KLayout | the kit's PCells, run as `klayout -zz -r` |
 | IHP SG13G2 kit | device cells, models and rule decks, found under `PDK_ROOT` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| ngspice | the device fit, the gm/ID check and the benches inside `signoff` |
+| ngspice | the device fit, the gm/ID check and the benches inside `signoff`; troic starts it and reads its raw files through spicelib |
 | `signoff` | the project's sign-off command |
 
 `signoff run signoff/bb_buffer.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` signs a design off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`. Such a design is not signed off.
@@ -43,8 +43,6 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Top-level layout, the other benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
-
-troic runs ngspice in batch itself and reads its binary raw files with its own short reader, so it does not use spicelib. spicelib renames vectors of current type (`i(name)`), and a batch run needs nothing more than the reader.
 
 `signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer and its op bench, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
