@@ -1,6 +1,5 @@
 # Figures and tables of doc/fit.md
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ import numpy as np
 
 from svg_figure import write_svg
 from troic import ekv, fit
+from troic.device import read_table
 
 plt.switch_backend("Agg")
 
@@ -42,7 +42,7 @@ def load_tables(build):
                 if not path.is_file():
                     missing.append(str(path))
                     continue
-                tables[device, corner, float(temp)] = json.loads(path.read_text())
+                tables[device, corner, float(temp)] = read_table(path)
     if missing:
         raise SystemExit("fit_figures: error: %d lookup table(s) missing, first %s. Make them with `troic fit "
                          "--device %s --corner %s --temp %s`."

@@ -1,5 +1,4 @@
 # Device API tests
-import json
 import math
 
 import numpy as np
@@ -7,7 +6,7 @@ import pytest
 
 import troic
 from troic import fit
-from troic.device import Device, RangeError, TableError
+from troic.device import Device, RangeError, TableError, read_table
 
 
 @pytest.fixture(scope="module")
@@ -153,7 +152,10 @@ def test_gds_from_the_drain_sweeps_refuses_outside_their_ic(nmos):
 
 # Tables
 
-def test_device_fit_writes_and_reads_its_table(tmp_path):
+def test_device_fit_writes_and_reads_its_table(tmp_path, monkeypatch):
+    # Sweep two lengths and two finger widths only; the full grid is fitted once, by `make fit`
+    monkeypatch.setattr(fit, "LENGTHS", (1.0, 2.0))
+    monkeypatch.setattr(fit, "FINGER_WIDTHS", (1.0, 2.0))
     device = Device.fit("sg13_lv_pmos", "mos_sf", -40, build=tmp_path)
     assert (device.device, device.corner, device.temp) == ("sg13_lv_pmos", "mos_sf", -40.0)
     assert fit.table_path(tmp_path, "sg13_lv_pmos", "mos_sf", -40).is_file()
@@ -170,14 +172,22 @@ def test_an_unknown_device_fails(tmp_path):
         Device.load("nokit", "mos_tt", 27, tmp_path)
 
 
-@pytest.mark.parametrize("damage", ["json", "key", "shape", "value", "format", "specific current"])
+@pytest.mark.parametrize("damage", ["json", "key", "shape", "value", "format", "specific current", "no arrays",
+                                    "garbled arrays"])
 def test_a_garbled_table_fails(tables, tmp_path, damage):
-    text = fit.table_path(tables, "sg13_lv_nmos", "mos_tt", 27).read_text()
+    source = fit.table_path(tables, "sg13_lv_nmos", "mos_tt", 27)
+    table = read_table(source)
     path = tmp_path / "table.json"
+    fit.write_table(table, path)
     if damage == "json":
+        text = path.read_text()
         path.write_text(text[: len(text) // 2])
+    elif damage == "no arrays":
+        fit.arrays_path(path).unlink()
+    elif damage == "garbled arrays":
+        blob = fit.arrays_path(path).read_bytes()
+        fit.arrays_path(path).write_bytes(blob[: len(blob) // 2])
     else:
-        table = json.loads(text)
         if damage == "key":
             del table["fit"]["vt0"]
         elif damage == "shape":
@@ -188,15 +198,26 @@ def test_a_garbled_table_fails(tables, tmp_path, damage):
             table["format"] = 99
         else:
             table["fit"]["is_square"][0][0] = -1e-7
-        path.write_text(json.dumps(table))
+        fit.write_table(table, path)
     with pytest.raises(TableError):
         Device.load(path)
 
 
+def test_a_table_reads_back_as_written(tables, tmp_path):
+    table = read_table(fit.table_path(tables, "sg13_lv_nmos", "mos_tt", 27))
+    fit.write_table(table, tmp_path / "table.json")
+    again = read_table(tmp_path / "table.json")
+    assert again["fit"] == table["fit"]
+    for group in fit.ARRAY_GROUPS:
+        assert set(again[group]) == set(table[group])
+        for key in table[group]:
+            assert np.array_equal(again[group][key], table[group][key])
+
+
 def test_a_table_with_a_value_that_is_not_finite_fails(tables, tmp_path):
-    table = json.loads(fit.table_path(tables, "sg13_lv_nmos", "mos_tt", 27).read_text())
+    table = read_table(fit.table_path(tables, "sg13_lv_nmos", "mos_tt", 27))
     table["sweep"]["ids"][0][0][0][5] = float("nan")
     path = tmp_path / "table.json"
-    path.write_text(json.dumps(table))
+    fit.write_table(table, path)
     with pytest.raises(TableError, match="not a finite number"):
         Device.load(path)

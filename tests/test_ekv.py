@@ -44,3 +44,23 @@ def test_saturation_voltage():
     ut = ekv.thermal_voltage(27)
     assert float(ekv.saturation_voltage(0.0, 27)) == pytest.approx(4 * ut)
     assert float(ekv.saturation_voltage(2.0, 27)) == pytest.approx(6 * ut)
+
+
+@pytest.mark.parametrize("lambda_c", [0.0, 0.1, 2.0])
+def test_slopes_of_normalized_gm_against_finite_differences(lambda_c):
+    ic = np.array([0.01, 0.3, 1.0, 7.0, 30.0])
+    slopes = ekv.normalized_gm_slopes(ic, lambda_c)
+    step = 1e-6
+    log_ic = (np.log(ekv.normalized_gm(ic * math.exp(step), lambda_c)) -
+              np.log(ekv.normalized_gm(ic * math.exp(-step), lambda_c))) / (2 * step)
+    lower = max(lambda_c - step, 0.0)
+    velocity = (np.log(ekv.normalized_gm(ic, lambda_c + step)) - np.log(ekv.normalized_gm(ic, lower))) / (
+        lambda_c + step - lower)
+    assert slopes["log_ic"] == pytest.approx(log_ic, rel=1e-5, abs=1e-9)
+    assert slopes["lambda_c"] == pytest.approx(velocity, rel=1e-4, abs=1e-7)
+
+
+def test_slope_of_normalized_gm_in_weak_and_strong_inversion():
+    # log g falls with slope 0 deep in weak inversion and -1/2 deep in strong inversion
+    slopes = ekv.normalized_gm_slopes(np.array([1e-6, 1e8]))
+    assert slopes["log_ic"] == pytest.approx([0.0, -0.5], abs=1e-3)

@@ -38,6 +38,20 @@ def test_fit_recovers_an_ideal_ekv_device():
     assert result["vt0"] == pytest.approx(expected, abs=2e-4)
 
 
+@pytest.mark.parametrize("lambda_c", [0.05, 0.3])
+def test_fit_recovers_a_velocity_saturation_term(lambda_c):
+    # Take gm/ID from the model itself, so only the fit's start on λc = 0 stands between it and the answer.
+    ut = ekv.thermal_voltage(27)
+    ic = np.logspace(-3, 2, 300)
+    current = 2e-7 * ic
+    gm = current * ekv.normalized_gm(ic, lambda_c) / (1.3 * ut)
+    gate = 0.2 + 1.3 * ut * np.log(ic)
+    result = fit.fit_sweep(gate, current, gm, 27)
+    assert result["n"] == pytest.approx(1.3, rel=1e-6)
+    assert result["is"] == pytest.approx(2e-7, rel=1e-6)
+    assert result["lambda_c"] == pytest.approx(lambda_c, rel=1e-5)
+
+
 def test_fit_refuses_a_sweep_without_current():
     gate = fit.sweep_points(fit.GATE_SWEEP)
     with pytest.raises(fit.FitError, match="carries current"):
@@ -108,13 +122,21 @@ def test_a_failed_run_writes_no_table(tmp_path, monkeypatch):
     assert no_table(tmp_path)
 
 
+@pytest.mark.parametrize("digits", [5, 6])
+def test_significant_digits_match_the_text_of_the_same_digits(digits):
+    values = np.array([0.0, 1.234567891e-13, -4.4444449e-3, 9.9999951, 0.15, 3.14159265e5, 2.5e-20])
+    expected = [float("%.*g" % (digits, value)) for value in values]
+    assert fit.significant(values, digits).tolist() == pytest.approx(expected, rel=1e-15, abs=0)
+
+
 def test_a_table_is_replaced_whole(tmp_path):
     path = tmp_path / "lut" / "sg13_lv_nmos" / "mos_tt_27.json"
-    fit.write_table({"old": 1}, path)
+    fit.write_table({"old": 1, "sweep": {"ids": np.ones(3)}}, path)
     with pytest.raises(TypeError):
-        fit.write_table({"new": object()}, path)
-    assert json.loads(path.read_text()) == {"old": 1}
-    assert [item.name for item in path.parent.iterdir()] == ["mos_tt_27.json"]
+        fit.write_table({"new": object(), "sweep": {"ids": np.zeros(3)}}, path)
+    assert json.loads(path.read_text()) == {"old": 1, "arrays": "mos_tt_27.npz"}
+    assert np.array_equal(np.load(fit.arrays_path(path))["sweep_ids"], np.ones(3))
+    assert sorted(item.name for item in path.parent.iterdir()) == ["mos_tt_27.json", "mos_tt_27.npz"]
 
 
 # Fitted tables

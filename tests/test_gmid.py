@@ -1,13 +1,13 @@
 # gm/ID check tests
-import json
 import math
+import shutil
 
 import numpy as np
 import pytest
 
 from troic import cli, fit, spice
 from troic.checks import gmid
-from troic.device import TableError
+from troic.device import TableError, read_table
 
 
 def point(error, key="a", refused=""):
@@ -69,6 +69,7 @@ def test_a_garbled_table_fails(tables, tmp_path):
         target = fit.table_path(tmp_path, device, "mos_tt", 27)
         target.parent.mkdir(parents=True)
         target.write_text(source.read_text()[:1000])
+        shutil.copyfile(fit.arrays_path(source), fit.arrays_path(target))
     with pytest.raises(TableError):
         gmid.run_check(tmp_path, corners=["mos_tt"])
 
@@ -126,7 +127,7 @@ def test_the_check_passes_on_the_fitted_tables(tables, capsys):
 def test_the_check_fails_on_a_table_whose_n_is_halved(tables, tmp_path, capsys):
     # Halve n in the tt table, which doubles the predicted weak-inversion gm/ID.
     for device in fit.DEVICES:
-        table = json.loads(fit.table_path(tables, device, "mos_tt", 27).read_text())
+        table = read_table(fit.table_path(tables, device, "mos_tt", 27))
         table["fit"]["n"] = (np.array(table["fit"]["n"]) / 2).tolist()
         fit.write_table(table, fit.table_path(tmp_path, device, "mos_tt", 27))
     assert cli.main(["check", "gmid", "--build", str(tmp_path), "--corner", "mos_tt"]) == 1

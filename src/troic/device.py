@@ -7,6 +7,7 @@
 # extrapolated.
 import json
 import math
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,6 +66,27 @@ def bracket(grid, value):
     return index, min(max(weight, 0.0), 1.0)
 
 
+def read_table(path):
+    """Read a lookup table: its JSON, with the sweep and drain arrays of the .npz file that it names."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError("no lookup table at %s; make it with `troic fit`" % path)
+    try:
+        table = json.loads(path.read_text())
+        if table["format"] != fitting.FORMAT:
+            raise TableError("the lookup table %s has format %r, where this troic reads %d; make it again with "
+                             "`troic fit`" % (path, table["format"], fitting.FORMAT))
+        arrays = path.with_name(table["arrays"])
+        with np.load(arrays, allow_pickle=False) as stored:
+            for group in fitting.ARRAY_GROUPS:
+                table[group] = {name.partition("_")[2]: stored[name] for name in stored.files
+                                if name.partition("_")[0] == group}
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, ValueError, KeyError, TypeError,
+            zipfile.BadZipFile) as error:
+        raise TableError("the lookup table %s cannot be read: %s: %s" % (path, type(error).__name__, error))
+    return table
+
+
 class Device:
     """One device at one corner and temperature, read from its lookup table."""
 
@@ -88,13 +110,7 @@ class Device:
         if path.suffix != ".json":
             fitting.check_request(str(device_or_path), corner, temp)
             path = fitting.table_path(build, str(device_or_path), corner, float(temp))
-        if not path.is_file():
-            raise TableError("no lookup table at %s; make it with `troic fit`" % path)
-        try:
-            table = json.loads(path.read_text())
-        except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-            raise TableError("the lookup table %s cannot be read: %s" % (path, error))
-        return cls(table, path)
+        return cls(read_table(path), path)
 
     def _read(self, table):
         # Check the table's shape and keep its arrays.

@@ -29,6 +29,18 @@ def normalized_gm(ic, lambda_c=0.0):
                     2.0 / (1.0 + np.sqrt(1.0 + 4.0 * ic)))
 
 
+def normalized_gm_slopes(ic, lambda_c=0.0):
+    """Slopes of log(normalized_gm): d/d(log IC) as "log_ic" and d/dλc as "lambda_c"."""
+    ic = np.asarray(ic, dtype=float)
+    linear = lambda_c * ic + 1.0
+    root = np.sqrt(linear ** 2 + 4.0 * ic)
+    below = ic * (lambda_c * linear + 2.0)
+    # Write root − 1 as (root² − 1)/(root + 1), which stays exact at small IC.
+    above = (linear ** 2 - 1.0 + 4.0 * ic) / (root + 1.0)
+    return {"log_ic": ic * ((lambda_c * linear + 2.0) / root / above - (lambda_c * (linear + lambda_c * ic) + 2.0) / below),
+            "lambda_c": linear * ic / root / above - (2.0 * lambda_c * ic + 1.0) / (lambda_c * linear + 2.0)}
+
+
 def gm_over_id(ic, n, temp, lambda_c=0.0):
     """gm/ID in 1/V."""
     return normalized_gm(ic, lambda_c) / (n * thermal_voltage(temp))

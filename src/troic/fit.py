@@ -38,7 +38,10 @@ IC_WINDOW = (0.01, 30.0)
 LEAKAGE_FLOOR = 1e-12   # A
 LEAST_POINTS = 20
 LAMBDA_BOUND = 5.0
-FORMAT = 1
+BOUNDS = ([0.5, -60.0, 0.0], [4.0, 0.0, LAMBDA_BOUND])     # n, log IS, λc
+TOLERANCE = 1e-12       # on the fitted parameters and the cost; see fit_sweep
+FORMAT = 2
+ARRAY_GROUPS = ("sweep", "drain")      # parts of a table kept in its .npz file
 
 
 class FitError(RuntimeError):
@@ -70,6 +73,11 @@ def check_request(device, corner, temp):
 def table_path(build, device, corner, temp):
     """build/lut/<device>/<corner>_<temp>.json"""
     return Path(build) / "lut" / device / ("%s_%g.json" % (corner, temp))
+
+
+def arrays_path(path):
+    """The .npz file beside a table's JSON that holds its sweep arrays."""
+    return Path(path).with_suffix(".npz")
 
 
 # Decks
@@ -159,6 +167,12 @@ def fit_sweep(gate, current, gm, temp):
     gate, current and gm are the sweep in V, A and S (magnitudes). Returns a
     dict with n, is (A), lambda_c, vt0 (V) and the rms and largest relative
     gm/ID error of the fit inside the IC window.
+
+    The window moves with IS, so the fit is repeated until the window holds
+    the same points as the fit before it, at most four times. Each fit runs
+    to a tolerance of 1e-12 with the Jacobian worked out in closed form. At
+    the shortest NMOS lengths the cost can hold two minima in λc, and the
+    fit keeps the one that its path from λc = 0 reaches.
     """
     ut = ekv.thermal_voltage(temp)
     # Drop the leakage floor, where gm/ID no longer follows the channel
@@ -177,21 +191,30 @@ def fit_sweep(gate, current, gm, temp):
     lambda_c = 0.0
 
     # Fit log(gm/ID) inside the IC window, moving the window with IS
+    fitted = None
     for _ in range(4):
         ic = current / specific
         window = (ic >= IC_WINDOW[0]) & (ic <= IC_WINDOW[1])
+        if fitted is not None and np.array_equal(window, fitted):
+            break
         if window.sum() < LEAST_POINTS:
             raise FitError("only %d points of the sweep fall inside IC %g to %g"
                            % (window.sum(), IC_WINDOW[0], IC_WINDOW[1]))
-        x, y = current[window], ratio[window]
+        fitted = window
+        x, measured = current[window], np.log(ratio[window])
 
         def residual(parameters):
             slope, log_specific, velocity = parameters
             model = ekv.normalized_gm(x / math.exp(log_specific), velocity) / (slope * ut)
-            return np.log(model / y)
+            return np.log(model) - measured
 
-        solution = least_squares(residual, [n, math.log(specific), lambda_c],
-                                 bounds=([0.5, -60.0, 0.0], [4.0, 0.0, LAMBDA_BOUND]))
+        def jacobian(parameters):
+            slope, log_specific, velocity = parameters
+            slopes = ekv.normalized_gm_slopes(x / math.exp(log_specific), velocity)
+            return np.column_stack((np.full(x.size, -1.0 / slope), -slopes["log_ic"], slopes["lambda_c"]))
+
+        solution = least_squares(residual, [n, math.log(specific), lambda_c], jac=jacobian, bounds=BOUNDS,
+                                 xtol=TOLERANCE, ftol=TOLERANCE)
         if not solution.success:
             raise FitError("the least-squares fit did not converge: %s" % solution.message)
         n, specific, lambda_c = solution.x[0], math.exp(solution.x[1]), solution.x[2]
@@ -274,14 +297,21 @@ def drain_gates(sweeps, grids):
     return gates
 
 
-def rounded(array, digits=6):
-    # Round to significant digits for a compact table.
-    return json.loads(np.array2string(np.asarray(array), separator=",", threshold=10 ** 9,
-                                      formatter={"float_kind": lambda v: "%.*g" % (digits, v)}))
+def significant(values, digits):
+    """Round an array to significant digits.
+
+    The tables keep six digits of the fitted parameters and five of the
+    swept values, as they did when they were text, so that the sizing and
+    the gm/ID check read the same numbers whatever the file format.
+    """
+    values = np.asarray(values, dtype=float)
+    magnitude = np.floor(np.log10(np.abs(values), out=np.zeros_like(values), where=values != 0))
+    scale = 10.0 ** (digits - 1 - magnitude)
+    return np.round(values * scale) / scale
 
 
 def make_table(device, corner, temp, sweeps, grids, gates, drain):
-    """Assemble the lookup table."""
+    """Assemble the lookup table; its sweep and drain arrays go to the .npz file."""
     return {
         "format": FORMAT,
         "written_by": "troic fit --device %s --corner %s --temp %g" % (device, corner, temp),
@@ -290,21 +320,38 @@ def make_table(device, corner, temp, sweeps, grids, gates, drain):
                  "source_bulk": list(SOURCE_BULK), "gate_sweep": list(GATE_SWEEP),
                  "drain_voltage": DRAIN_VOLTAGE, "drain_sweep": list(DRAIN_SWEEP), "drain_ic": list(DRAIN_IC),
                  "ic_window": list(IC_WINDOW)},
-        "fit": {key: rounded(value) for key, value in grids.items()},
-        "sweep": {"ids": rounded([sweeps[v]["ids"] for v in SOURCE_BULK], 5),
-                  "gm": rounded([sweeps[v]["gm"] for v in SOURCE_BULK], 5),
-                  "gds": rounded(sweeps[0.0]["gds"], 5)},
-        "drain": {"vgs": rounded(gates), "ids": rounded(drain["ids"], 5), "gds": rounded(drain["gds"], 5)},
+        "fit": {key: significant(value, 6).tolist() for key, value in grids.items()},
+        "sweep": {"ids": significant([sweeps[v]["ids"] for v in SOURCE_BULK], 5),
+                  "gm": significant([sweeps[v]["gm"] for v in SOURCE_BULK], 5),
+                  "gds": significant(sweeps[0.0]["gds"], 5)},
+        "drain": {"vgs": significant(gates, 6), "ids": significant(drain["ids"], 5),
+                  "gds": significant(drain["gds"], 5)},
     }
 
 
 def write_table(table, path):
-    # Write through a temporary file so that a crash leaves no half table.
+    """Write a table as its JSON and, beside it, its sweep and drain arrays as .npz.
+
+    Both go through temporary files and the JSON comes last, so that a crash
+    leaves no half table and a JSON on disk always has its arrays.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(path.name + ".part")
-    temporary.write_text(json.dumps(table, separators=(",", ":")) + "\n")
-    os.replace(temporary, path)
+    arrays = arrays_path(path)
+    text = {key: value for key, value in table.items() if key not in ARRAY_GROUPS}
+    text["arrays"] = arrays.name
+    temporary_text, temporary_arrays = path.with_name(path.name + ".part"), arrays.with_name(arrays.name + ".part")
+    try:
+        temporary_text.write_text(json.dumps(text, separators=(",", ":")) + "\n")
+        with open(temporary_arrays, "wb") as handle:
+            np.savez(handle, **{"%s_%s" % (group, key): np.asarray(value, dtype=float)
+                                for group in ARRAY_GROUPS for key, value in table.get(group, {}).items()})
+        os.replace(temporary_arrays, arrays)
+        os.replace(temporary_text, path)
+    finally:
+        for temporary in (temporary_text, temporary_arrays):
+            if temporary.exists():
+                temporary.unlink()
 
 
 def fit_table(build, device, corner, temp, threads=1):

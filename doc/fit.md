@@ -10,7 +10,7 @@ You make every table of the project with one command.
 troic fit --device sg13_lv_nmos sg13_lv_pmos --corner mos_tt mos_ss mos_ff mos_sf mos_fs --temp -40 27 85
 ```
 
-`make fit` runs the same command. Each table lands in `build/lut/<device>/<corner>_<temp>.json`, for example `build/lut/sg13_lv_nmos/mos_tt_27.json`. The decks, logs and raw files of each table stay in `build/lut/runs/<device>_<corner>_<temp>/`.
+`make fit` runs the same command. Each table lands in `build/lut/<device>/<corner>_<temp>.json` with its arrays in `<corner>_<temp>.npz` beside it, for example `build/lut/sg13_lv_nmos/mos_tt_27.json`. The decks, logs and raw files of each table stay in `build/lut/runs/<device>_<corner>_<temp>/`.
 
 | Option | Description |
 |---|---|
@@ -64,7 +64,7 @@ gm·n·UT/ID = (sqrt((λc·IC + 1)² + 4·IC) − 1) / (IC·(λc·(λc·IC + 1) 
 
 At λc = 0 this is the long-channel EKV relation 2/(1 + sqrt(1 + 4·IC)). The term λc lowers gm/ID in strong inversion, as velocity saturation does in a short channel.
 
-The fit runs by least squares on log(gm/ID) against ID, over IC from 0.01 to 30, on the gate sweep at VSB = 0. The window moves with IS, so the fit repeats with the window of each new IS. It starts n from the weak-inversion plateau of gm/ID and IS from the point where gm/ID falls to half that plateau. Points under 1 pA, and points where gm/ID exceeds 1/UT, are dropped before the fit because PSP's gm/ID there follows leakage, not the channel.
+The fit runs by least squares on log(gm/ID) against ID, over IC from 0.01 to 30, on the gate sweep at VSB = 0. The window moves with IS, so the fit repeats with the window of each new IS until the window holds the same points twice, at most four times. Each fit runs to a tolerance of 1e-12 with the Jacobian of the EKV expression worked out in closed form. It starts n from the weak-inversion plateau of gm/ID and IS from the point where gm/ID falls to half that plateau. Points under 1 pA, and points where gm/ID exceeds 1/UT, are dropped before the fit because PSP's gm/ID there follows leakage, not the channel.
 
 For each length and finger width the table keeps these results.
 
@@ -92,16 +92,21 @@ The long-channel formula VG = VT0 + n·(VS + VP(IC)), with n fitted at VSB = 0, 
 
 ### Table layout
 
-A table is one JSON object.
+A table is two files. `<corner>_<temp>.json` holds the request, the grid and the fitted parameters, and `<corner>_<temp>.npz`, a NumPy archive, holds the swept arrays. troic writes the archive first and the JSON last, so a JSON on disk always has its archive.
 
-| Key | Contents |
-|---|---|
-| `format`, `written_by` | table format and the command that wrote it |
-| `device`, `corner`, `temp`, `ut` | the request and UT in V |
-| `grid` | the swept lengths, finger widths, VSB values, sweeps and the IC window |
-| `fit` | grids [length][finger width] of `n`, `is_square`, `vt0`, `lambda_c`, `rms_error` and `max_error`, and `vt_body` [length][finger width][VSB] |
-| `sweep` | `ids` and `gm` [VSB][length][finger width][gate point], and `gds` [length][finger width][gate point] at VSB = 0 |
-| `drain` | `vgs` [length][finger width][IC], and `ids` and `gds` [length][finger width][IC][drain point] |
+| Key | File | Contents |
+|---|---|---|
+| `format`, `written_by` | JSON | table format and the command that wrote it |
+| `device`, `corner`, `temp`, `ut` | JSON | the request and UT in V |
+| `grid` | JSON | the swept lengths, finger widths, VSB values, sweeps and the IC window |
+| `fit` | JSON | grids [length][finger width] of `n`, `is_square`, `vt0`, `lambda_c`, `rms_error` and `max_error`, and `vt_body` [length][finger width][VSB] |
+| `arrays` | JSON | the name of the archive |
+| `sweep_ids`, `sweep_gm` | archive | [VSB][length][finger width][gate point] |
+| `sweep_gds` | archive | [length][finger width][gate point] at VSB = 0 |
+| `drain_vgs` | archive | [length][finger width][IC] |
+| `drain_ids`, `drain_gds` | archive | [length][finger width][IC][drain point] |
+
+`troic.device.read_table` reads both files into one dictionary, with the arrays under `sweep` and `drain`.
 
 ## Python API
 
