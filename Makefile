@@ -1,8 +1,8 @@
 # troic flow
 #
 # `make` runs every stage built so far and ends with the sign-off run.
-# `make test` runs the unit tests. Both make the Python environment in
-# .venv on first use.
+# `make test` fits the devices if needed and runs the unit tests. Both make
+# the Python environment in .venv on first use.
 
 PYTHON ?= python3.11
 VENV := .venv
@@ -62,7 +62,8 @@ check-layout: layout
 signoff: check-gmid size layout check-layout
 	signoff run signoff/bb_buffer.toml
 
-test: $(INSTALLED)
+# Unit tests, on the tables of `make fit`
+test: fit
 	$(BIN)/pytest -q
 
 # Class-AB test alone, from this tree's sources

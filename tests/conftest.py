@@ -1,5 +1,6 @@
 # Shared test fixtures
 import json
+from pathlib import Path
 
 import pytest
 
@@ -20,11 +21,25 @@ def write_device_table(build):
     return build
 
 
+# The tables that `make fit` writes, which `make test` makes first
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
+
+def fitted_build(temperatures):
+    """The project's build folder, holding the tables of both devices at every corner and temperature given.
+
+    A table that is still missing, as when pytest runs without `make test`,
+    is fitted into build/lut as `make fit` would write it.
+    """
+    requests = [(device, corner, temp) for temp in temperatures for corner in fit.CORNERS for device in fit.DEVICES]
+    missing = [request for request in requests if not fit.table_path(BUILD, *request).is_file()]
+    if missing:
+        print("\nfitting the %d missing tables into %s" % (len(missing), BUILD / "lut"), flush=True)
+        fit.fit_tables(missing, build=BUILD)
+    return BUILD
+
+
 @pytest.fixture(scope="session")
-def tables(tmp_path_factory):
+def tables():
     """Build folder with the fitted tables of both devices at every corner, 27 °C."""
-    build = tmp_path_factory.mktemp("build")
-    requests = [(device, corner, 27) for corner in fit.CORNERS for device in fit.DEVICES]
-    print("\nfitting %d tables into %s" % (len(requests), build), flush=True)
-    fit.fit_tables(requests, build=build)
-    return build
+    return fitted_build((27,))

@@ -7,6 +7,7 @@ import shutil
 from pathlib import Path
 
 import pytest
+from conftest import fitted_build
 
 from troic import classab, cli, fit, spice
 from troic.sizing import amp, netlist, passives, predict
@@ -56,20 +57,12 @@ def design_from_table(data):
 
 
 @pytest.fixture(scope="module")
-def sized(tables, tmp_path_factory):
+def sized(tmp_path_factory):
     """Size bb_buffer once through the command into its own build folder."""
     build = tmp_path_factory.mktemp("sized")
 
-    # Copy the session's 27 °C tables and fit the other temperatures
-    for device in fit.DEVICES:
-        for corner in fit.CORNERS:
-            source, target = fit.table_path(tables, device, corner, 27), fit.table_path(build, device, corner, 27)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(source, target)
-    missing = [(device, corner, temp) for device in fit.DEVICES for corner in fit.CORNERS
-               for temp in fit.TEMPERATURES if not fit.table_path(build, device, corner, temp).is_file()]
-    print("\nsizing: fitting %d tables into %s" % (len(missing), build), flush=True)
-    fit.fit_tables(missing, build=build)
+    # Read the project's tables of every corner and temperature
+    (build / "lut").symlink_to(fitted_build(fit.TEMPERATURES) / "lut", target_is_directory=True)
 
     # Sizing, predictions and outputs
     print("sizing: troic size amp %s --build %s" % (SPEC, build), flush=True)
