@@ -151,6 +151,12 @@ def test_the_command_refuses_a_garbled_peak(capsys):
     assert "not a number" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("peak", ["0", "-5u", "-60uA", "-1e-5"])
+def test_the_command_says_that_the_peak_must_be_positive(capsys, peak):
+    assert cli.main(["classab", "--theta", "1.9", "--ipeak", peak]) == 1
+    assert "the peak current must be positive" in capsys.readouterr().err
+
+
 def test_the_command_fails_where_the_fft_cannot_check(capsys):
     assert cli.main(["classab", "--theta", "1e-9", "--ipeak", "1u"]) == 1
     assert "FAIL" in capsys.readouterr().out

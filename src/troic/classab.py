@@ -75,7 +75,7 @@ def output_power(theta, peak, vdd):
 def check_peak(peak):
     # Refuse a peak current that is not positive.
     if not (isinstance(peak, (int, float)) and math.isfinite(peak) and peak > 0.0):
-        raise ClassAbError("the peak current must be positive, not %r" % (peak,))
+        raise ClassAbError("the peak current must be positive, not %g A" % (peak,))
     return float(peak)
 
 

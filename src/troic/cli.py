@@ -1,6 +1,23 @@
 # troic command line
 import argparse
+import re
 import sys
+
+# A negative value with a SPICE suffix or unit, such as -5u
+NEGATIVE_VALUE = re.compile(r"^-(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?[a-zA-Z]*$")
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser that reads -5u as a value, not as an option.
+
+    argparse takes only plain negative numbers such as -5 as values, so a
+    negative current with its suffix would be refused as an unknown option
+    before troic could say what is wrong with it.
+    """
+
+    def __init__(self, *arguments, **keywords):
+        super().__init__(*arguments, **keywords)
+        self._negative_number_matcher = NEGATIVE_VALUE
 
 
 def command_size(arguments):
@@ -112,7 +129,7 @@ def command_check_gmid(arguments):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="troic", description="Size CMOS circuits by the inversion coefficient.")
+    parser = Parser(prog="troic", description="Size CMOS circuits by the inversion coefficient.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     fitting = commands.add_parser("fit", help="fit the EKV model to the kit's devices in ngspice")
