@@ -9,7 +9,7 @@ from dataclasses import asdict, dataclass, field
 from scipy.optimize import brentq
 
 from troic import classab, ekv
-from troic.device import Device, TableError
+from troic.device import Device, Size, TableError
 from troic.sizing import passives
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -62,6 +62,47 @@ class Design:
             raise SizingError("device %s is sized twice" % part.name)
         self.parts[part.name] = part
         return part
+
+
+@dataclass
+class Kit:
+    """The tables of both devices at tt, 27 °C and the rppd table, from which every group is sized."""
+
+    nmos: Device
+    pmos: Device
+    resistors: dict
+
+
+@dataclass
+class Core:
+    """What the other groups take from the core: the size of MB1, the PMOS unit and RB."""
+
+    one: Size
+    unit: Size
+    rb: float
+
+
+@dataclass
+class Output:
+    """The output devices, and their replicas and those of the control in the class-AB stacks."""
+
+    pmos: Size
+    pmos_replica: Size
+    nmos: Size
+    nmos_replica: Size
+    series: int
+    control_pmos: Size
+    control_nmos: Size
+
+
+@dataclass
+class References:
+    """The replicas of the cascodes, which the summing circuit copies, and the cascode current."""
+
+    nmos: Size
+    pmos: Size
+    copies: int
+    current: float
 
 
 def load_tables(build, say, devices=(NMOS, PMOS)):
@@ -118,33 +159,60 @@ def core_source_voltage(nmos, size_one, size_many, current, vsb_guess=0.04):
 
 
 def size_amp(spec, build="build", say=print):
-    """Size bb_buffer from its specification and return the Design."""
+    """Size bb_buffer from its specification and return the Design.
+
+    Each group of doc/sizing.md has its own function, and they add their
+    devices in the order of the device table. The output devices are sized
+    first, because the references copy them into the class-AB stacks.
+    """
     if (spec["devices"]["nmos"], spec["devices"]["pmos"]) != (NMOS, PMOS):
         raise SizingError("bb_buffer is drawn with %s and %s, not %s and %s"
                           % (NMOS, PMOS, spec["devices"]["nmos"], spec["devices"]["pmos"]))
     tables = load_tables(build, say)
-    nmos, pmos = tables[NMOS], tables[PMOS]
+    kit = Kit(tables[NMOS], tables[PMOS],
+              passives.resistor_table(build, spec["resistors"]["width"], (-40.0, 27.0, 85.0)))
     design = Design(spec)
-    bias, inputs, summing, output = spec["bias"], spec["input"], spec["summing"], spec["output"]
-    references, compensation = spec["references"], spec["compensation"]
-    unit = bias["current"]
-    width = spec["resistors"]["width"]
-    resistors = passives.resistor_table(build, width, (-40.0, 27.0, 85.0))
+    core = size_core(design, kit)
+    size_startup(design, kit, core)
+    output = size_output(design, kit)
+    references = size_references(design, kit, core, output)
+    size_input(design, kit, core, references)
+    size_summing(design, kit, core, references)
+    size_control(design, kit, output, references)
+    size_compensation(design, kit, core)
+    trim_control(design, build, say)
+    design.values["classab"] = classab_point(spec["output"])
+    design.values["rcn"] = design.parts["RCN"].value
+    return design
 
-    def rppd(name, nodes, role, ohms):
-        length = passives.length_for(resistors, "res_typ", TEMP, ohms)
-        if length <= 0:
-            raise SizingError("%s of %.0f ohm is shorter than the rppd heads" % (name, ohms))
-        return design.add(Part(name, "rppd", nodes, role, w=width, l=length, value=ohms))
 
-    def count(current, label):
-        # Return a whole number of units for a branch current.
-        units = current / unit
-        if abs(units - round(units)) > 1e-6 or round(units) < 1:
-            raise SizingError("%s of %.4g A is no whole number of the %.4g A unit" % (label, current, unit))
-        return int(round(units))
+def rppd(design, kit, name, nodes, role, ohms):
+    """Add an rppd of a resistance at res_typ, 27 °C."""
+    width = design.spec["resistors"]["width"]
+    length = passives.length_for(kit.resistors, "res_typ", TEMP, ohms)
+    if length <= 0:
+        raise SizingError("%s of %.0f ohm is shorter than the rppd heads" % (name, ohms))
+    return design.add(Part(name, "rppd", nodes, role, w=width, l=length, value=ohms))
 
-    # Constant-gm core
+
+def units(design, current, label):
+    """A branch current as a whole number of the unit current IB."""
+    unit = design.spec["bias"]["current"]
+    count = current / unit
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise SizingError("%s of %.4g A is no whole number of the %.4g A unit" % (label, current, unit))
+    return int(round(count))
+
+
+def size_core(design, kit):
+    """Core: MB1 and MB1C at the core and cascode IC for IB, MB2 and MB2C core_ratio copies of them.
+
+    RB is VNS/IB, with VNS solved from VGS(MB1) = VGS(MB2, VSB = VNS) + VNS.
+    MB3, the diode of the PMOS mirror, is the PMOS unit at the unit IC that
+    every PMOS copy of IB repeats.
+    """
+    bias = design.spec["bias"]
+    nmos, pmos, unit = kit.nmos, kit.pmos, bias["current"]
     core_one = nmos.width_for(bias["core_ic"], unit, bias["core_length"])
     core_many = copies(core_one, int(bias["core_ratio"]))
     cascode_one = nmos.width_for(bias["cascode_ic"], unit, bias["cascode_length"])
@@ -157,78 +225,119 @@ def size_amp(spec, build="build", say=print):
     mos(design, nmos, "MB2C", ("VBP", "N1", "X2", "VSS"), "core cascode", unit, cascode_many)
     mos(design, nmos, "MB1", ("X1", "X1", "VSS", "VSS"), "core, one unit, diode", unit, core_one)
     mos(design, nmos, "MB2", ("X2", "X1", "NS", "VSS"), "core, %d units" % bias["core_ratio"], unit, core_many)
-    rb = rppd("RB", ("NS", "VSS"), "core resistor", source / unit)
+    rb = rppd(design, kit, "RB", ("NS", "VSS"), "core resistor", source / unit)
     design.values["core_source"] = source
+    return Core(one=core_one, unit=unit_p, rb=rb.value)
 
-    # Start-up
-    leak = startup_stack(pmos, spec)
+
+def size_startup(design, kit, core):
+    """Start-up: MS2 a stack of PMOS for the start-up leak, MS3 the size of MB1, MS1 one finger with W = L/20."""
+    leak = startup_stack(kit.pmos, design.spec)
     design.add(Part("MS2", "pmos", ("SU", "VSS", "VDD", "VDD"), "start-up pull-up, series stack", w=leak["w"],
                     l=leak["l"], series=leak["series"], id=leak["current"], ic=leak["ic"]))
-    mos(design, nmos, "MS3", ("SU", "X1", "VSS", "VSS"), "start-up release", leak["current"], core_one)
-    switch = type(core_one)(w=snap(bias["startup_length"] / 20), l=bias["startup_length"], fingers=1,
-                            finger_width=snap(bias["startup_length"] / 20), ic=0.0, id=0.0)
-    mos(design, nmos, "MS1", ("VBP", "SU", "VSS", "VSS"), "start-up switch, off when running", 1e-12, switch)
+    mos(design, kit.nmos, "MS3", ("SU", "X1", "VSS", "VSS"), "start-up release", leak["current"], core.one)
+    length = design.spec["bias"]["startup_length"]
+    switch = Size(w=snap(length / 20), l=length, fingers=1, finger_width=snap(length / 20), ic=0.0, id=0.0)
+    mos(design, kit.nmos, "MS1", ("VBP", "SU", "VSS", "VSS"), "start-up switch, off when running", 1e-12, switch)
 
-    # Cascode references and the NMOS sink reference
-    cascode_n_current = summing["top_current"] - inputs["tail"] / 4
-    ratio_n = count(cascode_n_current, "the bottom cascode current")
-    replica_n = nmos.width_for(summing["bottom_cascode_ic"], unit, summing["bottom_cascode_length"])
-    mos(design, pmos, "MBN", ("VCN", "VBP", "VDD", "VDD"), "VCN branch source", unit, unit_p)
-    rcn = rppd("RCN", ("VCN", "RN"), "VCN resistor", references["cascode_n_ratio"] * rb.value)
-    mos(design, nmos, "MNR", ("RN", "RN", "VSS", "VSS"), "VCN replica of MN6 and NMOS sink reference", unit, replica_n)
-    replica_p = pmos.width_for(summing["top_cascode_ic"], unit, summing["top_cascode_length"])
-    mos(design, pmos, "MPR", ("RP", "RP", "VDD", "VDD"), "VCP replica of MP6", unit, replica_p)
-    rppd("RCP", ("RP", "VCP"), "VCP resistor", references["cascode_p_ratio"] * rb.value)
-    mos(design, nmos, "MSP", ("VCP", "RN", "VSS", "VSS"), "VCP branch sink", unit, replica_n)
 
-    # Output devices and their replicas in the class-AB stacks
+def size_output(design, kit):
+    """Output: MPOR at the output PMOS IC at the stack current, and MPOUT quiescent/stack copies of it.
+
+    MNOUT takes the output NMOS IC at the quiescent current and length, split
+    into quiescent/(stack·series) fingers, and MNOR is a stack of
+    nmos_replica_series such fingers. MPABR and MNABR take the control IC and
+    length. This adds no device: the references add the replicas to the
+    class-AB stacks, and the class-AB control adds the output devices.
+    """
+    output, unit = design.spec["output"], design.spec["bias"]["current"]
+    nmos, pmos = kit.nmos, kit.pmos
     stack = output["stack_current"]
     if abs(stack - unit) > 1e-12:
         raise SizingError("the class-AB stacks run at the unit current %.4g A, not %.4g A" % (unit, stack))
     out_p_replica = pmos.width_for(output["pmos_ic"], stack, output["pmos_length"])
     out_p_fingers = max(int(round(output["quiescent"] / stack)), 1) * out_p_replica.fingers
-    out_p = type(out_p_replica)(w=out_p_replica.finger_width * out_p_fingers, l=out_p_replica.l,
-                                fingers=out_p_fingers, finger_width=out_p_replica.finger_width, ic=0, id=0)
+    out_p = Size(w=out_p_replica.finger_width * out_p_fingers, l=out_p_replica.l, fingers=out_p_fingers,
+                 finger_width=out_p_replica.finger_width, ic=0, id=0)
     out_n_main = nmos.width_for(output["nmos_ic"], output["quiescent"], output["nmos_length"])
     series = int(output["nmos_replica_series"])
     parallel = max(int(round(output["quiescent"] / (stack * series))), 1)
     finger_n = snap(out_n_main.w / parallel)
-    out_n = type(out_n_main)(w=finger_n * parallel, l=out_n_main.l, fingers=parallel, finger_width=finger_n,
-                             ic=0, id=0)
-    out_n_replica = type(out_n_main)(w=finger_n, l=out_n_main.l, fingers=1, finger_width=finger_n, ic=0, id=0)
+    out_n = Size(w=finger_n * parallel, l=out_n_main.l, fingers=parallel, finger_width=finger_n, ic=0, id=0)
+    out_n_replica = Size(w=finger_n, l=out_n_main.l, fingers=1, finger_width=finger_n, ic=0, id=0)
     control_p = pmos.width_for(output["control_ic"], stack, output["control_length"])
     control_n = nmos.width_for(output["control_ic"], stack, output["control_length"])
+    return Output(pmos=out_p, pmos_replica=out_p_replica, nmos=out_n, nmos_replica=out_n_replica, series=series,
+                  control_pmos=control_p, control_nmos=control_n)
+
+
+def size_references(design, kit, core, output):
+    """References: MNR at the bottom cascode IC and length, MPR at the top cascode IC and length.
+
+    RCN and RCP are their ratios times RB. MNR is also the NMOS sink
+    reference, which MSP and MSABP copy. The class-AB stacks hold the
+    replicas of the output devices and of the control.
+    """
+    spec = design.spec
+    summing, ratios = spec["summing"], spec["references"]
+    unit, stack = spec["bias"]["current"], spec["output"]["stack_current"]
+    nmos, pmos = kit.nmos, kit.pmos
+
+    # Cascode references and the NMOS sink reference
+    cascode_current = summing["top_current"] - spec["input"]["tail"] / 4
+    cascodes = units(design, cascode_current, "the bottom cascode current")
+    replica_n = nmos.width_for(summing["bottom_cascode_ic"], unit, summing["bottom_cascode_length"])
+    mos(design, pmos, "MBN", ("VCN", "VBP", "VDD", "VDD"), "VCN branch source", unit, core.unit)
+    rppd(design, kit, "RCN", ("VCN", "RN"), "VCN resistor", ratios["cascode_n_ratio"] * core.rb)
+    mos(design, nmos, "MNR", ("RN", "RN", "VSS", "VSS"), "VCN replica of MN6 and NMOS sink reference", unit, replica_n)
+    replica_p = pmos.width_for(summing["top_cascode_ic"], unit, summing["top_cascode_length"])
+    mos(design, pmos, "MPR", ("RP", "RP", "VDD", "VDD"), "VCP replica of MP6", unit, replica_p)
+    rppd(design, kit, "RCP", ("RP", "VCP"), "VCP resistor", ratios["cascode_p_ratio"] * core.rb)
+    mos(design, nmos, "MSP", ("VCP", "RN", "VSS", "VSS"), "VCP branch sink", unit, replica_n)
 
     # Class-AB stacks
-    mos(design, pmos, "MPOR", ("P1", "P1", "VDD", "VDD"), "VABP stack, replica of MPOUT", stack, out_p_replica)
+    mos(design, pmos, "MPOR", ("P1", "P1", "VDD", "VDD"), "VABP stack, replica of MPOUT", stack, output.pmos_replica)
     mos(design, pmos, "MPABR", ("VABP", "VABP", "P1", "P1"), "VABP stack, replica of MPAB in its own well", stack,
-        control_p)
+        output.control_pmos)
     mos(design, nmos, "MSABP", ("VABP", "RN", "VSS", "VSS"), "VABP stack sink", stack, replica_n)
-    mos(design, pmos, "MBABN", ("VABN", "VBP", "VDD", "VDD"), "VABN stack source", stack, unit_p)
-    mos(design, nmos, "MNABR", ("VABN", "VABN", "N2", "VSS"), "VABN stack, replica of MNAB", stack, control_n)
-    mos(design, nmos, "MNOR", ("N2", "N2", "VSS", "VSS"), "VABN stack, replica of MNOUT", stack,
-        out_n_replica, series=series)
+    mos(design, pmos, "MBABN", ("VABN", "VBP", "VDD", "VDD"), "VABN stack source", stack, core.unit)
+    mos(design, nmos, "MNABR", ("VABN", "VABN", "N2", "VSS"), "VABN stack, replica of MNAB", stack, output.control_nmos)
+    mos(design, nmos, "MNOR", ("N2", "N2", "VSS", "VSS"), "VABN stack, replica of MNOUT", stack, output.nmos_replica,
+        series=output.series)
+    return References(nmos=replica_n, pmos=replica_p, copies=cascodes, current=cascode_current)
 
-    # Current switch reference
-    tail_units = count(inputs["tail"], "the input tail current")
+
+def size_input(design, kit, core, references):
+    """Input: each pair device has its gate area at its length, drawn as four fingers for the quads.
+
+    MPSW has switch_ratio times the fingers of a PMOS pair device, and MPSWR
+    a quarter of MPSW's fingers. MN7 and MNT take the tail mirror IC for the
+    whole tail. The VSW reference of the switch comes first, with RSW at its
+    ratio times RB and MSSW a copy of MNR.
+    """
+    spec = design.spec
+    inputs, unit = spec["input"], spec["bias"]["current"]
+    nmos, pmos = kit.nmos, kit.pmos
+    tail_units = units(design, inputs["tail"], "the input tail current")
     pair_n_w, pair_p_w = inputs["nmos_area"] / inputs["nmos_length"], inputs["pmos_area"] / inputs["pmos_length"]
     pair_p_finger = snap_quad(pair_p_w / 4)
     switch_fingers = int(round(inputs["switch_ratio"] * 4))
-    switch_size = type(unit_p)(w=pair_p_finger * switch_fingers, l=inputs["pmos_length"], fingers=switch_fingers,
-                               finger_width=pair_p_finger, ic=0, id=0)
-    switch_replica = type(unit_p)(w=pair_p_finger * switch_fingers / tail_units, l=inputs["pmos_length"],
-                                  fingers=max(switch_fingers // tail_units, 1), finger_width=pair_p_finger, ic=0, id=0)
-    rppd("RSW", ("VDD", "W1"), "VSW resistor", references["switch_ratio"] * rb.value)
-    mos(design, pmos, "MPSWR", ("VSW", "VSW", "W1", "VDD"), "VSW replica of MPSW", unit, switch_replica)
-    mos(design, nmos, "MSSW", ("VSW", "RN", "VSS", "VSS"), "VSW branch sink", unit, replica_n)
+    switch_size = Size(w=pair_p_finger * switch_fingers, l=inputs["pmos_length"], fingers=switch_fingers,
+                       finger_width=pair_p_finger, ic=0, id=0)
+    switch_replica = Size(w=pair_p_finger * switch_fingers / tail_units, l=inputs["pmos_length"],
+                          fingers=max(switch_fingers // tail_units, 1), finger_width=pair_p_finger, ic=0, id=0)
 
-    # Input stage
+    # Current switch reference
+    rppd(design, kit, "RSW", ("VDD", "W1"), "VSW resistor", spec["references"]["switch_ratio"] * core.rb)
+    mos(design, pmos, "MPSWR", ("VSW", "VSW", "W1", "VDD"), "VSW replica of MPSW", unit, switch_replica)
+    mos(design, nmos, "MSSW", ("VSW", "RN", "VSS", "VSS"), "VSW branch sink", unit, references.nmos)
+
+    # Input pairs, tail and switch
     mos(design, pmos, "MPT", ("TP", "VBP", "VDD", "VDD"), "PMOS pair tail, %d units" % tail_units, inputs["tail"],
-        copies(unit_p, tail_units))
-    pair_n = type(unit_p)(w=snap_quad(pair_n_w / 4) * 4, l=inputs["nmos_length"], fingers=4,
-                          finger_width=snap_quad(pair_n_w / 4), ic=0, id=0)
-    pair_p = type(unit_p)(w=pair_p_finger * 4, l=inputs["pmos_length"], fingers=4, finger_width=pair_p_finger,
-                          ic=0, id=0)
+        copies(core.unit, tail_units))
+    pair_n = Size(w=snap_quad(pair_n_w / 4) * 4, l=inputs["nmos_length"], fingers=4,
+                  finger_width=snap_quad(pair_n_w / 4), ic=0, id=0)
+    pair_p = Size(w=pair_p_finger * 4, l=inputs["pmos_length"], fingers=4, finger_width=pair_p_finger, ic=0, id=0)
     quarter = inputs["tail"] / 4
     mos(design, pmos, "MP1", ("BR", "INP", "TP", "VDD"), "PMOS pair, INP", quarter, pair_p, cell="input_quad_p")
     mos(design, pmos, "MP2", ("BL", "INN", "TP", "VDD"), "PMOS pair, INN", quarter, pair_p, cell="input_quad_p")
@@ -239,51 +348,72 @@ def size_amp(spec, build="build", say=print):
     mos(design, nmos, "MN7", ("SW", "SW", "VSS", "VSS"), "switch mirror, diode", inputs["tail"] / 2, tail_mirror)
     mos(design, nmos, "MNT", ("TN", "SW", "VSS", "VSS"), "NMOS pair tail", inputs["tail"] / 2, tail_mirror)
 
-    # Summing circuit
-    top_units = count(summing["top_current"], "the top source current")
-    mos(design, pmos, "MP3", ("TL", "VBP", "VDD", "VDD"), "top source, %d units" % top_units, summing["top_current"],
-        copies(unit_p, top_units))
-    mos(design, pmos, "MP4", ("TR", "VBP", "VDD", "VDD"), "top source, %d units" % top_units, summing["top_current"],
-        copies(unit_p, top_units))
-    cascode_p = copies(replica_p, ratio_n)
-    mos(design, pmos, "MP5", ("FL", "VCP", "TL", "VDD"), "top cascode", cascode_n_current, cascode_p)
-    mos(design, pmos, "MP6", ("A", "VCP", "TR", "VDD"), "top cascode", cascode_n_current, cascode_p)
-    mirror_length = mirror_length_for(nmos, summing)
-    mirror = nmos.width_for(summing["mirror_ic"], summing["top_current"], mirror_length)
-    mos(design, nmos, "MN3", ("BL", "D5", "VSS", "VSS"), "bottom mirror, input", summing["top_current"], mirror)
-    mos(design, nmos, "MN4", ("BR", "D5", "VSS", "VSS"), "bottom mirror, output", summing["top_current"], mirror)
-    cascode_n = copies(replica_n, ratio_n)
-    mos(design, nmos, "MN5", ("D5", "VCN", "BL", "VSS"), "bottom cascode, mirror input", cascode_n_current, cascode_n)
-    mos(design, nmos, "MN6", ("B", "VCN", "BR", "VSS"), "bottom cascode", cascode_n_current, cascode_n)
 
-    # Class-AB control and the floating current source that matches it
-    control_current = cascode_n_current / 2
-    loop_p = translinear(pmos, out_p, out_p_replica, control_p, output["quiescent"], stack, control_current, 1)
-    loop_n = translinear(nmos, out_n, out_n_replica, control_n, output["quiescent"], stack, control_current, series)
-    mos(design, pmos, "MPAB", ("A", "VABP", "B", "A"), "class-AB control, own well", control_current, loop_p)
-    mos(design, nmos, "MNAB", ("A", "VABN", "B", "VSS"), "class-AB control", control_current, loop_n)
-    mos(design, pmos, "MPF", ("FL", "VABP", "D5", "FL"), "floating source, own well", control_current, loop_p)
-    mos(design, nmos, "MNF", ("FL", "VABN", "D5", "VSS"), "floating source", control_current, loop_n)
-    mos(design, pmos, "MPOUT", ("OUT", "A", "VDD", "VDD"), "output source", output["quiescent"], out_p)
-    mos(design, nmos, "MNOUT", ("OUT", "B", "VSS", "VSS"), "output sink", output["quiescent"], out_n)
+def size_summing(design, kit, core, references):
+    """Summing: MP3 and MP4 are units, MP5 and MP6 copies of MPR, MN5 and MN6 copies of MNR.
 
-    # Miller compensation with nulling resistors
+    The cascodes carry the top current less a quarter of the tail. MN3 and
+    MN4 take the mirror IC at the top current, with the length that gives
+    mirror_area, held to the fit's 10 um.
+    """
+    summing = design.spec["summing"]
+    nmos, pmos, top = kit.nmos, kit.pmos, summing["top_current"]
+    top_units = units(design, top, "the top source current")
+    mos(design, pmos, "MP3", ("TL", "VBP", "VDD", "VDD"), "top source, %d units" % top_units, top,
+        copies(core.unit, top_units))
+    mos(design, pmos, "MP4", ("TR", "VBP", "VDD", "VDD"), "top source, %d units" % top_units, top,
+        copies(core.unit, top_units))
+    cascode_p = copies(references.pmos, references.copies)
+    mos(design, pmos, "MP5", ("FL", "VCP", "TL", "VDD"), "top cascode", references.current, cascode_p)
+    mos(design, pmos, "MP6", ("A", "VCP", "TR", "VDD"), "top cascode", references.current, cascode_p)
+    mirror = nmos.width_for(summing["mirror_ic"], top, mirror_length_for(nmos, summing))
+    mos(design, nmos, "MN3", ("BL", "D5", "VSS", "VSS"), "bottom mirror, input", top, mirror)
+    mos(design, nmos, "MN4", ("BR", "D5", "VSS", "VSS"), "bottom mirror, output", top, mirror)
+    cascode_n = copies(references.nmos, references.copies)
+    mos(design, nmos, "MN5", ("D5", "VCN", "BL", "VSS"), "bottom cascode, mirror input", references.current, cascode_n)
+    mos(design, nmos, "MN6", ("B", "VCN", "BR", "VSS"), "bottom cascode", references.current, cascode_n)
+
+
+def size_control(design, kit, output, references):
+    """Class-AB control: MPAB and MNAB sized so that each translinear loop idles its output device.
+
+    Each control device first takes half of the class-AB current, which is
+    the cascode current, and trim_control later scales all four widths to
+    the prediction of the whole circuit. MPF and MNF, the floating source,
+    copy MPAB and MNAB. The output devices follow the control in the device
+    table, so they are added here.
+    """
+    quiescent, stack = design.spec["output"]["quiescent"], design.spec["output"]["stack_current"]
+    nmos, pmos = kit.nmos, kit.pmos
+    current = references.current / 2
+    loop_p = translinear(pmos, output.pmos, output.pmos_replica, output.control_pmos, quiescent, stack, current, 1)
+    loop_n = translinear(nmos, output.nmos, output.nmos_replica, output.control_nmos, quiescent, stack, current,
+                         output.series)
+    mos(design, pmos, "MPAB", ("A", "VABP", "B", "A"), "class-AB control, own well", current, loop_p)
+    mos(design, nmos, "MNAB", ("A", "VABN", "B", "VSS"), "class-AB control", current, loop_n)
+    mos(design, pmos, "MPF", ("FL", "VABP", "D5", "FL"), "floating source, own well", current, loop_p)
+    mos(design, nmos, "MNF", ("FL", "VABN", "D5", "VSS"), "floating source", current, loop_n)
+
+    # Output devices
+    mos(design, pmos, "MPOUT", ("OUT", "A", "VDD", "VDD"), "output source", quiescent, output.pmos)
+    mos(design, nmos, "MNOUT", ("OUT", "B", "VSS", "VSS"), "output sink", quiescent, output.nmos)
+
+
+def size_compensation(design, kit, core):
+    """Compensation: CC1 and CC2 square cap_cmim plates at the given capacitance, RZ1 and RZ2 zero_ratio times RB."""
+    compensation = design.spec["compensation"]
     side = passives.side_for(compensation["capacitance"])
     for index, node in ((1, "A"), (2, "B")):
         design.add(Part("CC%d" % index, "cap_cmim", ("OUT", "Z%d" % index), "Miller capacitor to %s" % node,
                         w=side, l=side, value=compensation["capacitance"]))
-        rppd("RZ%d" % index, ("Z%d" % index, node), "nulling resistor to %s" % node,
-             compensation["zero_ratio"] * rb.value)
+        rppd(design, kit, "RZ%d" % index, ("Z%d" % index, node), "nulling resistor to %s" % node,
+             compensation["zero_ratio"] * core.rb)
 
-    # Trim the class-AB control to the quiescent current in the whole-circuit prediction
-    trim_control(design, build, say)
 
-    # Class-AB design point
+def classab_point(output):
+    """Class-AB design point: Θ for the peak ratio and the currents at the peak, for the report."""
     theta = classab.theta_for_ratio(output["peak_ratio"])
-    design.values["classab"] = dict(classab.currents_for_peak(output["peak_ratio"] * output["quiescent"], theta),
-                                    theta=theta)
-    design.values["rcn"] = rcn.value
-    return design
+    return dict(classab.currents_for_peak(output["peak_ratio"] * output["quiescent"], theta), theta=theta)
 
 
 def trim_control(design, build, say):
