@@ -1,27 +1,32 @@
 # troic command line
 import argparse
+import os
 import sys
 
 
 def command_size(arguments):
     from troic.sizing import amp, predict, report, spec
+    jobs = len(os.sched_getaffinity(0)) if arguments.jobs is None else arguments.jobs
+    if jobs < 1:
+        raise ValueError("--jobs takes 1 or more processes, not %d" % jobs)
     command = "troic size amp %s" % arguments.spec
     design_spec = spec.read_spec(arguments.spec)
     say = lambda text, **keywords: print(text, flush=True)
     say("size: sizing %s from %s" % (design_spec["name"], arguments.spec))
     design = amp.size_amp(design_spec, arguments.build, say=say)
-    say("size: predicting %d corners at %s °C" % (len(predict.CORNERS),
-                                                  ", ".join("%g" % temp for temp in predict.TEMPERATURES)))
-    points = predict.predict(design, arguments.build, say=say)
+    vdd, stretch_vdd = design_spec["supply"]["vdd"], design_spec["supply"]["stretch"]
+    say("size: predicting %d corners at %s °C, at %g V and at the stretch supply of %g V, %d at once" % (
+        len(predict.CORNERS), ", ".join("%g" % temp for temp in predict.TEMPERATURES), vdd, stretch_vdd,
+        min(jobs, len(predict.CORNERS) * len(predict.TEMPERATURES))))
+    predictions = predict.predict(design, arguments.build, (vdd, stretch_vdd), jobs=jobs, say=say)
+    points = predict.points_at(predictions, 0)
     predict.check(points)
-    stretch_vdd = design_spec["supply"]["stretch"]
-    say("size: predicting the stretch supply of %g V, refusing nothing" % stretch_vdd)
+    # Print the stretch supply and refuse nothing there
     try:
-        stretch = predict.predict(design, arguments.build, say=say, vdd=stretch_vdd)
+        stretch = predict.points_at(predictions, 1)
     except predict.PredictionError as error:
         stretch = "At %g V the prediction finds no operating point: %s." % (stretch_vdd, error)
-    switches = {(corner[0], temp): report.switch_point(design, arguments.build, corner, temp, say)
-                for corner in predict.CORNERS for temp in predict.TEMPERATURES}
+    switches = {(prediction.corner, prediction.temp): prediction.switch for prediction in predictions}
     worst = max(points, key=lambda point: point.total)
     for path in report.write_outputs(design, points, stretch, switches, arguments.build, command):
         say("size: wrote %s" % path)
@@ -157,6 +162,8 @@ def main(argv=None):
     size.add_argument("circuit", choices=["amp"], help="amp: bb_buffer")
     size.add_argument("spec", metavar="SPEC", help="specification file, such as specs/bb_buffer.toml")
     size.add_argument("--build", default="build", help="build folder (default: build)")
+    size.add_argument("--jobs", type=int, default=None,
+                      help="corners and temperatures predicted at once (default: the core count)")
     size.set_defaults(handler=command_size)
 
     layout = commands.add_parser("layout", help="lay out a circuit's cells from the kit's PCells")

@@ -5,14 +5,19 @@
 # the core current, every branch current, the split of the tail between the
 # pairs, the output quiescent current from the two translinear loops, the
 # headroom of each stack and the small-signal figures. A device away from
-# the fit's VDS of 0.6 V gets its VGS moved by (0.6 V − VDS)·gds/gm.
+# the fit's VDS of 0.6 V gets its VGS moved by (0.6 V − VDS)·gds/gm. Each
+# corner and temperature is predicted in a worker process of its own.
 import math
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
 
 from troic import ekv
+from troic import fit as fitting
 from troic.device import Device, RangeError, TableError
 from troic.sizing import passives
 
@@ -21,11 +26,13 @@ CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ"), ("ss", "mos_ss", "res_wcs", "
            ("ff", "mos_ff", "res_bcs", "cap_bcs"), ("sf", "mos_sf", "res_wcs", "cap_bcs"),
            ("fs", "mos_fs", "res_bcs", "cap_wcs"))
 TEMPERATURES = (-40.0, 27.0, 85.0)
+DEVICES = (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos"))
 FIT_VDS = 0.6
 EPSILON_OXIDE = 3.9 * 8.854e-12
 OXIDE = {"nmos": 2.24e-9, "pmos": 1.97e-9}      # the kit's PSP oxide thickness
 TOTAL_LIMIT = 14e-6
 IC_GRID = np.logspace(-2, math.log10(30.0), 241)
+SWITCH_SEARCH = (0.25, 0.85)    # common modes searched for the switch point, as fractions of VDD
 
 
 class PredictionError(ValueError):
@@ -49,12 +56,22 @@ class Point:
         return sum(self.currents.values())
 
 
+@dataclass
+class Prediction:
+    """One corner and temperature: a Point at each supply, or the PredictionError of a supply without one."""
+
+    corner: str
+    temp: float
+    points: list = field(default_factory=list)
+    switch: float | None = None     # common mode of an equal split at the first supply, V
+
+
 class Tables:
     """Fitted tables of both devices at one corner and temperature, with per-part helpers."""
 
     def __init__(self, build, corner, temp, say):
         self.devices = {}
-        for kind, device in (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos")):
+        for kind, device in DEVICES:
             try:
                 self.devices[kind] = Device.load(device, corner, temp, build)
             except TableError:
@@ -347,19 +364,88 @@ def output_loops(tables, parts, control, stack_p, stack_n, vdd):
             "a": vdd - gate_p, "b": node_b}
 
 
-def predict(design, build, say=print, vdd=None):
-    """Predicted points at every corner and temperature of the specification."""
-    vdd = vdd or design.spec["supply"]["vdd"]
+def switch_point(design, tables, point):
+    """Common mode at which the switch hands half the tail to the NMOS pair, at a predicted point."""
+    parts, vdd = design.parts, point.vdd
+
+    def pmos_copy(key, node):
+        return copy_current(tables, parts[key], parts["MB3"], point.nodes["IB"], vdd - node, vdd - point.nodes["VBP"])
+
+    def share(common):
+        split = pair_split(tables, parts, common, point.nodes["VSW"], pmos_copy, vdd)
+        return split["nmos"] / split["tail"] - 0.5
+
+    try:
+        return brentq(share, SWITCH_SEARCH[0] * vdd, SWITCH_SEARCH[1] * vdd, xtol=1e-4)
+    except ValueError:
+        return None
+
+
+def predict_corner(design, build, resistors, corner, temp, supplies):
+    """The Prediction of one corner and temperature at each supply, with the switch point at the first.
+
+    Runs in a worker process, which loads the tables of its own corner and
+    temperature once for every supply.
+    """
+    tables = Tables(build, corner[1], temp, print)
+    prediction = Prediction(corner[0], temp)
+    for vdd in supplies:
+        try:
+            prediction.points.append(predict_point(design, tables, resistors, corner, temp, vdd))
+        except (RangeError, ValueError) as error:
+            prediction.points.append(PredictionError("no operating point at %s, %g °C, VDD = %g V: %s"
+                                                     % (corner[0], temp, vdd, error)))
+    if isinstance(prediction.points[0], Point):
+        prediction.switch = switch_point(design, tables, prediction.points[0])
+    return prediction
+
+
+def fit_missing(build, jobs, say):
+    """Fit every table that the predictions need and the build folder lacks, in one run of the fit."""
+    missing = [(device, corner[1], temp) for corner in CORNERS for temp in TEMPERATURES for _, device in DEVICES
+               if not fitting.table_path(build, device, corner[1], temp).is_file()]
+    for request in missing:
+        say("size: no table of %s at %s, %g °C; fitting it" % request)
+    if missing:
+        fitting.fit_tables(missing, build=build, jobs=jobs, say=say)
+
+
+def predict(design, build, supplies, jobs=1, say=print):
+    """Predict every corner and temperature of the specification at each supply, jobs of them at once.
+
+    Returns one Prediction a corner and temperature, in the order of CORNERS
+    and TEMPERATURES. A worker that stops fails the whole prediction.
+    """
+    fit_missing(build, jobs, say)
     resistors = passives.resistor_table(build, design.spec["resistors"]["width"], TEMPERATURES)
-    points = []
-    for corner in CORNERS:
-        for temp in TEMPERATURES:
-            tables = Tables(build, corner[1], temp, say)
+    tasks = [(corner, temp) for corner in CORNERS for temp in TEMPERATURES]
+    predictions = [None] * len(tasks)
+    started = time.monotonic()
+    pool = ProcessPoolExecutor(max_workers=min(jobs, len(tasks)))
+    try:
+        futures = {pool.submit(predict_corner, design, build, resistors, corner, temp, supplies): index
+                   for index, (corner, temp) in enumerate(tasks)}
+        for number, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            corner, temp = tasks[index]
             try:
-                points.append(predict_point(design, tables, resistors, corner, temp, vdd))
-            except (RangeError, ValueError) as error:
-                raise PredictionError("no operating point at %s, %g °C, VDD = %g V: %s" % (corner[0], temp, vdd,
-                                                                                         error))
+                predictions[index] = future.result()
+            except BrokenProcessPool as error:
+                raise RuntimeError("a worker of the prediction stopped before %s, %g °C was predicted: %s"
+                                   % (corner[0], temp, error))
+            say("size: [%d/%d] %s, %g °C predicted (%.0f s)" % (number, len(tasks), corner[0], temp,
+                                                              time.monotonic() - started))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return predictions
+
+
+def points_at(predictions, index):
+    """The points at one supply in order; the first point without an operating point raises its PredictionError."""
+    points = [prediction.points[index] for prediction in predictions]
+    for point in points:
+        if isinstance(point, PredictionError):
+            raise point
     return points
 
 

@@ -6,34 +6,7 @@ import json
 import os
 from pathlib import Path
 
-from scipy.optimize import brentq
-
 from troic.sizing import netlist, predict
-
-SWITCH_SEARCH = (0.25, 0.85)    # common modes searched for the switch point, as fractions of VDD
-
-
-def switch_point(design, build, corner, temp, say):
-    """Common mode at which the switch hands half the tail to the NMOS pair."""
-    tables = predict.Tables(build, corner[1], temp, say)
-    resistors = predict.passives.resistor_table(build, design.spec["resistors"]["width"], predict.TEMPERATURES)
-    vdd = design.spec["supply"]["vdd"]
-    point = predict.predict_point(design, tables, resistors, corner, temp, vdd)
-    parts = design.parts
-
-    def pmos_copy(key, node):
-        return predict.copy_current(tables, parts[key], parts["MB3"], point.nodes["IB"], vdd - node,
-                                    vdd - point.nodes["VBP"])
-
-    def share(common):
-        split = predict.pair_split(tables, parts, common, point.nodes["VSW"], pmos_copy, vdd)
-        return split["nmos"] / split["tail"] - 0.5
-
-    try:
-        return brentq(share, SWITCH_SEARCH[0] * vdd, SWITCH_SEARCH[1] * vdd, xtol=1e-4)
-    except ValueError:
-        return None
-
 
 def table_rows(design):
     """The device table as a list of plain rows."""
@@ -119,7 +92,7 @@ def report_text(design, points, stretch, switches, command):
                                 "| Corner | Temp (°C) | Common mode of an equal split (V) |", "|---|---|---|"]
     lines += ["| %s | %g | %s |" % (corner, temp, "%.3f" % value if value is not None else
                                     "no equal split from %.2f to %.2f V" % tuple(bound * design.spec["supply"]["vdd"]
-                                                                                for bound in SWITCH_SEARCH))
+                                                                                for bound in predict.SWITCH_SEARCH))
               for (corner, temp), value in switches.items()]
     lines += ["", "## Class-AB output", "",
               "| Figure | Value |", "|---|---|",
