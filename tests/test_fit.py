@@ -100,6 +100,13 @@ def test_command_refuses_bad_input_without_a_table(tmp_path, capsys, change):
     assert no_table(tmp_path)
 
 
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_command_refuses_jobs_under_one(tmp_path, capsys, jobs):
+    assert cli.main(ARGUMENTS + ["--build", str(tmp_path), "--jobs", jobs]) == 1
+    assert "--jobs takes 1 or more processes" in capsys.readouterr().err
+    assert not (tmp_path / "lut").exists()
+
+
 def test_command_needs_ngspice(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert cli.main(ARGUMENTS + ["--build", str(tmp_path)]) == 1
