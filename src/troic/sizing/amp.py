@@ -146,7 +146,7 @@ def copies(size, count):
                       ic=size.ic, id=size.id * count)
 
 
-def core_source_voltage(nmos, size_one, size_many, current, vsb_guess=0.04):
+def core_source_voltage(nmos, size_one, size_many, current):
     """VNS of the constant-gm core: VGS(MB1) = VGS(MB2, VSB = VNS) + VNS, solved with the fitted model."""
     ic_one = nmos.ic_for(size_one.w, size_one.l, current, size_one.fingers)
     ic_many = nmos.ic_for(size_many.w, size_many.l, current, size_many.fingers)
