@@ -32,6 +32,20 @@ def bare_point(design, tables, resistors, corner, temp, vdd):
     return predict.Point(corner[0], temp, vdd)
 
 
+def size_with(point_function, design, build, monkeypatch, capsys):
+    """Run `troic size amp` on two jobs with the sizing and each point's prediction replaced; return status and error.
+
+    The workers are forked from this process, so they run the replaced functions.
+    """
+    monkeypatch.setattr(amp, "size_amp", lambda spec, build, say: design)
+    monkeypatch.setattr(predict, "predict_point", point_function)
+    monkeypatch.setattr(predict, "switch_point", lambda design, tables, point: None)
+    status = cli.main(["size", "amp", str(SPEC), "--build", str(build), "--jobs", "2"])
+    error = capsys.readouterr().err
+    print("\nexit %d: %s" % (status, error.strip()))
+    return status, error
+
+
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     """bb_buffer sized in a build folder of its own, from the project's tables."""
@@ -89,13 +103,7 @@ def test_a_prediction_error_in_a_worker_fails_the_command_with_its_message(sized
             raise predict.PredictionError("the test's fault")
         return bare_point(design, tables, resistors, corner, temp, vdd)
 
-    # The workers are forked from this process, so they run the replaced functions
-    monkeypatch.setattr(amp, "size_amp", lambda spec, build, say: design)
-    monkeypatch.setattr(predict, "predict_point", faulty)
-    monkeypatch.setattr(predict, "switch_point", lambda design, tables, point: None)
-    status = cli.main(["size", "amp", str(SPEC), "--build", str(build), "--jobs", "2"])
-    error = capsys.readouterr().err
-    print("\nexit %d: %s" % (status, error.strip()))
+    status, error = size_with(faulty, design, build, monkeypatch, capsys)
     assert status == 1
     assert error == "troic: error: no operating point at ss, 85 °C, VDD = 1.2 V: the test's fault\n"
     assert not (build / "size" / "bb_buffer.json").exists()
@@ -110,12 +118,7 @@ def test_a_worker_that_crashes_fails_the_command(sized, monkeypatch, capsys):
             os._exit(3)
         return bare_point(design, tables, resistors, corner, temp, vdd)
 
-    monkeypatch.setattr(amp, "size_amp", lambda spec, build, say: design)
-    monkeypatch.setattr(predict, "predict_point", crashing)
-    monkeypatch.setattr(predict, "switch_point", lambda design, tables, point: None)
-    status = cli.main(["size", "amp", str(SPEC), "--build", str(build), "--jobs", "2"])
-    error = capsys.readouterr().err
-    print("\nexit %d: %s" % (status, error.strip()))
+    status, error = size_with(crashing, design, build, monkeypatch, capsys)
     assert status == 1
     assert re.fullmatch(r"troic: error: a worker of the prediction stopped before (tt|ss|ff|sf|fs), (-40|27|85) °C "
                         r"was predicted: .+\n", error)

@@ -18,7 +18,7 @@ troic fit --device sg13_lv_nmos sg13_lv_pmos --corner mos_tt mos_ss mos_ff mos_s
 | `--corner` | one or more of mos_tt, mos_ss, mos_ff, mos_sf and mos_fs |
 | `--temp` | one or more temperatures in °C, from -55 to 150 |
 | `--build` | build folder, `build` by default |
-| `--jobs` | ngspice runs at once, the core count by default |
+| `--jobs` | ngspice runs at once, 1 or more, the usable core count by default |
 
 troic fits every combination of the devices, corners and temperatures you name. You need ngspice on `PATH` and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
 

@@ -17,7 +17,7 @@ troic size amp specs/bb_buffer.toml
 | `amp` | the circuit, bb_buffer, the only one so far |
 | `SPEC` | the specification file |
 | `--build` | build folder, `build` by default |
-| `--jobs` | the corner-temperatures predicted at once, each in a process of its own, by default as many as the usable cores |
+| `--jobs` | the corner-temperatures predicted at once, each in a process of its own, 1 or more, by default as many as the usable cores |
 
 troic reads the specification file and the lookup tables of both devices at the five corners and three temperatures under `build/lut`. It fits a table that is missing, as `troic fit` would, so a first run in a fresh clone takes the time of the fit. It also characterizes the kit's rppd at every resistor corner and temperature in ngspice and keeps the result in `build/size/rppd_0.5u.json`, with the decks in `build/size/runs`.
 
