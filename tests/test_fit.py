@@ -123,6 +123,9 @@ def test_command_needs_the_kit(tmp_path, monkeypatch, capsys):
 
 def test_a_failed_run_writes_no_table(tmp_path, monkeypatch):
     # Break the drain deck, so the gate sweeps pass and the last run fails.
+    # Sweep two lengths and two finger widths only; the full grid is fitted once, by `make fit`.
+    monkeypatch.setattr(fit, "LENGTHS", (1.0, 2.0))
+    monkeypatch.setattr(fit, "FINGER_WIDTHS", (1.0, 2.0))
     monkeypatch.setattr(fit, "drain_deck", lambda *arguments: "* broken\nxm1 d g 0 0 nokit_nmos\n.end\n")
     with pytest.raises(spice.SpiceError):
         fit.fit_table(tmp_path, "sg13_lv_nmos", "mos_tt", 27.0)
