@@ -52,6 +52,62 @@ def test_fit_recovers_a_velocity_saturation_term(lambda_c):
     assert result["lambda_c"] == pytest.approx(lambda_c, rel=1e-5)
 
 
+def test_sweeps_fitted_together_match_each_fitted_alone():
+    first = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    second = synthetic_sweep(n=1.15, specific=5e-6, offset=0.2, temp=27)
+    alone = [fit.fit_sweep(*sweep, 27) for sweep in (first, second)]
+    # Interpolate the second sweep onto the first's gate grid, as one deck sweeps one gate grid
+    gate = first[0]
+    currents = [first[1], np.interp(gate, second[0], second[1])]
+    gms = [first[2], np.interp(gate, second[0], second[2])]
+    for order in ((0, 1), (1, 0)):
+        together = fit.fit_sweeps(gate, [currents[k] for k in order], [gms[k] for k in order], 27)
+        result = dict(zip(order, together))
+        assert result[0]["is"] == pytest.approx(alone[0]["is"], rel=1e-9)
+        assert result[0]["n"] == pytest.approx(alone[0]["n"], rel=1e-9)
+        assert result[1]["is"] == pytest.approx(5e-6, rel=2e-3)
+        assert result[1]["n"] == pytest.approx(1.15, rel=2e-3)
+
+
+def test_a_sweep_that_fails_is_named_by_its_place():
+    gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    with pytest.raises(fit.SweepError, match="carries current") as failure:
+        fit.fit_sweeps(gate, [current, np.zeros_like(current)], [gm, np.zeros_like(gm)], 27)
+    assert failure.value.index == 1
+
+
+def test_a_fit_that_runs_out_of_steps_fails(monkeypatch):
+    gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    monkeypatch.setattr(fit, "STEP_LIMIT", 2)
+    with pytest.raises(fit.FitError, match="did not converge in 2 steps"):
+        fit.fit_sweep(gate, current, gm, 27)
+
+
+def test_a_velocity_term_never_goes_below_its_bound():
+    # Ideal data with λc = 0 put the optimum on the bound; the fit must end on or just inside it
+    gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    assert 0.0 <= fit.fit_sweep(gate, current, gm, 27)["lambda_c"] < 1e-6
+
+
+def test_a_parameter_that_no_residual_depends_on_stays_where_it_started(monkeypatch):
+    gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    model = fit.log_gm_model
+
+    def without_slope(parameters, *arguments):
+        # Fix n at its true value inside the model, so that the fitted n has no effect
+        fixed = parameters.copy()
+        fixed[:, 0] = 1.3
+        residuals, jacobian = model(fixed, *arguments)
+        jacobian[..., 0] = 0.0
+        return residuals, jacobian
+
+    monkeypatch.setattr(fit, "log_gm_model", without_slope)
+    start = fit.fit_sweep(gate, current, gm, 27)
+    plateau = 1.0 / (ekv.thermal_voltage(27) * np.max(gm / current))
+    assert start["n"] == pytest.approx(plateau, rel=1e-12)
+    assert start["is"] == pytest.approx(2e-7, rel=1e-3)
+
+
 def test_fit_refuses_a_sweep_without_current():
     gate = fit.sweep_points(fit.GATE_SWEEP)
     with pytest.raises(fit.FitError, match="carries current"):

@@ -13,7 +13,6 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor, as_compl
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from troic import ekv, spice
 
@@ -39,7 +38,8 @@ LEAKAGE_FLOOR = 1e-12   # A
 LEAST_POINTS = 20
 LAMBDA_BOUND = 5.0
 BOUNDS = ([0.5, -60.0, 0.0], [4.0, 0.0, LAMBDA_BOUND])     # n, log IS, λc
-TOLERANCE = 1e-12       # on the fitted parameters and the cost; see fit_sweep
+TOLERANCE = 1e-12       # on the fitted parameters and the cost; see solve
+STEP_LIMIT = 500
 FORMAT = 2
 ARRAY_GROUPS = ("sweep", "drain")      # parts of a table kept in its .npz file
 
@@ -167,62 +167,144 @@ def fit_sweep(gate, current, gm, temp):
     gate, current and gm are the sweep in V, A and S (magnitudes). Returns a
     dict with n, is (A), lambda_c, vt0 (V) and the rms and largest relative
     gm/ID error of the fit inside the IC window.
+    """
+    result, = fit_sweeps(gate, [current], [gm], temp)
+    return result
 
-    The window moves with IS, so the fit is repeated until the window holds
-    the same points as the fit before it, at most four times. Each fit runs
-    to a tolerance of 1e-12 with the Jacobian worked out in closed form. At
-    the shortest NMOS lengths the cost can hold two minima in λc, and the
-    fit keeps the one that its path from λc = 0 reaches.
+
+def fit_sweeps(gate, currents, gms, temp):
+    """Fit n, IS and λc to several gate sweeps of one gate voltage grid at once; return a result a sweep.
+
+    The window moves with IS, so each sweep is fitted again until its window
+    holds the same points as the fit before it, at most four times. All
+    sweeps that still move are fitted together, so that each step of the
+    least-squares solver costs one array operation for all of them. At the
+    shortest NMOS lengths the cost can hold two minima in λc, and the fit
+    keeps the one that its path from λc = 0 reaches.
     """
     ut = ekv.thermal_voltage(temp)
-    # Drop the leakage floor, where gm/ID no longer follows the channel
-    usable = (current > LEAKAGE_FLOOR) & (gm < current / ut)
-    if usable.sum() < LEAST_POINTS:
-        raise FitError("the sweep carries current at only %d points" % usable.sum())
-    gate, current, ratio = gate[usable], current[usable], gm[usable] / current[usable]
+    count, points = len(currents), len(gate)
+    valid = np.zeros((count, points), dtype=bool)
+    current = np.ones((count, points))
+    ratio = np.ones((count, points))
+    parameters = np.zeros((count, 3))
+    for index, (sweep_current, sweep_gm) in enumerate(zip(currents, gms)):
+        sweep_current, sweep_gm = np.asarray(sweep_current, dtype=float), np.asarray(sweep_gm, dtype=float)
+        # Drop the leakage floor, where gm/ID no longer follows the channel
+        usable = (sweep_current > LEAKAGE_FLOOR) & (sweep_gm < sweep_current / ut)
+        if usable.sum() < LEAST_POINTS:
+            raise SweepError(index, "the sweep carries current at only %d points" % usable.sum())
+        valid[index] = usable
+        current[index, usable] = sweep_current[usable]
+        ratio[index, usable] = sweep_gm[usable] / sweep_current[usable]
 
-    # Start from the weak-inversion plateau and the IC = 2 point
-    peak = int(np.argmax(ratio))
-    n = 1.0 / (ut * ratio[peak])
-    half = peak + np.nonzero(ratio[peak:] * n * ut <= 0.5)[0]
-    if half.size == 0:
-        raise FitError("the sweep never leaves weak inversion (gm/ID stays above half its plateau)")
-    specific = current[half[0]] / 2.0
-    lambda_c = 0.0
+        # Start from the weak-inversion plateau and the IC = 2 point
+        peak = int(np.argmax(np.where(usable, ratio[index], -np.inf)))
+        slope = 1.0 / (ut * ratio[index, peak])
+        half = peak + np.nonzero(usable[peak:] & (ratio[index, peak:] * slope * ut <= 0.5))[0]
+        if half.size == 0:
+            raise SweepError(index, "the sweep never leaves weak inversion (gm/ID stays above half its plateau)")
+        parameters[index] = (slope, math.log(current[index, half[0]] / 2.0), 0.0)
 
-    # Fit log(gm/ID) inside the IC window, moving the window with IS
-    fitted = None
+    # Fit log(gm/ID) inside each window, moving the windows with IS
+    measured = np.log(ratio)
+    fitted = np.zeros((count, points), dtype=bool)
+    moving = np.ones(count, dtype=bool)
     for _ in range(4):
-        ic = current / specific
-        window = (ic >= IC_WINDOW[0]) & (ic <= IC_WINDOW[1])
-        if fitted is not None and np.array_equal(window, fitted):
+        ic = current / np.exp(parameters[:, 1:2])
+        window = valid & (ic >= IC_WINDOW[0]) & (ic <= IC_WINDOW[1])
+        moving &= ~np.all(window == fitted, axis=1)
+        if not moving.any():
             break
-        if window.sum() < LEAST_POINTS:
-            raise FitError("only %d points of the sweep fall inside IC %g to %g"
-                           % (window.sum(), IC_WINDOW[0], IC_WINDOW[1]))
-        fitted = window
-        x, measured = current[window], np.log(ratio[window])
+        for index in np.nonzero(moving & (window.sum(axis=1) < LEAST_POINTS))[0]:
+            raise SweepError(index, "only %d points of the sweep fall inside IC %g to %g"
+                             % (window[index].sum(), IC_WINDOW[0], IC_WINDOW[1]))
+        fitted[moving] = window[moving]
+        parameters[moving] = solve(parameters[moving], current[moving], measured[moving], window[moving], ut)
 
-        def residual(parameters):
-            slope, log_specific, velocity = parameters
-            model = ekv.normalized_gm(x / math.exp(log_specific), velocity) / (slope * ut)
-            return np.log(model) - measured
+    # Errors of the fit inside the final windows, and VT0
+    results = []
+    residuals, _ = log_gm_model(parameters, current, measured, fitted, ut)
+    for index in range(count):
+        errors = np.expm1(np.abs(residuals[index, fitted[index]]))
+        slope, log_specific, velocity = parameters[index]
+        specific = math.exp(log_specific)
+        results.append({"n": slope, "is": specific, "lambda_c": velocity,
+                        "vt0": gate_at(gate[valid[index]], current[index, valid[index]], ekv.VT0_IC * specific),
+                        "rms_error": float(np.sqrt(np.mean(errors ** 2))), "max_error": float(errors.max())})
+    return results
 
-        def jacobian(parameters):
-            slope, log_specific, velocity = parameters
-            slopes = ekv.normalized_gm_slopes(x / math.exp(log_specific), velocity)
-            return np.column_stack((np.full(x.size, -1.0 / slope), -slopes["log_ic"], slopes["lambda_c"]))
 
-        solution = least_squares(residual, [n, math.log(specific), lambda_c], jac=jacobian, bounds=BOUNDS,
-                                 xtol=TOLERANCE, ftol=TOLERANCE)
-        if not solution.success:
-            raise FitError("the least-squares fit did not converge: %s" % solution.message)
-        n, specific, lambda_c = solution.x[0], math.exp(solution.x[1]), solution.x[2]
-    errors = np.expm1(np.abs(solution.fun))
+class SweepError(FitError):
+    """A sweep that cannot be fitted, with its place among the sweeps fitted together."""
 
-    return {"n": n, "is": specific, "lambda_c": lambda_c,
-            "vt0": gate_at(gate, current, ekv.VT0_IC * specific),
-            "rms_error": float(np.sqrt(np.mean(errors ** 2))), "max_error": float(errors.max())}
+    def __init__(self, index, message):
+        super().__init__(message)
+        self.index = index
+
+
+def log_gm_model(parameters, current, measured, window, ut):
+    """Residuals log(model gm/ID) − log(measured gm/ID) and their Jacobian, zero outside each window.
+
+    parameters holds n, log IS and λc of each sweep in its rows.
+    """
+    slope, log_specific, velocity = (parameters[:, column:column + 1] for column in range(3))
+    ic = np.where(window, current / np.exp(log_specific), 1.0)
+    model = ekv.normalized_gm(ic, velocity) / (slope * ut)
+    residuals = np.where(window, np.log(model) - measured, 0.0)
+    slopes = ekv.normalized_gm_slopes(ic, velocity)
+    jacobian = np.stack((np.broadcast_to(-1.0 / slope, ic.shape), -slopes["log_ic"], slopes["lambda_c"]), axis=-1)
+    return residuals, jacobian * window[..., None]
+
+
+def solve(parameters, current, measured, window, ut):
+    """Least squares of each sweep's residuals by Levenberg-Marquardt, all sweeps stepping together.
+
+    Each parameter stays inside BOUNDS: one that sits on a bound while the
+    step would carry it out is held there for that step, and so is one that
+    no residual depends on, which would leave the step undefined. A sweep
+    stops when its step or its cost reduction falls under TOLERANCE, or when
+    no damping finds a lower cost, which is a stationary point.
+    """
+    lower, upper = np.array(BOUNDS[0]), np.array(BOUNDS[1])
+    parameters = np.clip(parameters, lower, upper)
+    residuals, jacobian = log_gm_model(parameters, current, measured, window, ut)
+    cost = np.sum(residuals * residuals, axis=1)
+    transposed = jacobian.transpose(0, 2, 1)
+    scale = np.maximum(np.diagonal(transposed @ jacobian, axis1=1, axis2=2), 1e-300).max(axis=1)
+    damping = 1e-3 * scale
+    running = np.arange(len(parameters))
+    for _ in range(STEP_LIMIT):
+        if running.size == 0:
+            return parameters
+        # Step every sweep that still runs
+        now, transposed = parameters[running], jacobian[running].transpose(0, 2, 1)
+        gradient = (transposed @ residuals[running][..., None])[..., 0]
+        normal = transposed @ jacobian[running]
+        diagonal = np.diagonal(normal, axis1=1, axis2=2)
+        # Hold a parameter on a bound that the step would cross, and one that no residual depends on
+        held = ((now <= lower) & (gradient > 0)) | ((now >= upper) & (gradient < 0)) | (diagonal <= 0.0)
+        # Take a held parameter's row and column out of the step
+        system = normal + damping[running, None, None] * (diagonal[:, :, None] * np.eye(3))
+        system = np.where(held[:, :, None] | held[:, None, :], 0.0, system) + held[:, :, None] * np.eye(3)
+        step = np.linalg.solve(system, np.where(held, 0.0, -gradient)[..., None])[..., 0]
+        trial = np.clip(now + step, lower, upper)
+        trial_residuals, trial_jacobian = log_gm_model(trial, current[running], measured[running], window[running], ut)
+        trial_cost = np.sum(trial_residuals * trial_residuals, axis=1)
+
+        # Keep a step that lowers the cost and ease the damping; else damp harder
+        better = trial_cost <= cost[running]
+        small = (np.all(np.abs(trial - now) <= TOLERANCE * (np.abs(trial) + TOLERANCE), axis=1) |
+                 (cost[running] - trial_cost <= TOLERANCE * cost[running]))
+        taken = running[better]
+        parameters[taken], residuals[taken], jacobian[taken] = trial[better], trial_residuals[better], trial_jacobian[better]
+        cost[taken] = trial_cost[better]
+        damping[taken] = np.maximum(damping[taken] / 3.0, 1e-15 * scale[taken])
+        damping[running[~better]] *= 4.0
+        running = running[~(better & small) & (damping[running] <= 1e20 * scale[running])]
+    if running.size:
+        raise SweepError(int(running[0]), "the least-squares fit did not converge in %d steps" % STEP_LIMIT)
+    return parameters
 
 
 def gate_at(gate, current, target):
@@ -269,18 +351,20 @@ def fit_transfer(device, corner, temp, sweeps):
     grids = {key: np.zeros((len(LENGTHS), len(FINGER_WIDTHS)))
              for key in ("n", "is_square", "vt0", "lambda_c", "rms_error", "max_error")}
     threshold = np.zeros((len(LENGTHS), len(FINGER_WIDTHS), len(SOURCE_BULK)))
-    for i, length in enumerate(LENGTHS):
-        for j, width in enumerate(FINGER_WIDTHS):
-            try:
-                result = fit_sweep(gate, zero["ids"][i, j], zero["gm"][i, j], temp)
-            except FitError as error:
-                raise FitError("%s %s %g °C, L = %g um, finger %g um: %s" % (device, corner, temp, length, width, error))
-            for key in ("n", "vt0", "lambda_c", "rms_error", "max_error"):
-                grids[key][i, j] = result[key]
-            grids["is_square"][i, j] = result["is"] * length / width
-            # Read the threshold at each VSB at the same current as VT0
-            for k, source_bulk in enumerate(SOURCE_BULK):
-                threshold[i, j, k] = gate_at(gate, sweeps[source_bulk]["ids"][i, j], ekv.VT0_IC * result["is"])
+    places = [(i, j) for i in range(len(LENGTHS)) for j in range(len(FINGER_WIDTHS))]
+    try:
+        results = fit_sweeps(gate, [zero["ids"][i, j] for i, j in places], [zero["gm"][i, j] for i, j in places], temp)
+    except SweepError as error:
+        i, j = places[error.index]
+        raise FitError("%s %s %g °C, L = %g um, finger %g um: %s" % (device, corner, temp, LENGTHS[i],
+                                                                     FINGER_WIDTHS[j], error))
+    for (i, j), result in zip(places, results):
+        for key in ("n", "vt0", "lambda_c", "rms_error", "max_error"):
+            grids[key][i, j] = result[key]
+        grids["is_square"][i, j] = result["is"] * LENGTHS[i] / FINGER_WIDTHS[j]
+        # Read the threshold at each VSB at the same current as VT0
+        for k, source_bulk in enumerate(SOURCE_BULK):
+            threshold[i, j, k] = gate_at(gate, sweeps[source_bulk]["ids"][i, j], ekv.VT0_IC * result["is"])
     grids["vt_body"] = threshold
     return grids
 

@@ -64,7 +64,7 @@ gm·n·UT/ID = (sqrt((λc·IC + 1)² + 4·IC) − 1) / (IC·(λc·(λc·IC + 1) 
 
 At λc = 0 this is the long-channel EKV relation 2/(1 + sqrt(1 + 4·IC)). The term λc lowers gm/ID in strong inversion, as velocity saturation does in a short channel.
 
-The fit runs by least squares on log(gm/ID) against ID, over IC from 0.01 to 30, on the gate sweep at VSB = 0. The window moves with IS, so the fit repeats with the window of each new IS until the window holds the same points twice, at most four times. Each fit runs to a tolerance of 1e-12 with the Jacobian of the EKV expression worked out in closed form. It starts n from the weak-inversion plateau of gm/ID and IS from the point where gm/ID falls to half that plateau. Points under 1 pA, and points where gm/ID exceeds 1/UT, are dropped before the fit because PSP's gm/ID there follows leakage, not the channel.
+The fit runs by least squares on log(gm/ID) against ID, over IC from 0.01 to 30, on the gate sweep at VSB = 0. The window moves with IS, so the fit repeats with the window of each new IS until the window holds the same points twice, at most four times. troic fits the 91 sweeps of a table together by Levenberg-Marquardt, with the Jacobian of the EKV expression worked out in closed form, each sweep to a tolerance of 1e-12 on its parameters and its cost. It keeps n, IS and λc inside loose bounds, λc at zero or above. At L = 0.13 um the NMOS cost can hold two minima in λc, and the fit keeps the one that its path from λc = 0 reaches. It starts n from the weak-inversion plateau of gm/ID and IS from the point where gm/ID falls to half that plateau. Points under 1 pA, and points where gm/ID exceeds 1/UT, are dropped before the fit because PSP's gm/ID there follows leakage, not the channel.
 
 For each length and finger width the table keeps these results.
 
