@@ -272,8 +272,8 @@ tests and runs are still open.
        points, and a dead-core case that must fail the guard. Neither is
        built yet.
    * - 22
-     - The plan put 15 to 25 times too much capacitance on nodes A and B, so
-       its layout rule guarded the wrong nodes.
+     - The troic architecture put 15 to 25 times too much capacitance on
+       nodes A and B, so its layout rule guarded the wrong nodes.
      - The gates of MPOUT and MNOUT give 36 and 65 fF, not 0.9 and 0.6 pF.
        At ff, 85 °C, 30 fF added on each of A and B takes the phase margin
        from 56.6° to 54.4°, while 20 fF on Z1, Z2 or OUT moves it by under
