@@ -83,6 +83,19 @@ def test_a_fit_that_runs_out_of_steps_fails(monkeypatch):
         fit.fit_sweep(gate, current, gm, 27)
 
 
+def test_a_fit_whose_residuals_are_no_number_fails(monkeypatch):
+    gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)
+    model = fit.log_gm_model
+
+    def broken(*arguments):
+        residuals, jacobian = model(*arguments)
+        return residuals * np.nan, jacobian
+
+    monkeypatch.setattr(fit, "log_gm_model", broken)
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.fit_sweep(gate, current, gm, 27)
+
+
 def test_a_velocity_term_never_goes_below_its_bound():
     # Ideal data with λc = 0 put the optimum on the bound; the fit must end on or just inside it
     gate, current, gm = synthetic_sweep(n=1.3, specific=2e-7, offset=0.35, temp=27)

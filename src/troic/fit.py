@@ -270,6 +270,9 @@ def solve(parameters, current, measured, window, ut):
     parameters = np.clip(parameters, lower, upper)
     residuals, jacobian = log_gm_model(parameters, current, measured, window, ut)
     cost = np.sum(residuals * residuals, axis=1)
+    # Refuse a start whose cost is no number: no step could lower it, and the sweep would stop there unfitted
+    for index in np.nonzero(~np.isfinite(cost) | ~np.all(np.isfinite(jacobian), axis=(1, 2)))[0]:
+        raise SweepError(int(index), "the fit's residuals or their slopes are not finite at its start")
     transposed = jacobian.transpose(0, 2, 1)
     scale = np.maximum(np.diagonal(transposed @ jacobian, axis1=1, axis2=2), 1e-300).max(axis=1)
     damping = 1e-3 * scale
