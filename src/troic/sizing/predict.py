@@ -238,14 +238,15 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     tail, nmos_tail, tail_node = split["tail"], split["nmos"], split["tail_node"]
 
     # Summing circuit
-    top = pmos_copy("MP3", vdd - 0.2)
-    control = top - nmos_tail / 2
-    tl = vcp + tables.gate(parts["MP5"], control)
-    top = pmos_copy("MP3", tl)
-    control = top - nmos_tail / 2
+    # The cascodes' sources sit off their bulk, so each pass takes VSB from the last.
+    top, tl, mirror_vds = pmos_copy("MP3", vdd - 0.2), vdd - 0.2, 0.0
+    for _ in range(3):
+        control = top - nmos_tail / 2
+        tl = vcp + tables.gate(parts["MP5"], control, vsb=vdd - tl)
+        top = pmos_copy("MP3", tl)
+        control = top - nmos_tail / 2
+        mirror_vds = vcn - tables.gate(parts["MN6"], control, vsb=max(mirror_vds, 0.0), vds=0.3)
     mirror = top - nmos_tail / 2 + (tail - nmos_tail) / 2
-    cascode_gate = tables.gate(parts["MN6"], control, vds=0.3)
-    mirror_vds = vcn - cascode_gate
     mirror_gate = tables.gate(parts["MN3"], mirror, vds=max(mirror_vds, 0.05))
 
     # Output quiescent current from the two translinear loops
