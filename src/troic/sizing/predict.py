@@ -246,7 +246,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
         top = pmos_copy("MP3", tl)
         control = top - nmos_tail / 2
         mirror_vds = vcn - tables.gate(parts["MN6"], control, vsb=max(mirror_vds, 0.0), vds=0.3)
-    mirror = top - nmos_tail / 2 + (tail - nmos_tail) / 2
+    mirror = top - nmos_tail / 2 + (tail - split["switch"]) / 2
     mirror_gate = tables.gate(parts["MN3"], mirror, vds=max(mirror_vds, 0.05))
 
     # Output quiescent current from the two translinear loops
@@ -279,7 +279,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
 
     # Small-signal figures
     capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
-    gm_in = tables.gm(parts["MN1"], nmos_tail / 2) + tables.gm(parts["MP1"], (tail - nmos_tail) / 2)
+    gm_in = tables.gm(parts["MN1"], nmos_tail / 2) + tables.gm(parts["MP1"], (tail - split["switch"]) / 2)
     gm_out = tables.gm(parts["MPOUT"], loops["quiescent"]) + tables.gm(parts["MNOUT"], loops["quiescent"])
     gds_out = (tables.gds_ratio(parts["MPOUT"], loops["quiescent"]) +
                tables.gds_ratio(parts["MNOUT"], loops["quiescent"])) * loops["quiescent"]
@@ -308,8 +308,9 @@ def gate_capacitance(part):
 def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
     """Split of the tail between the PMOS pair and the switch at a common mode.
 
-    Returns the tail current, the part the switch hands to the NMOS pair
-    through MN7 and MNT, and the tail node TP.
+    Returns the tail current, the switch's current, the part of it that
+    the 1:1 mirror MN7 and MNT hands to the NMOS pair, the tail node TP, the
+    switch's drain SW and the NMOS pair's source TN.
     """
     pair, switch = parts["MP1"], parts["MPSW"]
 
@@ -325,12 +326,16 @@ def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
         node = brentq(lambda value: sum(shared(value)) - tail, min(common, vsw), vdd, xtol=1e-7)
         tail = pmos_copy("MPT", node)
     pair_current, switch_current = shared(node)
-    # Hand the switch current to the NMOS tail through the 1:1 mirror, at the mirror's VDS
-    nmos_tail = switch_current
+    # Hand the switch current to the NMOS tail through the 1:1 mirror, with MNT's drain at the NMOS pair's source
+    nmos_tail, mirror_vds, source = switch_current, 0.0, common
     if switch_current > 1e-12:
         mirror_vds = tables.diode(parts["MN7"], switch_current)
-        nmos_tail = copy_current(tables, parts["MNT"], parts["MN7"], switch_current, 0.4, mirror_vds)
-    return {"tail": tail, "nmos": min(nmos_tail, tail), "tail_node": node}
+        source = common - 0.3
+        for _ in range(3):
+            nmos_tail = copy_current(tables, parts["MNT"], parts["MN7"], switch_current, max(source, 0.05), mirror_vds)
+            source = common - tables.gate(parts["MN1"], nmos_tail / 2, vsb=max(source, 0.0))
+    return {"tail": tail, "switch": switch_current, "nmos": min(nmos_tail, tail), "tail_node": node,
+            "switch_node": mirror_vds, "pair_source": source}
 
 
 def output_loops(tables, parts, control, stack_p, stack_n, vdd):
