@@ -1,8 +1,8 @@
 # Kit resistors and capacitors
 #
 # The rppd resistance per length at each resistor corner and temperature,
-# taken from ngspice runs of the kit's model, and the cap_cmim capacitance
-# from the kit's area and edge densities.
+# taken from ngspice runs of the kit's model, the parasitic capacitance of
+# rppd, and the cap_cmim capacitance from the kit's area and edge densities.
 import json
 from pathlib import Path
 
@@ -14,6 +14,11 @@ LENGTHS = (50e-6, 100e-6)
 CAPACITOR_AREA = 1.5e-3          # F/m²
 CAPACITOR_EDGE = 40e-12          # F/m
 CAPACITOR_CORNERS = {"cap_typ": 1.0, "cap_bcs": 0.9, "cap_wcs": 1.1}
+# rppd: each end carries 90 aF/um² of half the area and 25 aF/um of the whole perimeter of body and heads to the
+# substrate, as the kit's model draws it at every corner
+RESISTOR_AREA = 90e-6           # F/m²
+RESISTOR_PERIMETER = 25e-12     # F/m
+RESISTOR_HEADS = 0.86e-6        # m of length that the heads add
 
 
 class PassiveError(RuntimeError):
@@ -68,6 +73,12 @@ def length_for(table, corner, temp, ohms):
     """rppd length that gives a resistance at a corner and temperature."""
     slope, heads = table[(corner, float(temp))]
     return (ohms - heads) / slope
+
+
+def resistor_capacitance(width, length):
+    """Parasitic capacitance of an rppd to the substrate at each of its two ends."""
+    body = length + RESISTOR_HEADS
+    return RESISTOR_AREA * 0.5 * body * width + RESISTOR_PERIMETER * (body + width)
 
 
 def capacitance(corner, side):

@@ -4,9 +4,10 @@
 # temperature of the specification from the fitted tables of that corner:
 # the core current, every branch current, the split of the tail between the
 # pairs, the output quiescent current from the two translinear loops, the
-# headroom of each stack and the small-signal figures. A device away from
-# the fit's VDS of 0.6 V gets its VGS moved by (0.6 V − VDS)·gds/gm. Each
-# corner and temperature is predicted in a worker process of its own.
+# headroom of each stack, the small-signal figures and the loop gain of the
+# follower. A device away from the fit's VDS of 0.6 V gets its VGS moved by
+# (0.6 V − VDS)·gds/gm. Each corner and temperature is predicted in a worker
+# process of its own.
 import math
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -19,7 +20,7 @@ from scipy.optimize import brentq
 from troic import ekv
 from troic import fit as fitting
 from troic.device import Device, RangeError, TableError
-from troic.sizing import passives
+from troic.sizing import loop, passives
 
 # The specification's corners: MOS, resistor and capacitor library of each
 CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ"), ("ss", "mos_ss", "res_wcs", "cap_wcs"),
@@ -28,11 +29,10 @@ CORNERS = (("tt", "mos_tt", "res_typ", "cap_typ"), ("ss", "mos_ss", "res_wcs", "
 TEMPERATURES = (-40.0, 27.0, 85.0)
 DEVICES = (("nmos", "sg13_lv_nmos"), ("pmos", "sg13_lv_pmos"))
 FIT_VDS = 0.6
-EPSILON_OXIDE = 3.9 * 8.854e-12
-OXIDE = {"nmos": 2.24e-9, "pmos": 1.97e-9}      # the kit's PSP oxide thickness
 TOTAL_LIMIT = 14e-6
 IC_GRID = np.logspace(-2, math.log10(30.0), 241)
 SWITCH_SEARCH = (0.25, 0.85)    # common modes searched for the switch point, as fractions of VDD
+SENSITIVITY_STEP = 30e-15       # capacitance added on A and B for the phase margin's sensitivity, F
 
 
 class PredictionError(ValueError):
@@ -50,6 +50,7 @@ class Point:
     nodes: dict = field(default_factory=dict)
     margins: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    loop: dict = field(default_factory=dict)
 
     @property
     def total(self):
@@ -219,7 +220,8 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     vcp, vabp, vsw = vdd / 2, vdd / 2, vdd / 2
     for _ in range(3):
         sink_p, sink_ab, sink_sw = sink(vcp), sink(vabp), sink(vsw)
-        vcp = vdd - tables.diode(parts["MPR"], sink_p) - sink_p * ohms["RCP"]
+        rp = vdd - tables.diode(parts["MPR"], sink_p)
+        vcp = rp - sink_p * ohms["RCP"]
         p1 = vdd - tables.diode(parts["MPOR"], sink_ab)
         vabp = p1 - tables.diode(parts["MPABR"], sink_ab)
         drop = sink_sw * ohms["RSW"]
@@ -277,9 +279,32 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
         "VDD - TP over MPT": (vdd - tail_node) - saturation(parts["MPT"], tail),
     }
 
+    # Loop of the follower, with its output at mid-supply
+    bottom = max(mirror_vds, 0.05)
+    floating = floating_source(tables, parts, control, vabp, vabn, mirror_gate, vdd)
+    voltages = {"VDD": vdd, "VSS": 0.0, "INP": common, "INN": common, "MID": vdd / 2, "VBP": vbp, "VCN": vcn,
+                "RN": vcn_low, "VCP": vcp, "RP": rp, "VABP": vabp, "P1": p1, "VABN": vabn, "N2": n2, "VSW": vsw,
+                "W1": vdd - drop, "TP": tail_node, "SW": split["switch_node"], "TN": split["pair_source"], "TL": tl,
+                "TR": tl, "FL": floating["node"], "D5": mirror_gate, "BL": bottom, "BR": bottom, "A": node_a,
+                "B": node_b, "OUT": vdd / 2}
+    pair_p, pair_n = (tail - split["switch"]) / 2, nmos_tail / 2
+    device_currents = {"MBN": sink_bias, "MNR": sink_bias, "MPR": sink_p, "MSP": sink_p, "MPOR": sink_ab,
+                       "MPABR": sink_ab, "MSABP": sink_ab, "MBABN": stack_n, "MNABR": stack_n, "MNOR": stack_n,
+                       "MPSWR": sink_sw, "MSSW": sink_sw,
+                       "MPT": tail, "MP1": pair_p, "MP2": pair_p, "MPSW": split["switch"], "MN7": split["switch"],
+                       "MNT": nmos_tail, "MN1": pair_n, "MN2": pair_n, "MP3": top, "MP4": top, "MP5": control,
+                       "MP6": control, "MPF": floating["pmos"], "MNF": floating["nmos"], "MN5": control,
+                       "MN6": control, "MN3": mirror, "MN4": mirror, "MPAB": loops["p"], "MNAB": loops["n"],
+                       "MPOUT": loops["quiescent"], "MNOUT": loops["quiescent"]}
+    network = loop.follower(design, tables, voltages, device_currents, ohms, cap)
+    response = loop.figures(network)
+    point.loop = {"gain_db": response["gain_db"], "gbw_mhz": response["gbw_hz"] * 1e-6, "pm_deg": response["pm_deg"]}
+    for key, nets in (("pm_per_ff_a", ("A",)), ("pm_per_ff_b", ("B",)), ("pm_per_ff_ab", ("A", "B"))):
+        point.loop[key] = loop.phase_margin_sensitivity(network, nets, SENSITIVITY_STEP) * 1e-15
+
     # Small-signal figures
     capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
-    gm_in = tables.gm(parts["MN1"], nmos_tail / 2) + tables.gm(parts["MP1"], (tail - split["switch"]) / 2)
+    gm_in = tables.gm(parts["MN1"], pair_n) + tables.gm(parts["MP1"], pair_p)
     gm_out = tables.gm(parts["MPOUT"], loops["quiescent"]) + tables.gm(parts["MNOUT"], loops["quiescent"])
     gds_out = (tables.gds_ratio(parts["MPOUT"], loops["quiescent"]) +
                tables.gds_ratio(parts["MNOUT"], loops["quiescent"])) * loops["quiescent"]
@@ -289,20 +314,35 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     if zero_ohms * gm_out <= 1.0:
         raise PredictionError("RZ of %.0f ohm is under 1/gm of the output at %s, %g °C" % (zero_ohms, name, temp))
     zero = 1.0 / (2 * math.pi * capacitance / 2 * (zero_ohms - 1.0 / gm_out))
+    node_a_capacitance, node_b_capacitance = network.node_capacitance("A"), network.node_capacitance("B")
     point.figures = {
         "gm_in_us": gm_in * 1e6, "gm_out_us": gm_out * 1e6,
         "output_gain_db": 20 * math.log10(gm_out / (1.0 / spec["load"]["resistance"] + gds_out)),
-        "gbw_mhz": gm_in / (2 * math.pi * capacitance) * 1e-6,
         "output_pole_mhz": pole * 1e-6, "zero_mhz": zero * 1e-6, "zero_to_pole": zero / pole,
-        "rz_pole_a_mhz": 1e-6 / (2 * math.pi * zero_ohms * gate_capacitance(parts["MPOUT"])),
-        "rz_pole_b_mhz": 1e-6 / (2 * math.pi * zero_ohms * gate_capacitance(parts["MNOUT"])),
+        "cap_a_ff": node_a_capacitance * 1e15, "cap_b_ff": node_b_capacitance * 1e15,
+        "rz_pole_a_mhz": 1e-6 / (2 * math.pi * zero_ohms * node_a_capacitance),
+        "rz_pole_b_mhz": 1e-6 / (2 * math.pi * ohms["RZ2"] * node_b_capacitance),
     }
     return point
 
 
-def gate_capacitance(part):
-    """Gate capacitance of a MOS in saturation, 2/3·Cox·W·L."""
-    return 2.0 / 3.0 * EPSILON_OXIDE / OXIDE[part.kind] * part.w * part.l * part.series
+def floating_source(tables, parts, control, vabp, vabn, bottom_gate, vdd):
+    """Currents of MPF and MNF and the net FL, where the two together carry the cascode current into D5."""
+    pmos, nmos = parts["MPF"], parts["MNF"]
+
+    def excess(node):
+        # Current of MPF and MNF less the cascode current, with FL at a voltage.
+        drop = node - bottom_gate
+        return (tables.current(pmos, node - vabp, vds=drop) +
+                tables.current(nmos, vabn - bottom_gate, vsb=bottom_gate, vds=drop) - control)
+
+    try:
+        node = brentq(excess, bottom_gate + 2e-3, vdd, xtol=1e-7)
+    except ValueError:
+        raise PredictionError("the floating source finds no voltage that carries the cascode current")
+    drop = node - bottom_gate
+    share = tables.current(nmos, vabn - bottom_gate, vsb=bottom_gate, vds=drop)
+    return {"node": node, "nmos": share, "pmos": control - share}
 
 
 def pair_split(tables, parts, common, vsw, pmos_copy, vdd):
