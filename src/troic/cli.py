@@ -56,6 +56,12 @@ def command_size(arguments):
     say("size: worst predicted total %.2f uA at %s, %g °C; smallest margin %+.0f mV" % (
         worst.total * 1e6, worst.corner, worst.temp,
         1e3 * min(margin for point in points for margin in point.margins.values())))
+    gain, bandwidth, margin = (predict.lowest(points, key) for key in ("gain_db", "gbw_mhz", "pm_deg"))
+    short = sum(1 for point in points if predict.shortfalls(point, design_spec["targets"]))
+    say("size: predicted loop: lowest DC gain %.1f dB at %s, %g °C, GBW %.2f MHz at %s, %g °C, phase margin %.1f° "
+        "at %s, %g °C; %d of %d points short of a design target" % (
+            gain.loop["gain_db"], gain.corner, gain.temp, bandwidth.loop["gbw_mhz"], bandwidth.corner,
+            bandwidth.temp, margin.loop["pm_deg"], margin.corner, margin.temp, short, len(points)))
     return 0
 
 

@@ -243,12 +243,15 @@ def figures(network):
             "pm_deg": 180.0 + math.degrees(phase)}
 
 
-def phase_margin_sensitivity(network, nets, added):
-    """Change of the phase margin, in degrees per farad, when each net of nets gets a capacitance to ground."""
+def phase_margin_sensitivity(network, nets, added, margin):
+    """Change of the phase margin, in degrees per farad, when each net of nets gets a capacitance to ground.
+
+    margin is the network's own phase margin in degrees.
+    """
     loaded = network.copy()
     for net in nets:
         loaded.capacitance(net, "VSS", added)
-    return (figures(loaded)["pm_deg"] - figures(network)["pm_deg"]) / added
+    return (figures(loaded)["pm_deg"] - margin) / added
 
 
 def conduction(part, voltages):

@@ -300,7 +300,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     response = loop.figures(network)
     point.loop = {"gain_db": response["gain_db"], "gbw_mhz": response["gbw_hz"] * 1e-6, "pm_deg": response["pm_deg"]}
     for key, nets in (("pm_per_ff_a", ("A",)), ("pm_per_ff_b", ("B",)), ("pm_per_ff_ab", ("A", "B"))):
-        point.loop[key] = loop.phase_margin_sensitivity(network, nets, SENSITIVITY_STEP) * 1e-15
+        point.loop[key] = loop.phase_margin_sensitivity(network, nets, SENSITIVITY_STEP, response["pm_deg"]) * 1e-15
 
     # Small-signal figures
     capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
@@ -506,3 +506,22 @@ def check(points, limit=TOTAL_LIMIT):
         if not point.total <= limit:
             raise PredictionError("the predicted total current of %.2f uA at %s, %g °C exceeds %.0f uA"
                                   % (point.total * 1e6, point.corner, point.temp, limit * 1e6))
+
+
+def shortfalls(point, targets, limit=TOTAL_LIMIT):
+    """The design targets that a point falls short of, as a list of names; a figure that is no number falls short."""
+    missed = []
+    if not point.loop["gain_db"] >= targets["dc_gain"]:
+        missed.append("DC gain")
+    if not point.loop["gbw_mhz"] * 1e6 >= targets["gbw"]:
+        missed.append("GBW")
+    if not point.loop["pm_deg"] >= targets["phase_margin"]:
+        missed.append("phase margin")
+    if not point.total <= limit:
+        missed.append("total current")
+    return missed
+
+
+def lowest(points, key):
+    """The point with the lowest loop figure of a key; a figure that is no number counts as the lowest."""
+    return min(points, key=lambda point: point.loop[key] if not math.isnan(point.loop[key]) else -math.inf)

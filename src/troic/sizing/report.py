@@ -8,6 +8,9 @@ from pathlib import Path
 
 from troic.sizing import netlist, predict
 
+SENSITIVITY_POINT = ("ff", 85.0)
+
+
 def table_rows(design):
     """The device table as a list of plain rows."""
     return [part.row() for part in design.parts.values()]
@@ -74,6 +77,48 @@ def figure_lines(points):
     return field_lines(points, "figures", lambda value: "%.3g" % value)
 
 
+def loop_lines(design, points):
+    # Markdown tables of the predicted loop against the design targets, and of the phase margin's sensitivity.
+    targets, vdd = design.spec["targets"], design.spec["supply"]["vdd"]
+    missed = {(point.corner, point.temp): predict.shortfalls(point, targets) for point in points}
+    short = sum(1 for names in missed.values() if names)
+    lines = ["## Predicted loop at %g V" % vdd, "",
+             "The loop gain of the unity-gain follower comes from the nodal model of the whole circuit but its core. "
+             "troic's design targets are a DC gain of at least %g dB, a GBW of at least %g MHz, a phase margin of at "
+             "least %g° and a total current of at most %g uA. %d of %d points fall short of a target." % (
+                 targets["dc_gain"], targets["gbw"] * 1e-6, targets["phase_margin"], predict.TOTAL_LIMIT * 1e6,
+                 short, len(points)), "",
+             "| Corner | Temp (°C) | DC gain (dB) | GBW (MHz) | Phase margin (°) | Total (uA) | Short of |",
+             "|---|---|---|---|---|---|---|"]
+    for point in points:
+        lines.append("| %s | %g | %.2f | %.3f | %.2f | %.2f | %s |" % (
+            point.corner, point.temp, point.loop["gain_db"], point.loop["gbw_mhz"], point.loop["pm_deg"],
+            point.total * 1e6, ", ".join(missed[(point.corner, point.temp)]) or "none"))
+    lines += ["", "| Figure | Worst | Where | Target |", "|---|---|---|---|"]
+    for label, key, form, target in (("DC gain", "gain_db", "%.2f dB", "%g dB" % targets["dc_gain"]),
+                                     ("GBW", "gbw_mhz", "%.3f MHz", "%g MHz" % (targets["gbw"] * 1e-6)),
+                                     ("Phase margin", "pm_deg", "%.2f°", "%g°" % targets["phase_margin"])):
+        worst = predict.lowest(points, key)
+        lines.append("| %s | %s | %s, %g °C | at least %s |" % (label, form % worst.loop[key], worst.corner,
+                                                               worst.temp, target))
+    worst = max(points, key=lambda point: point.total)
+    lines.append("| Total current | %.2f uA | %s, %g °C | at most %g uA |" % (
+        worst.total * 1e6, worst.corner, worst.temp, predict.TOTAL_LIMIT * 1e6))
+
+    # Sensitivity where the loop bench finds the smallest phase margin
+    hot = [point for point in points if (point.corner, point.temp) == SENSITIVITY_POINT]
+    if len(hot) != 1:
+        raise ValueError("the predictions hold %d points at %s, %g °C, not one" % ((len(hot),) + SENSITIVITY_POINT))
+    lines += ["", "## Phase margin sensitivity at %s, %g °C" % SENSITIVITY_POINT, "",
+              "The change of the predicted phase margin when capacitance to VSS is added on node A, node B or both. "
+              "Each figure is the change for %g fF on each node, divided by %g." % (
+                  predict.SENSITIVITY_STEP * 1e15, predict.SENSITIVITY_STEP * 1e15), "",
+              "| Capacitance added on | Phase margin (° per fF) |", "|---|---|"]
+    for label, key in (("A", "pm_per_ff_a"), ("B", "pm_per_ff_b"), ("A and B, each", "pm_per_ff_ab")):
+        lines.append("| %s | %+.4f |" % (label, hot[0].loop[key]))
+    return lines
+
+
 def report_text(design, points, stretch, switches, command):
     """The markdown sizing report."""
     name = design.spec["name"]
@@ -104,6 +149,7 @@ def report_text(design, points, stretch, switches, command):
               "| Quiescent current of each output device | %.2f uA |" % (classab["iq"] * 1e6),
               "| Width scale of the class-AB control after trimming | %.3f |" % design.values["control_scale"],
               "", "## Small-signal figures", ""] + figure_lines(points)
+    lines += [""] + loop_lines(design, points)
     lines += ["", "## Headroom at %g V, in mV, printed only" % design.spec["supply"]["stretch"], ""]
     if isinstance(stretch, str):
         lines.append(stretch)

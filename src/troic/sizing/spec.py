@@ -21,6 +21,7 @@ AMP_KEYS = {
     "compensation": ("capacitance", "zero_ratio"),
     "references": ("cascode_n_ratio", "cascode_p_ratio", "switch_ratio"),
     "resistors": ("width",),
+    "targets": ("dc_gain", "gbw", "phase_margin"),
 }
 INTEGER_KEYS = {("bias", "core_ratio"), ("output", "nmos_replica_series")}
 
