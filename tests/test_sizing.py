@@ -10,7 +10,7 @@ import pytest
 from conftest import fitted_build
 
 from troic import classab, cli, fit, spice
-from troic.sizing import amp, netlist, passives, predict
+from troic.sizing import amp, loop, netlist, passives, predict, report
 from troic.sizing.spec import SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,7 +47,8 @@ def say(text, **keywords):
 def point_from_row(row):
     # Rebuild a predicted point from its row of the device table.
     return predict.Point(row["corner"], row["temp"], row["vdd"], currents=dict(row["currents"]),
-                         nodes=dict(row["nodes"]), margins=dict(row["margins"]), figures=dict(row["figures"]))
+                         nodes=dict(row["nodes"]), margins=dict(row["margins"]), figures=dict(row["figures"]),
+                         loop=dict(row["loop"]))
 
 
 def design_from_table(data):
@@ -219,6 +220,10 @@ SPEC_FAULTS = {
     "zero": ("capacitance = 10e-12", "capacitance = 0", r"\[load\] capacitance = 0 is not a positive number"),
     "fractional core ratio": ("core_ratio = 4\n", "core_ratio = 4.5\n", r"\[bias\] core_ratio = 4\.5 must be a whole"),
     "unknown device": ('nmos = "sg13_lv_nmos"', 'nmos = "nokit"', r"\[devices\] nmos = 'nokit' is no NMOS device"),
+    "missing target": ("phase_margin = 60\n", "", r"lacks phase_margin in \[targets\]"),
+    "garbled target": ("gbw = 1.15e6", 'gbw = "fast"', r"\[targets\] gbw = 'fast' is not a positive number"),
+    "negative target": ("dc_gain = 64", "dc_gain = -64", r"\[targets\] dc_gain = -64 is not a positive number"),
+    "unknown target": ("[targets]\n", "[targets]\nslew = 1\n", r"unknown keys slew in \[targets\]"),
 }
 
 
@@ -369,3 +374,159 @@ def test_a_total_that_is_not_a_number_is_refused():
     point = total_point("tt", 27.0, float("nan"))
     with pytest.raises(predict.PredictionError, match="total"):
         predict.check([point])
+
+
+# Predicted loop
+
+LOOP_FIGURES = ("gain_db", "gbw_mhz", "pm_deg")
+
+
+def corner_lines(corner, temp):
+    # Return the library and temperature lines of a corner of the specification.
+    _, mos, res, cap = next(entry for entry in predict.CORNERS if entry[0] == corner)
+    return [".lib cornerMOSlv.lib %s" % mos, ".lib cornerRES.lib %s" % res, ".lib cornerCAP.lib %s" % cap,
+            ".temp %g" % temp]
+
+
+def netlist_copy(sized, folder, added):
+    # Write the top level that the command wrote, with a capacitance added from A and from B to VSS.
+    text = (sized.build / "cells" / "bb_buffer.spice").read_text()
+    assert text.count(".ends bb_buffer") == 1
+    if added:
+        text = text.replace(".ends bb_buffer", "CADDA A VSS %g\nCADDB B VSS %g\n.ends bb_buffer" % (added, added))
+    path = Path(folder) / "bb_buffer.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def loop_bench(sized, folder, corner, temp, added=0.0):
+    """Run benches/loop.sp on the written netlists at one corner and temperature and return its three figures."""
+    spec = sized.design.spec
+    body = (ROOT / "benches" / "loop.sp").read_text().splitlines()[1:]
+    body.insert(body.index(".endc"), "write %s loop_db" % spice.RAW)
+    cells = [netlist_copy(sized, folder, added)] + [sized.build / "cells" / name for name in
+                                                    ("input_quad_n.spice", "input_quad_p.spice")]
+    lines = ["* sizing test: loop bench at %s, %g C, %g F added on A and B" % (corner, temp, added)]
+    lines += corner_lines(corner, temp) + [".param vdd=%g rload=%g cload=%g" % (
+        spec["supply"]["vdd"], spec["load"]["resistance"], spec["load"]["capacitance"])]
+    lines += [".include %s" % path for path in cells] + body
+    spice.run("\n".join(lines) + "\n", Path(folder) / "run")
+    log = (Path(folder) / "run" / "deck.log").read_text()
+    figures = {}
+    for key in LOOP_FIGURES:
+        values = re.findall(r"^\s*%s\s*=\s*(\S+)\s*$" % key, log, re.MULTILINE)
+        assert len(values) == 1, "the loop bench printed %d values of %s" % (len(values), key)
+        figures[key] = float(values[0])
+    return figures
+
+
+def test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85(sized, tmp_path):
+    predicted = sized.point("ff", 85.0).loop
+    added = predict.SENSITIVITY_STEP
+    simulated = loop_bench(sized, tmp_path / "plain", "ff", 85.0)
+    loaded = loop_bench(sized, tmp_path / "loaded", "ff", 85.0, added)
+    sensitivity = (loaded["pm_deg"] - simulated["pm_deg"]) / (added * 1e15)
+    print("\nff, 85 °C: predicted %.2f dB, %.3f MHz, %.2f°; loop bench %.2f dB, %.3f MHz, %.2f°" % (
+        tuple(predicted[key] for key in LOOP_FIGURES) + tuple(simulated[key] for key in LOOP_FIGURES)))
+    print("phase margin with %g fF on A and B: %.2f°, %+.4f° per fF; predicted %+.4f° per fF" % (
+        added * 1e15, loaded["pm_deg"], sensitivity, predicted["pm_per_ff_ab"]))
+    assert predicted["gain_db"] == pytest.approx(simulated["gain_db"], abs=3.0)
+    assert predicted["gbw_mhz"] == pytest.approx(simulated["gbw_mhz"], rel=0.15)
+    assert predicted["pm_deg"] == pytest.approx(simulated["pm_deg"], abs=5.0)
+    assert sensitivity < 0
+    assert predicted["pm_per_ff_ab"] == pytest.approx(sensitivity, rel=0.3)
+
+
+def test_the_small_signal_of_the_mirror_and_the_output_matches_ngspice(sized, tmp_path, monkeypatch):
+    # Predict ff, -40 °C, where MN4 in triode sets the gain, and keep each device's small signal
+    signals = {}
+    small_signal = predict.loop.small_signal
+
+    def kept(tables, part, current, vsb, vds):
+        signals[part.name] = small_signal(tables, part, current, vsb, vds)
+        return signals[part.name]
+
+    monkeypatch.setattr(predict.loop, "small_signal", kept)
+    corner = next(entry for entry in predict.CORNERS if entry[0] == "ff")
+    tables = predict.Tables(sized.build, corner[1], -40.0, say)
+    predict.predict_point(sized.design, tables, sized.resistors, corner, -40.0, sized.design.spec["supply"]["vdd"])
+
+    # Operating point of the follower in ngspice
+    spec, cells = sized.design.spec, sized.build / "cells"
+    probes = {"mn4_gds": ("MN4", "nmos", "gds"), "mn6_gm": ("MN6", "nmos", "gm"), "mn6_gds": ("MN6", "nmos", "gds")}
+    for name, kind in (("MPOUT", "pmos"), ("MNOUT", "nmos")):
+        for quantity in ("cgg", "cgsol", "cgdol"):
+            probes["%s_%s" % (name.lower(), quantity)] = (name, kind, quantity)
+    lines = ["* sizing test: bb_buffer follower at mid-supply, ff, -40 C"] + corner_lines("ff", -40.0)
+    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
+                                                          "input_quad_p.spice")]
+    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
+              "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
+              "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
+              ".control", "op"]
+    lines += ["let %s = @n.xdut.x%s.nsg13_lv_%s[%s]" % (name, part.lower(), kind, quantity)
+              for name, (part, kind, quantity) in probes.items()]
+    lines += ["settype notype %s" % " ".join(probes), "write %s %s" % (spice.RAW, " ".join(probes)), ".endc",
+              ".end", ""]
+    vectors = {name: float(values[0]) for name, values in spice.run("\n".join(lines), tmp_path / "op", rows=1).items()}
+
+    # Compare
+    gate = loop.TERMINALS.index("gate")
+    pairs = {"MN4 gds (uS)": (signals["MN4"].gds, vectors["mn4_gds"], 1e6, 0.25),
+             "MN6 gm (uS)": (signals["MN6"].gm, vectors["mn6_gm"], 1e6, 0.10),
+             "MN6 gds (uS)": (signals["MN6"].gds, vectors["mn6_gds"], 1e6, 0.40)}
+    for name in ("MPOUT", "MNOUT"):
+        simulated = sum(vectors["%s_%s" % (name.lower(), quantity)] for quantity in ("cgg", "cgsol", "cgdol"))
+        pairs["%s gate (fF)" % name] = (signals[name].capacitance[gate, gate], simulated, 1e15, 0.15)
+    print()
+    for label, (model, simulated, scale, tolerance) in pairs.items():
+        print("%s: model %.3f, ngspice %.3f, %+.1f %% (within %.0f %%)" % (
+            label, model * scale, simulated * scale, 100 * (model / simulated - 1), 100 * tolerance))
+    for label, (model, simulated, scale, tolerance) in pairs.items():
+        assert model == pytest.approx(simulated, rel=tolerance), label
+
+
+def test_the_rppd_end_capacitance_matches_ngspice(sized, tmp_path):
+    part = sized.design.parts["RZ1"]
+    frequency = 1e5
+    lines = ["* sizing test: rppd capacitance to the substrate, tt, 27 C"] + TYPICAL_CORNER
+    lines += ["vone a 0 dc 0 ac 1", "xr a b 0 rppd w=%s l=%s" % (netlist.micro(part.w), netlist.micro(part.l)),
+              "vtwo b 0 0", ".control", "ac lin 1 %g %g" % (frequency, frequency), "let drive = -i(vone)",
+              "settype notype drive", "write %s drive" % spice.RAW, ".endc", ".end", ""]
+    current = spice.run("\n".join(lines), tmp_path / "rppd", rows=1)["drive"][0]
+    simulated = current.imag / (2 * math.pi * frequency)
+    predicted = passives.resistor_capacitance(part.w, part.l)
+    print("\nRZ1, %.1f um: %.2f fF at each end predicted, %.2f fF in ngspice" % (part.l * 1e6, predicted * 1e15,
+                                                                            simulated * 1e15))
+    assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+def test_the_report_marks_every_point_short_of_a_target(sized):
+    report = (sized.build / "size" / "bb_buffer.md").read_text()
+    section = report.split("## Predicted loop at 1.2 V\n", 1)[1].split("\n## ", 1)[0]
+    rows = re.findall(r"^\| (tt|ss|ff|sf|fs) \| (-?\d+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| (.+) \|$",
+                      section, re.MULTILINE)
+    targets = sized.design.spec["targets"]
+    print("\n%d rows; %s" % (len(rows), "; ".join("%s %s: %s" % (row[0], row[1], row[6]) for row in rows)))
+    assert len(rows) == len(sized.points) == 15
+    for row, point in zip(rows, sized.points):
+        assert (row[0], float(row[1])) == (point.corner, point.temp)
+        assert float(row[2]) == pytest.approx(point.loop["gain_db"], abs=0.006)
+        assert row[6] == (", ".join(predict.shortfalls(point, targets)) or "none")
+    summary = re.search(r"(\d+) of 15 points fall short of a target", section)
+    assert summary and int(summary.group(1)) == sum(1 for row in rows if row[6] != "none")
+
+    # Sensitivity at ff, 85 °C
+    hot = sized.point("ff", 85.0).loop
+    sensitivity = report.split("## Phase margin sensitivity at ff, 85 °C\n", 1)[1].split("\n## ", 1)[0]
+    for label, key in (("A", "pm_per_ff_a"), ("B", "pm_per_ff_b"), ("A and B, each", "pm_per_ff_ab")):
+        found = re.search(r"^\| %s \| ([-+][\d.]+) \|$" % re.escape(label), sensitivity, re.MULTILINE)
+        assert found and float(found.group(1)) == pytest.approx(hot[key], abs=6e-5), label
+
+
+def test_a_report_without_the_point_of_the_sensitivity_is_refused(sized):
+    points = [point for point in sized.points if (point.corner, point.temp) != ("ff", 85.0)]
+    with pytest.raises(ValueError, match="0 points at ff, 85 °C") as error:
+        report.loop_lines(sized.design, points)
+    print("\n%s" % error.value)
