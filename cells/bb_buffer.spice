@@ -27,7 +27,7 @@ XMS2_16 MS2_S15 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u ng=1 m=1
 XMS3 SU X1 VSS VSS sg13_lv_nmos w=4.2u l=4u ng=1 m=1
 XMS1 VBP SU VSS VSS sg13_lv_nmos w=0.5u l=10u ng=1 m=1
 XMBN VCN VBP VDD VDD sg13_lv_pmos w=3.3u l=5.5u ng=1 m=1
-XRCN VCN RN VSS rppd w=0.5u l=890.6u
+XRCN VCN RN VSS rppd w=0.5u l=1103u
 XMNR RN RN VSS VSS sg13_lv_nmos w=8.23u l=8u ng=1 m=1
 XMPR RP RP VDD VDD sg13_lv_pmos w=4.82u l=2u ng=1 m=1
 XRCP RP VCP VSS rppd w=0.5u l=1199u
@@ -59,9 +59,9 @@ XMPF FL VABP D5 FL sg13_lv_pmos w=1.28u l=1u ng=1 m=1
 XMNF FL VABN D5 VSS sg13_lv_nmos w=0.39u l=1u ng=1 m=1
 XMPOUT OUT A VDD VDD sg13_lv_pmos w=5.27u l=1u ng=17 m=1
 XMNOUT OUT B VSS VSS sg13_lv_nmos w=2.72u l=3u ng=17 m=1
-XCC1 OUT Z1 cap_cmim w=23.04u l=23.04u
+XCC1 OUT Z1 cap_cmim w=24.71u l=24.71u
 XRZ1 Z1 A VSS rppd w=0.5u l=376.6u
-XCC2 OUT Z2 cap_cmim w=23.04u l=23.04u
+XCC2 OUT Z2 cap_cmim w=24.71u l=24.71u
 XRZ2 Z2 B VSS rppd w=0.5u l=376.6u
 XINPUT_QUAD_N INP INN TR TL TN VSS input_quad_n
 XINPUT_QUAD_P INP INN BR BL TP VDD input_quad_p
