@@ -125,3 +125,26 @@ def test_run_needs_the_kit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(spice.SpiceError, match="PDK_ROOT is not set"):
         spice.run(DECK, tmp_path / "run")
+
+
+# Printed figures of a bench
+
+PRINTING = "* printed figures\nv1 a 0 2\nr1 a 0 1k\n.control\nop\n%s\n.endc\n.end\n"
+
+
+def test_printed_returns_each_figure(tmp_path):
+    # Sweep the source to 1 V and 2 V, then print one figure and measure another
+    control = "let current_ma = -i(v1)[1] * 1e3\nprint current_ma\nmeas dc volts find v(a) at = 1"
+    figures = spice.printed(PRINTING.replace("op\n", "dc v1 1 2 1\n") % control, tmp_path / "run")
+    assert figures == pytest.approx({"current_ma": 2.0, "volts": 1.0})
+
+
+@pytest.mark.parametrize("control, message", [
+    ("let x = 1\nprint x\nprint x", "prints x twice"),
+    ("echo nothing here", "prints no figure"),
+    ("let x = sqrt(-1)\nprint x", "ngspice failed|not finite|prints no figure"),
+    ("print nothing_of_that_name", "ngspice failed"),
+])
+def test_printed_refuses_a_run_it_cannot_read(tmp_path, control, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.printed(PRINTING % control, tmp_path / "run")

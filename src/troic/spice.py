@@ -21,7 +21,10 @@ RUN_LIMIT = 1800        # seconds; a run this long has hung and fails
 # A warning on the way, such as a singular matrix that gmin stepping then
 # clears, is no failure; these lines are.
 TROUBLE = re.compile(r"^\s*error|abort|no convergence|too small|iteration limit|could not find|unknown|not found|"
-                     r"source stepping failed", re.IGNORECASE)
+                     r"source stepping failed|not available", re.IGNORECASE)
+# A figure as a bench prints it, with print or meas
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$",
+                    re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -58,11 +61,11 @@ def ngspice():
     return path
 
 
-def run(deck, folder, rows=None):
-    """Run a deck that ends in `write out.raw ...` and return its vectors by name.
+def execute(deck, folder, raw=True):
+    """Run a deck in its folder and return ngspice's log.
 
-    Names are lowercase, as ngspice writes them. rows, when given, is the
-    number of points each vector must hold.
+    The run fails on an error line, a non-zero exit, and, when raw is true,
+    a missing raw file.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -73,9 +76,8 @@ def run(deck, folder, rows=None):
     shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as init:
         init.write("\nset num_threads=1\n")
-    raw = folder / RAW
     logs = (folder / "deck.log", folder / "deck.err")
-    for stale in (raw,) + logs:
+    for stale in (folder / RAW,) + logs:
         if stale.exists():
             stale.unlink()
     (folder / DECK).write_text(deck)
@@ -93,11 +95,20 @@ def run(deck, folder, rows=None):
         raise SpiceError("ngspice did not finish within %d s in %s" % (RUN_LIMIT, folder))
     log = "".join(path.read_text(errors="replace") for path in logs if path.is_file())
     trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if code != 0 or trouble or not raw.is_file():
+    if code != 0 or trouble or (raw and not (folder / RAW).is_file()):
         detail = "\n".join(trouble[:10]) or log[-1500:]
         raise SpiceError("ngspice failed in %s (exit %d):\n%s" % (folder, code, detail))
+    return log
 
-    # Read the vectors back
+
+def run(deck, folder, rows=None):
+    """Run a deck that ends in `write out.raw ...` and return its vectors by name.
+
+    Names are lowercase, as ngspice writes them. rows, when given, is the
+    number of points each vector must hold.
+    """
+    execute(deck, folder)
+    raw = Path(folder).resolve() / RAW
     vectors = read_raw(raw)
     for name, values in vectors.items():
         if rows is not None and len(values) != rows:
@@ -105,6 +116,28 @@ def run(deck, folder, rows=None):
         if not np.all(np.isfinite(values)):
             raise SpiceError("%s holds a value that is not finite in %s" % (raw, name))
     return vectors
+
+
+def printed(deck, folder):
+    """Run a bench deck and return the figures it prints as `name = number` lines.
+
+    A name printed twice, a value that is not finite and a run that prints
+    no figure fail.
+    """
+    figures = {}
+    for line in execute(deck, folder, raw=False).splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.group(1).lower(), float(match.group(2))
+        if name in figures:
+            raise SpiceError("the run in %s prints %s twice" % (folder, name))
+        if not np.isfinite(value):
+            raise SpiceError("the run in %s prints %s = %s, which is not finite" % (folder, name, value))
+        figures[name] = value
+    if not figures:
+        raise SpiceError("the run in %s prints no figure" % folder)
+    return figures
 
 
 def read_raw(path):

@@ -1,0 +1,99 @@
+# Bench tests
+#
+# Runs the loop and swing benches of bb_buffer outside signoff, on the
+# committed netlists at tt, 27 °C, and holds each kind of figure against a
+# second way of getting it.
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from troic import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = [ROOT / "cells" / name for name in ("bb_buffer.spice", "input_quad_n.spice", "input_quad_p.spice")]
+TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27"]
+PARAMETERS = {"vdd": 1.2, "rload": 100e3, "cload": 10e-12}
+
+# The linear stand-in of tests/cases/linear_buffer.spice
+LINEAR = {"first_gm": 10e-6, "first_r": 10e6, "first_c": 100e-12, "second_gm": 10e-3, "output_r": 10e3,
+          "input_r": 20e3, "input_c": 3e-12}
+
+
+def bench_deck(bench, cells, corner=TYPICAL):
+    """A bench deck as signoff runs it: its title, the corner, the parameters, the cells, then the bench."""
+    title, *body = Path(bench).read_text().splitlines()
+    lines = [title] + corner + [".param %s=%g" % item for item in PARAMETERS.items()]
+    lines += [".include %s" % cell for cell in cells]
+    return "\n".join(lines + body) + "\n"
+
+
+def run_bench(bench, cells, folder, corner=TYPICAL):
+    # Run one bench and return its printed figures.
+    print("bench: running %s in %s" % (Path(bench).name, folder), flush=True)
+    figures = spice.printed(bench_deck(bench, cells, corner), folder)
+    print("bench: %s" % ", ".join("%s = %.5g" % item for item in figures.items()), flush=True)
+    return figures
+
+
+def linear_loop(frequency, voltage_only=False):
+    """Loop gain of the linear stand-in in the follower, in closed form.
+
+    With voltage_only, the ratio that the probe's voltage injection alone
+    gives, which a lost current term would leave.
+    """
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    v = LINEAR
+    first = v["first_gm"] * v["first_r"] / (1 + s * v["first_r"] * v["first_c"])
+    output = 1 / v["output_r"] + 1 / PARAMETERS["rload"] + s * PARAMETERS["cload"]
+    inn = 1 / v["input_r"] + s * v["input_c"]
+    if voltage_only:
+        return (first * v["second_gm"] + inn) / output
+    return first * v["second_gm"] / (output + inn)
+
+
+def loop_figures(loop):
+    """Gain at 1 Hz in dB, unity-gain frequency in MHz and phase margin in degrees of a loop gain function."""
+    crossing = brentq(lambda frequency: abs(loop(frequency)) - 1.0, 1.0, 1e9, xtol=1e-3)
+    return {"gain_db": 20 * math.log10(abs(loop(1.0))), "gbw_mhz": crossing * 1e-6,
+            "pm_deg": 180 + math.degrees(np.angle(loop(crossing)))}
+
+
+def test_probe_formula_gives_the_loop_gain_of_a_linear_loop(tmp_path):
+    expected = loop_figures(linear_loop)
+    lost = loop_figures(lambda frequency: linear_loop(frequency, voltage_only=True))
+    print("closed form: %s" % expected)
+    print("voltage injection alone: %s" % lost)
+    # The case must tell the whole formula from the voltage injection alone
+    assert abs(lost["gain_db"] - expected["gain_db"]) > 1.0
+    assert abs(lost["gbw_mhz"] / expected["gbw_mhz"] - 1) > 0.1
+    measured = run_bench(ROOT / "benches" / "loop.sp", [CASES / "linear_buffer.spice"], tmp_path / "probe")
+    assert measured["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
+    assert measured["gbw_mhz"] == pytest.approx(expected["gbw_mhz"], rel=0.005)
+    assert measured["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.3)
+
+
+def test_probe_agrees_with_the_loop_broken_at_the_inn_gate(tmp_path):
+    probe = run_bench(ROOT / "benches" / "loop.sp", CELLS, tmp_path / "probe")
+    broken = run_bench(CASES / "loop_lc_break.sp", CELLS, tmp_path / "break")
+    print("probe against break: %+.3f dB, %+.2f %% of GBW, %+.2f deg" % (
+        probe["gain_db"] - broken["gain_db"], 100 * (probe["gbw_mhz"] / broken["gbw_mhz"] - 1),
+        probe["pm_deg"] - broken["pm_deg"]))
+    assert probe["gain_db"] == pytest.approx(broken["gain_db"], abs=0.5)
+    assert probe["gbw_mhz"] == pytest.approx(broken["gbw_mhz"], rel=0.02)
+    assert probe["pm_deg"] == pytest.approx(broken["pm_deg"], abs=1.0)
+
+
+def test_swing_agrees_with_the_follower_driven_to_each_rail(tmp_path):
+    swing = run_bench(ROOT / "benches" / "swing.sp", CELLS, tmp_path / "swing")
+    follower = run_bench(CASES / "swing_follower.sp", CELLS, tmp_path / "follower")
+    print("swing against follower: high %.2f / %.2f mV, low %.2f / %.2f mV" % (
+        swing["high_headroom_mv"], follower["follower_high_mv"], swing["low_headroom_mv"],
+        follower["follower_low_mv"]))
+    # The two rails differ by more than the tolerance, so a swapped rail fails
+    assert abs(follower["follower_low_mv"] / follower["follower_high_mv"] - 1) > 0.25
+    assert swing["high_headroom_mv"] == pytest.approx(follower["follower_high_mv"], rel=0.1)
+    assert swing["low_headroom_mv"] == pytest.approx(follower["follower_low_mv"], rel=0.1)
