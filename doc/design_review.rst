@@ -31,7 +31,7 @@ tests and runs are still open.
      - A sizing test holds the predicted IB to an ngspice operating point of
        the core within 5% at tt, 27 °C, and the row ``ib_prediction`` holds
        the IB of the op bench within 20% of the prediction at all 15 points.
-       The loop bench at ss, 85 °C, not built yet.
+       The loop bench at ss, 85 °C gives 1.43 MHz against the 1 MHz row.
    * - 2
      - Offset and headroom could not both hold for the summing devices.
      - With MP3/MP4 at IC ≈ 13 and MN3/MN4 at IC ≈ 5 for offset, the two
@@ -44,7 +44,7 @@ tests and runs are still open.
      - The headroom table of ``troic size`` at all 15 points, and the row
        ``stack_saturation`` of the op bench, which takes MN5 and MN6 in place
        of MN3 and MN4. The loop bench at ff, 85 °C, the offset row (3σ of
-       6 mV or less) and ``make mc``, none of them built yet.
+       6 mV or less) at tt with 40 samples, and ``make mc`` with 500.
    * - 3
      - The headroom check took 4·UT as the saturation voltage of every
        device.
@@ -78,8 +78,9 @@ tests and runs are still open.
      - None, because catching this fault would mean weakening the design.
        The ``[[fault]]`` entry stays, and its miss goes into the pending list
        with the headroom it reached.
-     - The fault run of ``signoff run``, not built yet. Its miss and the
-       headroom it reached go into the pending list and into this row.
+     - The fault run of ``signoff run``. With MPOUT at half width,
+       ``swing_high`` still reaches at most 34.3 mV, at ss, 85 °C, against
+       100 mV, and the miss stands in the pending list.
    * - 6
      - The committed views could never pass the rebuilt check.
      - The views were written straight into ``views/`` before the extracted
@@ -139,7 +140,7 @@ tests and runs are still open.
      - Unit tests of ``width_for`` at L = 0.12 um and 10.5 um and at both
        ends of each range, and a sizing test that holds every finger within
        0.15 to 10 um. The ``iq_ua`` figure of the op bench, and the
-       ``low_supply`` rows, whose loop and swing benches are not built yet.
+       ``low_supply`` rows of the op, loop and swing benches at 1.0 V.
    * - 11
      - DIBL raised the current of the bias core.
      - With MB2 at L = 2 um and its drain about 0.5 V above that of MB1, the
@@ -175,8 +176,8 @@ tests and runs are still open.
        the output pole (finding 19). The feasibility run with these values
        gave at least 65.2° and 1.33 MHz at all 15 points.
      - The loop bench at all 15 points against 55° and 1 MHz, and the
-       planted fault that cuts the Miller capacitor to a quarter. Neither is
-       built yet.
+       planted fault ``miller_quarter``, which the ``phase_margin`` row
+       catches with −3.6° at ff, 85 °C.
    * - 14
      - Diode references for the cascodes do not follow temperature.
      - MN3 and MN4 left saturation at −40 °C, where the loop gain fell to
@@ -186,7 +187,7 @@ tests and runs are still open.
        same rppd as RB, and VCP likewise on a replica of MP6. The cascode
        margin then scales with UT.
      - The row ``stack_saturation`` of the op bench at all 15 points. The
-       loop bench against 60 dB, not built yet.
+       loop bench against 60 dB and troic's target of 64 dB.
    * - 15
      - MN5 runs in triode and causes a systematic offset.
      - At ff and fs, 85 °C the VGS of MN3, 0.17 to 0.24 V, cannot hold MN3
@@ -196,8 +197,9 @@ tests and runs are still open.
      - Medium
      - MN3 and MN4 run at equal VDS with MN5 and MN6 saturated, and the
        systematic offset stays under 0.3 mV at every point (finding 17).
-     - The row ``vos_sys`` of the op bench, within ±0.3 mV at all 15 points.
-       The offset row and ``make mc``, neither built yet.
+     - The row ``vos_sys`` of the op bench, within ±0.3 mV at all 15 points,
+       which still misses at ff, −40 °C and 27 °C. The offset row at tt with
+       40 samples, and ``make mc`` with 500.
    * - 16
      - ``iq_total`` had about 1% of margin, not 8%.
      - The feasibility run's 13.87 uA at ff, 85 °C held 4.3 uA in the
@@ -243,7 +245,7 @@ tests and runs are still open.
      - The zero sits at about 0.6 of the output pole, and the phase-margin
        budget carries its lead and the RZ poles at nodes A and B.
        ``troic size`` prints the zero-to-pole ratio and the RZ poles.
-     - The loop bench at all 15 points, not built yet.
+     - The loop bench at all 15 points.
    * - 20
      - The replica rule pushed MNOUT off the fit or into the phase margin.
      - A replica at 20:1 with equal finger width and length needs fingers
@@ -254,8 +256,7 @@ tests and runs are still open.
      - A replica may be a series stack of its main device's fingers. The
        finger sweep starts at 0.15 um, and ``width_for`` refuses a finger
        outside the sweep.
-     - The gm/ID check at a 0.15 um finger. The loop bench at ff, 85 °C,
-       not built yet.
+     - The gm/ID check at a 0.15 um finger. The loop bench at ff, 85 °C.
    * - 21
      - The device probes of the op bench void the whole run on the extracted
        netlist.
@@ -297,7 +298,8 @@ tests and runs are still open.
        core that troic solves for that point, or with a DC point solved from
        a running-state nodeset (the troic architecture, section Start-up).
      - The start-up bench at all 15 points, and a copy with MS2 removed,
-       which must fail. Neither is built yet.
+       which must fail. Neither is built yet, and the rule of the pending
+       row ``bench:startup`` now reads as this fix.
    * - 24
      - The class-AB figures cannot come from nets.
      - The only net-side proxy for the quiescent current of MPOUT is the
@@ -320,7 +322,9 @@ tests and runs are still open.
      - A unit test of the probe's formula on a small linear loop with finite
        impedance on both sides of the break, tight enough to catch a dropped
        term.
-     - That unit test in ``make test``, not built yet.
+     - ``test_probe_formula_gives_the_loop_gain_of_a_linear_loop`` in
+       ``make test``. On its linear loop the voltage injection alone reads
+       3.3 dB more gain and 24% more GBW than the closed form.
    * - 26
      - A case from the second review. The start-up test passes a bias core
        that never starts.
