@@ -35,16 +35,17 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
-| op bench | `signoff run signoff/bb_buffer.toml` | built; runs on the schematic at all 15 corner-temperatures |
+| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt |
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
+| Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects |
 | Top-level layout, the other benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer and its op bench, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches and their results, `doc/input_quads.md` for the two quads and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 
