@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import shlex
 import sys
 
 # A negative value with a SPICE suffix or unit, such as -5u
@@ -139,6 +140,19 @@ def command_check_gmid(arguments):
     return 0 if verdict.passed else 1
 
 
+def command_mc(arguments):
+    from troic import mc
+    if arguments.samples < 2:
+        raise ValueError("--samples takes 2 or more, not %d" % arguments.samples)
+    statistics = shlex.join(["troic", "mc", arguments.runs, "--samples", str(arguments.samples), "--simulation",
+                             arguments.simulation, "--limits", arguments.limits, "--row", arguments.row,
+                             "--report", arguments.report])
+    met = mc.run(arguments.runs, arguments.samples, arguments.limits, arguments.row, arguments.report,
+                 arguments.simulation, statistics, mc.source_commit(),
+                 say=lambda text: print(text, flush=True))
+    return 0 if met else 1
+
+
 def main(argv=None):
     parser = Parser(prog="troic", description="Size CMOS circuits by the inversion coefficient.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -204,6 +218,17 @@ def main(argv=None):
     check_gmid.add_argument("--corner", nargs="+", default=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
                             metavar="CORNER", help="corners to check (default: all five)")
     check_gmid.set_defaults(handler=command_check_gmid)
+
+    mismatch = commands.add_parser("mc", help="judge a row's mismatch samples that signoff sim ran, and report them")
+    mismatch.add_argument("runs", metavar="RUNS", help="the --out folder of signoff sim, such as build/signoff/bb_buffer.mc")
+    mismatch.add_argument("--samples", type=int, required=True, help="samples that signoff sim was asked for")
+    mismatch.add_argument("--simulation", required=True, metavar="COMMAND",
+                          help="the signoff sim command that ran the samples, for the report")
+    mismatch.add_argument("--limits", default="signoff/bb_buffer.limits.toml",
+                          help="limits file of the specification (default: signoff/bb_buffer.limits.toml)")
+    mismatch.add_argument("--row", default="offset", help="specification row (default: offset)")
+    mismatch.add_argument("--report", default="runs/mc_offset.md", help="report to write (default: runs/mc_offset.md)")
+    mismatch.set_defaults(handler=command_mc)
 
     arguments = parser.parse_args(argv)
     try:
