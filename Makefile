@@ -1,8 +1,9 @@
 # troic flow
 #
 # `make` runs every stage built so far and ends with the sign-off run.
-# `make test` fits the devices if needed and runs the unit tests. Both make
-# the Python environment in .venv on first use.
+# `make test` fits the devices if needed and runs the unit tests. `make mc`
+# runs the offset bench over 500 mismatch samples. All make the Python
+# environment in .venv on first use.
 
 PYTHON ?= python3.11
 VENV := .venv
@@ -22,7 +23,13 @@ FIT_SOURCES := src/troic/fit.py src/troic/spice.py src/troic/ekv.py
 SIZED := build/size/bb_buffer.json
 SIZE_SOURCES := specs/bb_buffer.toml src/troic/device.py src/troic/classab.py $(wildcard src/troic/sizing/*.py)
 
-.PHONY: all fit size check-gmid layout check-layout signoff test test-classab clean
+# Mismatch run of the offset bench: schematic, corner tt at its 27 °C and 1.2 V
+MC_SAMPLES := 500
+MC_JOBS ?= $(shell nproc)
+MC_RUNS := build/signoff/bb_buffer.mc
+MC_SIMULATION := signoff sim signoff/bb_buffer.toml offset --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_RUNS)
+
+.PHONY: all fit size check-gmid layout check-layout signoff test test-classab mc clean
 
 all: signoff
 
@@ -69,6 +76,14 @@ test: fit
 # Class-AB test alone, from this tree's sources
 test-classab: $(INSTALLED)
 	PYTHONPATH=src $(BIN)/pytest -q tests/test_classab.py
+
+# Offset over mismatch samples, judged in runs/mc_offset.md
+# The statistics run even when signoff sim fails, so that a missed limit still
+# has its report; make then fails with the status of signoff sim.
+mc: $(INSTALLED)
+	status=0; $(MC_SIMULATION) || status=$$?; \
+	$(TROIC) mc $(MC_RUNS) --samples $(MC_SAMPLES) --simulation "$(MC_SIMULATION)" --report runs/mc_offset.md \
+		&& exit $$status
 
 clean:
 	rm -rf build
