@@ -39,6 +39,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
 | DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
+| Offset over 500 mismatch samples | `make mc` | built; writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
 | Top-level layout, the other benches, views, datasheet | | not built yet |
 
@@ -56,6 +57,7 @@ The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `wi
 | `benches/` | ngspice decks that signoff runs, one per bench |
 | `signoff/` | `bb_buffer.toml`, the locked `bb_buffer.limits.toml` and `pending` |
 | `tests/` | pytest tests; `tests/cases` holds the project's own inputs, `tests/fixtures` data taken from elsewhere (the values of Table A.2), `tests/faults` the planted-fault patches |
+| `runs/` | generated reports that are committed, such as the mismatch report of `make mc` |
 | `doc/` | user guide pages; `doc/fit_figures.py` makes the figure and tables of `doc/fit.md` |
 | `.ci/run` | the CI script |
 
