@@ -54,9 +54,9 @@ XMN3 BL D5 VSS VSS sg13_lv_nmos w=1.79u l=10u ng=1 m=1
 XMN4 BR D5 VSS VSS sg13_lv_nmos w=1.79u l=10u ng=1 m=1
 XMN5 D5 VCN BL VSS sg13_lv_nmos w=24.69u l=8u ng=3 m=1
 XMN6 B VCN BR VSS sg13_lv_nmos w=24.69u l=8u ng=3 m=1
-XMPAB A VABP B A sg13_lv_pmos w=1.36u l=1u ng=1 m=1
+XMPAB A VABP B A sg13_lv_pmos w=1.35u l=1u ng=1 m=1
 XMNAB A VABN B VSS sg13_lv_nmos w=0.57u l=1u ng=1 m=1
-XMPF FL VABP D5 FL sg13_lv_pmos w=1.36u l=1u ng=1 m=1
+XMPF FL VABP D5 FL sg13_lv_pmos w=1.35u l=1u ng=1 m=1
 XMNF FL VABN D5 VSS sg13_lv_nmos w=0.57u l=1u ng=1 m=1
 XMPOUT OUT A VDD VDD sg13_lv_pmos w=4.96u l=1u ng=16 m=1
 XMNOUT OUT B VSS VSS sg13_lv_nmos w=1.92u l=3u ng=8 m=1
