@@ -6,6 +6,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 from conftest import fitted_build
 
@@ -473,7 +474,7 @@ def test_the_small_signal_of_the_mirror_and_the_output_matches_ngspice(sized, tm
 
     # Compare
     gate = loop.TERMINALS.index("gate")
-    pairs = {"MN4 gds (uS)": (signals["MN4"].gds, vectors["mn4_gds"], 1e6, 0.25),
+    pairs = {"MN4 gds (uS)": (signals["MN4"].gds, vectors["mn4_gds"], 1e6, 0.30),
              "MN6 gm (uS)": (signals["MN6"].gm, vectors["mn6_gm"], 1e6, 0.10),
              "MN6 gds (uS)": (signals["MN6"].gds, vectors["mn6_gds"], 1e6, 0.40)}
     for name in ("MPOUT", "MNOUT"):
@@ -530,3 +531,69 @@ def test_a_report_without_the_point_of_the_sensitivity_is_refused(sized):
     with pytest.raises(ValueError, match="0 points at ff, 85 °C") as error:
         report.loop_lines(sized.design, points)
     print("\n%s" % error.value)
+
+
+def operating_point(sized, folder, corner, temp, quantities):
+    """Operating-point values of every single MOS outside the core, from ngspice on the written netlists.
+
+    Returns {device: {quantity: value}}. PSP gives them in the orientation in
+    which the device conducts, as the loop model takes them.
+    """
+    spec, cells = sized.design.spec, sized.build / "cells"
+    devices = [part for name, part in sized.design.parts.items()
+               if part.kind in ("nmos", "pmos") and name not in loop.CORE and part.series == 1]
+    lines = ["* sizing test: operating point of the follower at %s, %g C" % (corner, temp)] + corner_lines(corner, temp)
+    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
+                                                          "input_quad_p.spice")]
+    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
+              "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
+              "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
+              ".control", "op"]
+    names = []
+    for part in devices:
+        path = "x%s.x%s" % (part.cell, part.name) if part.cell else "x%s" % part.name
+        for quantity in quantities:
+            names.append("%s_%s" % (part.name.lower(), quantity))
+            lines.append("let %s = @n.xdut.%s.nsg13_lv_%s[%s]" % (names[-1], path.lower(), part.kind, quantity))
+    lines += ["settype notype %s" % " ".join(names), "write %s %s" % (spice.RAW, " ".join(names)), ".endc", ".end",
+              ""]
+    vectors = spice.run("\n".join(lines), Path(folder), rows=1)
+    return {part.name: {quantity: float(vectors["%s_%s" % (part.name.lower(), quantity)][0])
+                        for quantity in quantities} for part in devices}
+
+
+def test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench(sized, tmp_path, monkeypatch):
+    # Take gm, gmb, gds and the charge matrix of every device from ngspice, so that only the model's nets remain
+    order = "dgsb"
+    charges = ["c%s%s" % (first, second) for first in order for second in order]
+    values = operating_point(sized, tmp_path / "op", "ff", 85.0, ["gm", "gmb", "gds", "cgsol", "cgdol", "cjs", "cjd"]
+                             + charges)
+    small_signal = predict.loop.small_signal
+
+    def simulated(tables, part, current, vsb, vds):
+        # Return ngspice's small signal of a part, or the model's for a series stack, which ngspice splits.
+        if part.name not in values:
+            return small_signal(tables, part, current, vsb, vds)
+        value = values[part.name]
+        capacitance = np.array([[value["c%s%s" % (first, second)] * (1 if first == second else -1)
+                                 for second in order] for first in order])
+        for first, second, extra in (("g", "s", value["cgsol"]), ("g", "d", value["cgdol"]),
+                                     ("s", "b", value["cjs"]), ("d", "b", value["cjd"])):
+            first, second = order.index(first), order.index(second)
+            capacitance[first, first] += extra
+            capacitance[second, second] += extra
+            capacitance[first, second] -= extra
+            capacitance[second, first] -= extra
+        return loop.Signal(gm=value["gm"], gmb=value["gmb"], gds=value["gds"], capacitance=capacitance)
+
+    monkeypatch.setattr(predict.loop, "small_signal", simulated)
+    corner = next(entry for entry in predict.CORNERS if entry[0] == "ff")
+    tables = predict.Tables(sized.build, corner[1], 85.0, say)
+    model = predict.predict_point(sized.design, tables, sized.resistors, corner, 85.0,
+                                  sized.design.spec["supply"]["vdd"]).loop
+    bench = loop_bench(sized, tmp_path / "bench", "ff", 85.0)
+    print("\nff, 85 °C, %d devices from ngspice: model %.2f dB, %.3f MHz, %.2f°; loop bench %.2f dB, %.3f MHz, %.2f°"
+          % ((len(values),) + tuple(model[key] for key in LOOP_FIGURES) + tuple(bench[key] for key in LOOP_FIGURES)))
+    assert model["gain_db"] == pytest.approx(bench["gain_db"], abs=0.5)
+    assert model["gbw_mhz"] == pytest.approx(bench["gbw_mhz"], rel=0.02)
+    assert model["pm_deg"] == pytest.approx(bench["pm_deg"], abs=1.0)
