@@ -38,7 +38,7 @@ These refusals come from `troic size amp` on a copy of `specs/bb_buffer.toml` wi
 
 | Key changed | What you get |
 |---|---|
-| `[output] quiescent = 5e-6` | `negative headroom at ff, 85 °C: B: MNOUT VGS over MN4 and MN6 is -0 mV`, because node B keeps only 1 mV of margin there in the present design |
+| `[output] quiescent = 5e-6` | `the predicted total current of 14.55 uA at ff, 85 °C exceeds 14 uA` |
 | `[summing] mirror_ic = 2.0` | `negative headroom at tt, 85 °C: D5: MN3 VGS over MN3 and MN5 is -87 mV` |
 
 At the stretch supply of 1.0 V troic prints the margins and refuses nothing.
