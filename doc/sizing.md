@@ -28,7 +28,7 @@ troic reads the specification file and the lookup tables of both devices at the 
 | `build/cells/bb_buffer.spice` | the top level as kit devices, with the input pairs as instances of the quads |
 | `build/cells/input_quad_n.spice`, `build/cells/input_quad_p.spice` | the two input quads |
 
-The command prints one line per stage and ends with the worst predicted total and the smallest headroom margin. The netlists under `cells/` are the committed copies. When the design changes, you copy `build/cells/*.spice` to `cells/` and commit them, because signoff's rebuilt check fails while the two differ.
+The command prints one line per stage and ends with the worst predicted total and the smallest headroom margin, then the lowest predicted DC gain, GBW and phase margin of the follower's loop with the number of points that fall short of a design target. The netlists under `cells/` are the committed copies. When the design changes, you copy `build/cells/*.spice` to `cells/` and commit them, because signoff's rebuilt check fails while the two differ.
 
 ### Refusals
 
@@ -60,6 +60,7 @@ troic prints each error as `troic: error: ...` and exits with status 1. A faulty
 | A length, IC or finger width outside the fit | `L = 12 um is outside the range 0.13 um to 10 um`, and likewise for IC and finger width |
 | A branch current that is no whole number of the unit | `... is no whole number of the ... A unit` |
 | A corner with no operating point in the fitted model | `no operating point at` the corner, temperature and supply, with the reason |
+| A predicted loop with positive feedback or a gain under 1 at DC, or one that does not reach 1 below 1 GHz | `no operating point at` the point, with `the loop gain at DC is ..., not a negative feedback above unity` or `the loop gain does not cross unity between 1 and 1e+09 Hz` |
 | No width of the class-AB control that gives the quiescent current | `no width of the class-AB control gives ... A of output current at tt, 27 °C` |
 
 ## Specification file
@@ -79,6 +80,7 @@ troic prints each error as `troic: error: ...` and exits with status 1. A faulty
 | `[compensation]` | `capacitance`, `zero_ratio` | CC of each side and RZ over RB |
 | `[references]` | `cascode_n_ratio`, `cascode_p_ratio`, `switch_ratio` | RCN, RCP and RSW over RB |
 | `[resistors]` | `width` | the width of every rppd resistor |
+| `[targets]` | `dc_gain`, `gbw`, `phase_margin` | the design targets of the predicted loop in dB, Hz and degrees, which the report marks and which refuse nothing (section Predicted loop) |
 
 ## Circuit
 
@@ -140,11 +142,12 @@ The fit holds each device at |VDS| = 0.6 V. A device at another VDS gets its cur
 | IB | the core balance VGS(MB1) = VGS(MB2, VSB = IB·RB) + IB·RB, with the drain of MB2 set by the cascodes, solved for IB |
 | Branch currents | each PMOS copy at its own drain voltage against MB3, each NMOS sink at its own drain voltage against MNR |
 | References | VCN, VCP, VABP, VABN and VSW, each settled with the current of its sink at its own voltage |
-| Tail split at mid-supply | the tail node TP where the PMOS pair and MPSW together carry MPT's current, with the current of MPSW mirrored by MN7 and MNT into the NMOS pair |
-| Summing currents | the top sources at their drain voltage, the cascode current as the top current less half the NMOS tail, and the current of MN3 and MN4 with half the PMOS tail added |
+| Tail split at mid-supply | the tail node TP where the PMOS pair and MPSW together carry MPT's current. MN7 and MNT mirror the current of MPSW into the NMOS pair, with MNT's drain at the pair's common source TN, and the PMOS pair keeps the tail less the current of MPSW |
+| Summing currents | the top sources at their drain voltage, the cascode current as the top current less half the NMOS tail, and the current of MN3 and MN4 with half the PMOS pair's current added |
 | Output quiescent current | the two translinear loops solved together. The class-AB current splits between MPAB and MNAB at the share where both loops give the same output current |
 | Headroom | seven stacks, each with VDSsat = UT·(2·sqrt(IC + 0.25) + 3) of every device at its current and the IS of that corner |
-| Small-signal figures | gm of both pairs at their share of the tail, GBW = gm_in/(2π·(CC1 + CC2)), the output pole gm_out/(2π·CL), the zero 1/(2π·CC·(RZ − 1/gm_out)), and the RZ poles 1/(2π·RZ·C) with C = 2/3·Cox·W·L of MPOUT and MNOUT |
+| Small-signal figures | gm of both pairs at their share of the tail, the output pole gm_out/(2π·CL), the zero 1/(2π·CC·(RZ − 1/gm_out)), the capacitance of nodes A and B in the loop model, and the RZ poles 1/(2π·RZ·C) with that capacitance |
+| Loop of the follower | DC gain, GBW and phase margin from the nodal model of section Predicted loop |
 
 The total supply current adds the core's two branches, the start-up leak, the five reference branches, the tail, the two top sources and the output.
 
@@ -242,12 +245,11 @@ At 1.0 V the report prints 12 negative margins. A − B is negative at all three
 | Predicted output quiescent current | 4.314 uA | |
 | IDmax at a peak of 20 times the quiescent current | 86.0 uA | |
 | gm of the input stage | 15.4 uS | |
-| GBW | 1.53 MHz | 1.22 MHz (ss, 85 °C) to 1.91 MHz (ff, 85 °C) |
 | Output pole | 1.64 MHz | |
 | Zero of RZ and CC | 1.09 MHz | |
 | Zero over output pole | 0.667 | 0.563 (ss, 85 °C) to 0.845 (ff, −40 °C) |
-| RZ pole at A | 13.5 MHz | |
-| RZ pole at B | 9.92 MHz | lowest 8.92 MHz (ss and sf, 85 °C) |
+
+The section Predicted loop gives GBW, the capacitance of nodes A and B and the RZ poles.
 
 The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. The op bench measures the same point as `cm_switch_v`, in the table of section The op bench, within 5 mV of the prediction at every point.
 
@@ -274,6 +276,87 @@ The predicted figures come from `build/size/bb_buffer.json`, written by `troic s
 | fs | 85 | 13.67 | 13.80 | +0.9% | 345.0 | 348.6 | +1.0% |
 
 The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.51 uA at most, at ff, 27 °C, which the margin of the refusal limit covers.
+
+## Predicted loop
+
+`troic size` predicts the loop gain of the unity-gain follower at each of the 15 points, the figure that the loop bench measures with its probe between OUT and INN. The sizing report gives the DC gain, GBW and phase margin of each point with its total current in its section Predicted loop, and marks each point that falls short of a design target.
+
+### The model
+
+troic builds a nodal admittance model of the follower from the device table and the predicted operating point, and solves it over frequency with numpy, with the loop broken at the gate of INN. The model holds every device but those of the core and the start-up, so the output pole, the Miller capacitors with their nulling resistors, the RZ poles at nodes A and B and the mirror pole at D5 all come from it, and no pole or zero is placed by hand.
+
+| Element | In the model |
+|---|---|
+| MOS conductances | gm, gmb and gds are derivatives of the fitted drain current at the device's predicted current, VSB and VDS. MN3 and MN4, which run below VDSsat, get the gds of triode in this way |
+| MOS capacitances | the derivatives of the four terminal charges of the EKV charge model in each terminal voltage, with the channel charge split between drain and source after Ward and Dutton. The gate capacitance per area is that of the kit's devices in strong inversion, 12.5 fF/um² for NMOS and 12.1 fF/um² for PMOS, and the body factor is 1 + gmb/gm |
+| Overlap and junctions | 0.45 fF/um (NMOS) and 0.40 fF/um (PMOS) of overlap at source and at drain, and 0.20 fF/um of junction at each, as ngspice gives them for devices of several fingers |
+| rppd | the resistance of its corner and temperature, and at each end 90 aF/um² of half its area and 25 aF/um of its perimeter to the substrate, as the kit's model draws it. Each end of RZ1 and RZ2 carries 17.9 fF |
+| cap_cmim | the capacitance of its corner |
+| Load | the resistance and capacitance of `[load]` to mid-supply |
+| AC grounds | VDD, VSS, INP, the load's mid-supply and VBP |
+
+The DC gain is the loop gain at 0 Hz. GBW is the first frequency at which the loop gain falls to 1 in a sweep from 1 Hz to 1 GHz at 40 points a decade, and the phase margin is 180° plus the phase there, followed from DC. A point whose loop has positive feedback, a gain under 1 at DC or no unity crossing below 1 GHz stops the command with an error.
+
+Two choices of the model come from ngspice runs of the loop bench at ff, 85 °C on the design of commit b9cb28f. The references stay in the model, because a copy of the schematic with 1 uF from VCN to VSS took the phase margin from 56.6° to 48.5°, and one with 1 uF from VSW to 47.4°. The same capacitor on VBP moved it by 0.13°, so VBP is an AC ground. The capacitances form a full charge matrix rather than one capacitor between each pair of terminals. In a check outside the test suite that gave the model ngspice's own operating-point values of every device, the phase margin came out at 61.2° with one capacitor between each pair of terminals and at 56.9° with the charge matrix, against the bench's 56.6°. The difference is the charge that the large cascodes MN5 and MN6 carry between source and drain.
+
+### Design targets
+
+The section `[targets]` of the specification file holds troic's design targets of the loop on the schematic. The troic architecture, section Margins of the sized design, sets them above the specification's limits so that the layout's parasitics leave room.
+
+| Key | Figure | Target |
+|---|---|---|
+| `dc_gain` | DC gain | at least 64 dB |
+| `gbw` | GBW | at least 1.15 MHz, given in Hz |
+| `phase_margin` | phase margin | at least 60° |
+
+The report's column Short of names each target that a point misses, and a figure that is no number misses too. The column also names a total current above the limit of the refusal, so that the table holds all four targets of the architecture. A target only marks a point and never refuses the design. troic reads the section like every other one and refuses a file that lacks a key, holds an unknown one or gives a value that is not a positive number.
+
+### Sensitivity to capacitance on A and B
+
+The report gives, at ff, 85 °C, the change of the predicted phase margin for capacitance added from node A, from node B or from both to VSS, from 30 fF on each node. The layout rule of the troic architecture, section Layout, limits the extracted capacitance on A and B beyond the device gates, and these figures turn that capacitance into phase margin. The figures of this section come from the run at commit 6207fe0 that the next section names.
+
+| Capacitance added on | Predicted (° per fF) | Loop bench (° per fF) |
+|---|---|---|
+| A | −0.0417 | not run |
+| B | −0.0350 | not run |
+| A and B, each | −0.0760 | −0.0800 |
+
+The model puts 68.3 fF on node A and 79.9 fF on node B at tt, 27 °C, which gives RZ poles of 12.2 MHz at A and 10.4 MHz at B. The lowest, 10.9 MHz at A and 9.3 MHz at B, lie at ss, 85 °C.
+
+### Predicted against the loop bench
+
+The table compares the prediction with the loop bench at the 15 points at 1.2 V, on the schematic. Both come from commit 6207fe0. `troic size amp specs/bb_buffer.toml --jobs 4` wrote the predictions to `build/size/bb_buffer.json`, and `signoff sim signoff/bb_buffer.toml loop --schematic -j 4` printed the bench's figures to `build/signoff/bb_buffer.sim.loop/spec/loop/<corner>_temp_<t>/run.log`. The errors of gain and phase margin are the predicted less the simulated figure, and that of GBW is the predicted over the simulated one, less 1. The bench's sensitivity in the table above comes from the test `test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85` at the same commit, which runs the loop bench at ff, 85 °C with and without 30 fF from A and from B to VSS.
+
+| Corner | Temp (°C) | Gain predicted (dB) | Gain simulated (dB) | Error (dB) | GBW predicted (MHz) | GBW simulated (MHz) | Error | PM predicted (°) | PM simulated (°) | Error (°) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 68.3 | 70.5 | −2.2 | 1.17 | 1.32 | −11% | 72.2 | 72.1 | +0.0 |
+| tt | 27 | 71.1 | 72.8 | −1.7 | 1.31 | 1.45 | −10% | 70.6 | 70.9 | −0.3 |
+| tt | 85 | 72.9 | 73.3 | −0.4 | 1.34 | 1.52 | −12% | 69.4 | 70.6 | −1.2 |
+| ss | −40 | 74.4 | 77.8 | −3.4 | 1.17 | 1.31 | −11% | 80.0 | 81.6 | −1.6 |
+| ss | 27 | 75.6 | 77.9 | −2.3 | 1.26 | 1.39 | −9% | 79.3 | 80.4 | −1.1 |
+| ss | 85 | 75.4 | 76.5 | −1.1 | 1.28 | 1.39 | −8% | 78.0 | 78.8 | −0.8 |
+| ff | −40 | 64.6 | 65.1 | −0.5 | 1.22 | 1.35 | −10% | 66.5 | 66.9 | −0.4 |
+| ff | 27 | 66.4 | 67.1 | −0.8 | 1.34 | 1.50 | −11% | 63.9 | 63.7 | +0.2 |
+| ff | 85 | 69.5 | 70.2 | −0.7 | 1.58 | 1.66 | −5% | 62.6 | 61.0 | +1.6 |
+| sf | −40 | 64.3 | 66.2 | −1.9 | 1.03 | 1.17 | −11% | 70.0 | 71.0 | −1.0 |
+| sf | 27 | 66.3 | 67.8 | −1.5 | 1.13 | 1.25 | −9% | 67.6 | 67.0 | +0.6 |
+| sf | 85 | 68.0 | 68.6 | −0.7 | 1.21 | 1.33 | −8% | 65.5 | 66.1 | −0.7 |
+| fs | −40 | 73.9 | 76.5 | −2.6 | 1.40 | 1.24 | +13% | 74.9 | 73.1 | +1.8 |
+| fs | 27 | 76.1 | 77.7 | −1.6 | 1.31 | 1.67 | −22% | 71.8 | 74.5 | −2.7 |
+| fs | 85 | 77.2 | 77.3 | −0.1 | 1.57 | 1.68 | −6% | 73.9 | 73.8 | +0.1 |
+
+The aim is a prediction within 3 dB of gain, 15% of GBW and 5° of phase margin. The phase margin lies within 2.7° at every point. The DC gain lies within 2.6 dB at 14 points and 3.4 dB under the bench at ss, −40 °C. GBW lies 5 to 12% under the bench at 13 points, 22% under it at fs, 27 °C and 13% over it at fs, −40 °C. Because GBW comes out low, the report marks sf, −40 °C and sf, 27 °C short of the GBW target, which the bench meets there.
+
+The model itself is not what limits the prediction. Given ngspice's own small signal of every device, it comes within 0.15 dB, 0.6% and 0.2° of the bench at ff, 85 °C (the test `test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench`). The error is that of the predicted operating point. An operating point of the follower in ngspice at commit 6207fe0, compared device by device with the prediction outside the test suite at tt, 27 °C, ss, −40 °C, ff, 85 °C, sf, −40 °C, fs, 27 °C and fs, −40 °C, shows four causes.
+
+| Cause | At the six points | Effect |
+|---|---|---|
+| Output quiescent current | predicted 7 to 16% under ngspice | less gm of MPOUT and MNOUT, so less gain in the output stage and a lower output pole and GBW |
+| gds of MN4 in triode | predicted 25 to 58% over ngspice | less impedance at node B and less DC gain |
+| gds of MN6 and MP6 in saturation | taken from the fit's gds at 0.6 V. MN6 lies 16 to 23% under ngspice, and MP6 33 to 50% under at five points and 12% over at ff, 85 °C | more impedance at A and B, which takes back part of the gain |
+| Floating source MPF and MNF | ngspice turns MPF off at tt, 27 °C, ss, −40 °C and both fs points and leaves the mirror branch to MNF. The prediction, with VABN 20 to 23 mV low and D5 6 to 14 mV high, keeps MPF on at tt, 27 °C and fs, −40 °C and nearly off at fs, 27 °C with MNF saturated | the errors of GBW at fs, 27 °C and fs, −40 °C |
+
+The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode. At fs, −40 °C ngspice has MPF off and MNF saturated, so that signal stays at FL and the bench's GBW drops to 1.24 MHz against 1.67 MHz at fs, 27 °C, where MNF runs in triode. The prediction swaps the two points.
 
 ## The op bench
 
