@@ -31,7 +31,7 @@ tests and runs are still open.
      - A sizing test holds the predicted IB to an ngspice operating point of
        the core within 5% at tt, 27 °C, and the row ``ib_prediction`` holds
        the IB of the op bench within 20% of the prediction at all 15 points.
-       The loop bench at ss, 85 °C gives 1.43 MHz against the 1 MHz row.
+       The loop bench at ss, 85 °C gives 1.39 MHz against the 1 MHz row.
    * - 2
      - Offset and headroom could not both hold for the summing devices.
      - With MP3/MP4 at IC ≈ 13 and MN3/MN4 at IC ≈ 5 for offset, the two
@@ -78,9 +78,11 @@ tests and runs are still open.
      - None, because catching this fault would mean weakening the design.
        The ``[[fault]]`` entry stays, and its miss goes into the pending list
        with the headroom it reached.
-     - The fault run of ``signoff run``. With MPOUT at half width,
-       ``swing_high`` still reaches at most 34.3 mV, at ss, 85 °C, against
-       100 mV, and the miss stands in the pending list.
+     - The fault run of ``signoff run``. ``troic size`` now refuses the
+       half-width MPOUT at the class-AB control, so the fault reaches no
+       bench. Written past the refusal, the halved netlist meets
+       ``swing_high`` with 36.2 mV at ss, 85 °C, and the miss stands in the
+       pending list.
    * - 6
      - The committed views could never pass the rebuilt check.
      - The views were written straight into ``views/`` before the extracted
@@ -177,7 +179,7 @@ tests and runs are still open.
        gave at least 65.2° and 1.33 MHz at all 15 points.
      - The loop bench at all 15 points against 55° and 1 MHz, and the
        planted fault ``miller_quarter``, which the ``phase_margin`` row
-       catches with −3.6° at ff, 85 °C.
+       catches with −4.3° at ff, 85 °C.
    * - 14
      - Diode references for the cascodes do not follow temperature.
      - MN3 and MN4 left saturation at −40 °C, where the loop gain fell to
@@ -198,8 +200,8 @@ tests and runs are still open.
      - MN3 and MN4 run at equal VDS with MN5 and MN6 saturated, and the
        systematic offset stays under 0.3 mV at every point (finding 17).
      - The row ``vos_sys`` of the op bench, within ±0.3 mV at all 15 points,
-       which still misses at ff, −40 °C and 27 °C. The offset row at tt with
-       40 samples, and ``make mc`` with 500.
+       which the schematic meets. The offset row at tt with 40 samples, and
+       ``make mc`` with 500.
    * - 16
      - ``iq_total`` had about 1% of margin, not 8%.
      - The feasibility run's 13.87 uA at ff, 85 °C held 4.3 uA in the

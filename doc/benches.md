@@ -27,10 +27,10 @@ The control script writes this over a common denominator, because i is nearly ze
 
 Two tests in `tests/test_benches.py` hold the probe to a second method.
 
-| Test | Compared with | Tolerance | Result at tt, 27 °C |
+| Test | Compared with | Tolerance | Result at tt, 27 °C, commit f3529d2 |
 |---|---|---|---|
 | `test_probe_formula_gives_the_loop_gain_of_a_linear_loop` | the closed-form loop gain of a linear stand-in for bb_buffer, with finite impedance on both sides of the break | 0.05 dB, 0.5% of GBW, 0.3° | within 0.001 dB, 0.03% and 0.01° |
-| `test_probe_agrees_with_the_loop_broken_at_the_inn_gate` | the loop broken at the INN gate by a 1 GH inductor for DC and a 1 F capacitor for AC | 0.5 dB, 2% of GBW, 1° | within 0.001 dB, 0.65% and 0.08° |
+| `test_probe_agrees_with_the_loop_broken_at_the_inn_gate` | the loop broken at the INN gate by a 1 GH inductor for DC and a 1 F capacitor for AC | 0.5 dB, 2% of GBW, 1° | within 0.001 dB, 0.60% and 0.12° |
 
 The second test cannot see a lost current injection, because the voltage injection alone already gives the loop gain at a gate. The linear stand-in can. Its INN has 20 kΩ and 3 pF to ground, and the voltage injection alone reads 3.3 dB more gain and 24% more GBW than its true loop gain, far outside the first test's tolerance.
 
@@ -38,7 +38,7 @@ The second test cannot see a lost current injection, because the voltage injecti
 
 The swing bench holds INP at mid-supply and feeds INN through 1 MΩ from the input and 1 MΩ from OUT. The input sweeps from 0.3 V below VSS to 0.3 V above VDD, so the output is driven against each rail in turn. The bench prints VDD less the highest output and the lowest output. The input pairs stay at mid-supply, so the bench measures the output stage and not the common-mode range.
 
-`test_swing_agrees_with_the_follower_driven_to_each_rail` holds both figures at tt, 27 °C within 10% of a follower whose input sits at a rail, with the same load and 2 MΩ to the far end of the gain network. The low headroom is about 1.5 times the high one, so the test also catches a swapped rail.
+`test_swing_agrees_with_the_follower_driven_to_each_rail` holds both figures at tt, 27 °C within 10% of a follower whose input sits at a rail, with the same load and 2 MΩ to the far end of the gain network. The low headroom is about twice the high one there, so the test also catches a swapped rail.
 
 ### offset
 
@@ -56,37 +56,44 @@ Without `--at`, the bench runs at each temperature of its rows and at the stretc
 
 ## Results
 
-The table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 596d313, on the schematic at 1.2 V.
+The table gives the figures of `signoff run signoff/bb_buffer.toml` at commit f3529d2, on the schematic at 1.2 V.
 
 | Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 69.1 | 1.368 | 72.5 | 12.0 | 16.0 | 7.00 |
-| tt | 27 | 71.8 | 1.555 | 70.3 | 14.8 | 21.9 | 9.55 |
-| tt | 85 | 72.5 | 1.606 | 68.5 | 17.2 | 28.2 | 11.99 |
-| ss | −40 | 76.0 | 1.297 | 80.1 | 12.3 | 17.5 | 6.32 |
-| ss | 27 | 76.6 | 1.411 | 78.8 | 15.3 | 23.9 | 8.51 |
-| ss | 85 | 75.4 | 1.431 | 77.1 | 17.9 | 30.6 | 10.52 |
-| ff | −40 | 64.1 | 1.375 | 67.1 | 11.5 | 15.0 | 7.84 |
-| ff | 27 | 66.4 | 1.570 | 63.5 | 14.3 | 20.5 | 10.63 |
-| ff | 85 | 68.6 | 1.807 | 60.5 | 17.0 | 26.3 | 13.87 |
-| sf | −40 | 64.4 | 1.170 | 71.0 | 11.7 | 16.7 | 6.12 |
-| sf | 27 | 66.5 | 1.329 | 68.1 | 14.4 | 22.9 | 8.32 |
-| sf | 85 | 67.6 | 1.418 | 65.6 | 16.7 | 29.3 | 10.47 |
-| fs | −40 | 75.5 | 1.656 | 74.4 | 12.1 | 15.5 | 8.18 |
-| fs | 27 | 77.0 | 1.774 | 72.6 | 15.0 | 21.2 | 11.02 |
-| fs | 85 | 76.7 | 1.761 | 71.1 | 17.5 | 27.2 | 13.76 |
+| tt | −40 | 70.5 | 1.324 | 72.1 | 12.7 | 22.1 | 7.16 |
+| tt | 27 | 72.8 | 1.449 | 70.9 | 15.6 | 30.5 | 9.65 |
+| tt | 85 | 73.3 | 1.525 | 70.6 | 18.0 | 39.3 | 11.98 |
+| ss | −40 | 77.8 | 1.313 | 81.6 | 13.0 | 23.8 | 6.57 |
+| ss | 27 | 77.9 | 1.389 | 80.4 | 16.2 | 32.8 | 8.69 |
+| ss | 85 | 76.4 | 1.388 | 78.8 | 18.9 | 42.3 | 10.63 |
+| ff | −40 | 65.1 | 1.347 | 67.0 | 12.2 | 20.9 | 7.92 |
+| ff | 27 | 67.1 | 1.503 | 63.7 | 15.0 | 28.7 | 10.64 |
+| ff | 85 | 70.2 | 1.658 | 61.0 | 17.4 | 37.0 | 13.72 |
+| sf | −40 | 66.2 | 1.170 | 71.1 | 12.4 | 23.0 | 6.36 |
+| sf | 27 | 67.8 | 1.249 | 67.0 | 15.2 | 31.6 | 8.51 |
+| sf | 85 | 68.6 | 1.326 | 66.1 | 17.6 | 40.7 | 10.58 |
+| fs | −40 | 76.4 | 1.238 | 73.1 | 12.8 | 21.4 | 8.24 |
+| fs | 27 | 77.6 | 1.669 | 74.5 | 15.8 | 29.6 | 10.99 |
+| fs | 85 | 77.3 | 1.678 | 73.8 | 18.4 | 38.1 | 13.63 |
 
-Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C and the phase margin at ff, 85 °C.
+Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.26 mV at ff, −40 °C.
 
-The offset of the same run at tt, 27 °C, from 40 samples, has a mean of −0.09 mV and a σ of 0.87 mV. 3σ about the mean spans −2.71 mV to +2.52 mV against the 6 mV of the specification. The systematic offset of the op bench misses its 0.3 mV at ff, −40 °C (−0.54 mV) and ff, 27 °C (−0.36 mV). signoff/pending lists it with the attempts made.
+The offset at tt, 27 °C is the same in both runs below within their sampling error.
+
+| Run | Samples | Mean (mV) | σ (mV) | 3σ (mV) | Mean ± 3σ (mV) |
+|---|---|---|---|---|---|
+| `signoff run` at commit f3529d2 | 40 | −0.06 | 0.91 | 2.72 | −2.78 to +2.66 |
+| `make mc` at commit 67df683 | 500 | +0.11 | 1.07 | 3.20 | −3.09 to +3.30 |
+
+Both meet the 6 mV of the specification. σ is the sample standard deviation, with n − 1.
 
 ## Planted faults
 
 Two planted faults of the sign-off run change the design source, write the netlist again and run one row.
 
-| Fault | Change | Row | Result in the run above |
+| Fault | Change | Row | Result at commit f3529d2 |
 |---|---|---|---|
-| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −3.6° at ff, 85 °C, and under 20° at every point |
-| pmos_half_width | MPOUT at half its width | swing_high | not caught: at most 34.3 mV at ss, 85 °C against 100 mV |
+| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −4.3° at ff, 85 °C, and under 22° at every point |
+| pmos_half_width | MPOUT at half its width | swing_high | not caught: `troic size` refuses the design, so no bench runs |
 
-The troic architecture, section Verification, expects the second miss. Half of MPOUT still sources far more than the 6 uA that the swing bench draws, and the design is not weakened to catch it.
+`troic size` refuses the half-width MPOUT because A − B across the class-AB control falls to −13 mV at ss, 85 °C. signoff counts a failed build as no catch. Written past the refusal, the halved netlist still meets swing_high, at most 36.2 mV at ss, 85 °C against 100 mV. The troic architecture, section Verification, expects this fault to go uncaught, because half of MPOUT still sources far more than the 6 uA that the swing bench draws. The design is not weakened to catch it.
