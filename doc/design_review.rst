@@ -287,7 +287,10 @@ tests and runs are still open.
        prints the phase margin's sensitivity to it.
      - A project check that reads the capacitance of A and B from the
        extracted netlist, and the loop bench after extraction at ff, 85 °C.
-       Neither is built yet.
+       Neither is built yet. On the schematic, ``troic size`` predicts
+       −0.076° per fF on each of A and B at ff, 85 °C, and a test in
+       ``make test`` holds the prediction to the loop bench with 30 fF
+       added, which gives −0.080° per fF.
    * - 23
      - The start-up rule's expected current was the formula that finding 11
        replaced.

@@ -109,8 +109,8 @@ Every MOS is sized with `width_for` of the tt, 27 °C table from a target IC, a 
 | References | MNR at the bottom cascode IC and length, MPR at the top cascode IC and length. MN5 and MN6 are three copies of MNR, and MP5 and MP6 three copies of MPR, because the cascodes carry the top current less a quarter of the tail. RCN, RCP and RSW are their ratios times RB |
 | Input | Each pair device has its gate area at its length, drawn as four fingers for the quads. MPSW has `switch_ratio` times the fingers of a PMOS pair device, and MPSWR a quarter of MPSW's fingers. MN7 and MNT are sized at the tail mirror IC for the whole tail |
 | Summing | MP3 and MP4 are units. MN3 and MN4 take the mirror IC at the top current, with the length that gives `mirror_area`, held to the fit's 10 um |
-| Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 17 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into the same number of fingers, and MNOR is a stack of `nmos_replica_series` such fingers, here one. MPABR and MNABR take the control IC and length |
-| Class-AB control | Each control device is first sized so that its translinear loop idles the output device at the quiescent current with half of the class-AB current. troic then scales the widths of MPAB, MNAB, MPF and MNF by one factor until the prediction of the whole circuit at tt, 27 °C gives an output current of 4.3 uA |
+| Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 16 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into as many fingers as the quiescent current holds stack currents times `nmos_replica_series`, here 8. MNOR is a stack of `nmos_replica_series` such fingers in series, here two. MPABR and MNABR take the control IC and length |
+| Class-AB control | Each control device is first sized so that its translinear loop idles the output device at the quiescent current with half of the class-AB current. troic then scales the widths of MPAB, MNAB, MPF and MNF by one factor until the prediction of the whole circuit at tt, 27 °C gives the output current of `[output] quiescent` |
 | Compensation | CC1 and CC2 are square cap_cmim plates at the given capacitance. RZ1 and RZ2 are `zero_ratio` times RB |
 
 Every rppd has the length that gives its resistance at res_typ and 27 °C. The sizing report also prints the class-AB design point. From the peak ratio of 20 troic takes Θ = arccos(−1/(r − 1)) = 1.6235 rad, as the page on the class-AB conduction angle describes.
@@ -124,12 +124,35 @@ The design departs from the troic architecture, sections Topology, Headroom and 
 | MB1 | IC ≈ 0.1, RB ≈ 159 kΩ | IC 0.3 (`[bias] core_ic`), with a larger RB | A higher IC raises the gate voltage of MB1, which sets the drain of MB2 through the cascodes, and keeps MB2 out of triode at 85 °C |
 | MN3, MN4 | IC ≈ 0.7 | IC 7 (`[summing] mirror_ic`), below VDSsat at equal VDS | The gate voltage of MN3 must hold both its own VDS and the VDSsat of MN5. At IC 7 it does, so MN5 and MN6 stay saturated. With `mirror_ic = 2.0` troic refuses the design, as the table of refusals shows |
 | Gate area of MN3, MN4 | W·L ≈ 110 um² | 17.9 um² each | `mirror_area` asks for 110 um², but at IC 7 that needs a length past the fit's 10 um, so troic holds L at 10 um |
-| VCN | VGS of a replica of MN6 plus IB·RCN, RCN ≈ 3.7·RB | the same with RCN = 2.6·RB (`[references] cascode_n_ratio`) | A lower VCN lowers the VDS of MN3 and MN4 and leaves the room to MN5. With 3.7 troic refuses the design at D5, −3 mV at tt, 85 °C |
+| VCN | VGS of a replica of MN6 plus IB·RCN, RCN ≈ 3.7·RB | the same with RCN = 3.22·RB (`[references] cascode_n_ratio`) | VCN sets the VDS of MN3 and MN4, and with it their gds in triode and the DC gain at ff and sf, −40 °C. With 3.7 troic refuses the design at D5, −11 mV at fs, 85 °C |
 | NMOS sink reference | a PMOS unit into a long NMOS diode of its own | MNR, the VCN replica | The design saves the current of a separate branch |
-| MNOUT | series-stack replica at 20:1 | L = 3 um (`[output] nmos_length`) in 17 fingers of 0.16 um, MNOR one finger (`nmos_replica_series = 1`) | At L = 2 um the fingers would be 0.11 um, under the fit's 0.15 um. A stack of four in series would be 12 um long, past the fit's 10 um. troic refuses both |
+| MNOUT | IC ≈ 5, series-stack replica at 20:1 | IC 8 (`[output] nmos_ic`), L = 3 um (`[output] nmos_length`) in 8 fingers of 0.24 um, MNOR two fingers in series (`nmos_replica_series = 2`) | At IC 8 node B, the gate of MNOUT, sits nearer D5, the gate of MN3, so that the drains of MN5 and MN6 lie closer together and the systematic offset stays within 0.3 mV. A single-finger replica at IC 8 would need fingers of 0.12 um, under the fit's 0.15 um, and troic refuses it |
 | MPOUT | IC ≈ 2 | IC 3 (`[output] pmos_ic`) | A higher IC gives MPOUT more VSG and less gate area, which leaves more headroom at node A and puts the RZ pole at A higher |
-| RSW | ≈ 6·RB | 4.9·RB (`[references] switch_ratio`) | With 6·RB troic refuses the design at D5, −10 mV at ff, 85 °C |
-| Cascodes | no IC given | MB1C, MB2C, MN5 and MN6 at IC 0.3, MP5 and MP6 at IC 0.5 | Low IC keeps each cascode's VDSsat near the weak-inversion 4·UT. With MN5 and MN6 at IC 0.5 the smallest margin falls to +1 mV |
+| Output quiescent current | 4.3 uA | 4.1 uA (`[output] quiescent`) | With MNOUT at IC 8 and 4.3 uA the total current reaches 14.15 uA at ff, 85 °C in simulation, over the target of 14 uA |
+| CC1, CC2 | ≈ 0.8 pF | 0.92 pF (`[compensation] capacitance`) | the phase margin target of 60° at ff, 85 °C. With 0.8 pF the prediction gives 56.2° there |
+| RSW | ≈ 6·RB | 4.9·RB (`[references] switch_ratio`) | With 6·RB troic refuses the design at D5, −16 mV at ff, 85 °C |
+| Cascodes | no IC given | MB1C, MB2C, MN5 and MN6 at IC 0.3, MP5 and MP6 at IC 0.5 | Low IC keeps each cascode's VDSsat near the weak-inversion 4·UT. With MN5 and MN6 at IC 0.5 the predicted DC gain falls to 63.6 dB at sf, −40 °C |
+
+The refusals and predicted figures of this table come from `troic size amp` at commit df536a0, each on a copy of the specification file with the one key changed.
+
+### Margins of the sized design
+
+The first sized design met the specification on the schematic, but the loop bench found it short of troic's design targets at ff and sf (the troic architecture, section Margins of the sized design), and the op bench found its systematic offset over 0.3 mV at ff, −40 °C and 27 °C. The table lists the attempts that led to the present design. Each attempt is a copy of the specification file with the keys that the row names changed, sized by `troic size amp` and simulated at the 15 points by `signoff sim signoff/bb_buffer.toml op loop swing --schematic`. Each figure is the worst of the 15 points on the schematic.
+
+| Attempt | Keys changed | Sources | Gain (dB) | GBW (MHz) | PM (°) | Iq (uA) | vos_sys (mV) |
+|---|---|---|---|---|---|---|---|
+| First sized design | none | commit a5bcd4e | 60.5 | 1.08 | 56.6 | 13.91 | −0.94 |
+| VCN up, CC up | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12` | commit b9cb28f | 64.00 | 1.165 | 60.6 | 13.87 | −0.55 |
+| Committed as 7dc8ea2 | `cascode_n_ratio = 3.22`, `capacitance = 0.92e-12` | commit b9cb28f | 64.1 | 1.170 | 60.5 | 13.87 | −0.54 |
+| Cascodes at lower IC | also `bottom_cascode_ic = 0.2`, `cascode_n_ratio = 3.3` | commit b9cb28f | 65.0 | 1.216 | 57.4 | 14.23 | −0.47 |
+| Longer cascodes | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12`, `bottom_cascode_length = 10e-6` | commit b9cb28f | 63.99 | 1.173 | 51.4 | 13.74 | −0.56 |
+| MNOUT at IC 8 | 7dc8ea2 with `nmos_ic = 8.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.4 | 1.20 | 61.0 | 14.15 | −0.28 |
+| MNOUT at IC 10 | 7dc8ea2 with `nmos_ic = 10.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.3 | 1.136 | 61.2 | 14.04 | +0.29 |
+| Committed as 410ca73 | the IC 8 attempt with `quiescent = 4.1e-6` | commit 5c918f0 | 65.1 | 1.170 | 61.0 | 13.72 | −0.26 |
+
+`troic size` refused six more attempts with CC at 0.91 to 0.95 pF for a negative headroom margin. `cascode_n_ratio` at 3.24, at 3.25, at 3.3 with 10 um cascodes and at 3.4 with the cascodes at IC 0.25 each left node B short at ff, 85 °C, by up to 3 mV. `mirror_ic = 5.0` with `cascode_n_ratio = 3.2` and `mirror_ic = 4.0` with 3.0 left D5 short, by 27 mV at fs, 85 °C and 5 mV at tt, 85 °C. The window for VCN is narrow because raising it gives MN4 more VDS at −40 °C, where the gain is short, and takes the same VDS from MN6 at 85 °C, where node B has the least room.
+
+The present design, commit df536a0, differs from 410ca73 only by the width of MPAB and MPF, 1.35 um instead of 1.36 um, after a change to the predicted tail split moved the trim of the class-AB control. Its figures at the 15 points are those of the benches guide.
 
 ## Predictions
 
@@ -153,7 +176,7 @@ The total supply current adds the core's two branches, the start-up leak, the fi
 
 ## Results at tt, 27 °C
 
-These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote, `build/size/bb_buffer.md`.
+These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote at commit df536a0, `build/size/bb_buffer.md`.
 
 ### Devices
 
@@ -179,7 +202,7 @@ ID is the design current at tt, 27 °C. MS2 lies past the fit's IC range, so its
 | MSABP | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
 | MBABN | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
 | MNABR | NMOS | 0.340 | 1.00 | 1 | 1 | 0.250 | 1.01 | 19.7 |
-| MNOR | NMOS | 0.160 | 3.00 | 1 | 1 | 0.250 | 6.56 | 10.5 |
+| MNOR | NMOS | 0.240 | 3.00 | 1 | 2 | 0.250 | 8.55 | 9.4 |
 | MPSWR | PMOS | 12.500 | 1.00 | 2 | 1 | 0.250 | 0.0962 | 29.5 |
 | MSSW | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
 | MPT | PMOS | 13.200 | 5.50 | 4 | 1 | 1.000 | 2 | 15.9 |
@@ -198,14 +221,14 @@ ID is the design current at tt, 27 °C. MS2 lies past the fit's IC range, so its
 | MN4 | NMOS | 1.790 | 10.00 | 1 | 1 | 1.000 | 6.98 | 10.0 |
 | MN5 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
 | MN6 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
-| MPAB | PMOS | 1.300 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.7 |
-| MNAB | NMOS | 0.390 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.8 |
-| MPF | PMOS | 1.300 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.7 |
-| MNF | NMOS | 0.390 | 1.00 | 1 | 1 | 0.375 | 0.987 | 19.8 |
-| MPOUT | PMOS | 5.270 | 1.00 | 17 | 1 | 4.300 | 3.06 | 13.5 |
-| MNOUT | NMOS | 2.720 | 3.00 | 17 | 1 | 4.300 | 6.63 | 10.5 |
+| MPAB | PMOS | 1.350 | 1.00 | 1 | 1 | 0.375 | 0.966 | 19.8 |
+| MNAB | NMOS | 0.570 | 1.00 | 1 | 1 | 0.375 | 0.697 | 21.6 |
+| MPF | PMOS | 1.350 | 1.00 | 1 | 1 | 0.375 | 0.966 | 19.8 |
+| MNF | NMOS | 0.570 | 1.00 | 1 | 1 | 0.375 | 0.697 | 21.6 |
+| MPOUT | PMOS | 4.960 | 1.00 | 16 | 1 | 4.100 | 3.1 | 13.4 |
+| MNOUT | NMOS | 1.920 | 3.00 | 8 | 1 | 4.100 | 8.76 | 9.3 |
 
-The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.758.
+The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.774.
 
 ### Resistors and capacitors
 
@@ -214,11 +237,11 @@ Every resistor is rppd of 0.5 um width.
 | Device | Value | L (um) |
 |---|---|---|
 | RB | 174.0 kΩ | 342.37 |
-| RCN | 452.4 kΩ | 890.61 |
+| RCN | 560.3 kΩ | 1103.05 |
 | RCP | 609.0 kΩ | 1198.99 |
 | RSW | 852.6 kΩ | 1678.69 |
 | RZ1, RZ2 | 191.4 kΩ | 376.64 |
-| CC1, CC2 | 0.800 pF | square of 23.04 um |
+| CC1, CC2 | 0.920 pF | square of 24.71 um |
 
 ### Headroom
 
@@ -226,56 +249,56 @@ The margin of each stack is its room less the VDSsat of every device in it. The 
 
 | Check | tt, 27 °C (mV) | Smallest of the 15 points (mV) | Where |
 |---|---|---|---|
-| A, VSG of MPOUT over MP4 and MP6 | +185 | +75 | ff, 85 °C |
-| B, VGS of MNOUT over MN4 and MN6 | +124 | +14 | ff, 85 °C |
-| D5, VGS of MN3 over MN3 and MN5 | +145 | +26 | fs, 85 °C |
-| A − B across the class-AB control | +236 | +90 | ss, 85 °C |
-| VDD − VABN over MBABN | +348 | +216 | ss, −40 °C |
+| A, VSG of MPOUT over MP4 and MP6 | +186 | +77 | ff, 85 °C |
+| B, VGS of MNOUT over MN4 and MN6 | +152 | +66 | ff, 85 °C |
+| D5, VGS of MN3 over MN3 and MN5 | +131 | +16 | fs, 85 °C |
+| A − B across the class-AB control | +196 | +49 | ss, 85 °C |
+| VDD − VABN over MBABN | +322 | +200 | ss, 85 °C |
 | VABP over MSABP | +220 | +136 | ss, 27 °C |
 | VDD − TP over MPT | +125 | +89 | ss, −40 °C |
 
-The checks of B and D5 take MN3 and MN4 at their predicted VDS, which lies under their VDSsat by design. At tt, 27 °C the device table's predictions put that VDS at 123 mV, while VDSsat of a device at IC 7 is about 0.22 V.
+The checks of B and D5 take MN3 and MN4 at their predicted VDS, which lies under their VDSsat by design. At tt, 27 °C the device table's predictions put that VDS at 134 mV, while VDSsat of a device at IC 7 is about 0.22 V.
 
-At 1.0 V the report prints 12 negative margins. A − B is negative at all three ss points, at tt, 85 °C and at fs, 85 °C, down to −102 mV at ss, 85 °C. VABP is negative at all six ss and fs points, and D5 at ff, 85 °C. The 1.0 V stretch rows of the loop and swing benches are therefore expected to stay unmet until bb_buffer_1v0 is sized for that supply.
+At 1.0 V the report prints 16 negative margins. A − B is negative at all three ss points, at tt, 27 °C and 85 °C, at sf, 85 °C and at fs, 27 °C and 85 °C, down to −138 mV at ss, 85 °C. VABP is negative at all three ss points and all three fs points, and D5 at ff and fs, 85 °C. By this rule the 1.0 V stretch rows would stay unmet until bb_buffer_1v0 is sized for that supply. The op, loop and swing benches nonetheless meet them on the schematic at all 15 points.
 
 ### Class-AB output and small-signal figures
 
 | Figure | tt, 27 °C | Range over the 15 points |
 |---|---|---|
-| Predicted output quiescent current | 4.314 uA | |
-| IDmax at a peak of 20 times the quiescent current | 86.0 uA | |
-| gm of the input stage | 15.4 uS | |
-| Output pole | 1.64 MHz | |
-| Zero of RZ and CC | 1.09 MHz | |
-| Zero over output pole | 0.667 | 0.563 (ss, 85 °C) to 0.845 (ff, −40 °C) |
+| Predicted output quiescent current | 4.123 uA | |
+| IDmax at a peak of 20 times the quiescent current | 82.0 uA | |
+| gm of the input stage | 16.2 uS | |
+| Output pole | 1.48 MHz | |
+| Zero of RZ and CC | 0.958 MHz | |
+| Zero over output pole | 0.645 | 0.545 (ss, 85 °C) to 0.821 (ff, −40 °C) |
 
-The section Predicted loop gives GBW, the capacitance of nodes A and B and the RZ poles.
+GBW, phase margin and the RZ poles come from the nodal model of section Predicted loop.
 
-The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. The op bench measures the same point as `cm_switch_v`, in the table of section The op bench, within 5 mV of the prediction at every point.
+The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. The op bench measures the same point as `cm_switch_v`, in the table of section The op bench, within 6 mV of the prediction at every point.
 
 ## Predicted against simulated
 
-The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in the latest `signoff run signoff/bb_buffer.toml`, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
+The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in `signoff run signoff/bb_buffer.toml` at commit df536a0, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
 
 | Corner | Temp (°C) | Iq predicted (uA) | Iq simulated (uA) | Error | IB predicted (nA) | IB simulated (nA) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 6.85 | 7.01 | +2.4% | 197.2 | 199.8 | +1.3% |
-| tt | 27 | 9.29 | 9.58 | +3.1% | 253.2 | 256.6 | +1.3% |
-| tt | 85 | 11.81 | 12.02 | +1.8% | 305.4 | 308.9 | +1.2% |
-| ss | −40 | 6.44 | 6.33 | −1.6% | 177.5 | 178.4 | +0.5% |
-| ss | 27 | 8.57 | 8.52 | −0.6% | 227.8 | 229.4 | +0.7% |
-| ss | 85 | 10.58 | 10.55 | −0.3% | 273.5 | 275.6 | +0.8% |
-| ff | −40 | 7.53 | 7.86 | +4.4% | 221.3 | 225.8 | +2.0% |
-| ff | 27 | 10.14 | 10.66 | +5.1% | 284.6 | 289.9 | +1.9% |
-| ff | 85 | 13.47 | 13.91 | +3.2% | 346.3 | 352.3 | +1.7% |
-| sf | −40 | 6.01 | 6.13 | +2.1% | 177.5 | 179.9 | +1.3% |
-| sf | 27 | 8.08 | 8.34 | +3.3% | 227.7 | 230.8 | +1.4% |
-| sf | 85 | 10.22 | 10.50 | +2.7% | 273.6 | 277.2 | +1.3% |
-| fs | −40 | 8.02 | 8.20 | +2.3% | 221.5 | 224.3 | +1.3% |
-| fs | 27 | 10.80 | 11.05 | +2.3% | 284.9 | 288.4 | +1.2% |
-| fs | 85 | 13.67 | 13.80 | +0.9% | 345.0 | 348.6 | +1.0% |
+| tt | −40 | 6.67 | 7.16 | +7.3% | 197.2 | 199.8 | +1.3% |
+| tt | 27 | 9.09 | 9.64 | +6.0% | 253.2 | 256.6 | +1.3% |
+| tt | 85 | 11.57 | 11.97 | +3.5% | 305.4 | 308.9 | +1.2% |
+| ss | −40 | 6.21 | 6.56 | +5.7% | 177.5 | 178.4 | +0.5% |
+| ss | 27 | 8.34 | 8.69 | +4.1% | 227.8 | 229.4 | +0.7% |
+| ss | 85 | 10.35 | 10.62 | +2.7% | 273.5 | 275.6 | +0.8% |
+| ff | −40 | 7.34 | 7.91 | +7.7% | 221.3 | 225.8 | +2.0% |
+| ff | 27 | 9.95 | 10.63 | +6.8% | 284.6 | 289.9 | +1.9% |
+| ff | 85 | 13.18 | 13.70 | +4.0% | 346.3 | 352.3 | +1.7% |
+| sf | −40 | 5.88 | 6.35 | +8.0% | 177.5 | 179.9 | +1.3% |
+| sf | 27 | 7.94 | 8.50 | +7.0% | 227.7 | 230.8 | +1.4% |
+| sf | 85 | 10.06 | 10.57 | +5.1% | 273.6 | 277.2 | +1.3% |
+| fs | −40 | 7.75 | 8.23 | +6.3% | 221.5 | 224.3 | +1.3% |
+| fs | 27 | 10.51 | 10.99 | +4.6% | 284.9 | 288.4 | +1.2% |
+| fs | 85 | 13.35 | 13.62 | +2.0% | 345.0 | 348.6 | +1.0% |
 
-The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.51 uA at most, at ff, 27 °C, which the margin of the refusal limit covers.
+The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.68 uA at most, at ff, 27 °C, which the margin of the refusal limit covers. Most of the shortfall is the output quiescent current, which section Predicted against the loop bench gives as 7 to 16% under ngspice.
 
 ## Predicted loop
 
@@ -381,35 +404,33 @@ The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the
 |---|---|---|---|
 | iq_total | `op.iq_ua` | at most 15 uA | met at all 15 points |
 | ib_prediction | `op.ib_error_pct` | within ±20% | met at all 15 points |
-| vos_sys | `op.vos_sys_mv` | within ±0.3 mV | missed at ff, −40 °C and ff, 27 °C |
+| vos_sys | `op.vos_sys_mv` | within ±0.3 mV | met at all 15 points |
 | stack_saturation | `op.sat_min_mv` | at least 0 mV | met at all 15 points |
 
-ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer has no layout yet, so every row is met or missed on the schematic only, and the sign-off run ends OPEN.
+ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
 
 | Corner | Temp (°C) | vos_sys_mv | sat_min_mv | nmos_share | cascode_drains_mv | cm_switch_v |
 |---|---|---|---|---|---|---|
-| tt | −40 | −0.17 | 30 | 0.42 | +33 | 0.608 |
-| tt | 27 | −0.03 | 44 | 0.65 | +8 | 0.580 |
-| tt | 85 | +0.06 | 59 | 0.77 | −16 | 0.554 |
-| ss | −40 | +0.12 | 32 | 0.73 | −44 | 0.575 |
-| ss | 27 | +0.16 | 44 | 0.84 | −61 | 0.548 |
-| ss | 85 | +0.21 | 56 | 0.87 | −75 | 0.527 |
-| ff | −40 | −0.94 | 28 | 0.14 | +109 | 0.643 |
-| ff | 27 | −0.64 | 41 | 0.40 | +97 | 0.613 |
-| ff | 85 | −0.22 | 24 | 0.65 | +47 | 0.576 |
-| sf | −40 | −0.29 | 28 | 0.19 | +39 | 0.635 |
-| sf | 27 | −0.15 | 41 | 0.44 | +26 | 0.608 |
-| sf | 85 | −0.03 | 55 | 0.60 | +6 | 0.585 |
-| fs | −40 | −0.05 | 33 | 0.67 | +18 | 0.582 |
-| fs | 27 | +0.01 | 45 | 0.82 | −5 | 0.553 |
-| fs | 85 | +0.07 | 54 | 0.88 | −28 | 0.523 |
+| tt | −40 | +0.04 | 30 | 0.42 | −14 | 0.608 |
+| tt | 27 | +0.12 | 44 | 0.65 | −49 | 0.580 |
+| tt | 85 | +0.19 | 52 | 0.77 | −85 | 0.554 |
+| ss | −40 | +0.12 | 32 | 0.73 | −76 | 0.575 |
+| ss | 27 | +0.15 | 44 | 0.84 | −104 | 0.548 |
+| ss | 85 | +0.20 | 55 | 0.87 | −130 | 0.527 |
+| ff | −40 | −0.26 | 28 | 0.15 | +46 | 0.643 |
+| ff | 27 | −0.10 | 41 | 0.40 | +21 | 0.613 |
+| ff | 85 | +0.11 | 49 | 0.65 | −37 | 0.576 |
+| sf | −40 | +0.03 | 28 | 0.19 | −6 | 0.635 |
+| sf | 27 | +0.12 | 41 | 0.44 | −30 | 0.608 |
+| sf | 85 | +0.22 | 55 | 0.60 | −62 | 0.585 |
+| fs | −40 | +0.06 | 33 | 0.67 | −30 | 0.582 |
+| fs | 27 | +0.10 | 45 | 0.82 | −65 | 0.552 |
+| fs | 85 | +0.15 | 17 | 0.88 | −101 | 0.523 |
 
 `iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
 
-### What misses
+### Offset over the hand-over
 
-vos_sys misses at ff, −40 °C and ff, 27 °C. The reason that `signoff/pending` gives is that at these points the NMOS pair takes only a small share of the tail at mid-supply, and the drains of the cascodes MN5 and MN6 lie far apart (`cascode_drains_mv` in the table above).
+The offset at the start of the hand-over, `vos_start_mv`, reaches −0.86 mV at ff, 85 °C and +0.07 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.18 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
 
-The offset at the start of the hand-over, `vos_start_mv`, reaches −2.64 mV at ff, 85 °C, and it is −0.25 mV at its smallest, at ss, −40 °C. At the end of the hand-over, `vos_end_mv` stays within 0.21 mV, so the offset of this follower moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
-
-The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.79 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
+The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.49 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
