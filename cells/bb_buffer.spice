@@ -37,8 +37,8 @@ XMPABR VABP VABP P1 P1 sg13_lv_pmos w=1.08u l=1u ng=1 m=1
 XMSABP VABP RN VSS VSS sg13_lv_nmos w=8.23u l=8u ng=1 m=1
 XMBABN VABN VBP VDD VDD sg13_lv_pmos w=3.3u l=5.5u ng=1 m=1
 XMNABR VABN VABN N2 VSS sg13_lv_nmos w=0.34u l=1u ng=1 m=1
-XMNOR_1 N2 N2 MNOR_S1 VSS sg13_lv_nmos w=0.24u l=3u ng=1 m=1
-XMNOR_2 MNOR_S1 N2 VSS VSS sg13_lv_nmos w=0.24u l=3u ng=1 m=1
+XMNOR_1 N2 N2 MNOR_S1 VSS sg13_lv_nmos w=0.21u l=3u ng=1 m=1
+XMNOR_2 MNOR_S1 N2 VSS VSS sg13_lv_nmos w=0.21u l=3u ng=1 m=1
 XRSW VDD W1 VSS rppd w=0.5u l=1679u
 XMPSWR VSW VSW W1 VDD sg13_lv_pmos w=12.5u l=1u ng=2 m=1
 XMSSW VSW RN VSS VSS sg13_lv_nmos w=8.23u l=8u ng=1 m=1
@@ -54,12 +54,12 @@ XMN3 BL D5 VSS VSS sg13_lv_nmos w=1.79u l=10u ng=1 m=1
 XMN4 BR D5 VSS VSS sg13_lv_nmos w=1.79u l=10u ng=1 m=1
 XMN5 D5 VCN BL VSS sg13_lv_nmos w=24.69u l=8u ng=3 m=1
 XMN6 B VCN BR VSS sg13_lv_nmos w=24.69u l=8u ng=3 m=1
-XMPAB A VABP B A sg13_lv_pmos w=1.35u l=1u ng=1 m=1
-XMNAB A VABN B VSS sg13_lv_nmos w=0.57u l=1u ng=1 m=1
-XMPF FL VABP D5 FL sg13_lv_pmos w=1.35u l=1u ng=1 m=1
-XMNF FL VABN D5 VSS sg13_lv_nmos w=0.57u l=1u ng=1 m=1
-XMPOUT OUT A VDD VDD sg13_lv_pmos w=4.96u l=1u ng=16 m=1
-XMNOUT OUT B VSS VSS sg13_lv_nmos w=1.92u l=3u ng=8 m=1
+XMPAB A VABP B A sg13_lv_pmos w=1.04u l=1u ng=1 m=1
+XMNAB A VABN B VSS sg13_lv_nmos w=0.43u l=1u ng=1 m=1
+XMPF FL VABP D5 FL sg13_lv_pmos w=1.04u l=1u ng=1 m=1
+XMNF FL VABN D5 VSS sg13_lv_nmos w=0.43u l=1u ng=1 m=1
+XMPOUT OUT A VDD VDD sg13_lv_pmos w=5.58u l=1u ng=18 m=1
+XMNOUT OUT B VSS VSS sg13_lv_nmos w=1.89u l=3u ng=9 m=1
 XCC1 OUT Z1 cap_cmim w=24.71u l=24.71u
 XRZ1 Z1 A VSS rppd w=0.5u l=376.6u
 XCC2 OUT Z2 cap_cmim w=24.71u l=24.71u

@@ -282,6 +282,27 @@ def test_the_core_current_matches_ngspice(sized, tmp_path):
     assert predicted == pytest.approx(simulated, rel=0.05)
 
 
+def test_the_replica_stack_of_mnout_matches_ngspice(sized, tmp_path):
+    stack = sized.design.parts["MNOR"]
+    assert stack.series > 1, "the design has no series stack to test"
+    current = sized.design.spec["output"]["stack_current"]
+    predicted = sized.tables.diode(stack, current)
+    # Predict it once more as one device of the whole length, the rule the stack replaced
+    whole = dataclasses.replace(stack, name="MNOR whole", l=stack.l * stack.series, series=1)
+    as_one = predict.Tables.diode(sized.tables, whole, current)
+    # Build a deck of the stack alone, fed from a current source
+    lines = ["* sizing test: MNOR stack at tt, 27 C"] + TYPICAL_CORNER + [".subckt stack N2 VSS"]
+    lines += netlist.part_lines(stack)
+    lines += [".ends stack", "xstack n2 0 stack", "ifeed 0 n2 %g" % current, ".control", "op",
+              "let gate = v(n2)", "settype notype gate", "write %s gate" % spice.RAW, ".endc", ".end", ""]
+    simulated = float(spice.run("\n".join(lines), tmp_path / "stack", rows=1)["gate"][0])
+    print("\nMNOR, %d in series: predicted %.1f mV, as one device %.1f mV, ngspice %.1f mV" % (
+        stack.series, predicted * 1e3, as_one * 1e3, simulated * 1e3))
+    assert predicted == pytest.approx(simulated, abs=5e-3)
+    # The case must tell the stack from one device of the whole length
+    assert abs(as_one - simulated) > 10e-3
+
+
 def test_the_total_current_matches_the_op_bench(sized, tmp_path):
     cells = sized.build / "cells"
     vdd = sized.design.spec["supply"]["vdd"]

@@ -8,6 +8,7 @@
 # follower. A device away from the fit's VDS of 0.6 V gets its VGS moved by
 # (0.6 V − VDS)·gds/gm. Each corner and temperature is predicted in a worker
 # process of its own.
+import dataclasses
 import math
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -137,11 +138,39 @@ class Tables:
         return brentq(lambda value: self.current(part, value, vsb, vds) - current, -0.5, 2.0, xtol=1e-8)
 
     def diode(self, part, current, vsb=0.0):
-        """|VGS| of a diode-connected part, whose VDS is its own VGS."""
+        """|VGS| of a diode-connected part, whose VDS is its own VGS.
+
+        A series stack is solved device by device, each at its own source
+        voltage, because a stack of short devices does not behave as one
+        device of the whole length.
+        """
+        if part.series > 1:
+            return self.stack_diode(part, current, vsb)
         gate = self.gate(part, current, vsb)
         for _ in range(3):
             gate = self.gate(part, current, vsb, vds=gate)
         return gate
+
+    def stack_diode(self, part, current, vsb=0.0):
+        """|VGS| of a diode-connected series stack whose gates all sit at the top drain."""
+        unit = dataclasses.replace(part, name=part.name + " unit", series=1)
+
+        def top_drain(gate):
+            # Walk up the stack at a gate voltage and return where the top drain lands, less the gate.
+            source = 0.0
+            for _ in range(part.series):
+                drive = gate - source
+
+                def excess(node, drive=drive, source=source):
+                    return self.current(unit, drive, vsb + source, node - source) - current
+
+                # A device that cannot carry the current at any drain voltage needs a higher gate.
+                if excess(source + 2.0) < 0:
+                    return 2.0
+                source = brentq(excess, source + 1e-4, source + 2.0, xtol=1e-8)
+            return source - gate
+
+        return brentq(top_drain, self.diode(unit, current, vsb), 2.0, xtol=1e-7)
 
     def saturation(self, part, current):
         """VDSsat of a part at its current."""
