@@ -196,7 +196,8 @@ def test_the_command_refuses_a_design_over_the_total_and_writes_nothing(sized, t
     for path in (sized.build / "size").glob("rppd_*.json"):
         shutil.copyfile(path, build / "size" / path.name)
     # Raise the quiescent current so that the worst corner draws over 14 uA
-    spec = spec_copy(tmp_path, "quiescent = 4.1e-6", "quiescent = 5.5e-6")
+    present = re.search(r"^quiescent = \S+$", SPEC.read_text(), re.MULTILINE).group(0)
+    spec = spec_copy(tmp_path, present, "quiescent = 5.5e-6")
     status = cli.main(["size", "amp", str(spec), "--build", str(build)])
     error = capsys.readouterr().err
     print("\nexit %d: %s" % (status, error.strip()))
