@@ -27,10 +27,10 @@ The control script writes this over a common denominator, because i is nearly ze
 
 Two tests in `tests/test_benches.py` hold the probe to a second method.
 
-| Test | Compared with | Tolerance | Result at tt, 27 °C, commit df536a0 |
+| Test | Compared with | Tolerance | Result at tt, 27 °C, commit 4f891b1 |
 |---|---|---|---|
 | `test_probe_formula_gives_the_loop_gain_of_a_linear_loop` | the closed-form loop gain of a linear stand-in for bb_buffer, with finite impedance on both sides of the break | 0.05 dB, 0.5% of GBW, 0.3° | within 0.001 dB, 0.03% and 0.01° |
-| `test_probe_agrees_with_the_loop_broken_at_the_inn_gate` | the loop broken at the INN gate by a 1 GH inductor for DC and a 1 F capacitor for AC | 0.5 dB, 2% of GBW, 1° | within 0.001 dB, 0.61% and 0.12° |
+| `test_probe_agrees_with_the_loop_broken_at_the_inn_gate` | the loop broken at the INN gate by a 1 GH inductor for DC and a 1 F capacitor for AC | 0.5 dB, 2% of GBW, 1° | within 0.001 dB, 0.59% and 0.12° |
 
 The second test cannot see a lost current injection, because the voltage injection alone already gives the loop gain at a gate. The linear stand-in can. Its INN has 20 kΩ and 3 pF to ground, and the voltage injection alone reads 3.3 dB more gain and 24% more GBW than its true loop gain, far outside the first test's tolerance.
 
@@ -56,33 +56,33 @@ Without `--at`, the bench runs at each temperature of its rows and at the stretc
 
 ## Results
 
-The table gives the figures of `signoff run signoff/bb_buffer.toml` at commit df536a0, on the schematic at 1.2 V.
+The table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 4f891b1, on the schematic at 1.2 V.
 
 | Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 70.5 | 1.324 | 72.1 | 12.7 | 22.1 | 7.16 |
-| tt | 27 | 72.8 | 1.448 | 70.9 | 15.6 | 30.5 | 9.64 |
-| tt | 85 | 73.3 | 1.525 | 70.6 | 18.0 | 39.3 | 11.97 |
-| ss | −40 | 77.8 | 1.313 | 81.6 | 13.0 | 23.8 | 6.56 |
-| ss | 27 | 77.9 | 1.389 | 80.4 | 16.2 | 32.8 | 8.69 |
-| ss | 85 | 76.5 | 1.388 | 78.8 | 18.9 | 42.3 | 10.62 |
-| ff | −40 | 65.1 | 1.346 | 66.9 | 12.2 | 20.9 | 7.91 |
-| ff | 27 | 67.1 | 1.503 | 63.7 | 15.0 | 28.7 | 10.63 |
-| ff | 85 | 70.2 | 1.658 | 61.0 | 17.4 | 37.0 | 13.70 |
-| sf | −40 | 66.2 | 1.169 | 71.0 | 12.4 | 23.0 | 6.35 |
-| sf | 27 | 67.8 | 1.248 | 67.0 | 15.2 | 31.6 | 8.50 |
-| sf | 85 | 68.6 | 1.326 | 66.1 | 17.6 | 40.7 | 10.57 |
-| fs | −40 | 76.5 | 1.238 | 73.1 | 12.8 | 21.4 | 8.23 |
-| fs | 27 | 77.7 | 1.669 | 74.5 | 15.8 | 29.6 | 10.99 |
-| fs | 85 | 77.3 | 1.677 | 73.8 | 18.4 | 38.1 | 13.62 |
+| tt | −40 | 70.9 | 1.335 | 72.7 | 11.3 | 22.6 | 7.10 |
+| tt | 27 | 73.4 | 1.456 | 71.1 | 13.9 | 31.0 | 9.61 |
+| tt | 85 | 73.9 | 1.557 | 70.9 | 16.1 | 39.9 | 11.97 |
+| ss | −40 | 77.9 | 1.307 | 81.9 | 11.6 | 24.5 | 6.45 |
+| ss | 27 | 78.2 | 1.400 | 80.7 | 14.5 | 33.5 | 8.59 |
+| ss | 85 | 76.9 | 1.410 | 79.1 | 16.9 | 43.1 | 10.55 |
+| ff | −40 | 65.8 | 1.362 | 67.4 | 10.9 | 21.3 | 7.92 |
+| ff | 27 | 67.9 | 1.530 | 64.1 | 13.4 | 29.2 | 10.67 |
+| ff | 85 | 70.8 | 1.704 | 61.5 | 15.6 | 37.5 | 13.78 |
+| sf | −40 | 66.4 | 1.164 | 71.2 | 11.0 | 23.5 | 6.25 |
+| sf | 27 | 68.2 | 1.269 | 67.7 | 13.6 | 32.2 | 8.41 |
+| sf | 85 | 69.1 | 1.329 | 66.4 | 15.7 | 41.4 | 10.51 |
+| fs | −40 | 77.2 | 1.275 | 73.9 | 11.4 | 21.9 | 8.25 |
+| fs | 27 | 78.4 | 1.714 | 74.8 | 14.1 | 30.1 | 11.03 |
+| fs | 85 | 78.0 | 1.730 | 74.0 | 16.4 | 38.7 | 13.69 |
 
-Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.26 mV at ff, −40 °C.
+Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
 
 The offset at tt, 27 °C is the same in both runs below within their sampling error.
 
 | Run | Samples | Mean (mV) | σ (mV) | 3σ (mV) | Mean ± 3σ (mV) |
 |---|---|---|---|---|---|
-| `signoff run` at commit df536a0 | 40 | −0.06 | 0.91 | 2.72 | −2.78 to +2.66 |
+| `signoff run` at commit 4f891b1 | 40 | −0.07 | 0.91 | 2.72 | −2.79 to +2.65 |
 | `make mc` at commit d77390e | 500 | +0.11 | 1.07 | 3.20 | −3.09 to +3.30 |
 
 Both meet the 6 mV of the specification. σ is the sample standard deviation, with n − 1.
@@ -91,9 +91,9 @@ Both meet the 6 mV of the specification. σ is the sample standard deviation, wi
 
 Two planted faults of the sign-off run change the design source, write the netlist again and run one row.
 
-| Fault | Change | Row | Result at commit df536a0 |
+| Fault | Change | Row | Result at commit 4f891b1 |
 |---|---|---|---|
-| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −4.3° at ff, 85 °C, and under 22° at every point |
+| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −4.4° at ff, 85 °C, and under 22° at every point |
 | pmos_half_width | MPOUT at half its width | swing_high | not caught: `troic size` refuses the design, so no bench runs |
 
-`troic size` refuses the half-width MPOUT because A − B across the class-AB control falls to −13 mV at ss, 85 °C. signoff counts a failed build as no catch. Written past the refusal, the halved netlist still meets swing_high, at most 36.2 mV at ss, 85 °C against 100 mV. The troic architecture, section Verification, expects this fault to go uncaught, because half of MPOUT still sources far more than the 6 uA that the swing bench draws. The design is not weakened to catch it.
+`troic size` refuses the half-width MPOUT because A − B across the class-AB control falls to −38 mV at ss, 85 °C. signoff counts a failed build as no catch. Written past the refusal, the halved netlist still meets swing_high, at most 32.3 mV at ss, 85 °C against 100 mV. The troic architecture, section Verification, expects this fault to go uncaught, because half of MPOUT still sources far more than the 6 uA that the swing bench draws. The design is not weakened to catch it.
