@@ -31,7 +31,7 @@ tests and runs are still open.
      - A sizing test holds the predicted IB to an ngspice operating point of
        the core within 5% at tt, 27 °C, and the row ``ib_prediction`` holds
        the IB of the op bench within 20% of the prediction at all 15 points.
-       The loop bench at ss, 85 °C gives 1.39 MHz against the 1 MHz row.
+       The loop bench at ss, 85 °C gives 1.41 MHz against the 1 MHz row.
    * - 2
      - Offset and headroom could not both hold for the summing devices.
      - With MP3/MP4 at IC ≈ 13 and MN3/MN4 at IC ≈ 5 for offset, the two
@@ -81,7 +81,7 @@ tests and runs are still open.
      - The fault run of ``signoff run``. ``troic size`` now refuses the
        half-width MPOUT at the class-AB control, so the fault reaches no
        bench. Written past the refusal, the halved netlist meets
-       ``swing_high`` with 36.2 mV at ss, 85 °C, and the miss stands in the
+       ``swing_high`` with 32.3 mV at ss, 85 °C, and the miss stands in the
        pending list.
    * - 6
      - The committed views could never pass the rebuilt check.
@@ -179,7 +179,7 @@ tests and runs are still open.
        gave at least 65.2° and 1.33 MHz at all 15 points.
      - The loop bench at all 15 points against 55° and 1 MHz, and the
        planted fault ``miller_quarter``, which the ``phase_margin`` row
-       catches with −4.3° at ff, 85 °C.
+       catches with −4.4° at ff, 85 °C.
    * - 14
      - Diode references for the cascodes do not follow temperature.
      - MN3 and MN4 left saturation at −40 °C, where the loop gain fell to
@@ -288,9 +288,9 @@ tests and runs are still open.
      - A project check that reads the capacitance of A and B from the
        extracted netlist, and the loop bench after extraction at ff, 85 °C.
        Neither is built yet. On the schematic, ``troic size`` predicts
-       −0.076° per fF on each of A and B at ff, 85 °C, and a test in
+       −0.081° per fF on each of A and B at ff, 85 °C, and a test in
        ``make test`` holds the prediction to the loop bench with 30 fF
-       added, which gives −0.080° per fF.
+       added, which gives −0.082° per fF.
    * - 23
      - The start-up rule's expected current was the formula that finding 11
        replaced.

@@ -109,7 +109,7 @@ Every MOS is sized with `width_for` of the tt, 27 °C table from a target IC, a 
 | References | MNR at the bottom cascode IC and length, MPR at the top cascode IC and length. MN5 and MN6 are three copies of MNR, and MP5 and MP6 three copies of MPR, because the cascodes carry the top current less a quarter of the tail. RCN, RCP and RSW are their ratios times RB |
 | Input | Each pair device has its gate area at its length, drawn as four fingers for the quads. MPSW has `switch_ratio` times the fingers of a PMOS pair device, and MPSWR a quarter of MPSW's fingers. MN7 and MNT are sized at the tail mirror IC for the whole tail |
 | Summing | MP3 and MP4 are units. MN3 and MN4 take the mirror IC at the top current, with the length that gives `mirror_area`, held to the fit's 10 um |
-| Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 16 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into as many fingers as the quiescent current holds stack currents times `nmos_replica_series`, here 8. MNOR is a stack of `nmos_replica_series` such fingers in series, here two. MPABR and MNABR take the control IC and length |
+| Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 18 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into as many fingers as the quiescent current holds stack currents times `nmos_replica_series`, here 9. MNOR is a stack of `nmos_replica_series` such fingers in series, here two. MPABR and MNABR take the control IC and length |
 | Class-AB control | Each control device is first sized so that its translinear loop idles the output device at the quiescent current with half of the class-AB current. troic then scales the widths of MPAB, MNAB, MPF and MNF by one factor until the prediction of the whole circuit at tt, 27 °C gives the output current of `[output] quiescent` |
 | Compensation | CC1 and CC2 are square cap_cmim plates at the given capacitance. RZ1 and RZ2 are `zero_ratio` times RB |
 
@@ -126,14 +126,14 @@ The design departs from the troic architecture, sections Topology, Headroom and 
 | Gate area of MN3, MN4 | W·L ≈ 110 um² | 17.9 um² each | `mirror_area` asks for 110 um², but at IC 7 that needs a length past the fit's 10 um, so troic holds L at 10 um |
 | VCN | VGS of a replica of MN6 plus IB·RCN, RCN ≈ 3.7·RB | the same with RCN = 3.22·RB (`[references] cascode_n_ratio`) | VCN sets the VDS of MN3 and MN4, and with it their gds in triode and the DC gain at ff and sf, −40 °C. With 3.7 troic refuses the design at D5, −11 mV at fs, 85 °C |
 | NMOS sink reference | a PMOS unit into a long NMOS diode of its own | MNR, the VCN replica | The design saves the current of a separate branch |
-| MNOUT | IC ≈ 5, series-stack replica at 20:1 | IC 8 (`[output] nmos_ic`), L = 3 um (`[output] nmos_length`) in 8 fingers of 0.24 um, MNOR two fingers in series (`nmos_replica_series = 2`) | At IC 8 node B, the gate of MNOUT, sits nearer D5, the gate of MN3, so that the drains of MN5 and MN6 lie closer together and the systematic offset stays within 0.3 mV. A single-finger replica at IC 8 would need fingers of 0.12 um, under the fit's 0.15 um, and troic refuses it |
+| MNOUT | IC ≈ 5, series-stack replica at 20:1 | IC 9 (`[output] nmos_ic`), L = 3 um (`[output] nmos_length`) in 9 fingers of 0.21 um, MNOR two fingers in series (`nmos_replica_series = 2`) | At IC 9 node B, the gate of MNOUT, sits nearer D5, the gate of MN3, so that the drains of MN5 and MN6 lie closer together and the systematic offset stays within 0.3 mV. A single-finger replica would need fingers of 0.11 um, under the fit's 0.15 um, and troic refuses it |
 | MPOUT | IC ≈ 2 | IC 3 (`[output] pmos_ic`) | A higher IC gives MPOUT more VSG and less gate area, which leaves more headroom at node A and puts the RZ pole at A higher |
-| Output quiescent current | 4.3 uA | 4.1 uA (`[output] quiescent`) | With MNOUT at IC 8 and 4.3 uA the total current reaches 14.15 uA at ff, 85 °C in simulation, over the target of 14 uA |
+| Output quiescent current | 4.3 uA | 4.5 uA (`[output] quiescent`) | At 4.3 uA GBW at sf, −40 °C falls to 1.14 MHz, under the target of 1.15 MHz, and the systematic offset at ff, −40 °C to −0.32 mV (section Margins of the sized design). With 5 uA troic refuses the design for a predicted total of 14.35 uA at ff, 85 °C |
 | CC1, CC2 | ≈ 0.8 pF | 0.92 pF (`[compensation] capacitance`) | the phase margin target of 60° at ff, 85 °C. With 0.8 pF the prediction gives 56.2° there |
 | RSW | ≈ 6·RB | 4.9·RB (`[references] switch_ratio`) | With 6·RB troic refuses the design at D5, −16 mV at ff, 85 °C |
-| Cascodes | no IC given | MB1C, MB2C, MN5 and MN6 at IC 0.3, MP5 and MP6 at IC 0.5 | Low IC keeps each cascode's VDSsat near the weak-inversion 4·UT. With MN5 and MN6 at IC 0.5 the predicted DC gain falls to 63.6 dB at sf, −40 °C |
+| Cascodes | no IC given | MB1C, MB2C, MN5 and MN6 at IC 0.3, MP5 and MP6 at IC 0.5 | Low IC keeps each cascode's VDSsat near the weak-inversion 4·UT. With MN5 and MN6 at IC 0.5 the predicted GBW falls to 1.07 MHz at sf, −40 °C |
 
-The refusals and predicted figures of this table come from `troic size amp` at commit df536a0, each on a copy of the specification file with the one key changed.
+The refusals and predicted figures of this table come from `troic size amp` at commit 4f891b1, each on a copy of the specification file with the one key changed.
 
 ### Margins of the sized design
 
@@ -141,24 +141,29 @@ The first sized design met the specification on the schematic, but the loop benc
 
 | Attempt | Keys changed | Sources | Gain (dB) | GBW (MHz) | PM (°) | Iq (uA) | vos_sys (mV) |
 |---|---|---|---|---|---|---|---|
-| First sized design | none | commit a5bcd4e | 60.5 | 1.08 | 56.6 | 13.91 | −0.94 |
-| VCN up, CC up | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12` | commit b9cb28f | 64.00 | 1.165 | 60.6 | 13.87 | −0.55 |
-| Committed as 7dc8ea2 | `cascode_n_ratio = 3.22`, `capacitance = 0.92e-12` | commit b9cb28f | 64.1 | 1.170 | 60.5 | 13.87 | −0.54 |
-| Cascodes at lower IC | also `bottom_cascode_ic = 0.2`, `cascode_n_ratio = 3.3` | commit b9cb28f | 65.0 | 1.216 | 57.4 | 14.23 | −0.47 |
-| Longer cascodes | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12`, `bottom_cascode_length = 10e-6` | commit b9cb28f | 63.99 | 1.173 | 51.4 | 13.74 | −0.56 |
-| MNOUT at IC 8 | 7dc8ea2 with `nmos_ic = 8.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.4 | 1.20 | 61.0 | 14.15 | −0.28 |
-| MNOUT at IC 10 | 7dc8ea2 with `nmos_ic = 10.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.3 | 1.136 | 61.2 | 14.04 | +0.29 |
-| Committed as 410ca73 | the IC 8 attempt with `quiescent = 4.1e-6` | commit 5c918f0 | 65.1 | 1.170 | 61.0 | 13.72 | −0.26 |
+| First sized design | none | commit a5bcd4e | 60.5 | 1.08 | 56.6 | 13.91 | −0.936 |
+| VCN up, CC up | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12` | commit b9cb28f | 64.00 | 1.165 | 60.6 | 13.87 | −0.553 |
+| Committed as 7dc8ea2 | `cascode_n_ratio = 3.22`, `capacitance = 0.92e-12` | commit b9cb28f | 64.1 | 1.170 | 60.5 | 13.87 | −0.543 |
+| Cascodes at lower IC | also `bottom_cascode_ic = 0.2`, `cascode_n_ratio = 3.3` | commit b9cb28f | 65.0 | 1.216 | 57.4 | 14.23 | −0.473 |
+| Longer cascodes | `cascode_n_ratio = 3.2`, `capacitance = 0.92e-12`, `bottom_cascode_length = 10e-6` | commit b9cb28f | 63.99 | 1.173 | 51.4 | 13.74 | −0.563 |
+| MNOUT at IC 8 | 7dc8ea2 with `nmos_ic = 8.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.4 | 1.20 | 61.0 | 14.15 | −0.278 |
+| MNOUT at IC 10 | 7dc8ea2 with `nmos_ic = 10.0`, `nmos_replica_series = 2` | commit 5c918f0 | 65.3 | 1.136 | 61.2 | 14.04 | +0.293 |
+| Committed as 410ca73 | the IC 8 attempt with `quiescent = 4.1e-6` | commit 5c918f0 | 65.1 | 1.170 | 61.0 | 13.72 | −0.260 |
+| 410ca73 sized again | none | commit 4f891b1 | 64.9 | 1.116 | 61.4 | 13.17 | −0.306 |
+| Output at 4.3 uA | 410ca73 with `quiescent = 4.3e-6` | commit 4f891b1 | 65.3 | 1.142 | 61.4 | 13.58 | −0.323 |
+| Output at 4.5 uA | 410ca73 with `quiescent = 4.5e-6` | commit 4f891b1 | 65.8 | 1.187 | 61.1 | 13.83 | −0.315 |
+| MNOUT at IC 8.5 | that with `nmos_ic = 8.5` | commit 4f891b1 | 65.8 | 1.180 | 61.2 | 13.82 | −0.305 |
+| Committed as 4f891b1 | that with `nmos_ic = 9.0` | commit 4f891b1 | 65.8 | 1.164 | 61.5 | 13.78 | −0.283 |
 
 `troic size` refused six more attempts with CC at 0.91 to 0.95 pF for a negative headroom margin. `cascode_n_ratio` at 3.24, at 3.25, at 3.3 with 10 um cascodes and at 3.4 with the cascodes at IC 0.25 each left node B short at ff, 85 °C, by up to 3 mV. `mirror_ic = 5.0` with `cascode_n_ratio = 3.2` and `mirror_ic = 4.0` with 3.0 left D5 short, by 27 mV at fs, 85 °C and 5 mV at tt, 85 °C. The window for VCN is narrow because raising it gives MN4 more VDS at −40 °C, where the gain is short, and takes the same VDS from MN6 at 85 °C, where node B has the least room.
 
-The present design, commit df536a0, differs from 410ca73 only by the width of MPAB and MPF, 1.35 um instead of 1.36 um, after a change to the predicted tail split moved the trim of the class-AB control. Its figures at the 15 points are those of the benches guide.
+Commit 4f891b1 also changed the prediction. Until then troic took the replica stack MNOR as one device of twice the length, which put VABN about 18 mV low. The trim of the class-AB control then left 4.65 uA in the output at tt, 27 °C where 4.1 uA was asked, and the margins of 410ca73 rested on that current. Sized again with the stack solved device by device, 410ca73 gives the current it asks for and misses the GBW target and vos_sys. The last four rows restore them.
 
 ## Predictions
 
 `troic size` works out the operating point at each of the five corners at −40, 27 and 85 °C from that corner's own tables, with rppd at the resistor corner and cap_cmim at the capacitor corner that the specification pairs with it. It fits a missing table first.
 
-The fit holds each device at |VDS| = 0.6 V. A device at another VDS gets its current scaled by 1 + (gds/ID)·(VDS − 0.6 V), which moves its VGS at a fixed current by (0.6 V − VDS)·gds/gm. Under 0.6 V troic also takes off the EKV reverse current, the forward current seen from the drain at VGS − VDS and VSB + VDS. The reverse current matters only where VDS is under about VDSsat, that is in triode, as for MN3 and MN4. A diode takes its own VGS as its VDS. Body effect enters through the VSB of every device whose source is off its bulk.
+The fit holds each device at |VDS| = 0.6 V. A device at another VDS gets its current scaled by 1 + (gds/ID)·(VDS − 0.6 V), which moves its VGS at a fixed current by (0.6 V − VDS)·gds/gm. Under 0.6 V troic also takes off the EKV reverse current, the forward current seen from the drain at VGS − VDS and VSB + VDS. The reverse current matters only where VDS is under about VDSsat, that is in triode, as for MN3 and MN4. A diode takes its own VGS as its VDS. Body effect enters through the VSB of every device whose source is off its bulk. A diode-connected series stack, such as MNOR, is solved device by device, each at its own source voltage. Taken as one device of the whole length, MNOR would come out 18 mV low against ngspice, where the stack lies within 1.2 mV (`test_the_replica_stack_of_mnout_matches_ngspice`).
 
 | Quantity | How troic predicts it |
 |---|---|
@@ -176,7 +181,7 @@ The total supply current adds the core's two branches, the start-up leak, the fi
 
 ## Results at tt, 27 °C
 
-These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote at commit df536a0, `build/size/bb_buffer.md`.
+These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote at commit 4f891b1, `build/size/bb_buffer.md`.
 
 ### Devices
 
@@ -202,7 +207,7 @@ ID is the design current at tt, 27 °C. MS2 lies past the fit's IC range, so its
 | MSABP | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
 | MBABN | PMOS | 3.300 | 5.50 | 1 | 1 | 0.250 | 2 | 15.9 |
 | MNABR | NMOS | 0.340 | 1.00 | 1 | 1 | 0.250 | 1.01 | 19.7 |
-| MNOR | NMOS | 0.240 | 3.00 | 1 | 2 | 0.250 | 8.55 | 9.4 |
+| MNOR | NMOS | 0.210 | 3.00 | 1 | 2 | 0.250 | 9.84 | 8.9 |
 | MPSWR | PMOS | 12.500 | 1.00 | 2 | 1 | 0.250 | 0.0962 | 29.5 |
 | MSSW | NMOS | 8.230 | 8.00 | 1 | 1 | 0.250 | 0.3 | 25.9 |
 | MPT | PMOS | 13.200 | 5.50 | 4 | 1 | 1.000 | 2 | 15.9 |
@@ -221,14 +226,14 @@ ID is the design current at tt, 27 °C. MS2 lies past the fit's IC range, so its
 | MN4 | NMOS | 1.790 | 10.00 | 1 | 1 | 1.000 | 6.98 | 10.0 |
 | MN5 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
 | MN6 | NMOS | 24.690 | 8.00 | 3 | 1 | 0.750 | 0.3 | 25.9 |
-| MPAB | PMOS | 1.350 | 1.00 | 1 | 1 | 0.375 | 0.966 | 19.8 |
-| MNAB | NMOS | 0.570 | 1.00 | 1 | 1 | 0.375 | 0.697 | 21.6 |
-| MPF | PMOS | 1.350 | 1.00 | 1 | 1 | 0.375 | 0.966 | 19.8 |
-| MNF | NMOS | 0.570 | 1.00 | 1 | 1 | 0.375 | 0.697 | 21.6 |
-| MPOUT | PMOS | 4.960 | 1.00 | 16 | 1 | 4.100 | 3.1 | 13.4 |
-| MNOUT | NMOS | 1.920 | 3.00 | 8 | 1 | 4.100 | 8.76 | 9.3 |
+| MPAB | PMOS | 1.040 | 1.00 | 1 | 1 | 0.375 | 1 | 19.6 |
+| MNAB | NMOS | 0.430 | 1.00 | 1 | 1 | 0.375 | 0.727 | 21.4 |
+| MPF | PMOS | 1.040 | 1.00 | 1 | 1 | 0.375 | 1 | 19.6 |
+| MNF | NMOS | 0.430 | 1.00 | 1 | 1 | 0.375 | 0.727 | 21.4 |
+| MPOUT | PMOS | 5.580 | 1.00 | 18 | 1 | 4.500 | 3.02 | 13.5 |
+| MNOUT | NMOS | 1.890 | 3.00 | 9 | 1 | 4.500 | 9.84 | 8.8 |
 
-The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.774.
+The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.621.
 
 ### Resistors and capacitors
 
@@ -249,28 +254,28 @@ The margin of each stack is its room less the VDSsat of every device in it. The 
 
 | Check | tt, 27 °C (mV) | Smallest of the 15 points (mV) | Where |
 |---|---|---|---|
-| A, VSG of MPOUT over MP4 and MP6 | +186 | +77 | ff, 85 °C |
-| B, VGS of MNOUT over MN4 and MN6 | +152 | +66 | ff, 85 °C |
+| A, VSG of MPOUT over MP4 and MP6 | +184 | +72 | ff, 85 °C |
+| B, VGS of MNOUT over MN4 and MN6 | +161 | +71 | ff, 85 °C |
 | D5, VGS of MN3 over MN3 and MN5 | +131 | +16 | fs, 85 °C |
-| A − B across the class-AB control | +196 | +49 | ss, 85 °C |
-| VDD − VABN over MBABN | +322 | +200 | ss, 85 °C |
+| A − B across the class-AB control | +188 | +37 | ss, 85 °C |
+| VDD − VABN over MBABN | +289 | +155 | ss, 85 °C |
 | VABP over MSABP | +220 | +136 | ss, 27 °C |
 | VDD − TP over MPT | +125 | +89 | ss, −40 °C |
 
 The checks of B and D5 take MN3 and MN4 at their predicted VDS, which lies under their VDSsat by design. At tt, 27 °C the device table's predictions put that VDS at 134 mV, while VDSsat of a device at IC 7 is about 0.22 V.
 
-At 1.0 V the report prints 16 negative margins. A − B is negative at all three ss points, at tt, 27 °C and 85 °C, at sf, 85 °C and at fs, 27 °C and 85 °C, down to −138 mV at ss, 85 °C. VABP is negative at all three ss points and all three fs points, and D5 at ff and fs, 85 °C. By this rule the 1.0 V stretch rows would stay unmet until bb_buffer_1v0 is sized for that supply. The op, loop and swing benches nonetheless meet them on the schematic at all 15 points.
+At 1.0 V the report prints 20 negative margins. A − B is negative at all three ss points, at tt, sf and fs, 27 °C and 85 °C, down to −153 mV at ss, 85 °C. VABP is negative at all three ss points and all three fs points, VDD − VABN at all three ss points, and D5 at ff and fs, 85 °C. By this rule the 1.0 V stretch rows would stay unmet until bb_buffer_1v0 is sized for that supply. The op, loop and swing benches nonetheless meet them on the schematic at all 15 points.
 
 ### Class-AB output and small-signal figures
 
 | Figure | tt, 27 °C | Range over the 15 points |
 |---|---|---|
-| Predicted output quiescent current | 4.123 uA | |
-| IDmax at a peak of 20 times the quiescent current | 82.0 uA | |
+| Predicted output quiescent current | 4.522 uA | |
+| IDmax at a peak of 20 times the quiescent current | 90.0 uA | |
 | gm of the input stage | 16.2 uS | |
-| Output pole | 1.48 MHz | |
-| Zero of RZ and CC | 0.958 MHz | |
-| Zero over output pole | 0.645 | 0.545 (ss, 85 °C) to 0.821 (ff, −40 °C) |
+| Output pole | 1.61 MHz | |
+| Zero of RZ and CC | 0.953 MHz | |
+| Zero over output pole | 0.594 | 0.504 (ss, 85 °C) to 0.744 (ff, −40 °C) |
 
 GBW, phase margin and the RZ poles come from the nodal model of section Predicted loop.
 
@@ -278,27 +283,27 @@ The sizing report also gives the common mode at which the switch splits the tail
 
 ## Predicted against simulated
 
-The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in `signoff run signoff/bb_buffer.toml` at commit df536a0, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
+The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in `signoff run signoff/bb_buffer.toml` at commit 4f891b1, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
 
 | Corner | Temp (°C) | Iq predicted (uA) | Iq simulated (uA) | Error | IB predicted (nA) | IB simulated (nA) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 6.67 | 7.16 | +7.3% | 197.2 | 199.8 | +1.3% |
-| tt | 27 | 9.09 | 9.64 | +6.0% | 253.2 | 256.6 | +1.3% |
-| tt | 85 | 11.57 | 11.97 | +3.5% | 305.4 | 308.9 | +1.2% |
-| ss | −40 | 6.21 | 6.56 | +5.7% | 177.5 | 178.4 | +0.5% |
-| ss | 27 | 8.34 | 8.69 | +4.1% | 227.8 | 229.4 | +0.7% |
-| ss | 85 | 10.35 | 10.62 | +2.7% | 273.5 | 275.6 | +0.8% |
-| ff | −40 | 7.34 | 7.91 | +7.7% | 221.3 | 225.8 | +2.0% |
-| ff | 27 | 9.95 | 10.63 | +6.8% | 284.6 | 289.9 | +1.9% |
-| ff | 85 | 13.18 | 13.70 | +4.0% | 346.3 | 352.3 | +1.7% |
-| sf | −40 | 5.88 | 6.35 | +8.0% | 177.5 | 179.9 | +1.3% |
-| sf | 27 | 7.94 | 8.50 | +7.0% | 227.7 | 230.8 | +1.4% |
-| sf | 85 | 10.06 | 10.57 | +5.1% | 273.6 | 277.2 | +1.3% |
-| fs | −40 | 7.75 | 8.23 | +6.3% | 221.5 | 224.3 | +1.3% |
-| fs | 27 | 10.51 | 10.99 | +4.6% | 284.9 | 288.4 | +1.2% |
-| fs | 85 | 13.35 | 13.62 | +2.0% | 345.0 | 348.6 | +1.0% |
+| tt | −40 | 7.04 | 7.10 | +0.8% | 197.2 | 199.8 | +1.3% |
+| tt | 27 | 9.49 | 9.61 | +1.2% | 253.2 | 256.6 | +1.3% |
+| tt | 85 | 11.98 | 11.97 | −0.1% | 305.4 | 308.9 | +1.2% |
+| ss | −40 | 6.62 | 6.45 | −2.7% | 177.5 | 178.4 | +0.5% |
+| ss | 27 | 8.77 | 8.59 | −2.0% | 227.8 | 229.4 | +0.7% |
+| ss | 85 | 10.77 | 10.55 | −2.1% | 273.5 | 275.6 | +0.8% |
+| ff | −40 | 7.71 | 7.92 | +2.7% | 221.3 | 225.8 | +2.0% |
+| ff | 27 | 10.34 | 10.67 | +3.2% | 284.6 | 289.9 | +1.9% |
+| ff | 85 | 13.60 | 13.78 | +1.3% | 346.3 | 352.3 | +1.7% |
+| sf | −40 | 6.22 | 6.25 | +0.5% | 177.5 | 179.9 | +1.3% |
+| sf | 27 | 8.29 | 8.41 | +1.5% | 227.7 | 230.8 | +1.4% |
+| sf | 85 | 10.42 | 10.51 | +0.8% | 273.6 | 277.2 | +1.3% |
+| fs | −40 | 8.19 | 8.25 | +0.7% | 221.5 | 224.3 | +1.3% |
+| fs | 27 | 10.98 | 11.03 | +0.4% | 284.9 | 288.4 | +1.2% |
+| fs | 85 | 13.83 | 13.69 | −1.1% | 345.0 | 348.6 | +1.0% |
 
-The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.68 uA at most, at ff, 27 °C, which the margin of the refusal limit covers. Most of the shortfall is the output quiescent current, which section Predicted against the loop bench gives as 7 to 16% under ngspice.
+The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.33 uA at most, at ff, 27 °C, which the margin of the refusal limit covers.
 
 ## Predicted loop
 
@@ -336,50 +341,43 @@ The report's column Short of names each target that a point misses, and a figure
 
 ### Sensitivity to capacitance on A and B
 
-The report gives, at ff, 85 °C, the change of the predicted phase margin for capacitance added from node A, from node B or from both to VSS, from 30 fF on each node. The layout rule of the troic architecture, section Layout, limits the extracted capacitance on A and B beyond the device gates, and these figures turn that capacitance into phase margin. The figures of this section come from the run at commit 6207fe0 that the next section names.
+The report gives, at ff, 85 °C, the change of the predicted phase margin for capacitance added from node A, from node B or from both to VSS, from 30 fF on each node. The layout rule of the troic architecture, section Layout, limits the extracted capacitance on A and B beyond the device gates, and these figures turn that capacitance into phase margin. The figures of this section come from commit 4f891b1. The bench's figure is that of the test `test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85`, which runs the loop bench at ff, 85 °C with and without 30 fF from A and from B to VSS.
 
 | Capacitance added on | Predicted (° per fF) | Loop bench (° per fF) |
 |---|---|---|
-| A | −0.0417 | not run |
-| B | −0.0350 | not run |
-| A and B, each | −0.0760 | −0.0800 |
+| A | −0.0494 | not run |
+| B | −0.0326 | not run |
+| A and B, each | −0.0814 | −0.0822 |
 
-The model puts 68.3 fF on node A and 79.9 fF on node B at tt, 27 °C, which gives RZ poles of 12.2 MHz at A and 10.4 MHz at B. The lowest, 10.9 MHz at A and 9.3 MHz at B, lie at ss, 85 °C.
+The model puts 71.1 fF on node A and 79.3 fF on node B at tt, 27 °C, which gives RZ poles of 11.7 MHz at A and 10.5 MHz at B. The lowest, 10.4 MHz at A and 9.4 MHz at B, lie at ss, 85 °C.
 
 ### Predicted against the loop bench
 
-The table compares the prediction with the loop bench at the 15 points at 1.2 V, on the schematic. Both come from commit 6207fe0. `troic size amp specs/bb_buffer.toml --jobs 4` wrote the predictions to `build/size/bb_buffer.json`, and `signoff sim signoff/bb_buffer.toml loop --schematic -j 4` printed the bench's figures to `build/signoff/bb_buffer.sim.loop/spec/loop/<corner>_temp_<t>/run.log`. The errors of gain and phase margin are the predicted less the simulated figure, and that of GBW is the predicted over the simulated one, less 1. The bench's sensitivity in the table above comes from the test `test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85` at the same commit, which runs the loop bench at ff, 85 °C with and without 30 fF from A and from B to VSS.
+The table compares the prediction with the loop bench at the 15 points at 1.2 V, on the schematic. Both come from commit 4f891b1. `troic size amp specs/bb_buffer.toml` wrote the predictions to `build/size/bb_buffer.json`, and `signoff run signoff/bb_buffer.toml` left the bench's figures in `build/signoff/bb_buffer/spec/loop/<corner>_temp_<t>/run.log`. The errors of gain and phase margin are the predicted less the simulated figure, and that of GBW is the predicted over the simulated one, less 1.
 
 | Corner | Temp (°C) | Gain predicted (dB) | Gain simulated (dB) | Error (dB) | GBW predicted (MHz) | GBW simulated (MHz) | Error | PM predicted (°) | PM simulated (°) | Error (°) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 68.3 | 70.5 | −2.2 | 1.17 | 1.32 | −11% | 72.2 | 72.1 | +0.0 |
-| tt | 27 | 71.1 | 72.8 | −1.7 | 1.31 | 1.45 | −10% | 70.6 | 70.9 | −0.3 |
-| tt | 85 | 72.9 | 73.3 | −0.4 | 1.34 | 1.52 | −12% | 69.4 | 70.6 | −1.2 |
-| ss | −40 | 74.4 | 77.8 | −3.4 | 1.17 | 1.31 | −11% | 80.0 | 81.6 | −1.6 |
-| ss | 27 | 75.6 | 77.9 | −2.3 | 1.26 | 1.39 | −9% | 79.3 | 80.4 | −1.1 |
-| ss | 85 | 75.4 | 76.5 | −1.1 | 1.28 | 1.39 | −8% | 78.0 | 78.8 | −0.8 |
-| ff | −40 | 64.6 | 65.1 | −0.5 | 1.22 | 1.35 | −10% | 66.5 | 66.9 | −0.4 |
-| ff | 27 | 66.4 | 67.1 | −0.8 | 1.34 | 1.50 | −11% | 63.9 | 63.7 | +0.2 |
-| ff | 85 | 69.5 | 70.2 | −0.7 | 1.58 | 1.66 | −5% | 62.6 | 61.0 | +1.6 |
-| sf | −40 | 64.3 | 66.2 | −1.9 | 1.03 | 1.17 | −11% | 70.0 | 71.0 | −1.0 |
-| sf | 27 | 66.3 | 67.8 | −1.5 | 1.13 | 1.25 | −9% | 67.6 | 67.0 | +0.6 |
-| sf | 85 | 68.0 | 68.6 | −0.7 | 1.21 | 1.33 | −8% | 65.5 | 66.1 | −0.7 |
-| fs | −40 | 73.9 | 76.5 | −2.6 | 1.40 | 1.24 | +13% | 74.9 | 73.1 | +1.8 |
-| fs | 27 | 76.1 | 77.7 | −1.6 | 1.31 | 1.67 | −22% | 71.8 | 74.5 | −2.7 |
-| fs | 85 | 77.2 | 77.3 | −0.1 | 1.57 | 1.68 | −6% | 73.9 | 73.8 | +0.1 |
+| tt | −40 | 70.9 | 70.9 | −0.0 | 1.26 | 1.33 | −5% | 73.5 | 72.7 | +0.8 |
+| tt | 27 | 73.3 | 73.4 | −0.1 | 1.35 | 1.46 | −7% | 70.4 | 71.1 | −0.7 |
+| tt | 85 | 74.9 | 73.9 | +1.0 | 1.49 | 1.56 | −4% | 70.7 | 70.9 | −0.2 |
+| ss | −40 | 77.3 | 77.9 | −0.7 | 1.31 | 1.31 | −0% | 81.3 | 81.9 | −0.6 |
+| ss | 27 | 78.0 | 78.2 | −0.2 | 1.38 | 1.40 | −1% | 79.8 | 80.7 | −0.9 |
+| ss | 85 | 77.5 | 76.9 | +0.6 | 1.39 | 1.41 | −1% | 78.3 | 79.1 | −0.8 |
+| ff | −40 | 67.0 | 65.8 | +1.2 | 1.29 | 1.36 | −5% | 68.2 | 67.4 | +0.9 |
+| ff | 27 | 68.4 | 67.9 | +0.5 | 1.42 | 1.53 | −7% | 64.9 | 64.1 | +0.7 |
+| ff | 85 | 71.3 | 70.8 | +0.5 | 1.67 | 1.70 | −2% | 62.7 | 61.5 | +1.2 |
+| sf | −40 | 66.9 | 66.4 | +0.6 | 1.11 | 1.16 | −5% | 71.7 | 71.2 | +0.5 |
+| sf | 27 | 68.5 | 68.2 | +0.3 | 1.20 | 1.27 | −5% | 68.4 | 67.7 | +0.7 |
+| sf | 85 | 69.9 | 69.1 | +0.8 | 1.21 | 1.33 | −9% | 65.1 | 66.4 | −1.3 |
+| fs | −40 | 76.5 | 77.2 | −0.7 | 1.50 | 1.28 | +18% | 75.3 | 73.9 | +1.5 |
+| fs | 27 | 78.3 | 78.4 | −0.1 | 1.61 | 1.71 | −6% | 74.5 | 74.8 | −0.3 |
+| fs | 85 | 79.2 | 78.0 | +1.2 | 1.69 | 1.73 | −2% | 74.3 | 74.0 | +0.2 |
 
-The aim is a prediction within 3 dB of gain, 15% of GBW and 5° of phase margin. The phase margin lies within 2.7° at every point. The DC gain lies within 2.6 dB at 14 points and 3.4 dB under the bench at ss, −40 °C. GBW lies 5 to 12% under the bench at 13 points, 22% under it at fs, 27 °C and 13% over it at fs, −40 °C. Because GBW comes out low, the report marks sf, −40 °C and sf, 27 °C short of the GBW target, which the bench meets there.
+The aim is a prediction within 3 dB of gain, 15% of GBW and 5° of phase margin. The DC gain lies within 1.2 dB and the phase margin within 1.5° at every point. GBW lies within 9% at 14 points and 18% over the bench at fs, −40 °C. It comes out low at most points, so the report marks sf, −40 °C short of the GBW target with 1.11 MHz, where the bench gives 1.16 MHz.
 
-The model itself is not what limits the prediction. Given ngspice's own small signal of every device, it comes within 0.15 dB, 0.6% and 0.2° of the bench at ff, 85 °C (the test `test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench`). The error is that of the predicted operating point. An operating point of the follower in ngspice at commit 6207fe0, compared device by device with the prediction outside the test suite at tt, 27 °C, ss, −40 °C, ff, 85 °C, sf, −40 °C, fs, 27 °C and fs, −40 °C, shows four causes.
+The model itself is not what limits the prediction. Given ngspice's own small signal of every device, it comes within 0.16 dB, 0.6% and 0.18° of the bench at ff, 85 °C at commit 4f891b1 (the test `test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench`). The error is that of the predicted operating point. At commit 6207fe0 the gain lay up to 3.4 dB and GBW up to 22% off, mostly because the output quiescent current was predicted 7 to 16% under ngspice. Solving the replica stack MNOR device by device, at commit 4f891b1, removed that error.
 
-| Cause | At the six points | Effect |
-|---|---|---|
-| Output quiescent current | predicted 7 to 16% under ngspice | less gm of MPOUT and MNOUT, so less gain in the output stage and a lower output pole and GBW |
-| gds of MN4 in triode | predicted 25 to 58% over ngspice | less impedance at node B and less DC gain |
-| gds of MN6 and MP6 in saturation | taken from the fit's gds at 0.6 V. MN6 lies 16 to 23% under ngspice, and MP6 33 to 50% under at five points and 12% over at ff, 85 °C | more impedance at A and B, which takes back part of the gain |
-| Floating source MPF and MNF | ngspice turns MPF off at tt, 27 °C, ss, −40 °C and both fs points and leaves the mirror branch to MNF. The prediction, with VABN 20 to 23 mV low and D5 6 to 14 mV high, keeps MPF on at tt, 27 °C and fs, −40 °C and nearly off at fs, 27 °C with MNF saturated | the errors of GBW at fs, 27 °C and fs, −40 °C |
-
-The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode. At fs, −40 °C ngspice has MPF off and MNF saturated, so that signal stays at FL and the bench's GBW drops to 1.24 MHz against 1.67 MHz at fs, 27 °C, where MNF runs in triode. The prediction swaps the two points.
+The outlier at fs, −40 °C comes from the floating source MPF and MNF. In operating points of the follower in ngspice at commit 4f891b1, MPF carries under 2 nA at tt, 27 °C, ss, −40 °C and both fs points shown here, and MNF carries the whole branch. At fs, 27 °C MNF runs in triode with 59 mV across it, and at fs, −40 °C it is saturated with 208 mV. The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode, so at fs, −40 °C it stays at FL, and the bench's GBW drops to 1.28 MHz against 1.71 MHz at fs, 27 °C. The prediction keeps MPF conducting there. The floating source therefore does not copy the class-AB control at most points, which the design has yet to mend.
 
 ## The op bench
 
@@ -411,26 +409,26 @@ ib_prediction exists because a core stuck at zero current still meets iq_total. 
 
 | Corner | Temp (°C) | vos_sys_mv | sat_min_mv | nmos_share | cascode_drains_mv | cm_switch_v |
 |---|---|---|---|---|---|---|
-| tt | −40 | +0.04 | 30 | 0.42 | −14 | 0.608 |
-| tt | 27 | +0.12 | 44 | 0.65 | −49 | 0.580 |
-| tt | 85 | +0.19 | 52 | 0.77 | −85 | 0.554 |
+| tt | −40 | +0.04 | 30 | 0.42 | −12 | 0.608 |
+| tt | 27 | +0.12 | 44 | 0.65 | −47 | 0.580 |
+| tt | 85 | +0.19 | 52 | 0.77 | −84 | 0.554 |
 | ss | −40 | +0.12 | 32 | 0.73 | −76 | 0.575 |
 | ss | 27 | +0.15 | 44 | 0.84 | −104 | 0.548 |
 | ss | 85 | +0.20 | 55 | 0.87 | −130 | 0.527 |
-| ff | −40 | −0.26 | 28 | 0.15 | +46 | 0.643 |
-| ff | 27 | −0.10 | 41 | 0.40 | +21 | 0.613 |
-| ff | 85 | +0.11 | 49 | 0.65 | −37 | 0.576 |
-| sf | −40 | +0.03 | 28 | 0.19 | −6 | 0.635 |
-| sf | 27 | +0.12 | 41 | 0.44 | −30 | 0.608 |
-| sf | 85 | +0.22 | 55 | 0.60 | −62 | 0.585 |
-| fs | −40 | +0.06 | 33 | 0.67 | −30 | 0.582 |
-| fs | 27 | +0.10 | 45 | 0.82 | −65 | 0.552 |
-| fs | 85 | +0.15 | 17 | 0.88 | −101 | 0.523 |
+| ff | −40 | −0.28 | 28 | 0.15 | +50 | 0.643 |
+| ff | 27 | −0.11 | 41 | 0.40 | +25 | 0.613 |
+| ff | 85 | +0.10 | 41 | 0.65 | −34 | 0.576 |
+| sf | −40 | +0.02 | 28 | 0.19 | −4 | 0.635 |
+| sf | 27 | +0.11 | 41 | 0.44 | −28 | 0.608 |
+| sf | 85 | +0.21 | 55 | 0.60 | −60 | 0.585 |
+| fs | −40 | +0.05 | 33 | 0.67 | −28 | 0.582 |
+| fs | 27 | +0.10 | 45 | 0.82 | −63 | 0.552 |
+| fs | 85 | +0.15 | 17 | 0.88 | −99 | 0.523 |
 
 `iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
 
 ### Offset over the hand-over
 
-The offset at the start of the hand-over, `vos_start_mv`, reaches −0.86 mV at ff, 85 °C and +0.07 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.18 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
+The offset at the start of the hand-over, `vos_start_mv`, reaches −0.93 mV at ff, 85 °C and +0.06 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.19 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
 
-The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.49 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
+The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.63 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
