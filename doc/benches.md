@@ -83,7 +83,7 @@ The offset at tt, 27 °C is the same in both runs below within their sampling er
 | Run | Samples | Mean (mV) | σ (mV) | 3σ (mV) | Mean ± 3σ (mV) |
 |---|---|---|---|---|---|
 | `signoff run` at commit 4f891b1 | 40 | −0.07 | 0.91 | 2.72 | −2.79 to +2.65 |
-| `make mc` at commit d77390e | 500 | +0.11 | 1.07 | 3.20 | −3.09 to +3.30 |
+| `make mc` at commit a530a73 | 500 | +0.10 | 1.07 | 3.20 | −3.10 to +3.30 |
 
 Both meet the 6 mV of the specification. σ is the sample standard deviation, with n − 1.
 
