@@ -411,6 +411,19 @@ def corner_lines(corner, temp):
             ".temp %g" % temp]
 
 
+def follower_lines(sized, corner, temp, title):
+    # Return a deck of the follower of benches/op.sp on the written netlists, up to the op of its control section.
+    spec, cells = sized.design.spec, sized.build / "cells"
+    lines = ["* sizing test: %s" % title] + corner_lines(corner, temp)
+    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
+                                                          "input_quad_p.spice")]
+    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
+              "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
+              "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
+              ".control", "op"]
+    return lines
+
+
 def netlist_copy(sized, folder, added):
     # Write the top level that the command wrote, with a capacitance added from A and from B to VSS.
     text = (sized.build / "cells" / "bb_buffer.spice").read_text()
@@ -476,18 +489,11 @@ def test_the_small_signal_of_the_mirror_and_the_output_matches_ngspice(sized, tm
     predict.predict_point(sized.design, tables, sized.resistors, corner, -40.0, sized.design.spec["supply"]["vdd"])
 
     # Operating point of the follower in ngspice
-    spec, cells = sized.design.spec, sized.build / "cells"
     probes = {"mn4_gds": ("MN4", "nmos", "gds"), "mn6_gm": ("MN6", "nmos", "gm"), "mn6_gds": ("MN6", "nmos", "gds")}
     for name, kind in (("MPOUT", "pmos"), ("MNOUT", "nmos")):
         for quantity in ("cgg", "cgsol", "cgdol"):
             probes["%s_%s" % (name.lower(), quantity)] = (name, kind, quantity)
-    lines = ["* sizing test: bb_buffer follower at mid-supply, ff, -40 C"] + corner_lines("ff", -40.0)
-    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
-                                                          "input_quad_p.spice")]
-    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
-              "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
-              "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
-              ".control", "op"]
+    lines = follower_lines(sized, "ff", -40.0, "bb_buffer follower at mid-supply, ff, -40 C")
     lines += ["let %s = @n.xdut.x%s.nsg13_lv_%s[%s]" % (name, part.lower(), kind, quantity)
               for name, (part, kind, quantity) in probes.items()]
     lines += ["settype notype %s" % " ".join(probes), "write %s %s" % (spice.RAW, " ".join(probes)), ".endc",
@@ -561,16 +567,9 @@ def operating_point(sized, folder, corner, temp, quantities):
     Returns {device: {quantity: value}}. PSP gives them in the orientation in
     which the device conducts, as the loop model takes them.
     """
-    spec, cells = sized.design.spec, sized.build / "cells"
     devices = [part for name, part in sized.design.parts.items()
                if part.kind in ("nmos", "pmos") and name not in loop.CORE and part.series == 1]
-    lines = ["* sizing test: operating point of the follower at %s, %g C" % (corner, temp)] + corner_lines(corner, temp)
-    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
-                                                          "input_quad_p.spice")]
-    lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
-              "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
-              "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
-              ".control", "op"]
+    lines = follower_lines(sized, corner, temp, "operating point of the follower at %s, %g C" % (corner, temp))
     names = []
     for part in devices:
         path = "x%s.x%s" % (part.cell, part.name) if part.cell else "x%s" % part.name
