@@ -11,7 +11,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
 
-Every bench instantiates the block as `xdut vdd 0 inp inn out bb_buffer` and takes `{vdd}`, `{rload}` and `{cload}` from signoff. The loop, swing and offset benches touch only top-level nets and supply currents, so they will run unchanged on the extracted netlist. The op bench also reads device currents and saturation voltages of the schematic, and troic's own op check is to take these over once the top level is extracted.
+Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. The loop, swing and offset benches touch only top-level nets and supply currents, so they will run unchanged on the extracted netlist. The op bench also reads device currents and saturation voltages of the schematic, and troic's own op check is to take these over once the top level is extracted.
 
 ### op
 
