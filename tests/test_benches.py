@@ -62,6 +62,13 @@ def loop_figures(loop):
             "pm_deg": 180 + math.degrees(np.angle(loop(crossing)))}
 
 
+def assert_agree(measured, expected, gain_db, gbw_share, pm_deg):
+    # Hold the three loop figures within an absolute gain, a share of GBW and an absolute phase margin.
+    assert measured["gain_db"] == pytest.approx(expected["gain_db"], abs=gain_db)
+    assert measured["gbw_mhz"] == pytest.approx(expected["gbw_mhz"], rel=gbw_share)
+    assert measured["pm_deg"] == pytest.approx(expected["pm_deg"], abs=pm_deg)
+
+
 def test_probe_formula_gives_the_loop_gain_of_a_linear_loop(tmp_path):
     expected = loop_figures(linear_loop)
     lost = loop_figures(lambda frequency: linear_loop(frequency, voltage_only=True))
@@ -71,9 +78,7 @@ def test_probe_formula_gives_the_loop_gain_of_a_linear_loop(tmp_path):
     assert abs(lost["gain_db"] - expected["gain_db"]) > 1.0
     assert abs(lost["gbw_mhz"] / expected["gbw_mhz"] - 1) > 0.1
     measured = run_bench(ROOT / "benches" / "loop.sp", [CASES / "linear_buffer.spice"], tmp_path / "probe")
-    assert measured["gain_db"] == pytest.approx(expected["gain_db"], abs=0.05)
-    assert measured["gbw_mhz"] == pytest.approx(expected["gbw_mhz"], rel=0.005)
-    assert measured["pm_deg"] == pytest.approx(expected["pm_deg"], abs=0.3)
+    assert_agree(measured, expected, gain_db=0.05, gbw_share=0.005, pm_deg=0.3)
 
 
 def test_probe_agrees_with_the_loop_broken_at_the_inn_gate(tmp_path):
@@ -82,9 +87,7 @@ def test_probe_agrees_with_the_loop_broken_at_the_inn_gate(tmp_path):
     print("probe against break: %+.3f dB, %+.2f %% of GBW, %+.2f deg" % (
         probe["gain_db"] - broken["gain_db"], 100 * (probe["gbw_mhz"] / broken["gbw_mhz"] - 1),
         probe["pm_deg"] - broken["pm_deg"]))
-    assert probe["gain_db"] == pytest.approx(broken["gain_db"], abs=0.5)
-    assert probe["gbw_mhz"] == pytest.approx(broken["gbw_mhz"], rel=0.02)
-    assert probe["pm_deg"] == pytest.approx(broken["pm_deg"], abs=1.0)
+    assert_agree(probe, broken, gain_db=0.5, gbw_share=0.02, pm_deg=1.0)
 
 
 def test_swing_agrees_with_the_follower_driven_to_each_rail(tmp_path):
