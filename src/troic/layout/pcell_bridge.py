@@ -9,7 +9,10 @@ import sys
 import pya
 
 LIBRARY = "SG13_dev"
-DEVICES = ("nmos", "pmos", "ptap1", "ntap1")
+DEVICES = ("nmos", "pmos", "ptap1", "ntap1", "rppd", "cmim")
+# The layer that holds each device's body: Activ, GatPoly or MIM
+BODY = {"nmos": ("active area", 1), "pmos": ("active area", 1), "ptap1": ("active area", 1),
+        "ntap1": ("active area", 1), "rppd": ("poly body", 5), "cmim": ("MIM plate", 36)}
 
 
 def fail(message):
@@ -58,9 +61,10 @@ def make_variant(layout, library, variant):
     static.name = name
 
     # Refuse an empty or broken device
-    activ = layout.find_layer(1, 0)
-    if activ is None or pya.Region(static.begin_shapes_rec(activ)).is_empty():
-        fail("%s: the PCell %s drew no active area for %s" % (name, device, params))
+    layer_name, number = BODY[device]
+    body = layout.find_layer(number, 0)
+    if body is None or pya.Region(static.begin_shapes_rec(body)).is_empty():
+        fail("%s: the PCell %s drew no %s for %s" % (name, device, layer_name, params))
     if device in ("nmos", "pmos"):
         contacts = layout.find_layer(6, 0)
         if contacts is None or pya.Region(static.begin_shapes_rec(contacts)).is_empty():
