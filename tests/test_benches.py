@@ -11,10 +11,11 @@ import pytest
 from scipy.optimize import brentq
 
 from troic import spice
+from troic.sizing import cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = [ROOT / "cells" / name for name in ("bb_buffer.spice", "input_quad_n.spice", "input_quad_p.spice")]
+CELLS = [ROOT / "cells" / ("%s.spice" % name) for name in ("bb_buffer",) + tuple(cells.members())]
 TYPICAL = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27"]
 PARAMETERS = {"vdd": 1.2, "rload": 100e3, "cload": 10e-12}
 

@@ -11,14 +11,15 @@ import pytest
 from conftest import fitted_build
 
 from troic import classab, cli, fit, spice
-from troic.sizing import amp, loop, netlist, passives, predict, report
+from troic.sizing import amp, cells, loop, netlist, passives, predict, report
 from troic.sizing.spec import SpecError, read_spec
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "bb_buffer.toml"
-OUTPUTS = ("size/bb_buffer.json", "size/bb_buffer.md", "cells/bb_buffer.spice", "cells/input_quad_n.spice",
-           "cells/input_quad_p.spice")
-KIT_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "input_quad_n", "input_quad_p"}
+LEAF_FILES = tuple("%s.spice" % cell for cell in cells.members())
+OUTPUTS = ("size/bb_buffer.json", "size/bb_buffer.md", "cells/bb_buffer.spice") + tuple(
+    "cells/%s" % name for name in LEAF_FILES)
+KIT_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"} | set(cells.members())
 CORE = ("MB3", "MB4", "MB1C", "MB2C", "MB1", "MB2", "RB", "MS2", "MS3", "MS1")
 STACK_A = "A: MPOUT VSG over MP4 and MP6"
 BOLTZMANN, CHARGE, ZERO_CELSIUS = 1.380649e-23, 1.602176634e-19, 273.15
@@ -305,13 +306,12 @@ def test_the_replica_stack_of_mnout_matches_ngspice(sized, tmp_path):
 
 
 def test_the_total_current_matches_the_op_bench(sized, tmp_path):
-    cells = sized.build / "cells"
+    folder = sized.build / "cells"
     vdd = sized.design.spec["supply"]["vdd"]
     predicted = sized.point().total
     # Build the follower of benches/op.sp on the written netlists
     lines = ["* sizing test: bb_buffer follower at mid-supply, tt, 27 C"] + TYPICAL_CORNER
-    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
-                                                          "input_quad_p.spice")]
+    lines += [".include %s" % (folder / name) for name in ("bb_buffer.spice",) + LEAF_FILES]
     lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % vdd, "vinp inp 0 %g" % (vdd / 2),
               "rload out mid %g" % sized.design.spec["load"]["resistance"],
               "cload out mid %g" % sized.design.spec["load"]["capacitance"], "vmid mid 0 %g" % (vdd / 2),
@@ -328,8 +328,8 @@ def test_the_total_current_matches_the_op_bench(sized, tmp_path):
 
 def test_the_netlists_hold_only_kit_devices(sized):
     rows = {row["name"]: row for row in sized.data["devices"]}
-    named = set()
-    for cell in ("bb_buffer", "input_quad_n", "input_quad_p"):
+    named = {}
+    for cell in ("bb_buffer",) + tuple(cells.members()):
         lines = (sized.build / "cells" / ("%s.spice" % cell)).read_text().splitlines()
         print("\n%s: %s / %s" % (cell, lines[0], lines[1]), end="")
         assert lines[0].startswith("* %s:" % cell)
@@ -338,17 +338,21 @@ def test_the_netlists_hold_only_kit_devices(sized):
             if not line.strip() or line.startswith("*") or line.split()[0].lower() in (".subckt", ".ends"):
                 continue
             assert line.startswith("X"), line
-            cells = [token for token in line.split()[1:] if "=" not in token]
-            assert cells[-1] in KIT_CELLS, line
+            tokens = [token for token in line.split()[1:] if "=" not in token]
+            assert tokens[-1] in KIT_CELLS, line
+            if tokens[-1] in cells.members():
+                assert cell == "bb_buffer", line
+                continue
             # Take a series stack's element back to its part
             name = line.split()[0][1:]
             if name not in rows and name.rsplit("_", 1)[0] in rows:
                 name = name.rsplit("_", 1)[0]
                 assert rows[name]["series"] > 1, line
-            if cells[-1] not in netlist.QUADS:
-                named.add(name)
+            named.setdefault(name, set()).add(cell)
     print()
-    assert named == set(rows)
+    assert set(named) == set(rows)
+    # Each part lies in the one leaf cell that the device table names
+    assert all(found == {rows[name]["cell"]} for name, found in named.items()), named
 
 
 def test_the_device_table_holds_every_part_within_the_kit_sizes(sized):
@@ -413,10 +417,9 @@ def corner_lines(corner, temp):
 
 def follower_lines(sized, corner, temp, title):
     # Return a deck of the follower of benches/op.sp on the written netlists, up to the op of its control section.
-    spec, cells = sized.design.spec, sized.build / "cells"
+    spec, folder = sized.design.spec, sized.build / "cells"
     lines = ["* sizing test: %s" % title] + corner_lines(corner, temp)
-    lines += [".include %s" % (cells / name) for name in ("bb_buffer.spice", "input_quad_n.spice",
-                                                          "input_quad_p.spice")]
+    lines += [".include %s" % (folder / name) for name in ("bb_buffer.spice",) + LEAF_FILES]
     lines += ["xdut vdd 0 inp out out bb_buffer", "vdd vdd 0 %g" % spec["supply"]["vdd"],
               "vinp inp 0 %g" % (spec["supply"]["vdd"] / 2), "rload out mid %g" % spec["load"]["resistance"],
               "cload out mid %g" % spec["load"]["capacitance"], "vmid mid 0 %g" % (spec["supply"]["vdd"] / 2),
@@ -441,12 +444,11 @@ def loop_bench(sized, folder, corner, temp, added=0.0):
     spec = sized.design.spec
     body = (ROOT / "benches" / "loop.sp").read_text().splitlines()[1:]
     body.insert(body.index(".endc"), "write %s loop_db" % spice.RAW)
-    cells = [netlist_copy(sized, folder, added)] + [sized.build / "cells" / name for name in
-                                                    ("input_quad_n.spice", "input_quad_p.spice")]
+    netlists = [netlist_copy(sized, folder, added)] + [sized.build / "cells" / name for name in LEAF_FILES]
     lines = ["* sizing test: loop bench at %s, %g C, %g F added on A and B" % (corner, temp, added)]
     lines += corner_lines(corner, temp) + [".param vdd=%g rload=%g cload=%g" % (
         spec["supply"]["vdd"], spec["load"]["resistance"], spec["load"]["capacitance"])]
-    lines += [".include %s" % path for path in cells] + body
+    lines += [".include %s" % path for path in netlists] + body
     spice.run("\n".join(lines) + "\n", Path(folder) / "run")
     log = (Path(folder) / "run" / "deck.log").read_text()
     figures = {}
@@ -494,7 +496,7 @@ def test_the_small_signal_of_the_mirror_and_the_output_matches_ngspice(sized, tm
         for quantity in ("cgg", "cgsol", "cgdol"):
             probes["%s_%s" % (name.lower(), quantity)] = (name, kind, quantity)
     lines = follower_lines(sized, "ff", -40.0, "bb_buffer follower at mid-supply, ff, -40 C")
-    lines += ["let %s = @n.xdut.x%s.nsg13_lv_%s[%s]" % (name, part.lower(), kind, quantity)
+    lines += ["let %s = @n.xdut.%s.nsg13_lv_%s[%s]" % (name, device_path(sized.design.parts[part]), kind, quantity)
               for name, (part, kind, quantity) in probes.items()]
     lines += ["settype notype %s" % " ".join(probes), "write %s %s" % (spice.RAW, " ".join(probes)), ".endc",
               ".end", ""]
@@ -561,6 +563,11 @@ def test_a_report_without_the_point_of_the_sensitivity_is_refused(sized):
     print("\n%s" % error.value)
 
 
+def device_path(part):
+    # The ngspice path of a device inside its leaf cell.
+    return ("x%s.x%s" % (part.cell, part.name)).lower()
+
+
 def operating_point(sized, folder, corner, temp, quantities):
     """Operating-point values of every single MOS outside the core, from ngspice on the written netlists.
 
@@ -572,10 +579,9 @@ def operating_point(sized, folder, corner, temp, quantities):
     lines = follower_lines(sized, corner, temp, "operating point of the follower at %s, %g C" % (corner, temp))
     names = []
     for part in devices:
-        path = "x%s.x%s" % (part.cell, part.name) if part.cell else "x%s" % part.name
         for quantity in quantities:
             names.append("%s_%s" % (part.name.lower(), quantity))
-            lines.append("let %s = @n.xdut.%s.nsg13_lv_%s[%s]" % (names[-1], path.lower(), part.kind, quantity))
+            lines.append("let %s = @n.xdut.%s.nsg13_lv_%s[%s]" % (names[-1], device_path(part), part.kind, quantity))
     lines += ["settype notype %s" % " ".join(names), "write %s %s" % (spice.RAW, " ".join(names)), ".endc", ".end",
               ""]
     vectors = spice.run("\n".join(lines), Path(folder), rows=1)

@@ -1,13 +1,16 @@
 # bb_buffer layout
 #
-# Lays out the cells of bb_buffer that exist so far. The input pairs take
-# their sizes from the device table of `troic size`.
+# Lays out the leaf cells of bb_buffer from the device table of `troic size`.
+# The kit's PCells are made in two KLayout runs: the devices first, then the
+# guard rings, whose size follows from the rows.
 import json
 from pathlib import Path
 
 import gdstk
 
-from troic.layout import bridge, quad
+from troic.layout import bridge, mirror, quad
+from troic.sizing import cells, netlist
+from troic.sizing.amp import Part
 
 QUADS = {"input_quad_n": ("n", "MN1"), "input_quad_p": ("p", "MP1")}
 
@@ -36,26 +39,71 @@ def write_cell(cell, path):
     temporary.replace(path)
 
 
+def device_table(build):
+    """Every part of build/size/bb_buffer.json, with its leaf cell."""
+    path = Path(build) / "size" / "bb_buffer.json"
+    if not path.is_file():
+        raise RuntimeError("the device table %s is missing; run `troic size amp specs/bb_buffer.toml` first" % path)
+    try:
+        rows = json.loads(path.read_text())["devices"]
+        return {row["name"]: Part(**dict(row, nodes=tuple(row["nodes"]))) for row in rows}
+    except (ValueError, KeyError, TypeError) as error:
+        raise RuntimeError("the device table %s is garbled: %r" % (path, error))
+
+
+def mos_rows(parts, cell):
+    # The rows of a MOS leaf cell as lists of parts.
+    return [[parts[name] for name in row] for row in cells.MOS_CELLS[cell]]
+
+
+def report(cell, path):
+    x0, y0, x1, y1 = (v for corner in cell.bounding_box() for v in corner)
+    print("layout: %s %.2f x %.2f um, %.0f um2 -> %s" % (cell.name, x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0), path),
+          flush=True)
+
+
 def layout_amp(build="build"):
     """Make every leaf cell's GDS under build/gds and return their paths."""
     build = Path(build)
     sizes = quad_sizes(build)
-    # Collect every PCell variant for one KLayout run
+    parts = device_table(build)
+
+    # Devices of every cell in one KLayout run
     variants = {}
     for kind, size in sizes.values():
         for variant in quad.pcell_variants(kind, size):
             variants[variant["name"]] = variant
+    for cell in cells.MOS_CELLS:
+        for variant in mirror.pcell_variants(mos_rows(parts, cell)):
+            variants[variant["name"]] = variant
     print("layout: making %d kit PCell variants" % len(variants), flush=True)
     pcells = bridge.make_pcells(list(variants.values()), build / "pcells" / "bb_buffer_pcells.gds")
+
+    # Guard rings of the MOS cells in a second run
+    rings = {}
+    for cell in cells.MOS_CELLS:
+        ports = cells.ports(parts, cell, netlist.TOP_PORTS)
+        drawn = mirror.mos_cell(cell, mos_rows(parts, cell), pcells, ports, draw_rings=False)
+        for variant in drawn["ring_variants"]:
+            rings[variant["name"]] = variant
+    rings = {name: variant for name, variant in rings.items() if name not in pcells}
+    if rings:
+        print("layout: making %d guard ring variants" % len(rings), flush=True)
+        pcells.update(bridge.make_pcells(list(rings.values()), build / "pcells" / "bb_buffer_rings.gds"))
 
     written = []
     for name, (kind, size) in sizes.items():
         cell = quad.input_quad(name, kind, size, pcells)
         path = build / "gds" / ("%s.gds" % name)
         write_cell(cell, path)
-        x0, y0, x1, y1 = (v for corner in cell.bounding_box() for v in corner)
-        print("layout: %s %.2f x %.2f um, %.0f um2 -> %s" % (name, x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0), path),
-              flush=True)
+        report(cell, path)
+        written.append(path)
+    for name in cells.MOS_CELLS:
+        ports = cells.ports(parts, name, netlist.TOP_PORTS)
+        cell = mirror.mos_cell(name, mos_rows(parts, name), pcells, ports)["cell"]
+        path = build / "gds" / ("%s.gds" % name)
+        write_cell(cell, path)
+        report(cell, path)
         written.append(path)
     print("layout: bb_buffer's top level is not built yet", flush=True)
     return written

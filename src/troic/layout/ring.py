@@ -21,6 +21,33 @@ def tap_name(device, length):
     return "troic_%s_w%d_l%d" % (device, TAP[device]["width"], length)
 
 
+# The kit's contact rule and the PCell's contact spacing (nm)
+CONT_SPACE = 180            # Cnt.b
+CONT_PITCH = 340            # Cnt.a + Cnt.b
+CONT_OVER = 70              # Cnt.c, the PCell's least contact inset
+CORNER_LEFTOVER = 60        # least spare length of a side tap, see fit_inner
+
+
+def fit_inner(device, inner):
+    """Grow a ring's inner box upwards until its side taps keep their contacts clear of the corners.
+
+    The PCell centres its contacts along a tap. An ntap1 of 1 um puts its
+    outer contact column 80 nm inside its long edge, so a side tap's end
+    contact must sit 100 nm or more from the end, which needs 60 nm of spare
+    length. A ptap1 of 0.78 um keeps 140 nm and needs nothing.
+    """
+    x0, y0, x1, y1 = inner
+    if device != "ntap1":
+        return inner
+    while True:
+        length = y1 - y0
+        count = (length - 2 * CONT_OVER + CONT_SPACE) // CONT_PITCH
+        spare = length - (count * CONT_PITCH - CONT_SPACE + 2 * CONT_OVER)
+        if spare >= CORNER_LEFTOVER:
+            return (x0, y0, x1, y1)
+        y1 += 10
+
+
 def ring_variants(device, inner):
     """PCell variants for a ring whose inner edge is the box `inner` (nm)."""
     x0, y0, x1, y1 = inner

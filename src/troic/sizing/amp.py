@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from troic import classab, ekv
 from troic.device import Device, Size, TableError
-from troic.sizing import passives
+from troic.sizing import cells, passives
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 CORNER, TEMP = "mos_tt", 27.0
@@ -33,7 +33,8 @@ class Part:
     w: float = 0.0          # total width of one device of a series stack, m
     l: float = 0.0          # length of one device of a series stack, m
     fingers: int = 1
-    series: int = 1
+    series: int = 1         # MOS of a stack, or rppd segments
+    units: int = 1          # equal cap_cmim units in parallel
     id: float = 0.0         # drain current at tt, 27 °C, A
     ic: float = 0.0
     gm_id: float = 0.0
@@ -181,18 +182,24 @@ def size_amp(spec, build="build", say=print):
     size_control(design, kit, output, references)
     size_compensation(design, kit, core)
     trim_control(design, build, say)
+    cells.assign(design.parts)
     design.values["classab"] = classab_point(spec["output"])
     design.values["rcn"] = design.parts["RCN"].value
     return design
 
 
 def rppd(design, kit, name, nodes, role, ohms):
-    """Add an rppd of a resistance at res_typ, 27 °C."""
+    """Add an rppd of a resistance at res_typ, 27 °C, as equal segments in series."""
     width = design.spec["resistors"]["width"]
-    length = passives.length_for(kit.resistors, "res_typ", TEMP, ohms)
-    if length <= 0:
+    whole = passives.length_for(kit.resistors, "res_typ", TEMP, ohms)
+    if whole <= 0:
         raise SizingError("%s of %.0f ohm is shorter than the rppd heads" % (name, ohms))
-    return design.add(Part(name, "rppd", nodes, role, w=width, l=length, value=ohms))
+    # Solve one segment so that all of them, each with its heads, give the resistance.
+    segments = max(1, round(whole / design.spec["resistors"]["segment"]))
+    length = passives.snap(passives.length_for(kit.resistors, "res_typ", TEMP, ohms / segments))
+    if length <= 0:
+        raise SizingError("%s of %.0f ohm in %d segments leaves no body between the heads" % (name, ohms, segments))
+    return design.add(Part(name, "rppd", nodes, role, w=width, l=length, series=segments, value=ohms))
 
 
 def units(design, current, label):
@@ -400,12 +407,13 @@ def size_control(design, kit, output, references):
 
 
 def size_compensation(design, kit, core):
-    """Compensation: CC1 and CC2 square cap_cmim plates at the given capacitance, RZ1 and RZ2 zero_ratio times RB."""
+    """Compensation: CC1 and CC2 as equal square cap_cmim units, RZ1 and RZ2 zero_ratio times RB."""
     compensation = design.spec["compensation"]
-    side = passives.side_for(compensation["capacitance"])
+    count = compensation["units"]
+    side = passives.snap(passives.side_for(compensation["capacitance"] / count))
     for index, node in ((1, "A"), (2, "B")):
         design.add(Part("CC%d" % index, "cap_cmim", ("OUT", "Z%d" % index), "Miller capacitor to %s" % node,
-                        w=side, l=side, value=compensation["capacitance"]))
+                        w=side, l=side, units=count, value=compensation["capacitance"]))
         rppd(design, kit, "RZ%d" % index, ("Z%d" % index, node), "nulling resistor to %s" % node,
              compensation["zero_ratio"] * core.rb)
 

@@ -278,10 +278,10 @@ def follower(design, tables, voltages, currents, ohms, capacitor_corner):
             # Each end carries its capacitance to the substrate
             network.conductance(*part.nodes, 1.0 / ohms[name])
             for net in part.nodes:
-                network.capacitance(net, "VSS", passives.resistor_capacitance(part.w, part.l))
+                network.capacitance(net, "VSS", passives.resistor_capacitance(part.w, part.l, part.series))
             continue
         if part.kind == "cap_cmim":
-            network.capacitance(*part.nodes, passives.capacitance(capacitor_corner, part.w))
+            network.capacitance(*part.nodes, passives.capacitance(capacitor_corner, part.w, part.units))
             continue
         drain, gate, source, bulk = conduction(part, voltages)
         sign = 1.0 if part.kind == "nmos" else -1.0

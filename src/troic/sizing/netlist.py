@@ -1,7 +1,9 @@
 # Schematic netlists
 #
-# Writes the device table as SPICE subcircuits of kit devices: the top level
-# and the input quads it instantiates.
+# Writes the device table as SPICE subcircuits of kit devices: every leaf
+# cell, and the top level that instantiates them.
+from troic.sizing import cells
+
 QUADS = {
     "input_quad_n": {"pair": ("MN1", "MN2"), "rail": "VSS", "device": "sg13_lv_nmos"},
     "input_quad_p": {"pair": ("MP1", "MP2"), "rail": "VDD", "device": "sg13_lv_pmos"},
@@ -29,16 +31,31 @@ def mos_lines(part):
     return lines
 
 
+def exact_micro(value):
+    # Format a drawn length on the 5 nm grid as um, with every digit it needs.
+    return "%gu" % (round(value * 1e9) / 1000)
+
+
+def stack_nodes(part, first, last):
+    # Nodes from one end of a series stack to the other.
+    return [first] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [last]
+
+
 def part_lines(part):
-    # Instance lines of any part of the top level.
+    """Instance lines of any part: a MOS, an rppd of equal segments or cap_cmim units."""
     if part.kind in ("nmos", "pmos"):
         return mos_lines(part)
     if part.kind == "rppd":
-        plus, minus = part.nodes
-        return ["X%s %s %s VSS rppd w=%s l=%s" % (part.name, plus, minus, micro(part.w), micro(part.l))]
+        size = "w=%s l=%s" % (exact_micro(part.w), exact_micro(part.l))
+        if part.series == 1:
+            return ["X%s %s %s VSS rppd %s" % (part.name, *part.nodes, size)]
+        nodes = stack_nodes(part, *part.nodes)
+        return ["X%s_%d %s %s VSS rppd %s" % (part.name, index + 1, nodes[index], nodes[index + 1], size)
+                for index in range(part.series)]
     if part.kind == "cap_cmim":
         plus, minus = part.nodes
-        return ["X%s %s %s cap_cmim w=%s l=%s" % (part.name, plus, minus, micro(part.w), micro(part.l))]
+        return ["X%s %s %s cap_cmim w=%s l=%s m=%d" % (part.name, plus, minus, exact_micro(part.w),
+                                                       exact_micro(part.l), part.units)]
     raise ValueError("no netlist form for a part of kind %r" % part.kind)
 
 
@@ -47,23 +64,48 @@ def header(title, command):
     return ["* %s" % title, "* Written by `%s` from the device table; do not edit." % command]
 
 
+TOP_PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
+
+
+def instance_line(design, cell):
+    # One leaf cell's instance in the top level.
+    if cell in QUADS:
+        first, second = (design.parts[label] for label in QUADS[cell]["pair"])
+        nodes = (first.nodes[1], second.nodes[1], first.nodes[0], second.nodes[0], first.nodes[2],
+                 QUADS[cell]["rail"])
+    else:
+        nodes = cells.ports(design.parts, cell, TOP_PORTS)
+    return "X%s %s %s" % (cell.upper(), " ".join(nodes), cell)
+
+
 def top_netlist(design, command):
-    """The top level, with the input pairs as instances of their quads."""
+    """The top level: one instance of each leaf cell, with no device of its own."""
     name = design.spec["name"]
     lines = header("%s: class-AB rail-to-rail buffer, schematic for LVS and the benches" % name, command)
-    lines.append(".subckt %s VDD VSS INP INN OUT" % name)
-    quads = {}
-    for part in design.parts.values():
-        if part.cell:
-            quads.setdefault(part.cell, []).append(part)
-            continue
-        lines += part_lines(part)
-    for cell, parts in sorted(quads.items()):
-        first, second = (design.parts[label] for label in QUADS[cell]["pair"])
-        tail = first.nodes[2]
-        lines.append("X%s %s %s %s %s %s %s %s" % (cell.upper(), first.nodes[1], second.nodes[1], first.nodes[0],
-                                                    second.nodes[0], tail, QUADS[cell]["rail"], cell))
+    lines.append("* Every device lies in a leaf cell; the instances below are all of the top level.")
+    lines.append(".subckt %s %s" % (name, " ".join(TOP_PORTS)))
+    stray = sorted(part.name for part in design.parts.values() if not part.cell)
+    if stray:
+        raise ValueError("no leaf cell holds %s" % ", ".join(stray))
+    for cell in cells.members():
+        lines.append(instance_line(design, cell))
     lines += [".ends %s" % name, ""]
+    return "\n".join(lines)
+
+
+def leaf_netlist(design, cell, command):
+    """A leaf cell's schematic: its parts, with ports named after the top level's nets."""
+    if cell in QUADS:
+        return quad_netlist(design, cell, command)
+    parts = [design.parts[name] for name in cells.members()[cell]]
+    lines = header("%s: leaf cell of %s, schematic for LVS" % (cell, design.spec["name"]), command)
+    if any(part.kind in ("nmos", "pmos", "rppd") for part in parts):
+        lines.append("* The layout's dummies have every terminal on one rail or well and are not part of this "
+                     "schematic.")
+    lines.append(".subckt %s %s" % (cell, " ".join(cells.ports(design.parts, cell, TOP_PORTS))))
+    for part in parts:
+        lines += part_lines(part)
+    lines += [".ends %s" % cell, ""]
     return "\n".join(lines)
 
 

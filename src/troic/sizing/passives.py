@@ -9,6 +9,7 @@ from pathlib import Path
 from troic import spice
 
 RESISTOR_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+GRID = 5e-9                      # m, the kit's drawing grid
 LENGTHS = (50e-6, 100e-6)
 # cap_cmim: 1.5 fF/um² and 40 aF/um of edge at cap_typ; cap_bcs and cap_wcs scale the area by 0.9 and 1.1
 CAPACITOR_AREA = 1.5e-3          # F/m²
@@ -63,10 +64,15 @@ def resistor_table(build, width, temperatures):
     return table
 
 
-def resistance(table, corner, temp, length):
-    """rppd resistance of one length at a corner and temperature."""
+def snap(length):
+    # Put a drawn length on the kit's 5 nm grid.
+    return round(length / GRID) * GRID
+
+
+def resistance(table, corner, temp, length, segments=1):
+    """rppd resistance of equal segments of one length in series at a corner and temperature."""
     slope, heads = table[(corner, float(temp))]
-    return slope * length + heads
+    return segments * (slope * length + heads)
 
 
 def length_for(table, corner, temp, ohms):
@@ -75,15 +81,15 @@ def length_for(table, corner, temp, ohms):
     return (ohms - heads) / slope
 
 
-def resistor_capacitance(width, length):
-    """Parasitic capacitance of an rppd to the substrate at each of its two ends."""
+def resistor_capacitance(width, length, segments=1):
+    """Parasitic capacitance of an rppd of equal segments to the substrate at each of its two ends."""
     body = length + RESISTOR_HEADS
-    return RESISTOR_AREA * 0.5 * body * width + RESISTOR_PERIMETER * (body + width)
+    return segments * (RESISTOR_AREA * 0.5 * body * width + RESISTOR_PERIMETER * (body + width))
 
 
-def capacitance(corner, side):
-    """cap_cmim of a square of one side at a capacitor corner."""
-    return CAPACITOR_CORNERS[corner] * CAPACITOR_AREA * side * side + CAPACITOR_EDGE * 4 * side
+def capacitance(corner, side, units=1):
+    """cap_cmim of equal squares of one side at a capacitor corner."""
+    return units * (CAPACITOR_CORNERS[corner] * CAPACITOR_AREA * side * side + CAPACITOR_EDGE * 4 * side)
 
 
 def side_for(farads):

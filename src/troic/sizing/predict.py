@@ -222,7 +222,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     name, _, res, cap = corner
     parts, spec = design.parts, design.spec
     point = Point(name, temp, vdd)
-    ohms = {key: passives.resistance(resistors, res, temp, part.l) for key, part in parts.items()
+    ohms = {key: passives.resistance(resistors, res, temp, part.l, part.series) for key, part in parts.items()
             if part.kind == "rppd"}
 
     # Core and the PMOS unit's reference
@@ -332,7 +332,7 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
         point.loop[key] = loop.phase_margin_sensitivity(network, nets, SENSITIVITY_STEP, response["pm_deg"]) * 1e-15
 
     # Small-signal figures
-    capacitance = passives.capacitance(cap, parts["CC1"].w) + passives.capacitance(cap, parts["CC2"].w)
+    capacitance = sum(passives.capacitance(cap, parts[name].w, parts[name].units) for name in ("CC1", "CC2"))
     gm_in = tables.gm(parts["MN1"], pair_n) + tables.gm(parts["MP1"], pair_p)
     gm_out = tables.gm(parts["MPOUT"], loops["quiescent"]) + tables.gm(parts["MNOUT"], loops["quiescent"])
     gds_out = (tables.gds_ratio(parts["MPOUT"], loops["quiescent"]) +

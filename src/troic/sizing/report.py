@@ -6,7 +6,7 @@ import json
 import os
 from pathlib import Path
 
-from troic.sizing import netlist, predict
+from troic.sizing import cells, netlist, predict
 
 SENSITIVITY_POINT = ("ff", 85.0)
 
@@ -179,8 +179,8 @@ def write_outputs(design, points, stretch, switches, build, command):
         build / "cells" / ("%s.spice" % name): netlist.top_netlist(design, command),
         build / "size" / ("%s.md" % name): report_text(design, points, stretch, switches, command),
     }
-    for cell in netlist.QUADS:
-        outputs[build / "cells" / ("%s.spice" % cell)] = netlist.quad_netlist(design, cell, command)
+    for cell in cells.members():
+        outputs[build / "cells" / ("%s.spice" % cell)] = netlist.leaf_netlist(design, cell, command)
     # Write every file beside its place first, then move them all
     temporary = {}
     for path, text in outputs.items():

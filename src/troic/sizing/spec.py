@@ -18,12 +18,12 @@ AMP_KEYS = {
                 "bottom_cascode_ic", "bottom_cascode_length"),
     "output": ("quiescent", "peak_ratio", "pmos_ic", "pmos_length", "nmos_ic", "nmos_length",
                "nmos_replica_series", "control_ic", "control_length", "stack_current"),
-    "compensation": ("capacitance", "zero_ratio"),
+    "compensation": ("capacitance", "zero_ratio", "units"),
     "references": ("cascode_n_ratio", "cascode_p_ratio", "switch_ratio"),
-    "resistors": ("width",),
+    "resistors": ("width", "segment"),
     "targets": ("dc_gain", "gbw", "phase_margin"),
 }
-INTEGER_KEYS = {("bias", "core_ratio"), ("output", "nmos_replica_series")}
+INTEGER_KEYS = {("bias", "core_ratio"), ("output", "nmos_replica_series"), ("compensation", "units")}
 
 
 class SpecError(ValueError):

@@ -1,0 +1,466 @@
+# Mirror rows and MOS leaf cells
+#
+# A row draws devices of one type, length and finger width as kit PCell
+# fingers in a common-centroid order. Neighbouring fingers share a diffusion
+# wherever their nets allow, so a row is a few PCell islands side by side.
+# Gates leave the row downwards into contacted bands, one band per gate
+# net, and diffusions leave it upwards to one Metal2 bus per net. Metal2
+# lines run right to one Metal3 strap per net outside the rings. Each row
+# ends in a one-finger dummy tied to its ring. doc/layout.md describes it.
+import itertools
+from dataclasses import dataclass, field
+
+import gdstk
+
+from troic.layout import draw, layers, ring
+
+# Generator margins (nm)
+ISLAND_GAP = 400        # active edge to active edge between islands
+DUMMY_GAP = 400         # active edge of a row to its dummy
+HEAD_CONTACT = 460      # row's active edge to the top of the first band's contacts
+BAND_PITCH = 600        # gate bands below a row
+BUS_START = 700         # row's active edge to the first bus centre
+BUS_PITCH = 600         # diffusion buses above a row
+BUS_WIDTH = 300
+ROW_GAP = 700           # top bus of a row to the lowest band of the next
+RING_CLEARANCE = 600    # rows, bands and buses to the ring's inner edge
+REGION_GAP = 3700       # ring to ring between regions, for the buried n layer of an ntap1 (NBL.c)
+NWELL_OVER_TAP = 240    # n-well beyond the ntap1's active, as the PCell draws it
+STRAP_OFFSET = 700      # rightmost ring to the first Metal3 strap
+STRAP_PITCH = 600
+STRAP_WIDTH = 300
+STRAP_MINIMUM = 600     # strap length, for the Metal3 minimum area
+POLY_OVERLAP = 100      # gate head overlap onto the PCell's gate end
+VIA_REACH = layers.VIA_SIZE // 2 + layers.VIA_ENDCAP
+WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2
+STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
+SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
+SEARCH_ORDERS = 20000
+
+KINDS = {
+    "nmos": {"tap": "ptap1", "rail": "VSS"},
+    "pmos": {"tap": "ntap1", "rail": "VDD"},
+}
+
+
+@dataclass(frozen=True)
+class Element:
+    """One device of a row: a part, or one device of a part's series stack."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    fingers: int
+    stack: str          # the part's name for a series stack, else ""
+
+
+@dataclass
+class Island:
+    """Fingers that share diffusion: one PCell, its strips' nets and its gates' elements."""
+
+    strips: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+
+
+def drawn_nm(value):
+    # Length in nm as the schematic writes it (four significant digits in um).
+    return int(round(float("%.4g" % (value * 1e6)) * 1000))
+
+
+def row_size(parts):
+    """Device kind, finger width and length (nm) shared by a row's parts."""
+    sizes = set()
+    for part in parts:
+        width = drawn_nm(part.w)
+        if width % part.fingers:
+            raise ValueError("%s: %d nm in %d fingers is no whole finger width" % (part.name, width, part.fingers))
+        sizes.add((part.kind, width // part.fingers, drawn_nm(part.l)))
+    if len(sizes) != 1:
+        raise ValueError("a row holds one device type, finger width and length, not %s (%s)"
+                         % (sorted(sizes), ", ".join(part.name for part in parts)))
+    kind, finger, length = sizes.pop()
+    if kind not in KINDS:
+        raise ValueError("a row draws nmos or pmos, not %r" % kind)
+    for value, label in ((finger, "finger width"), (length, "length")):
+        if value % layers.GRID:
+            raise ValueError("%s %d nm is off the kit's %d nm grid" % (label, value, layers.GRID))
+    return kind, finger, length
+
+
+def elements(part):
+    # Expand a part into its devices, a series stack drain end first.
+    drain, gate, source, bulk = part.nodes
+    if part.series == 1:
+        return [Element(part.name, drain, gate, source, bulk, part.fingers, "")]
+    nodes = [drain] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [source]
+    return [Element("%s_%d" % (part.name, index + 1), nodes[index], gate, nodes[index + 1], bulk, part.fingers,
+                    part.name) for index in range(part.series)]
+
+
+def items(parts):
+    # Split a row into ordering items: one finger of a device, or a whole stack.
+    found = []
+    for part in parts:
+        devices = elements(part)
+        if part.series > 1:
+            found.append(tuple(element for element in devices for _ in range(element.fingers)))
+        else:
+            found += [(devices[0],)] * part.fingers
+    return found
+
+
+def centroid_cost(order):
+    # Sum over devices of the squared distance of their centroid from the row's centre, in finger pitches.
+    positions = {}
+    index = 0
+    for item in order:
+        for element in item:
+            positions.setdefault(element.stack or element.name, []).append(index)
+            index += 1
+    centre = (index - 1) / 2
+    return sum((sum(places) / len(places) - centre) ** 2 for places in positions.values())
+
+
+def finger_order(parts):
+    """Elements of a row finger by finger, on a common centroid where the counts allow.
+
+    A short row takes the best of every order; a long one mirrors its left
+    half about a centre that holds odd fingers and stacks.
+    """
+    found = items(parts)
+    distinct = sorted(set(found), key=found.index)
+    counts = {item: found.count(item) for item in distinct}
+    orders = 1
+    for count in counts.values():
+        orders *= count
+    if len(found) <= SEARCH_ITEMS and multinomial(list(counts.values())) <= SEARCH_ORDERS:
+        best = None
+        for order in unique_orders(found):
+            islands = len(share_diffusion([element for item in order for element in item]))
+            cost = (round(centroid_cost(order), 6), islands)
+            if best is None or cost < best[0]:
+                best = (cost, order)
+        order = best[1]
+    else:
+        left, centre = [], []
+        halves = {item: count // 2 for item, count in counts.items()}
+        for item, count in counts.items():
+            centre += [item] * (count % 2)
+        # Deal the left half out in pairs, so that a pair shares its drain
+        while any(halves.values()):
+            for item in distinct:
+                take = min(2, halves[item])
+                left += [item] * take
+                halves[item] -= take
+        order = left + centre + left[::-1]
+    return [element for item in order for element in item]
+
+
+def multinomial(counts):
+    total, result = 0, 1
+    for count in counts:
+        for index in range(count):
+            total += 1
+            result = result * total // (index + 1)
+    return result
+
+
+def unique_orders(found):
+    # Yield each distinct order of a multiset once.
+    counts = {}
+    for item in found:
+        counts[item] = counts.get(item, 0) + 1
+    keys = sorted(counts, key=found.index)
+
+    def extend(prefix, remaining):
+        if not remaining:
+            yield tuple(prefix)
+            return
+        for key in keys:
+            if counts[key]:
+                counts[key] -= 1
+                prefix.append(key)
+                yield from extend(prefix, remaining - 1)
+                prefix.pop()
+                counts[key] += 1
+
+    yield from extend([], len(found))
+
+
+def share_diffusion(order):
+    """Group fingers into islands whose neighbours share a diffusion net."""
+    islands = []
+    for index, element in enumerate(order):
+        following = order[index + 1] if index + 1 < len(order) else None
+        island = islands[-1] if islands else None
+        if island is not None and island.strips[-1] in (element.drain, element.source):
+            left = island.strips[-1]
+        else:
+            # Start an island, turned so that its right strip suits the next finger
+            island = Island()
+            islands.append(island)
+            ahead = (following.drain, following.source) if following else ()
+            left = element.drain if element.source in ahead else element.source
+            island.strips.append(left)
+        right = element.source if left == element.drain else element.drain
+        island.gates.append(element)
+        island.strips.append(right)
+    return islands
+
+
+def variant_name(kind, finger, length, count):
+    return "troic_%s_w%d_l%d_ng%d" % (kind, finger * count, length, count)
+
+
+def row_variants(parts):
+    """Kit PCell variants of one row: its islands and its dummy."""
+    kind, finger, length = row_size(parts)
+    counts = {len(island.gates) for island in share_diffusion(finger_order(parts))} | {1}
+    return [{"name": variant_name(kind, finger, length, count), "device": kind,
+             "params": {"w": "%gu" % (finger * count / 1000), "l": "%gu" % (length / 1000), "ng": str(count)}}
+            for count in sorted(counts)]
+
+
+def boxes(cell, layer):
+    return [tuple(int(round(v * 1000)) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+            for p in cell.get_polygons(layer=layer[0], datatype=layer[1], depth=None)]
+
+
+def pcell_shape(cell, count):
+    """Active box, gate boxes and strip boxes of a PCell, checked against its finger count."""
+    activ = draw.bbox_nm(cell, layers.ACTIV)
+    gates = sorted(set(boxes(cell, layers.GATPOLY)))
+    strips = {}
+    for x0, y0, x1, y1 in boxes(cell, layers.METAL1):
+        low, high = strips.get((x0, x1), (y0, y1))
+        strips[(x0, x1)] = (min(low, y0), max(high, y1))
+    strips = sorted((x0, y0, x1, y1) for (x0, x1), (y0, y1) in strips.items())
+    if len(gates) != count or len(strips) != count + 1:
+        raise ValueError("PCell %s has %d gates and %d strips; %d fingers need %d and %d"
+                         % (cell.name, len(gates), len(strips), count, count, count + 1))
+    return activ, gates, strips
+
+
+@dataclass
+class RowPlan:
+    """A row placed in its cell: lines per net for the straps."""
+
+    parts: tuple
+    kind: str
+    bulk: str
+    top: int = 0
+    bottom: int = 0
+    left: int = 0
+    right: int = 0
+
+
+def cell_nets(parts):
+    # Count where each net is used inside a cell: strips, gate bands and rows.
+    uses = {}
+    for part in parts:
+        for element in elements(part):
+            for net in (element.drain, element.source, element.gate):
+                uses[net] = uses.get(net, 0) + 1
+    return uses
+
+
+def draw_row(cell, parts, pcells, base, connect, lines):
+    """Draw one row with its active bottom at y = base and x from 0; return its extents and ends.
+
+    connect(net) tells whether a net leaves the row. lines collects the
+    Metal2 lines of each net as {net: [(y, x_start)]}.
+    """
+    kind, finger, length = row_size(parts)
+    order = finger_order(parts)
+    islands = share_diffusion(order)
+    dummy = pcells[variant_name(kind, finger, length, 1)]
+    dummy_activ, dummy_gates, dummy_strips = pcell_shape(dummy, 1)
+
+    # Place dummies and islands left to right
+    placed, implants = [], []
+    x = 0
+    for index, island in enumerate([None] + islands + [None]):
+        cell_for = dummy if island is None else pcells[variant_name(kind, finger, length, len(island.gates))]
+        activ, gates, strips = pcell_shape(cell_for, 1 if island is None else len(island.gates))
+        if index:
+            x += DUMMY_GAP if island is None or index == 1 else ISLAND_GAP
+        origin = x - activ[0]
+        cell.add(gdstk.Reference(cell_for, (origin / 1000, base / 1000)))
+        placed.append((island, origin, activ, gates, strips))
+        implant = draw.bbox_nm(cell_for, layers.PSD)
+        if implant is not None:
+            implants.append((origin + implant[0], base + implant[1], origin + implant[2], base + implant[3]))
+        x = origin + activ[2]
+    # Merge the implant of a PMOS row, whose islands stand closer than pSD.b allows
+    if implants:
+        draw.rect(cell, layers.PSD, min(box[0] for box in implants), min(box[1] for box in implants),
+                  max(box[2] for box in implants), max(box[3] for box in implants))
+    activ_low = base + min(entry[2][1] for entry in placed)
+    activ_high = base + max(entry[2][3] for entry in placed)
+    poly_low = base + min(gate[1] for entry in placed for gate in entry[3])
+
+    # Gate bands below, one per gate net, the most used nearest
+    gate_nets = {}
+    for island, origin, _, gates, _ in placed[1:-1]:
+        for element, gate in zip(island.gates, gates):
+            gate_nets.setdefault(element.gate, []).append((origin + gate[0], origin + gate[2]))
+    band_order = sorted(gate_nets, key=lambda net: (-len(gate_nets[net]), net))
+    contact_of = {net: activ_low - HEAD_CONTACT - layers.CONT_SIZE - level * BAND_PITCH
+                  for level, net in enumerate(band_order)}
+    for net in band_order:
+        contact = contact_of[net]
+        heads = sorted(gate_nets[net])
+        for x0, x1 in heads:
+            draw.rect(cell, layers.GATPOLY, x0, contact - layers.CONT_POLY_ENCLOSURE, x1, poly_low + POLY_OVERLAP)
+            draw.contact_row(cell, x0 + layers.CONT_POLY_ENCLOSURE, x1 - layers.CONT_POLY_ENCLOSURE, contact)
+        low = contact - layers.CONT_POLY_ENCLOSURE
+        high = contact + layers.CONT_SIZE + layers.CONT_POLY_ENCLOSURE
+        draw.rect(cell, layers.METAL1, heads[0][0], low, heads[-1][1], high)
+        centre = (low + high) // 2
+        via_x = heads[-1][1] - VIA_REACH
+        draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, via_x, centre, WIRE_SIDE, WIRE_SIDE)
+        lines.setdefault(net, []).append((centre, via_x))
+    bottom = min(contact_of.values()) - layers.CONT_POLY_ENCLOSURE
+
+    # Diffusion buses above, one per net that leaves its strip
+    strip_nets = {}
+    for island, origin, _, _, strips in placed[1:-1]:
+        for net, strip in zip(island.strips, strips):
+            strip_nets.setdefault(net, []).append((origin + strip[0], base + strip[3], origin + strip[2]))
+    bused = sorted((net for net, found in strip_nets.items() if len(found) > 1 or connect(net)),
+                   key=lambda net: (-len(strip_nets[net]), net))
+    top = activ_high
+    for level, net in enumerate(bused):
+        y = activ_high + BUS_START + level * BUS_PITCH
+        first = None
+        for x0, strip_top, x1 in strip_nets[net]:
+            centre = draw.snap((x0 + x1) / 2)
+            draw.rect(cell, layers.METAL1, x0, strip_top - 10, x1, y)
+            draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, centre, y, STRIP_SIDE, WIRE_SIDE)
+            first = centre if first is None else min(first, centre)
+        lines.setdefault(net, []).append((y, first))
+        top = y + BUS_WIDTH // 2
+    if not bused:
+        top = max(top, base + max(gate[3] for entry in placed for gate in entry[3]))
+
+    # Dummy gate heads, to be tied to the ring with their strips
+    dummies = []
+    for island, origin, activ, gates, strips in (placed[0], placed[-1]):
+        x0, _, x1, _ = gates[0]
+        contact = activ_low - HEAD_CONTACT - layers.CONT_SIZE
+        draw.rect(cell, layers.GATPOLY, origin + x0, contact - layers.CONT_POLY_ENCLOSURE, origin + x1,
+                  poly_low + POLY_OVERLAP)
+        draw.contact_row(cell, origin + x0 + layers.CONT_POLY_ENCLOSURE, origin + x1 - layers.CONT_POLY_ENCLOSURE,
+                         contact)
+        dummies.append((origin + strips[0][0], contact - layers.CONT_POLY_ENCLOSURE, origin + strips[-1][2],
+                        base + max(strip[3] for strip in strips)))
+    return {"bottom": bottom, "top": top, "left": placed[0][1] + placed[0][2][0],
+            "right": placed[-1][1] + placed[-1][2][2], "dummies": dummies}
+
+
+def region_rows(parts_by_row):
+    """Group rows into regions: NMOS, PMOS on VDD, and one for each PMOS row on its own well."""
+    regions = []
+    for parts in parts_by_row:
+        kind = row_size(parts)[0]
+        bulks = {part.nodes[3] for part in parts}
+        if len(bulks) != 1:
+            raise ValueError("the row of %s mixes bulks %s" % (", ".join(p.name for p in parts), sorted(bulks)))
+        bulk = bulks.pop()
+        if kind == "nmos" and bulk != "VSS":
+            raise ValueError("%s: an NMOS bulk must be VSS, not %s" % (parts[0].name, bulk))
+        key = (kind, bulk)
+        for region in regions:
+            if region["key"] == key and bulk == KINDS[kind]["rail"]:
+                region["rows"].append(parts)
+                break
+        else:
+            regions.append({"key": key, "rows": [parts]})
+    # NMOS at the bottom, wells of their own next, PMOS on VDD at the top
+    rank = {("nmos", "VSS"): 0, ("pmos", "VDD"): 2}
+    return sorted(regions, key=lambda region: rank.get(region["key"], 1))
+
+
+def pcell_variants(parts_by_row):
+    """Every kit PCell variant that one MOS cell needs, rings included."""
+    variants = {}
+    for parts in parts_by_row:
+        for variant in row_variants(parts):
+            variants[variant["name"]] = variant
+    return list(variants.values())
+
+
+def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True):
+    """Lay out a MOS leaf cell. Returns {"cell", "ring_variants"}; the cell is complete only with draw_rings."""
+    cell = gdstk.Cell(name)
+    everything = [part for parts in parts_by_row for part in parts]
+    uses = cell_nets(everything)
+    lines = {}
+    ring_variants = []
+    rings = []
+    y = 0
+    for region in region_rows(parts_by_row):
+        kind, bulk = region["key"]
+        tap = KINDS[kind]["tap"]
+        width = ring.TAP[tap]["width"]
+        # Rows bottom up inside the ring
+        inner_bottom = y + width
+        extents = []
+        for parts in region["rows"]:
+            shape = draw_row(gdstk.Cell("probe"), parts, pcells, 0, lambda net: True, {})
+            floor = inner_bottom + RING_CLEARANCE if not extents else extents[-1]["top"] + ROW_GAP
+            extent = draw_row(cell, parts, pcells, floor - shape["bottom"],
+                              lambda net: net in ports or uses.get(net, 0) > 1 or net == bulk, lines)
+            extents.append(extent)
+        inner = ring.fit_inner(tap, (min(extent["left"] for extent in extents) - RING_CLEARANCE, inner_bottom,
+                                     max(extent["right"] for extent in extents) + RING_CLEARANCE,
+                                     extents[-1]["top"] + RING_CLEARANCE))
+        ring_variants += ring.ring_variants(tap, inner)
+        rings.append({"tap": tap, "inner": inner, "extents": extents, "kind": kind, "bulk": bulk})
+        y = inner[3] + width + REGION_GAP
+    if not draw_rings:
+        return {"cell": cell, "ring_variants": ring_variants}
+
+    # Rings, wells and dummy ties
+    right_edge = max(entry["inner"][2] + ring.TAP[entry["tap"]]["width"] for entry in rings)
+    for entry in rings:
+        outer = ring.guard_ring(cell, pcells, entry["tap"], entry["inner"])
+        if entry["kind"] == "pmos":
+            draw.rect(cell, layers.NWELL, outer[0] - NWELL_OVER_TAP, outer[1] - NWELL_OVER_TAP,
+                      outer[2] + NWELL_OVER_TAP, outer[3] + NWELL_OVER_TAP)
+        metal_left, metal_right = ring.ring_metal(entry["tap"], entry["inner"])
+        for extent in entry["extents"]:
+            (lx0, ly0, lx1, ly1), (rx0, ry0, rx1, ry1) = extent["dummies"]
+            draw.rect(cell, layers.METAL1, metal_left, ly0, lx1, ly1)
+            draw.rect(cell, layers.METAL1, rx0, ry0, metal_right + layers.METAL1_SPACE, ry1)
+        # Join the ring to its net's strap over the top side
+        side = ring.TAP[entry["tap"]]["width"]
+        rail_y = entry["inner"][3] + side // 2
+        rail_x = metal_right + (side - 2 * ring.TAP[entry["tap"]]["metal_side"]) // 2
+        draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, rail_x, rail_y, WIRE_SIDE, WIRE_SIDE)
+        lines.setdefault(entry["bulk"], []).append((rail_y, rail_x))
+
+    # Metal3 straps right of the rings, ports first
+    strapped = [net for net in ports if net in lines]
+    missing = [net for net in ports if net not in lines]
+    if missing:
+        raise ValueError("%s: the ports %s reach no line of the cell" % (name, ", ".join(missing)))
+    strapped += sorted(net for net in lines if net not in ports)
+    for index, net in enumerate(strapped):
+        strap_x = right_edge + STRAP_OFFSET + index * STRAP_PITCH + STRAP_WIDTH // 2
+        ys = []
+        for line_y, start in lines[net]:
+            draw.rect(cell, layers.METAL2, start - VIA_REACH, line_y - BUS_WIDTH // 2, strap_x + VIA_REACH,
+                      line_y + BUS_WIDTH // 2)
+            draw.via_pad(cell, layers.VIA2, layers.METAL2, layers.METAL3, strap_x, line_y, WIRE_SIDE, WIRE_SIDE)
+            ys.append(line_y)
+        low, high = min(ys) - VIA_REACH, max(ys) + VIA_REACH
+        if high - low < STRAP_MINIMUM:
+            low, high = low - (STRAP_MINIMUM - (high - low)) // 2, low + (STRAP_MINIMUM + (high - low)) // 2
+        if net in ports:
+            draw.pin(cell, layers.METAL3, net, strap_x - STRAP_WIDTH // 2, low, strap_x + STRAP_WIDTH // 2, high)
+        else:
+            draw.rect(cell, layers.METAL3, strap_x - STRAP_WIDTH // 2, low, strap_x + STRAP_WIDTH // 2, high)
+    return {"cell": cell, "ring_variants": ring_variants}

@@ -1,0 +1,76 @@
+# Leaf cells of bb_buffer
+#
+# Every part of the device table lies in one leaf cell. A MOS cell lists its
+# rows, each of one device type, length and finger width. doc/layout.md
+# gives the reasons for the grouping.
+QUAD_CELLS = {
+    "input_quad_n": ("MN1", "MN2"),
+    "input_quad_p": ("MP1", "MP2"),
+}
+MOS_CELLS = {
+    "unit_sources": (("MB3", "MB4", "MBN", "MBABN", "MPT", "MP3", "MP4"),),
+    "bias_core": (("MB1", "MB2", "MS3"), ("MB1C", "MB2C"), ("MNR", "MSP", "MSABP", "MSSW"), ("MS1",)),
+    "startup_stack": (("MS2",),),
+    "summing_mirror": (("MN3", "MN4"), ("MN5", "MN6")),
+    "pmos_cascodes": (("MP5", "MP6", "MPR"),),
+    "current_switch": (("MPSW", "MPSWR"), ("MN7", "MNT")),
+    "classab_control": (("MNAB", "MNF"), ("MNABR",), ("MPAB",), ("MPF",), ("MPABR",)),
+    "output_stage": (("MPOUT", "MPOR"), ("MNOUT", "MNOR")),
+}
+PASSIVE_CELLS = {
+    "bias_resistors": ("RB", "RCN", "RCP", "RSW"),
+    "zero_resistors": ("RZ1", "RZ2"),
+    "miller_array": ("CC1", "CC2"),
+}
+RAILS = ("VDD", "VSS")
+
+
+class CellError(ValueError):
+    """A device table that the leaf cells do not cover exactly."""
+
+
+def members():
+    """{cell: part names} of every leaf cell."""
+    cells = {cell: tuple(names) for cell, names in QUAD_CELLS.items()}
+    cells.update({cell: tuple(name for row in rows for name in row) for cell, rows in MOS_CELLS.items()})
+    cells.update({cell: tuple(names) for cell, names in PASSIVE_CELLS.items()})
+    return cells
+
+
+def assign(parts):
+    """Set each part's cell, refusing a part in no cell or in two and a cell part that is not in the table."""
+    owner = {}
+    for cell, names in members().items():
+        for name in names:
+            if name in owner:
+                raise CellError("%s lies in both %s and %s" % (name, owner[name], cell))
+            if name not in parts:
+                raise CellError("the cell %s lists %s, which the device table does not hold" % (cell, name))
+            owner[name] = cell
+    missing = sorted(set(parts) - set(owner))
+    if missing:
+        raise CellError("no leaf cell draws %s" % ", ".join(missing))
+    for name, part in parts.items():
+        part.cell = owner[name]
+
+
+def nets(part):
+    """Every net of a part, the inner nodes of a series stack included."""
+    if part.kind in ("nmos", "pmos"):
+        drain, gate, source, bulk = part.nodes
+        inner = ["%s_S%d" % (part.name, index) for index in range(1, part.series)]
+        return [drain, gate, source, bulk] + inner
+    if part.kind == "rppd":
+        inner = ["%s_S%d" % (part.name, index) for index in range(1, part.series)]
+        return list(part.nodes) + inner + ["VSS"]
+    return list(part.nodes)
+
+
+def ports(parts, cell, top_ports):
+    """Ports of a leaf cell: its nets that other cells or the top level use, signals sorted, then the rails."""
+    inside, outside = set(), set(top_ports)
+    for part in parts.values():
+        (inside if part.cell == cell else outside).update(nets(part))
+    shared = inside & (outside | set(RAILS))
+    signals = sorted(shared - set(RAILS))
+    return signals + [rail for rail in RAILS if rail in shared]
