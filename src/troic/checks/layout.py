@@ -1,10 +1,11 @@
 # Ring and dummy check
 #
-# Fails a layout unless every MOS gate is NMOS or PMOS, a closed tap ring of
-# the matching kind encloses each polarity's gates, and each row of gates
-# starts and ends with a dummy whose gate, source and drain sit on the ring's
-# net. Nets come from KLayout's netlist extraction, run flat over the top
-# cell; the cells this checks are leaf cells of a few hundred shapes.
+# Fails a layout unless every MOS gate is NMOS or PMOS and lies in a closed
+# tap ring of the matching kind, each ring is closed in Metal1 as well, and
+# each row of a ring's gates starts and ends with a dummy whose gate, source
+# and drain sit on that ring's net. Nets come from KLayout's netlist
+# extraction, run flat over the top cell; the cells this checks are leaf
+# cells of a few hundred shapes.
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -56,6 +57,15 @@ class Gate:
     def on_rail(self, rail):
         return rail is not None and all(net is not None and net.cluster_id == rail.cluster_id
                                         for net in self.nets.values())
+
+
+@dataclass
+class Ring:
+    """One closed tap ring: the tap polygon, the hole that makes it a ring, and the gates it holds."""
+
+    tap: db.Polygon
+    inside: db.Polygon
+    gates: list = field(default_factory=list)
 
 
 def check_layout(layout_or_path):
@@ -112,21 +122,17 @@ def check_layout(layout_or_path):
         drawn = polarity_gates.merged().count()
         if len(own) != drawn:
             report.findings.append("%s: %d gates drawn but %d transistors extracted" % (polarity, drawn, len(own)))
-        if polarity == "PMOS" and not one_well(regions["nwell"], polarity_gates):
-            report.findings.append("PMOS: the PMOS gates do not all lie in one NWell polygon")
-        ring = enclosing_ring(regions[spec["tap"]], polarity_gates)
-        if ring is None:
-            report.findings.append(ring_fault(polarity, spec, regions[spec["tap"]], polarity_gates))
-            report.findings.append("%s: dummies not judged, as no closed ring gives the rail net" % polarity)
-            continue
-        rail = extraction.probe_net(regions[spec["tap"]], inside_point(ring, layout.dbu))
-        if rail is None:
-            report.findings.append("%s: the %s ring carries no net" % (polarity, spec["tap"]))
-            continue
-        rows = group_rows(own)
-        check_rows(polarity, rows, rail, layout.dbu, report)
-        notes.append("%d %s gates in %d rows, %s ring on %s"
-                     % (len(own), polarity, len(rows), spec["tap"], net_name(rail)))
+        taps = regions[spec["tap"]]
+        rings, outside = assign_rings(taps, own)
+        if outside:
+            report.findings.extend(ring_faults(polarity, spec, taps, outside, layout.dbu))
+            report.findings.append("%s: dummies of %s not judged, as no closed ring gives their rail net"
+                                   % (polarity, count_of(len(outside), "gate")))
+        report.findings.extend(open_rings(polarity, spec, taps, own, layout.dbu))
+        for number, ring in enumerate(rings, 1):
+            name = polarity if len(rings) == 1 else "%s ring %d" % (polarity, number)
+            place = "" if len(rings) == 1 else " %d (%s)" % (number, span(ring.tap.bbox(), layout.dbu))
+            notes.append(judge_ring(name, polarity, spec, ring, place, regions, extraction, layout.dbu, report))
 
     report.summary = "; ".join(notes)
     report.complete = True
@@ -236,27 +242,98 @@ def extracted_gates(extraction):
     return gates
 
 
-def enclosing_ring(taps, gates):
-    # Return the tap polygon whose hole holds all the gates, or None.
+def assign_rings(taps, gates):
+    # Give each gate to the innermost closed ring around it. Return the rings with gates and the gates left out.
+    rings = []
     for polygon in taps.each_merged():
         for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (gates - inside).is_empty():
-                return polygon
-    return None
+            rings.append(Ring(polygon, db.Polygon(list(polygon.each_point_hole(hole)))))
+    outside = []
+    for gate in gates:
+        holders = [ring for ring in rings if encloses(ring.inside, gate.box)]
+        if not holders:
+            outside.append(gate)
+            continue
+        min(holders, key=lambda ring: ring.inside.area()).gates.append(gate)
+    used = [ring for ring in rings if ring.gates]
+    return sorted(used, key=lambda ring: (ring.tap.bbox().bottom, ring.tap.bbox().left)), outside
 
 
-def ring_fault(polarity, spec, taps, gates):
-    # Name what keeps a polarity's gates out of a closed ring.
+def encloses(polygon, box):
+    return (db.Region(box) - db.Region(polygon)).is_empty()
+
+
+def encloses_all(polygon, gates):
+    return all(encloses(polygon, gate.box) for gate in gates)
+
+
+def ring_faults(polarity, spec, taps, gates, database_unit):
+    # Name what keeps gates out of every closed ring of their kind.
     if taps.is_empty():
-        return "%s: no guard ring, no %s" % (polarity, spec["tap_words"])
-    if not any(polygon.holes() for polygon in taps.each_merged()):
-        return "%s: the %s ring is open (its tap active closes no loop)" % (polarity, spec["tap"])
-    return "%s: no closed %s ring encloses all %d %s gates" % (polarity, spec["tap"], gates.merged().count(), polarity)
+        return ["%s: no guard ring, no %s" % (polarity, spec["tap_words"])]
+    return ["%s: %s at %s lie in no closed %s ring"
+            % (polarity, count_of(len(gates), "gate"), span(boxes_of(gates), database_unit), spec["tap"])]
+
+
+def open_rings(polarity, spec, taps, gates, database_unit):
+    # Report each tap shape that spans gates of its kind but closes no loop around them.
+    # A ring cut open inside a larger closed ring of the same kind fails here, though its gates have a ring.
+    findings = []
+    for polygon in taps.each_merged():
+        holes = [db.Polygon(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())]
+        spanned = [gate for gate in gates if gate.box.inside(polygon.bbox())
+                   and not any(encloses(hole, gate.box) for hole in holes)]
+        if spanned:
+            findings.append("%s: the %s ring is open around %s at %s (its tap active closes no loop)"
+                            % (polarity, spec["tap"], count_of(len(spanned), "gate"),
+                               span(boxes_of(spanned), database_unit)))
+    return findings
+
+
+def judge_ring(name, polarity, spec, ring, place, regions, extraction, database_unit, report):
+    # Check one ring's well, net, Metal1 loop and rows, and return its summary.
+    if polarity == "PMOS" and not one_well(regions["nwell"], ring.gates):
+        report.findings.append("%s: the ring's gates do not all lie in one NWell polygon" % name)
+    rail = extraction.probe_net(regions[spec["tap"]], inside_point(ring.tap, database_unit))
+    if rail is None:
+        report.findings.append("%s: the %s ring carries no net" % (name, spec["tap"]))
+        return "%s in the %s ring%s, which carries no net" % (count_of(len(ring.gates), polarity + " gate"),
+                                                              spec["tap"], place)
+    metal_fault = metal_loop_fault(ring, rail, regions, extraction, database_unit)
+    if metal_fault:
+        report.findings.append("%s: %s" % (name, metal_fault))
+    rows = group_rows(ring.gates)
+    check_rows(name, rows, rail, database_unit, report)
+    return "%s in %s, %s ring%s on %s" % (count_of(len(ring.gates), polarity + " gate"),
+                                          count_of(len(rows), "row"), spec["tap"], place, net_name(rail))
+
+
+def metal_loop_fault(ring, rail, regions, extraction, database_unit):
+    # Require a Metal1 loop over the ring's tap around its gates, on the ring's net.
+    over = regions["metal1"] & db.Region(ring.tap)
+    other = None
+    for polygon in over.each_merged():
+        for hole in range(polygon.holes()):
+            if not encloses_all(db.Polygon(list(polygon.each_point_hole(hole))), ring.gates):
+                continue
+            net = extraction.probe_net(regions["metal1"], inside_point(polygon, database_unit))
+            if net is not None and net.cluster_id == rail.cluster_id:
+                return None
+            other = net
+    if other is not None:
+        return "the Metal1 loop over the ring is on %s, not on the ring's net %s" % (net_name(other), net_name(rail))
+    return "the ring's Metal1 is open (no Metal1 loop over its tap encloses its gates)"
 
 
 def one_well(nwell, gates):
-    return any((gates - db.Region(polygon)).is_empty() for polygon in nwell.each_merged())
+    return any(encloses_all(polygon, gates) for polygon in nwell.each_merged())
+
+
+def boxes_of(gates):
+    box = db.Box()
+    for gate in gates:
+        box += gate.box
+    return box
 
 
 def inside_point(polygon, database_unit):
@@ -280,10 +357,10 @@ def group_rows(gates):
     return [sorted(row["gates"], key=lambda item: item.box.center().x) for row in rows]
 
 
-def check_rows(polarity, rows, rail, database_unit, report):
+def check_rows(ring_name, rows, rail, database_unit, report):
     # Require a dummy at both ends of each row, working gates between, and matching lengths.
     for number, row in enumerate(rows, 1):
-        name = "%s row %d (y %.3f to %.3f um)" % (polarity, number, row[0].box.bottom * database_unit,
+        name = "%s row %d (y %.3f to %.3f um)" % (ring_name, number, row[0].box.bottom * database_unit,
                                                    max(gate.box.top for gate in row) * database_unit)
         ends = [("left", row[0]), ("right", row[-1])] if len(row) > 1 else [("only", row[0])]
         for side, gate in ends:
@@ -309,6 +386,15 @@ def terminal_nets(gate):
 
 def net_name(net):
     return "no net" if net is None else net.expanded_name()
+
+
+def count_of(number, noun):
+    return "%d %s%s" % (number, noun, "" if number == 1 else "s")
+
+
+def span(box, database_unit):
+    return "x %.3f to %.3f um, y %.3f to %.3f um" % (box.left * database_unit, box.right * database_unit,
+                                                     box.bottom * database_unit, box.top * database_unit)
 
 
 def where(box, database_unit):

@@ -46,7 +46,7 @@ These figures come from `make` (`signoff run signoff/bb_buffer.toml`, figures in
 | input_quad_n | clean | match | done | 251.01 um² |
 | input_quad_p | clean | match | done | 306.07 um² |
 
-The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`. `make` runs `troic check layout` on both quads. It fails a quad unless a closed tap ring encloses its gates and every row starts and ends with a dummy on the rail.
+The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`. `make` runs `troic check layout` on both quads. The check gives each gate to the innermost closed tap ring of its kind around it, ptap for NMOS and ntap for PMOS. It fails a cell unless every gate has such a ring, each ring is closed in Metal1 as well as in active area, the gates of a PMOS ring lie in one n-well, and every row of a ring starts and ends with a dummy on that ring's net. A cell may hold several rings, so a PMOS in its own n-well can have a ring on its source.
 
 ## The PCell bridge
 
