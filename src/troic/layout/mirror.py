@@ -34,6 +34,7 @@ POLY_OVERLAP = 100      # gate head overlap onto the PCell's gate end
 VIA_REACH = layers.VIA_SIZE // 2 + layers.VIA_ENDCAP
 WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2
 STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
+STACK_FOLD = 4          # devices of a long series stack in one row
 SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
 SEARCH_ORDERS = 20000
 
@@ -214,10 +215,24 @@ def variant_name(kind, finger, length, count):
     return "troic_%s_w%d_l%d_ng%d" % (kind, finger * count, length, count)
 
 
+def row_orders(parts):
+    """Finger orders of the rows that one row of the plan becomes.
+
+    A row that is a single long series stack folds into rows of STACK_FOLD
+    devices, joined through the buses of their end nets.
+    """
+    if len(parts) == 1 and parts[0].series > STACK_FOLD:
+        chain = [element for element in elements(parts[0]) for _ in range(element.fingers)]
+        count = -(-len(chain) // STACK_FOLD)
+        size = -(-len(chain) // count)
+        return [chain[start:start + size] for start in range(0, len(chain), size)]
+    return [finger_order(parts)]
+
+
 def row_variants(parts):
-    """Kit PCell variants of one row: its islands and its dummy."""
+    """Kit PCell variants of one row of the plan: its islands and its dummy."""
     kind, finger, length = row_size(parts)
-    counts = {len(island.gates) for island in share_diffusion(finger_order(parts))} | {1}
+    counts = {len(island.gates) for order in row_orders(parts) for island in share_diffusion(order)} | {1}
     return [{"name": variant_name(kind, finger, length, count), "device": kind,
              "params": {"w": "%gu" % (finger * count / 1000), "l": "%gu" % (length / 1000), "ng": str(count)}}
             for count in sorted(counts)]
@@ -256,24 +271,25 @@ class RowPlan:
     right: int = 0
 
 
-def cell_nets(parts):
-    # Count where each net is used inside a cell: strips, gate bands and rows.
-    uses = {}
-    for part in parts:
-        for element in elements(part):
-            for net in (element.drain, element.source, element.gate):
-                uses[net] = uses.get(net, 0) + 1
-    return uses
+def cell_nets(parts_by_row):
+    # Count the strips of each net in a cell and collect its gate nets.
+    strips, gates = {}, set()
+    for parts in parts_by_row:
+        for order in row_orders(parts):
+            for island in share_diffusion(order):
+                for net in island.strips:
+                    strips[net] = strips.get(net, 0) + 1
+                gates.update(element.gate for element in island.gates)
+    return strips, gates
 
 
-def draw_row(cell, parts, pcells, base, connect, lines):
+def draw_row(cell, parts, order, pcells, base, connect, lines):
     """Draw one row with its active bottom at y = base and x from 0; return its extents and ends.
 
     connect(net) tells whether a net leaves the row. lines collects the
     Metal2 lines of each net as {net: [(y, x_start)]}.
     """
     kind, finger, length = row_size(parts)
-    order = finger_order(parts)
     islands = share_diffusion(order)
     dummy = pcells[variant_name(kind, finger, length, 1)]
     dummy_activ, dummy_gates, dummy_strips = pcell_shape(dummy, 1)
@@ -395,8 +411,7 @@ def pcell_variants(parts_by_row):
 def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True):
     """Lay out a MOS leaf cell. Returns {"cell", "ring_variants"}; the cell is complete only with draw_rings."""
     cell = gdstk.Cell(name)
-    everything = [part for parts in parts_by_row for part in parts]
-    uses = cell_nets(everything)
+    strips, gates = cell_nets(parts_by_row)
     lines = {}
     ring_variants = []
     rings = []
@@ -408,11 +423,11 @@ def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True):
         # Rows bottom up inside the ring
         inner_bottom = y + width
         extents = []
-        for parts in region["rows"]:
-            shape = draw_row(gdstk.Cell("probe"), parts, pcells, 0, lambda net: True, {})
+        for parts, order in [(parts, order) for parts in region["rows"] for order in row_orders(parts)]:
+            shape = draw_row(gdstk.Cell("probe"), parts, order, pcells, 0, lambda net: True, {})
             floor = inner_bottom + RING_CLEARANCE if not extents else extents[-1]["top"] + ROW_GAP
-            extent = draw_row(cell, parts, pcells, floor - shape["bottom"],
-                              lambda net: net in ports or uses.get(net, 0) > 1 or net == bulk, lines)
+            extent = draw_row(cell, parts, order, pcells, floor - shape["bottom"],
+                              lambda net: net in ports or strips[net] > 1 or net in gates or net == bulk, lines)
             extents.append(extent)
         inner = ring.fit_inner(tap, (min(extent["left"] for extent in extents) - RING_CLEARANCE, inner_bottom,
                                      max(extent["right"] for extent in extents) + RING_CLEARANCE,
