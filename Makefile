@@ -1,7 +1,7 @@
 # troic flow
 #
 # `make` runs every stage built so far and ends with the sign-off run.
-# `make test` fits the devices if needed and runs the unit tests. `make mc`
+# `make test` fits and sizes if needed and runs the unit tests. `make mc`
 # runs the offset bench over 500 mismatch samples. All make the Python
 # environment in .venv on first use.
 
@@ -69,8 +69,8 @@ check-layout: layout
 signoff: check-gmid size layout check-layout
 	signoff run signoff/bb_buffer.toml
 
-# Unit tests, on the tables of `make fit`
-test: fit
+# Unit tests, on the tables of `make fit` and the device table of `make size`
+test: fit size
 	$(BIN)/pytest -q
 
 # Class-AB test alone, from this tree's sources

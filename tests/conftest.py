@@ -12,13 +12,27 @@ QUAD_SIZES = {"n": quad.PairSize(w=12.5e-6, l=2e-6, fingers=4), "p": quad.PairSi
 
 
 def write_device_table(build):
-    """Write a device table that holds only the input pairs, as `troic layout amp` reads it."""
-    rows = [{"name": name, "w": QUAD_SIZES[kind].w, "l": QUAD_SIZES[kind].l, "fingers": QUAD_SIZES[kind].fingers}
-            for name, kind in (("MN1", "n"), ("MP1", "p"))]
+    """Write the project's device table with the input pairs at QUAD_SIZES, as `troic layout amp` reads it."""
+    data = json.loads(sized_table().read_text())
+    for row in data["devices"]:
+        kind = {"MN1": "n", "MN2": "n", "MP1": "p", "MP2": "p"}.get(row["name"])
+        if kind:
+            row.update(w=QUAD_SIZES[kind].w, l=QUAD_SIZES[kind].l, fingers=QUAD_SIZES[kind].fingers)
     path = build / "size" / "bb_buffer.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"devices": rows}))
+    path.write_text(json.dumps(data))
     return build
+
+
+def sized_table():
+    """The device table that `make size` writes, sized into build/size first if it is missing."""
+    path = BUILD / "size" / "bb_buffer.json"
+    if not path.is_file():
+        from troic import cli
+        fitted_build(fit.TEMPERATURES)
+        print("\nsizing bb_buffer into %s" % BUILD, flush=True)
+        assert cli.main(["size", "amp", str(BUILD.parent / "specs" / "bb_buffer.toml"), "--build", str(BUILD)]) == 0
+    return path
 
 
 # The tables that `make fit` writes, which `make test` makes first

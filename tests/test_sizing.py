@@ -216,7 +216,7 @@ SPEC_FAULTS = {
     "missing file": (None, None, r"bb_buffer\.toml does not exist"),
     "malformed": ("[supply]", "[supply", r"cannot be read"),
     "unknown section": ("[resistors]", "[extra]\nvalue = 1\n\n[resistors]", r"unknown sections extra"),
-    "missing section": ("[resistors]\nwidth = 0.5e-6\n", "", r"lacks the section \[resistors\]"),
+    "missing section": ("[resistors]\nwidth = 0.5e-6\nsegment = 25e-6\n", "", r"lacks the section \[resistors\]"),
     "missing key": ("startup_leak = 50e-9\n", "", r"lacks startup_leak in \[bias\]"),
     "unknown key": ("[load]\n", "[load]\ngain = 3\n", r"unknown keys gain in \[load\]"),
     "negative": ("current = 250e-9", "current = -250e-9", r"\[bias\] current = -2\.5e-07 is not a positive number"),
@@ -268,7 +268,7 @@ def test_a_table_that_cannot_be_fitted_stops_the_command(tmp_path, monkeypatch, 
 
 def test_the_core_current_matches_ngspice(sized, tmp_path):
     parts = sized.design.parts
-    ohms = passives.resistance(sized.resistors, "res_typ", 27.0, parts["RB"].l)
+    ohms = passives.resistance(sized.resistors, "res_typ", 27.0, parts["RB"].l, parts["RB"].series)
     predicted = predict.core_current(sized.tables, parts, ohms)
     # Build a deck of the core and its start-up alone
     lines = ["* sizing test: bb_buffer core at tt, 27 C"] + TYPICAL_CORNER + [".subckt core VDD VSS"]
