@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from troic.layout import bridge, mirror, quad
+from troic.layout import bridge, miller, mirror, quad
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
 
@@ -76,6 +76,9 @@ def layout_amp(build="build"):
     for cell in cells.MOS_CELLS:
         for variant in mirror.pcell_variants(mos_rows(parts, cell)):
             variants[variant["name"]] = variant
+    capacitors = [parts[name] for name in cells.PASSIVE_CELLS["miller_array"]]
+    for variant in miller.pcell_variants(capacitors):
+        variants[variant["name"]] = variant
     print("layout: making %d kit PCell variants" % len(variants), flush=True)
     pcells = bridge.make_pcells(list(variants.values()), build / "pcells" / "bb_buffer_pcells.gds")
 
@@ -105,5 +108,10 @@ def layout_amp(build="build"):
         write_cell(cell, path)
         report(cell, path)
         written.append(path)
+    cell = miller.miller_array("miller_array", capacitors, pcells)
+    path = build / "gds" / "miller_array.gds"
+    write_cell(cell, path)
+    report(cell, path)
+    written.append(path)
     print("layout: bb_buffer's top level is not built yet", flush=True)
     return written
