@@ -409,7 +409,7 @@ def size_control(design, kit, output, references):
 def size_compensation(design, kit, core):
     """Compensation: CC1 and CC2 as equal square cap_cmim units, RZ1 and RZ2 zero_ratio times RB."""
     compensation = design.spec["compensation"]
-    count = compensation["units"]
+    count = int(compensation["units"])
     side = passives.snap(passives.side_for(compensation["capacitance"] / count))
     for index, node in ((1, "A"), (2, "B")):
         design.add(Part("CC%d" % index, "cap_cmim", ("OUT", "Z%d" % index), "Miller capacitor to %s" % node,
