@@ -23,6 +23,8 @@ CELLS = {
         resistor.Resistor("RZ2", ("Z2", "B"), 0.5e-6, 26.9e-6, 14),
     ],
 }
+# Sizes whose head and ring centres fall between grid points unless snapped
+ODD = [resistor.Resistor("RODD", ("P", "M"), 0.505e-6, 10.005e-6, 3)]
 PORTS = {"bias_resistors": {"NS", "VSS", "VCN", "RN", "RP", "VCP", "VDD", "W1"},
          "zero_resistors": {"Z1", "A", "Z2", "B", "VSS"}}
 BAND = ring.TAP[resistor.TAP]["width"]
@@ -36,12 +38,13 @@ def nm(value):
 def cells(tmp_path_factory):
     # Make the PCells of both cells in one KLayout run; a missing kit or klayout fails here.
     variants = {}
-    for rows in CELLS.values():
+    for rows in list(CELLS.values()) + [ODD]:
         for variant in resistor.pcell_variants(rows):
             variants[variant["name"]] = variant
     print("\nmaking %d kit PCell variants for both resistor cells" % len(variants), flush=True)
     pcells = bridge.make_pcells(list(variants.values()), tmp_path_factory.mktemp("pcells") / "resistors.gds")
     made = {name: resistor.resistor_cell(name, rows, pcells) for name, rows in CELLS.items()}
+    made["odd"] = resistor.resistor_cell("odd", ODD, pcells)
     return {"pcells": pcells, "cells": made}
 
 
@@ -151,6 +154,14 @@ def test_pins_are_on_metal3_at_the_cell_edge(cells, name):
         # Each pin lies over the ring, so within one tap width of the cell's edge.
         assert min(x - x0, x1 - x, y - y0, y1 - y) < BAND
         assert any(pin.contain((x / 1000, y / 1000)) for pin in pins)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS) + ["odd"])
+def test_drawn_shapes_lie_on_the_grid(cells, name):
+    # Check the generator's own shapes; the kit's PCells keep to the grid themselves.
+    off = [(polygon.layer, polygon.datatype, tuple(point)) for polygon in cells["cells"][name].polygons
+           for point in polygon.points if any(nm(v) % layers.GRID or abs(v * 1000 - nm(v)) > 1e-6 for v in point)]
+    assert off == []
 
 
 def test_pcell_of_another_size_is_refused(cells):

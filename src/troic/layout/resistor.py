@@ -206,14 +206,14 @@ def resistor_cell(name, resistors, pcells):
                 _tie(cell, heads[side], x, side, band_y)
                 continue
             x0, y0, x1, y1 = heads[side]
-            centre = x + (x0 + x1) // 2
-            _riser(cell, centre, (y0 + y1) // 2, band_y[side])
+            centre = draw.snap(x + (x0 + x1) / 2)
+            _riser(cell, centre, draw.snap((y0 + y1) / 2), band_y[side])
             draw.pin(cell, layers.METAL3, node, centre - PIN_WIDTH // 2, band_y[side] - PIN_LENGTH // 2,
                      centre + PIN_WIDTH // 2, band_y[side] + PIN_LENGTH // 2)
 
     # Guard ring with its VSS pin on the left side
     outer = ring.guard_ring(cell, pcells, TAP, inner)
-    centre_x, centre_y = outer[0] + band, (inner[1] + inner[3]) // 2
+    centre_x, centre_y = outer[0] + band, draw.snap((inner[1] + inner[3]) / 2)
     half = layers.VIA_SIZE // 2
     draw.rect(cell, layers.VIA1, centre_x - half, centre_y - half, centre_x + half, centre_y + half)
     draw.rect(cell, layers.METAL2, centre_x - PIN_LENGTH // 2, centre_y - PIN_WIDTH // 2,
