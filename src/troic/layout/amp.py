@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from troic.layout import bridge, miller, mirror, quad
+from troic.layout import bridge, miller, mirror, quad, resistor
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
 
@@ -76,6 +76,11 @@ def layout_amp(build="build"):
     for cell in cells.MOS_CELLS:
         for variant in mirror.pcell_variants(mos_rows(parts, cell)):
             variants[variant["name"]] = variant
+    resistors = {name: [parts[member] for member in cells.PASSIVE_CELLS[name]]
+                 for name in ("bias_resistors", "zero_resistors")}
+    for members in resistors.values():
+        for variant in resistor.pcell_variants(members):
+            variants[variant["name"]] = variant
     capacitors = [parts[name] for name in cells.PASSIVE_CELLS["miller_array"]]
     for variant in miller.pcell_variants(capacitors):
         variants[variant["name"]] = variant
@@ -104,6 +109,12 @@ def layout_amp(build="build"):
     for name in cells.MOS_CELLS:
         ports = cells.ports(parts, name, netlist.TOP_PORTS)
         cell = mirror.mos_cell(name, mos_rows(parts, name), pcells, ports)["cell"]
+        path = build / "gds" / ("%s.gds" % name)
+        write_cell(cell, path)
+        report(cell, path)
+        written.append(path)
+    for name, members in resistors.items():
+        cell = resistor.resistor_cell(name, members, pcells)
         path = build / "gds" / ("%s.gds" % name)
         write_cell(cell, path)
         report(cell, path)
