@@ -9,7 +9,6 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 INSTALLED := $(VENV)/.installed
-QUADS := build/gds/input_quad_n.gds build/gds/input_quad_p.gds
 
 # Run troic from this tree's sources, so that a planted fault's copy runs its own
 TROIC := PYTHONPATH=src $(BIN)/python -m troic.cli
@@ -21,6 +20,9 @@ TEMPERATURES := -40 27 85
 FITTED := build/lut/.fitted
 FIT_SOURCES := src/troic/fit.py src/troic/spice.py src/troic/ekv.py
 SIZED := build/size/bb_buffer.json
+# Leaf cells with MOS rows, which the ring and dummy check judges
+MOS_CELLS := input_quad_n input_quad_p bias_core startup_stack unit_sources current_switch summing_mirror \
+	pmos_cascodes classab_control output_stage
 SIZE_SOURCES := specs/bb_buffer.toml src/troic/device.py src/troic/classab.py $(wildcard src/troic/sizing/*.py)
 
 # Mismatch run of the offset bench: schematic, corner tt at its 27 °C and 1.2 V
@@ -57,13 +59,13 @@ size: $(SIZED)
 $(SIZED): $(FITTED) $(SIZE_SOURCES)
 	$(TROIC) size amp specs/bb_buffer.toml
 
-# Layout of the cells built so far, from the device table
+# Leaf cells of bb_buffer, from the device table
 layout: size
 	$(TROIC) layout amp
 
-# Guard ring and dummies of the input quads
+# Guard rings and dummies of every MOS row
 check-layout: layout
-	$(TROIC) check layout $(QUADS)
+	$(TROIC) check layout $(MOS_CELLS:%=build/gds/%.gds)
 
 # Sign-off; only a last line of SIGNOFF PASS signs the block off
 signoff: check-gmid size layout check-layout

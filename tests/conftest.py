@@ -57,3 +57,20 @@ def fitted_build(temperatures):
 def tables():
     """Build folder with the fitted tables of both devices at every corner, 27 °C."""
     return fitted_build((27,))
+
+
+@pytest.fixture(scope="session")
+def generated(tmp_path_factory):
+    """Every leaf cell of `troic layout amp`, made once for the session: its build folder and GDS by cell."""
+    import os
+    import shutil
+
+    from troic.layout import amp
+
+    # A missing tool or kit is a failure, not a skip.
+    if shutil.which("klayout") is None:
+        pytest.fail("klayout is not on PATH; the leaf cells cannot be generated")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the leaf cells cannot be generated")
+    build = write_device_table(tmp_path_factory.mktemp("layout"))
+    return build, {path.stem: path for path in amp.layout_amp(build)}

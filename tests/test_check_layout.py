@@ -2,20 +2,20 @@
 #
 # The two input quads are generated once from the kit's PCells; every fault
 # is drawn into an in-memory copy read from that GDS, never written back.
-import os
 import random
-import shutil
 
 import gdstk
 import klayout.db as db
 import pytest
 
-from conftest import QUAD_SIZES, write_device_table
+from conftest import QUAD_SIZES
 from troic import cli
 from troic.checks.layout import check_layout
 from troic.layout import amp, bridge, draw, layers, quad, ring
+from troic.sizing import cells
 
 CELLS = {"n": "input_quad_n", "p": "input_quad_p"}
+GENERATED = {}
 
 # Own-well PMOS (nm): one working device MP between two dummies, in an ntap ring on its source
 OWN_WELL = {"unit": 1000, "length": 1000, "width": 2 * quad.DIFFUSION_END + 1000}
@@ -25,14 +25,15 @@ OUTER_CLEARANCE = 1000  # placed cells to the outer ptap ring's inner edge
 
 
 @pytest.fixture(scope="session")
-def quads(tmp_path_factory):
-    # Generate both quads; a missing tool or kit is a failure, not a skip.
-    if shutil.which("klayout") is None:
-        pytest.fail("klayout is not on PATH; the quads cannot be generated")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set; the quads cannot be generated")
-    paths = amp.layout_amp(build=write_device_table(tmp_path_factory.mktemp("build")))
-    return {kind: next(path for path in paths if path.stem == cell) for kind, cell in CELLS.items()}
+def quads(generated):
+    GENERATED.update(generated[1])
+    return {kind: GENERATED[cell] for kind, cell in CELLS.items()}
+
+
+@pytest.fixture(scope="session")
+def leaf_cells(quads):
+    """Every generated leaf cell with MOS rows, by name."""
+    return {name: GENERATED[name] for name in list(cells.QUAD_CELLS) + list(cells.MOS_CELLS)}
 
 
 def fresh(quads, kind):
@@ -512,3 +513,70 @@ def test_cli_fails_on_garbled_gds(quads, tmp_path, capsys, damage):
         garbled.write_bytes(whole[:len(whole) // 2])
     assert cli.main(["check", "layout", str(garbled)]) != 0
     assert "FAIL %s" % garbled in capsys.readouterr().out
+
+
+# Generated mirror-row cells
+def rings_of(layout, tap):
+    # Closed tap rings of one kind, as merged polygons with a hole.
+    top = layout.top_cell()
+    region = lambda layer: db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    activ, psd, nwell = region(layers.ACTIV), region(layers.PSD), region(layers.NWELL)
+    taps = (activ & psd) - nwell if tap == "ptap" else (activ & nwell) - psd
+    return sorted((polygon for polygon in taps.merged().each() if polygon.holes()),
+                  key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+
+
+def side_gap(polygon):
+    # One grid step across a ring's left side, at the middle of its hole.
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    y = (hole.bottom + hole.top) // 2
+    return db.Box(polygon.bbox().left - 100, y, hole.left, y + layers.GRID)
+
+
+@pytest.mark.parametrize("name", list(cells.QUAD_CELLS) + list(cells.MOS_CELLS))
+def test_every_generated_leaf_cell_passes(leaf_cells, name):
+    report = check_layout(leaf_cells[name])
+    print("\n%s: %s" % (name, report.summary))
+    assert report.passed, report.findings
+
+
+# One case for each ring kind: the NMOS ring of the bias core and the own n-well of MPAB on A
+@pytest.mark.parametrize("name, tap, index, words", [
+    ("bias_core", "ptap", 0, "NMOS: the ptap ring is open"),
+    ("classab_control", "ntap", 0, "ring is open"),
+])
+def test_mirror_ring_cut_in_activ_alone_fails(leaf_cells, name, tap, index, words):
+    layout = db.Layout()
+    layout.read(str(leaf_cells[name]))
+    ring_polygon = rings_of(layout, tap)[index]
+    top = flat_top(layout)
+    clip(layout, top, layers.ACTIV, side_gap(ring_polygon))
+    assert_fails_with(check_layout(layout), words)
+
+
+@pytest.mark.parametrize("name, tap, index, words", [
+    ("bias_core", "ptap", 0, "NMOS: the ring's Metal1 is open"),
+    ("classab_control", "ntap", 0, "PMOS ring 1: the ring's Metal1 is open"),
+])
+def test_mirror_ring_cut_in_metal1_alone_fails(leaf_cells, name, tap, index, words):
+    layout = db.Layout()
+    layout.read(str(leaf_cells[name]))
+    ring_polygon = rings_of(layout, tap)[index]
+    top = flat_top(layout)
+    clip(layout, top, layers.METAL1, side_gap(ring_polygon))
+    report = check_layout(layout)
+    assert_fails_with(report, words)
+    assert not any("ring is open" in finding for finding in report.findings), report.findings
+
+
+@pytest.mark.parametrize("name", ["bias_core", "output_stage", "startup_stack"])
+def test_mirror_row_without_its_left_dummy_fails(leaf_cells, name):
+    # Delete the leftmost one-finger PCell of the lowest row, which is that row's left dummy.
+    layout = db.Layout()
+    layout.read(str(leaf_cells[name]))
+    singles = [instance for instance in layout.top_cell().each_inst() if instance.cell.name.endswith("_ng1")]
+    lowest = min(instance.trans.disp.y for instance in singles)
+    doomed = min((instance for instance in singles if instance.trans.disp.y == lowest),
+                 key=lambda instance: instance.trans.disp.x)
+    doomed.delete()
+    assert_fails_with(check_layout(layout), "row 1", "left end gate", "not a dummy")

@@ -1,12 +1,11 @@
 # Layout generator and PCell bridge tests
-import os
-import shutil
 
 import gdstk
 import pytest
 
-from conftest import write_device_table
 from troic.layout import amp, bridge, quad
+
+CELLS = ("input_quad_n", "input_quad_p")
 
 
 # Common-centroid order
@@ -97,10 +96,8 @@ def test_bridge_needs_klayout(tmp_path, monkeypatch):
 # Generated quads
 
 @pytest.fixture(scope="module")
-def quads(tmp_path_factory):
-    build = write_device_table(tmp_path_factory.mktemp("build"))
-    paths = amp.layout_amp(build)
-    return {path.stem: gdstk.read_gds(str(path)) for path in paths}
+def quads(generated):
+    return {name: gdstk.read_gds(str(path)) for name, path in generated[1].items() if name in CELLS}
 
 
 @pytest.mark.parametrize("name, rail", [("input_quad_n", "VSS"), ("input_quad_p", "VDD")])

@@ -6,7 +6,6 @@
 import gdstk
 import pytest
 
-from conftest import write_device_table
 from troic.layout import amp, mirror
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
@@ -58,7 +57,7 @@ def test_diffusion_is_shared_where_the_nets_allow():
              mirror.Element("MNT", "TN", "SW", "VSS", "VSS", 1, ""),
              mirror.Element("MN5", "D5", "VCN", "BL", "VSS", 1, "")]
     islands = mirror.share_diffusion(order)
-    assert [island.strips for island in islands] == [["SW", "VSS", "TN"], ["D5", "BL"]]
+    assert [island.strips for island in islands] == [["SW", "VSS", "TN"], ["BL", "D5"]]
     for island in islands:
         for index, element in enumerate(island.gates):
             assert {island.strips[index], island.strips[index + 1]} == {element.drain, element.source}
@@ -108,10 +107,9 @@ def test_a_pmos_on_its_own_well_gets_a_region_of_its_own():
 # Generated leaf cells
 
 @pytest.fixture(scope="module")
-def leaf_cells(tmp_path_factory):
-    build = write_device_table(tmp_path_factory.mktemp("build"))
-    paths = amp.layout_amp(build)
-    return {path.stem: gdstk.read_gds(str(path)) for path in paths}, amp.device_table(build)
+def leaf_cells(generated):
+    build, paths = generated
+    return {name: gdstk.read_gds(str(path)) for name, path in paths.items()}, amp.device_table(build)
 
 
 @pytest.mark.parametrize("name", list(cells.MOS_CELLS))

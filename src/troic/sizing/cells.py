@@ -23,6 +23,12 @@ PASSIVE_CELLS = {
     "miller_array": ("CC1", "CC2"),
 }
 RAILS = ("VDD", "VSS")
+# Order of the instances in the top level. Bias before signal path lets
+# ngspice find the operating point without gmin stepping, where the order of
+# the three tables above needed it and met a missing pivot on the way.
+ORDER = ("bias_core", "startup_stack", "unit_sources", "bias_resistors", "input_quad_n", "input_quad_p",
+         "current_switch", "summing_mirror", "pmos_cascodes", "classab_control", "output_stage", "zero_resistors",
+         "miller_array")
 
 
 class CellError(ValueError):
@@ -34,7 +40,9 @@ def members():
     cells = {cell: tuple(names) for cell, names in QUAD_CELLS.items()}
     cells.update({cell: tuple(name for row in rows for name in row) for cell, rows in MOS_CELLS.items()})
     cells.update({cell: tuple(names) for cell, names in PASSIVE_CELLS.items()})
-    return cells
+    if sorted(cells) != sorted(ORDER):
+        raise CellError("the instance order %s does not list the leaf cells %s" % (ORDER, sorted(cells)))
+    return {cell: cells[cell] for cell in ORDER}
 
 
 def assign(parts):

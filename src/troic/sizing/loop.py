@@ -46,6 +46,7 @@ CHANNEL, CHANNEL_WEIGHTS = np.polynomial.legendre.leggauss(12)
 CHANNEL, CHANNEL_WEIGHTS = (CHANNEL + 1.0) / 2.0, CHANNEL_WEIGHTS / 2.0
 # A device with no current, such as the NMOS pair at a rail, keeps the conductances of this leak.
 OFF_CURRENT = 1e-15
+RESISTOR_SECTIONS = 3    # ladder sections of an rppd of many segments
 SWEEP = np.logspace(0.0, 9.0, 361)      # 1 Hz to 1 GHz, 40 points a decade, as the loop bench sweeps
 
 
@@ -275,10 +276,15 @@ def follower(design, tables, voltages, currents, ohms, capacitor_corner):
         if name in CORE:
             continue
         if part.kind == "rppd":
-            # Each end carries its capacitance to the substrate
-            network.conductance(*part.nodes, 1.0 / ohms[name])
-            for net in part.nodes:
-                network.capacitance(net, "VSS", passives.resistor_capacitance(part.w, part.l, part.series))
+            # A ladder of a few sections stands for the segments, whose capacitance lies along the whole length
+            sections = min(part.series, RESISTOR_SECTIONS)
+            end = passives.resistor_capacitance(part.w, part.l) * part.series / sections
+            first, last = part.nodes
+            nets = [first] + ["%s_L%d" % (name, index) for index in range(1, sections)] + [last]
+            for plus, minus in zip(nets, nets[1:]):
+                network.conductance(plus, minus, sections / ohms[name])
+                for net in (plus, minus):
+                    network.capacitance(net, "VSS", end)
             continue
         if part.kind == "cap_cmim":
             network.capacitance(*part.nodes, passives.capacitance(capacitor_corner, part.w, part.units))

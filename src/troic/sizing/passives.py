@@ -81,10 +81,10 @@ def length_for(table, corner, temp, ohms):
     return (ohms - heads) / slope
 
 
-def resistor_capacitance(width, length, segments=1):
-    """Parasitic capacitance of an rppd of equal segments to the substrate at each of its two ends."""
+def resistor_capacitance(width, length):
+    """Parasitic capacitance of one rppd segment to the substrate at each of its two ends."""
     body = length + RESISTOR_HEADS
-    return segments * (RESISTOR_AREA * 0.5 * body * width + RESISTOR_PERIMETER * (body + width))
+    return RESISTOR_AREA * 0.5 * body * width + RESISTOR_PERIMETER * (body + width)
 
 
 def capacitance(corner, side, units=1):
