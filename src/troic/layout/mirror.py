@@ -34,6 +34,7 @@ POLY_OVERLAP = 100      # gate head overlap onto the PCell's gate end
 VIA_REACH = layers.VIA_SIZE // 2 + layers.VIA_ENDCAP
 WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2
 STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
+METAL1_AREA = 90000     # nm², M1.d
 STACK_FOLD = 4          # devices of a long series stack in one row
 SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
 SEARCH_ORDERS = 20000
@@ -360,6 +361,12 @@ def draw_row(cell, parts, order, pcells, base, connect, lines):
         top = y + BUS_WIDTH // 2
     if not bused:
         top = max(top, base + max(gate[3] for entry in placed for gate in entry[3]))
+
+    # Lengthen a strip that stays alone, as in a stack, to the Metal1 minimum area
+    for net in set(strip_nets) - set(bused):
+        for x0, strip_top, x1 in strip_nets[net]:
+            height = -(-METAL1_AREA // (x1 - x0))
+            draw.rect(cell, layers.METAL1, x0, strip_top - 10, x1, strip_top - 10 + draw.snap(height + 2 * layers.GRID))
 
     # Dummy gate heads, to be tied to the ring with their strips
     dummies = []
