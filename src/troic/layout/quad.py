@@ -1,6 +1,6 @@
 # Common-centroid input quad
 #
-# doc/input_quads.md describes the arrangement. The row layout reads gate and
+# doc/layout.md describes the arrangement. The row layout reads gate and
 # strip positions off the kit's PCell and refuses a PCell whose geometry
 # differs from what the ring was sized for.
 from dataclasses import dataclass

@@ -1,6 +1,6 @@
 # Serpentine rppd resistors
 #
-# doc/resistors.md describes the arrangement. Each resistor is a row of equal
+# doc/layout.md describes the arrangement. Each resistor is a row of equal
 # kit rppd PCells joined end to end on Metal1, with a dummy at each end of the
 # row, and one ptap ring on VSS encloses every resistor of the cell.
 import numbers

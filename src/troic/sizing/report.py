@@ -31,15 +31,18 @@ def device_lines(design):
 
 def passive_lines(design):
     # Markdown table of the resistors and capacitors.
-    lines = ["| Device | Role | Value | W (um) | L (um) |", "|---|---|---|---|---|"]
+    lines = ["| Device | Role | Value | W (um) | L (um) | Drawn as |", "|---|---|---|---|---|---|"]
     for part in design.parts.values():
         if part.kind == "rppd":
             value = "%.1f kohm" % (part.value * 1e-3)
+            drawn = "%d segments in series" % part.series
         elif part.kind == "cap_cmim":
             value = "%.3f pF" % (part.value * 1e12)
+            drawn = "%d units in parallel" % part.units
         else:
             continue
-        lines.append("| %s | %s | %s | %.2f | %.2f |" % (part.name, part.role, value, part.w * 1e6, part.l * 1e6))
+        lines.append("| %s | %s | %s | %.3f | %.3f | %s |" % (part.name, part.role, value, part.w * 1e6, part.l * 1e6,
+                                                             drawn))
     return lines
 
 

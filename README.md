@@ -36,9 +36,9 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
 | op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt |
-| Layout of the input quads | `troic layout amp` | built; writes `build/gds/input_quad_n.gds` and `build/gds/input_quad_p.gds` |
-| Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on both quads |
-| DRC, LVS and extraction of the quads | `signoff run signoff/bb_buffer.toml` | passing |
+| Layout of the thirteen leaf cells | `troic layout amp` | built; writes `build/gds/{cell}.gds` for every leaf cell, which holds every device of the device table |
+| Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
+| DRC, LVS and extraction of the leaf cells | `signoff run signoff/bb_buffer.toml` | passing |
 | Offset over 500 mismatch samples | `make mc` | built; writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
 | Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because `troic size` refuses it before any bench runs |
@@ -46,7 +46,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches and their results, `doc/input_quads.md` for the two quads, `doc/resistors.md` for the resistor cells and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches and their results, `doc/layout.md` for the leaf cells and their layout and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 

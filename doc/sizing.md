@@ -25,8 +25,8 @@ troic reads the specification file and the lookup tables of both devices at the 
 |---|---|
 | `build/size/bb_buffer.json` | the device table, the specification, the design values and every predicted point at 1.2 V and 1.0 V |
 | `build/size/bb_buffer.md` | the sizing report, with the tables that this page quotes |
-| `build/cells/bb_buffer.spice` | the top level as kit devices, with the input pairs as instances of the quads |
-| `build/cells/input_quad_n.spice`, `build/cells/input_quad_p.spice` | the two input quads |
+| `build/cells/bb_buffer.spice` | the top level, one instance of each leaf cell |
+| `build/cells/{cell}.spice` | each leaf cell of doc/layout.md as kit devices, an rppd as its segments and a cap_cmim as its units |
 
 The command prints one line per stage and ends with the worst predicted total and the smallest headroom margin, then the lowest predicted DC gain, GBW and phase margin of the follower's loop with the number of points that fall short of a design target. The netlists under `cells/` are the committed copies. When the design changes, you copy `build/cells/*.spice` to `cells/` and commit them, because signoff's rebuilt check fails while the two differ.
 
@@ -77,9 +77,9 @@ troic prints each error as `troic: error: ...` and exits with status 1. A faulty
 | `[input]` | `tail`, `nmos_length`, `nmos_area`, `pmos_length`, `pmos_area`, `switch_ratio`, `tail_mirror_ic`, `tail_mirror_length` | the tail current, the gate area of each pair device, the width of the switch over a pair device and the NMOS tail mirror |
 | `[summing]` | `top_current`, `top_cascode_ic`, `top_cascode_length`, `mirror_ic`, `mirror_area`, `bottom_cascode_ic`, `bottom_cascode_length` | the top sources, the PMOS and NMOS cascodes and the bottom mirror |
 | `[output]` | `quiescent`, `peak_ratio`, `pmos_ic`, `pmos_length`, `nmos_ic`, `nmos_length`, `nmos_replica_series`, `control_ic`, `control_length`, `stack_current` | the output quiescent current, the ratio of peak to quiescent current, the output devices, the class-AB control and the current of the class-AB stacks, which must equal IB |
-| `[compensation]` | `capacitance`, `zero_ratio` | CC of each side and RZ over RB |
+| `[compensation]` | `capacitance`, `zero_ratio`, `units` | CC of each side, RZ over RB, and the equal square units that draw each CC |
 | `[references]` | `cascode_n_ratio`, `cascode_p_ratio`, `switch_ratio` | RCN, RCP and RSW over RB |
-| `[resistors]` | `width` | the width of every rppd resistor |
+| `[resistors]` | `width`, `segment` | the width of every rppd resistor, and the segment length near which troic takes the number of its segments |
 | `[targets]` | `dc_gain`, `gbw`, `phase_margin` | the design targets of the predicted loop in dB, Hz and degrees, which the report marks and which refuse nothing (section Predicted loop) |
 
 ## Circuit
@@ -111,9 +111,9 @@ Every MOS is sized with `width_for` of the tt, 27 °C table from a target IC, a 
 | Summing | MP3 and MP4 are units. MN3 and MN4 take the mirror IC at the top current, with the length that gives `mirror_area`, held to the fit's 10 um |
 | Output | MPOR, the replica of MPOUT, takes the output PMOS IC at the stack current, and MPOUT is 18 copies of it, the quiescent current over the stack current. MNOUT takes the output NMOS IC at the quiescent current and length, split into as many fingers as the quiescent current holds stack currents times `nmos_replica_series`, here 9. MNOR is a stack of `nmos_replica_series` such fingers in series, here two. MPABR and MNABR take the control IC and length |
 | Class-AB control | Each control device is first sized so that its translinear loop idles the output device at the quiescent current with half of the class-AB current. troic then scales the widths of MPAB, MNAB, MPF and MNF by one factor until the prediction of the whole circuit at tt, 27 °C gives the output current of `[output] quiescent` |
-| Compensation | CC1 and CC2 are square cap_cmim plates at the given capacitance. RZ1 and RZ2 are `zero_ratio` times RB |
+| Compensation | CC1 and CC2 are `units` equal square cap_cmim units each, whose side gives the capacitance with the units' edges. RZ1 and RZ2 are `zero_ratio` times RB |
 
-Every rppd has the length that gives its resistance at res_typ and 27 °C. The sizing report also prints the class-AB design point. From the peak ratio of 20 troic takes Θ = arccos(−1/(r − 1)) = 1.6235 rad, as the page on the class-AB conduction angle describes.
+Every rppd has the segments that give its resistance at res_typ and 27 °C. The sizing report also prints the class-AB design point. From the peak ratio of 20 troic takes Θ = arccos(−1/(r − 1)) = 1.6235 rad, as the page on the class-AB conduction angle describes.
 
 ### Departures from the troic architecture
 
@@ -237,16 +237,16 @@ The widths of MPAB, MNAB, MPF and MNF carry the trim factor of 0.621.
 
 ### Resistors and capacitors
 
-Every resistor is rppd of 0.5 um width.
+Every resistor is rppd of 0.5 um width, drawn as equal segments in series. Each segment has its two heads, so troic solves one segment's length for the resistance of all of them.
 
-| Device | Value | L (um) |
+| Device | Value | Drawn as |
 |---|---|---|
-| RB | 174.0 kΩ | 342.37 |
-| RCN | 560.3 kΩ | 1103.05 |
-| RCP | 609.0 kΩ | 1198.99 |
-| RSW | 852.6 kΩ | 1678.69 |
-| RZ1, RZ2 | 191.4 kΩ | 376.64 |
-| CC1, CC2 | 0.920 pF | square of 24.71 um |
+| RB | 174.0 kΩ | 14 segments of 24.2 um |
+| RCN | 560.3 kΩ | 44 segments of 24.8 um |
+| RCP | 609.0 kΩ | 48 segments of 24.71 um |
+| RSW | 852.6 kΩ | 67 segments of 24.785 um |
+| RZ1, RZ2 | 191.4 kΩ | 15 segments of 24.85 um |
+| CC1, CC2 | 0.920 pF | 4 square units of 12.33 um |
 
 ### Headroom
 
@@ -318,7 +318,7 @@ troic builds a nodal admittance model of the follower from the device table and 
 | MOS conductances | gm, gmb and gds are derivatives of the fitted drain current at the device's predicted current, VSB and VDS. MN3 and MN4, which run below VDSsat, get the gds of triode in this way |
 | MOS capacitances | the derivatives of the four terminal charges of the EKV charge model in each terminal voltage, with the channel charge split between drain and source after Ward and Dutton. The gate capacitance per area is that of the kit's devices in strong inversion, 12.5 fF/um² for NMOS and 12.1 fF/um² for PMOS, and the body factor is 1 + gmb/gm |
 | Overlap and junctions | 0.45 fF/um (NMOS) and 0.40 fF/um (PMOS) of overlap at source and at drain, and 0.20 fF/um of junction at each, as ngspice gives them for devices of several fingers |
-| rppd | the resistance of its corner and temperature, and at each end 90 aF/um² of half its area and 25 aF/um of its perimeter to the substrate, as the kit's model draws it. Each end of RZ1 and RZ2 carries 17.9 fF |
+| rppd | the resistance of its corner and temperature, as a ladder of three sections. Each segment carries at each end 90 aF/um² of half its area and 25 aF/um of its perimeter to the substrate, as the kit's model draws it, and the ladder spreads the segments' capacitance evenly over the ends of its sections. Each end of a section of RZ1 or RZ2 carries 6.2 fF |
 | cap_cmim | the capacitance of its corner |
 | Load | the resistance and capacitance of `[load]` to mid-supply |
 | AC grounds | VDD, VSS, INP, the load's mid-supply and VBP |

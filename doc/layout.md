@@ -1,0 +1,152 @@
+# Leaf cells of bb_buffer
+
+Every device of bb_buffer's device table lies in one of thirteen leaf cells, so that the top level only places and wires cells. You make all of them with `troic layout amp`, which reads the device table `build/size/bb_buffer.json` and writes `build/gds/{cell}.gds`. `troic size amp` writes each cell's schematic into `build/cells` and `cells/`, and `cells/bb_buffer.spice` instantiates the thirteen cells.
+
+## Cells
+
+| Cell | Devices | Size (um) | Area (um²) |
+|---|---|---|---|
+| bias_core | MB1, MB2, MS3, MB1C, MB2C, MNR, MSP, MSABP, MSSW, MS1 | 62.47 × 35.41 | 2212 |
+| startup_stack | MS2 (16 in series) | 71.78 × 15.54 | 1116 |
+| unit_sources | MB3, MB4, MBN, MBABN, MPT, MP3, MP4 | 121.08 × 12.72 | 1540 |
+| bias_resistors | RB, RCN, RCP, RSW | 127.64 × 28.44 | 3630 |
+| input_quad_n | MN1, MN2 | 21.77 × 11.53 | 251 |
+| input_quad_p | MP1, MP2 | 16.42 × 18.64 | 306 |
+| current_switch | MPSW, MPSWR, MN7, MNT | 27.70 × 27.29 | 756 |
+| summing_mirror | MN3, MN4, MN5, MN6 | 77.63 × 19.62 | 1523 |
+| pmos_cascodes | MP5, MP6, MPR | 33.96 × 13.64 | 463 |
+| classab_control | MNAB, MNF, MNABR, MPAB, MPF, MPABR | 16.94 × 40.40 | 684 |
+| output_stage | MPOUT, MPOR, MNOUT, MNOR (2 in series) | 54.94 × 17.22 | 946 |
+| zero_resistors | RZ1, RZ2 | 25.76 × 28.49 | 734 |
+| miller_array | CC1, CC2 | 61.82 × 34.06 | 2106 |
+
+The leaf cells add up to 16,266 um² against the 20,000 um² of the specification's area row. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
+
+The groups follow doc/sizing.md with three changes. The start-up devices MS1 and MS3 sit in the bias core, because they are NMOS and can share its ring, while the PMOS stack MS2 has a cell of its own. The sink copies MNR, MSP, MSABP and MSSW share the bias core's ring for the same reason. The class-AB control holds only the control devices and their replicas MNABR and MPABR, while the output replicas MPOR and MNOR sit beside MPOUT and MNOUT in the same rows, where they match their devices best.
+
+The top level's instances are in bias-first order (bias_core, startup_stack, unit_sources, bias_resistors, then the signal path). ngspice finds the operating point of the follower directly in this order. In the order of the cell tables it needed gmin stepping at tt, 27 °C and met a missing pivot on the way, which troic's own ngspice runs count as a failure.
+
+## Mirror rows
+
+`troic.layout.mirror` draws the ten MOS cells other than the input quads. A cell is a list of rows, and each row holds devices of one type, length and finger width. `troic.sizing.cells` lists the rows of each cell.
+
+### Order
+
+A row of twelve fingers or fewer takes the best of all its orders. The best order puts each device's centroid nearest the row's centre and then breaks the diffusion least often. The cascode row reads MP5 MP6 MP6 MPR MP5 MP5 MP6, so MP5, MP6 and their replica MPR all have their centroid on the row's centre. A longer row deals the left half out in pairs of fingers, puts odd fingers and series stacks in the middle, and mirrors the left half on the right. The PMOS unit sources read MP3 MP3 MP4 MP4 MPT MPT MB3 MB4 MBN MBABN MPT MPT MP4 MP4 MP3 MP3.
+
+### Diffusion
+
+Neighbouring fingers share a diffusion wherever they have a net in common there. A row is therefore a few kit PCells (`nmos` or `pmos` of SG13_dev) side by side, each with its own shared diffusion, 0.4 um apart. The unit sources make three such islands. PCell islands of a PMOS row stand closer than the pSD spacing, so the row's pSD is drawn as one rectangle over the whole row.
+
+### Wiring
+
+The gates leave the row downwards into contacted bands, one band for each gate net, 0.6 um apart. The diffusions leave the row upwards on Metal1 to one Metal2 bus for each net that leaves its strip. A strip that stays alone, as in a series stack, is lengthened to the Metal1 minimum area. Each band and bus runs right on Metal2 to one Metal3 strap for its net, right of the rings. Each port is labelled on its strap.
+
+### Dummies and rings
+
+Each row ends in a one-finger dummy at each end, of the row's size. Its gate, source and drain are tied on Metal1 to the ring around the row. The NMOS rows of a cell share one closed ptap1 ring on VSS. The PMOS rows on VDD share one n-well with a closed ntap1 ring. MPAB, MPF and MPABR each have a bulk of their own (A, FL and P1), so each gets its own n-well and ntap1 ring on its bulk, with its dummies on that net. The ring joins its net's strap through a via on its top right corner.
+
+Regions of a cell stack bottom up as NMOS, own wells, then PMOS on VDD, 3.7 um apart from ring to ring. The ntap1's buried n layer needs 3.2 um of p-well between two such rings of different nets (NBL.c).
+
+The kit's ntap1 of 1 um puts its outer contacts 80 nm inside its long edge. Where a side tap meets a corner tap, the side tap's end contact must then sit 100 nm from its end. `ring.fit_inner` grows the ring's height until the side taps have the 60 nm of spare length that this needs.
+
+### Long stacks
+
+A series stack of more than four devices folds into rows of four. MS2's sixteen devices become four rows, whose end nodes join through their buses and straps like any other net.
+
+## Input quads
+
+`input_quad_n` holds the NMOS pair MN1/MN2 and `input_quad_p` the PMOS pair MP1/MP2, each drawn as a common-centroid quad by `troic.layout.quad`.
+
+Each device is split between two rows. The lower row reads A B B A along the gate and the upper row B A A B, where A is the device on INP and B the one on INN. Both devices therefore share one centroid in x and in y. With more fingers each letter repeats, for example AABBBBAA. The finger count must be a multiple of four, and the finger width and the length must lie on the 5 nm grid and be at least 0.3 um.
+
+Each row is one kit PCell with shared diffusion. The tail sits on the diffusions where an A block meets a B block, and the drains on the others. Each row end has a one-finger dummy tied to the rail. The gates leave the rows into three contacted bands: A below the lower row and above the upper row, B in the band between the rows. Metal2 buses cross each row for DP, DN and TAIL, and Metal3 straps right of the ring join the two rows. A closed ring of four kit taps encloses each quad, ptap1 for the NMOS quad and ntap1 inside one n-well for the PMOS quad.
+
+The quads' ports have names of their own, and the top level maps them.
+
+| Port | input_quad_n | input_quad_p |
+|---|---|---|
+| INP | INP, gate of MN1 | INP, gate of MP1 |
+| INN | INN, gate of MN2 | INN, gate of MP2 |
+| DP | TR, drain of MN1 | BR, drain of MP1 |
+| DN | TL, drain of MN2 | BL, drain of MP2 |
+| TAIL | TN | TP |
+| VSS or VDD | VSS, ring, substrate and dummies | VDD, ring, n-well and dummies |
+
+The rail is labelled on the ring's Metal1, the other ports on their Metal3 straps.
+
+## Resistors
+
+`troic.layout.resistor` draws `bias_resistors` (RB, RCN, RCP, RSW) and `zero_resistors` (RZ1, RZ2). Each resistor is a serpentine of equal kit rppd segments of 0.5 um width, standing side by side and joined end to end on Metal1, alternately at the top and the bottom. Each resistor's array has one dummy segment at each end, with both heads tied to the ring. One closed ptap1 ring on VSS encloses the cell, so the substrate terminal of every segment is VSS.
+
+`troic size` chooses the segments. It takes the number of segments nearest to the whole length over the spec file's `[resistors] segment` of 25 um, and solves one segment's length so that all of them, each with its two heads, give the resistance. The kit's rppd heads add about 140 ohm each, so a resistor drawn as fourteen segments of the whole length over fourteen would run 1.2% high.
+
+| Resistor | Segments | Segment length |
+|---|---|---|
+| RB | 14 | 24.2 um |
+| RCN | 44 | 24.8 um |
+| RCP | 48 | 24.71 um |
+| RSW | 67 | 24.785 um |
+| RZ1, RZ2 | 15 each | 24.85 um |
+
+The schematic writes every segment as one kit rppd, numbered from the resistor's plus end, for example `XRB_1 NS RB_S1 VSS rppd w=0.5u l=24.2u`. This is what LVS extracts from the drawn segments, and the benches simulate the same segments that the layout has.
+
+Segments of one resistor stand 0.18 um apart, body to body (Gat.b). Resistors of unequal segments stand 0.82 um apart, because one's implant and blocking layers face the other's heads (Sal.b).
+
+## Miller array
+
+`troic.layout.miller` draws CC1 (OUT to Z1) and CC2 (OUT to Z2) as four kit cap_cmim units each, of 12.33 um square. `troic size` solves the unit side so that four units, edges included, give the 0.92 pF of the spec file, and the schematic writes each capacitor as one line with `m=4`.
+
+The units stand in two rows, the lower reading A B B A and the upper B A A B, so both capacitors share one centroid. Each unit's bottom plate (Metal5), which faces the substrate, is on Z1 or Z2 and never on OUT. A Metal5 stub takes each plate out of the array to a Metal4 bus below or above it. One TopMetal1 sheet joins every top plate on OUT. Nothing else is routed over the array. The pins are on Metal3, OUT and Z1 at the left edge and Z2 at the right.
+
+LVS compares only the area of a cap_cmim, so it would also pass one square of the same area. The unit count is held by the schematic and the tests of the generator.
+
+## Ports of the other cells
+
+Each port is named after the top-level net it joins. VDD and VSS also carry the rings, wells and dummies of their cell.
+
+| Cell | Ports |
+|---|---|
+| bias_core | N1, NS, RN, SU, VABP, VBP, VCP, VSW, VSS |
+| startup_stack | SU, VDD, VSS |
+| unit_sources | N1, TL, TP, TR, VABN, VBP, VCN, VDD |
+| bias_resistors | NS, RN, RP, VCN, VCP, W1, VDD, VSS |
+| current_switch | TN, TP, VSW, W1, VDD, VSS |
+| summing_mirror | B, BL, BR, D5, VCN, VSS |
+| pmos_cascodes | A, FL, RP, TL, TR, VCP, VDD |
+| classab_control | A, B, D5, FL, N2, P1, VABN, VABP, VSS |
+| output_stage | A, B, N2, OUT, P1, VDD, VSS |
+| zero_resistors | A, B, Z1, Z2, VSS |
+| miller_array | OUT, Z1, Z2 |
+
+In classab_control, A, FL and P1 are also the n-wells of MPAB, MPF and MPABR. current_switch and classab_control need VDD or VSS only for a ring, and zero_resistors only for its ring and the rppd substrate.
+
+## Pictures
+
+Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`, without contacts and vias. Run it after `troic layout amp` to draw them again.
+
+![bias_core](layout_bias_core.svg)
+![startup_stack](layout_startup_stack.svg)
+![unit_sources](layout_unit_sources.svg)
+![bias_resistors](layout_bias_resistors.svg)
+![input_quad_n](layout_input_quad_n.svg)
+![input_quad_p](layout_input_quad_p.svg)
+![current_switch](layout_current_switch.svg)
+![summing_mirror](layout_summing_mirror.svg)
+![pmos_cascodes](layout_pmos_cascodes.svg)
+![classab_control](layout_classab_control.svg)
+![output_stage](layout_output_stage.svg)
+![zero_resistors](layout_zero_resistors.svg)
+![miller_array](layout_miller_array.svg)
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Checks of the project
+
+`make` runs `troic check layout` on every cell with MOS rows. It fails a cell unless every gate lies in a closed tap ring of its kind, closed in Activ and in Metal1, every PMOS ring's gates lie in one n-well, and every row starts and ends with a dummy on its ring's net. Its tests cut a ring in Activ alone and in Metal1 alone and delete one dummy, on in-memory copies of the generated quads, of bias_core, classab_control (the own well of MPAB), output_stage and startup_stack, and each case must fail.
+
+## The PCell bridge
+
+`troic layout amp` collects every device variant that its generators need and makes them in one KLayout run, then the guard rings, whose size follows from the rows, in a second. The bridge script `src/troic/layout/pcell_bridge.py` runs in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's klayout folder and the technology sg13g2. gdstk reads the result and places the cells. The bridge stops with an error that names the variant when a device or parameter name is unknown, when a value cannot be read, or when a PCell draws no body or a MOS no contacts.
