@@ -141,7 +141,38 @@ Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`
 
 ## Results
 
-RESULTS_PLACEHOLDER
+These results come from `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`. It ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
+
+| Cell | DRC | LVS | Extracted wiring |
+|---|---|---|---|
+| bias_core | no violation | 10 devices and 9 ports match | 177.4 fF, 335 resistors |
+| startup_stack | no violation | 16 devices and 3 ports match | 79.6 fF, 199 resistors |
+| unit_sources | no violation | 7 devices and 8 ports match | 158.5 fF, 190 resistors |
+| bias_resistors | no violation | 173 devices and 8 ports match | 654.4 fF, 617 resistors |
+| input_quad_n | no violation | 2 devices and 6 ports match | 29.4 fF, 160 resistors |
+| input_quad_p | no violation | 2 devices and 6 ports match | 31.2 fF, 125 resistors |
+| current_switch | no violation | 4 devices and 6 ports match | 45.9 fF, 146 resistors |
+| summing_mirror | no violation | 4 devices and 6 ports match | 125.9 fF, 136 resistors |
+| pmos_cascodes | no violation | 3 devices and 7 ports match | 43.3 fF, 67 resistors |
+| classab_control | no violation | 6 devices and 9 ports match | 36.7 fF, 256 resistors |
+| output_stage | no violation | 5 devices and 7 ports match | 68.2 fF, 206 resistors |
+| zero_resistors | no violation | 30 devices and 5 ports match | 124.9 fF, 147 resistors |
+| miller_array | no violation | 2 devices and 3 ports match | 70.5 fF, 18 resistors |
+
+The benches still run on bb_buffer's schematic, which is now the hierarchy of leaf cells. Two runs of `signoff run signoff/bb_buffer.toml --only spec` compare it with the flat netlist that came before: one at commit d305f33 (flat, one rppd and one cap_cmim square each) and one on the netlists of commit df3acec (hierarchical, rppd segments and cap_cmim units). Over all 286 figures of both supplies, these are the largest changes.
+
+| Figure | Largest change | Where |
+|---|---|---|
+| iq_total | +0.018 uA | sf, 85 °C |
+| dc_gain | −0.014 dB | fs, −40 °C |
+| gbw | −0.012 MHz (−0.9%) | tt, −40 °C |
+| phase_margin | +1.21° (61.51° to 62.72°) | ff, 85 °C |
+| swing_high, swing_low | under 0.001 mV | |
+| vos_sys | under 0.001 mV | |
+| stack_saturation | +0.06 mV | tt, 85 °C |
+| offset, 3σ of 40 samples | 2.65 mV to 3.15 mV | tt |
+
+The hierarchy alone changes nothing. The loop bench run by hand in ngspice on the hierarchical netlist and on a flat netlist with the same segments and units agrees to five digits at tt, 27 °C and at ff, 85 °C. The phase margin rises because RZ1 and RZ2 are now simulated as the fifteen segments that the layout draws, which spread their capacitance to the substrate along the resistor instead of putting half of it on A and B. GBW falls by under 1% with the units' capacitance. The offset samples differ because the mismatch draws follow the devices' order in the netlist. The 500 samples of `runs/mc_offset.md`, run on the flat netlist of commit a530a73, give a 3σ of 3.20 mV.
 
 ## Checks of the project
 
