@@ -122,3 +122,12 @@ def test_quad_has_its_fingers_and_dummies(quads, name, unit, fingers):
 def test_layout_needs_the_device_table(tmp_path):
     with pytest.raises(RuntimeError, match="device table"):
         amp.layout_amp(tmp_path)
+
+
+def test_layout_refuses_a_garbled_device_table(tmp_path):
+    # A row without its nodes cannot be placed in a cell.
+    path = tmp_path / "size" / "bb_buffer.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"devices": [{"name": "MN1", "kind": "nmos", "w": 1e-6, "l": 1e-6, "fingers": 4}]}')
+    with pytest.raises(RuntimeError, match="garbled"):
+        amp.layout_amp(tmp_path)

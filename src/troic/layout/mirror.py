@@ -7,7 +7,6 @@
 # net, and diffusions leave it upwards to one Metal2 bus per net. Metal2
 # lines run right to one Metal3 strap per net outside the rings. Each row
 # ends in a one-finger dummy tied to its ring. doc/layout.md describes it.
-import itertools
 from dataclasses import dataclass, field
 
 import gdstk
@@ -134,9 +133,6 @@ def finger_order(parts):
     found = items(parts)
     distinct = sorted(set(found), key=found.index)
     counts = {item: found.count(item) for item in distinct}
-    orders = 1
-    for count in counts.values():
-        orders *= count
     if len(found) <= SEARCH_ITEMS and multinomial(list(counts.values())) <= SEARCH_ORDERS:
         best = None
         for order in unique_orders(found):
@@ -257,19 +253,6 @@ def pcell_shape(cell, count):
         raise ValueError("PCell %s has %d gates and %d strips; %d fingers need %d and %d"
                          % (cell.name, len(gates), len(strips), count, count, count + 1))
     return activ, gates, strips
-
-
-@dataclass
-class RowPlan:
-    """A row placed in its cell: lines per net for the straps."""
-
-    parts: tuple
-    kind: str
-    bulk: str
-    top: int = 0
-    bottom: int = 0
-    left: int = 0
-    right: int = 0
 
 
 def cell_nets(parts_by_row):
