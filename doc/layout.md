@@ -170,9 +170,9 @@ The benches still run on bb_buffer's schematic, which is now the hierarchy of le
 | swing_high, swing_low | under 0.001 mV | |
 | vos_sys | under 0.001 mV | |
 | stack_saturation | +0.06 mV | tt, 85 °C |
-| offset, 3σ of 40 samples | 2.65 mV to 3.15 mV | tt |
+| offset, mean ± 3σ of 40 samples | −2.79 to 2.65 mV became −2.76 to 3.15 mV | tt |
 
-The hierarchy alone changes nothing. The loop bench run by hand in ngspice on the hierarchical netlist and on a flat netlist with the same segments and units agrees to five digits at tt, 27 °C and at ff, 85 °C. The phase margin rises because RZ1 and RZ2 are now simulated as the fifteen segments that the layout draws, which spread their capacitance to the substrate along the resistor instead of putting half of it on A and B. GBW falls by under 1% with the units' capacitance. The offset samples differ because the mismatch draws follow the devices' order in the netlist. The 500 samples of `runs/mc_offset.md`, run on the flat netlist of commit a530a73, give a 3σ of 3.20 mV.
+The hierarchy alone changes nothing. The loop bench run by hand in ngspice on the hierarchical netlist and on a flat netlist with the same segments and units agrees to five digits at tt, 27 °C and at ff, 85 °C. The phase margin rises because RZ1 and RZ2 are now simulated as the fifteen segments that the layout draws, which spread their capacitance to the substrate along the resistor instead of putting half of it on A and B. GBW falls by under 1% with the units' capacitance. The offset samples differ because the mismatch draws follow the devices' order in the netlist. Over 500 samples, `make mc` gives a 3σ of 3.14 mV on the hierarchical netlist (commit a29a740, `runs/mc_offset.md`) against 3.20 mV on the flat one (commit a530a73).
 
 ## Checks of the project
 

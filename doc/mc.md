@@ -49,9 +49,9 @@ The source commit is `git rev-parse HEAD`, with `-dirty` when a tracked file dif
 
 ## Results
 
-The run of `make mc MC_JOBS=6` at commit a530a73 gives a mean of 0.102 mV and σ of 1.066 mV over its 500 samples, so 3σ is 3.197 mV and mean ± 3σ spans −3.095 to 3.299 mV. The row is met. An earlier run of `make mc MC_JOBS=4`, at commit d77390e on a previous design, took 88 s of wall time on 4 cores.
+The run of `make mc MC_JOBS=8` at commit a29a740, on the hierarchical netlist of the leaf cells, gives a mean of 0.134 mV and σ of 1.047 mV over its 500 samples, so 3σ is 3.140 mV and mean ± 3σ spans −3.006 to 3.273 mV. The row is met. The same design on the flat netlist, at commit a530a73, gave σ of 1.066 mV and −3.095 to 3.299 mV. The mismatch draws follow the order of the devices in the netlist, so the two runs draw different samples. An earlier run of `make mc MC_JOBS=4`, at commit d77390e on a previous design, took 88 s of wall time on 4 cores.
 
-The 40 samples of the locked row are seeds 1 to 40, the first 40 of these 500. The sign-off run at commit 4f891b1, of the same design, gives them σ of 0.907 mV and mean ± 3σ from −2.789 to 2.653 mV. The 40 samples read σ 15% lower than the 500 do. That lies inside the 95% interval of a σ taken from 40 samples, 0.78 to 1.22 times the true σ. The margin to the limit is still smaller than the 40-sample figure of the sign-off suggests.
+The 40 samples of the locked row are seeds 1 to 40, the first 40 of these 500, and the sign-off run of `make` at commit 624d4dc gives each of them the same offset as the run at a29a740. They have σ of 0.985 mV and mean ± 3σ from −2.759 to 3.150 mV. The 40 samples read σ 6% lower than the 500 do. That lies inside the 95% interval of a σ taken from 40 samples, 0.78 to 1.22 times the true σ.
 
 ## Exit status
 
