@@ -540,33 +540,24 @@ def test_every_generated_leaf_cell_passes(leaf_cells, name):
     assert report.passed, report.findings
 
 
-# One case for each ring kind: the NMOS ring of the bias core and the own n-well of MPAB on A
-@pytest.mark.parametrize("name, tap, index, words", [
-    ("bias_core", "ptap", 0, "NMOS: the ptap ring is open"),
-    ("classab_control", "ntap", 0, "ring is open"),
+# One case for each ring kind and layer: the NMOS ring of the bias core and the own n-well of MPAB on A
+@pytest.mark.parametrize("name, tap, layer, words", [
+    ("bias_core", "ptap", "activ", "NMOS: the ptap ring is open"),
+    ("classab_control", "ntap", "activ", "ring is open"),
+    ("bias_core", "ptap", "metal1", "NMOS: the ring's Metal1 is open"),
+    ("classab_control", "ntap", "metal1", "PMOS ring 1: the ring's Metal1 is open"),
 ])
-def test_mirror_ring_cut_in_activ_alone_fails(leaf_cells, name, tap, index, words):
+def test_mirror_ring_cut_in_one_layer_alone_fails(leaf_cells, name, tap, layer, words):
     layout = db.Layout()
     layout.read(str(leaf_cells[name]))
-    ring_polygon = rings_of(layout, tap)[index]
+    ring_polygon = rings_of(layout, tap)[0]
     top = flat_top(layout)
-    clip(layout, top, layers.ACTIV, side_gap(ring_polygon))
-    assert_fails_with(check_layout(layout), words)
-
-
-@pytest.mark.parametrize("name, tap, index, words", [
-    ("bias_core", "ptap", 0, "NMOS: the ring's Metal1 is open"),
-    ("classab_control", "ntap", 0, "PMOS ring 1: the ring's Metal1 is open"),
-])
-def test_mirror_ring_cut_in_metal1_alone_fails(leaf_cells, name, tap, index, words):
-    layout = db.Layout()
-    layout.read(str(leaf_cells[name]))
-    ring_polygon = rings_of(layout, tap)[index]
-    top = flat_top(layout)
-    clip(layout, top, layers.METAL1, side_gap(ring_polygon))
+    clip(layout, top, {"activ": layers.ACTIV, "metal1": layers.METAL1}[layer], side_gap(ring_polygon))
     report = check_layout(layout)
     assert_fails_with(report, words)
-    assert not any("ring is open" in finding for finding in report.findings), report.findings
+    # A cut in Metal1 alone leaves the tap active closed.
+    if layer == "metal1":
+        assert not any("ring is open" in finding for finding in report.findings), report.findings
 
 
 @pytest.mark.parametrize("name", ["bias_core", "output_stage", "startup_stack"])
