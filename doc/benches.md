@@ -56,44 +56,45 @@ Without `--at`, the bench runs at each temperature of its rows and at the stretc
 
 ## Results
 
-The table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 4f891b1, on the schematic at 1.2 V.
+The table gives the figures of the sign-off run of `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`, on the hierarchical schematic at 1.2 V.
 
 | Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 70.9 | 1.335 | 72.7 | 11.3 | 22.6 | 7.10 |
-| tt | 27 | 73.4 | 1.456 | 71.1 | 13.9 | 31.0 | 9.61 |
-| tt | 85 | 73.9 | 1.557 | 70.9 | 16.1 | 39.9 | 11.97 |
-| ss | −40 | 77.9 | 1.307 | 81.9 | 11.6 | 24.5 | 6.45 |
-| ss | 27 | 78.2 | 1.400 | 80.7 | 14.5 | 33.5 | 8.59 |
-| ss | 85 | 76.9 | 1.410 | 79.1 | 16.9 | 43.1 | 10.55 |
-| ff | −40 | 65.8 | 1.362 | 67.4 | 10.9 | 21.3 | 7.92 |
-| ff | 27 | 67.9 | 1.530 | 64.1 | 13.4 | 29.2 | 10.67 |
-| ff | 85 | 70.8 | 1.704 | 61.5 | 15.6 | 37.5 | 13.78 |
-| sf | −40 | 66.4 | 1.164 | 71.2 | 11.0 | 23.5 | 6.25 |
-| sf | 27 | 68.2 | 1.269 | 67.7 | 13.6 | 32.2 | 8.41 |
-| sf | 85 | 69.1 | 1.329 | 66.4 | 15.7 | 41.4 | 10.51 |
-| fs | −40 | 77.2 | 1.275 | 73.9 | 11.4 | 21.9 | 8.25 |
-| fs | 27 | 78.4 | 1.714 | 74.8 | 14.1 | 30.1 | 11.03 |
-| fs | 85 | 78.0 | 1.730 | 74.0 | 16.4 | 38.7 | 13.69 |
+| tt | −40 | 70.9 | 1.322 | 73.7 | 11.3 | 22.6 | 7.09 |
+| tt | 27 | 73.4 | 1.446 | 72.2 | 13.9 | 31.0 | 9.61 |
+| tt | 85 | 73.9 | 1.550 | 72.0 | 16.1 | 39.9 | 11.98 |
+| ss | −40 | 77.9 | 1.296 | 82.8 | 11.6 | 24.5 | 6.45 |
+| ss | 27 | 78.2 | 1.391 | 81.6 | 14.5 | 33.5 | 8.60 |
+| ss | 85 | 76.9 | 1.403 | 80.1 | 16.9 | 43.1 | 10.57 |
+| ff | −40 | 65.8 | 1.351 | 68.1 | 10.9 | 21.3 | 7.91 |
+| ff | 27 | 67.9 | 1.518 | 65.3 | 13.4 | 29.2 | 10.65 |
+| ff | 85 | 70.8 | 1.697 | 62.7 | 15.6 | 37.5 | 13.78 |
+| sf | −40 | 66.4 | 1.156 | 71.9 | 11.0 | 23.5 | 6.25 |
+| sf | 27 | 68.2 | 1.259 | 68.8 | 13.6 | 32.2 | 8.42 |
+| sf | 85 | 69.1 | 1.323 | 67.5 | 15.7 | 41.4 | 10.52 |
+| fs | −40 | 77.1 | 1.265 | 74.9 | 11.4 | 21.9 | 8.23 |
+| fs | 27 | 78.4 | 1.703 | 75.9 | 14.1 | 30.1 | 11.01 |
+| fs | 85 | 78.0 | 1.722 | 75.0 | 16.4 | 38.7 | 13.68 |
 
 Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
 
-The offset at tt, 27 °C is the same in both runs below within their sampling error.
+The offset at tt, 27 °C is the same in the runs below within their sampling error. The 40 samples of the runs at 4f891b1 and 624d4dc differ because the mismatch draws follow the devices' order in the netlist, which became a hierarchy of leaf cells between the two.
 
 | Run | Samples | Mean (mV) | σ (mV) | 3σ (mV) | Mean ± 3σ (mV) |
 |---|---|---|---|---|---|
 | `signoff run` at commit 4f891b1 | 40 | −0.07 | 0.91 | 2.72 | −2.79 to +2.65 |
 | `make mc` at commit a530a73 | 500 | +0.10 | 1.07 | 3.20 | −3.10 to +3.30 |
+| `signoff run` of `make` at commit 624d4dc | 40 | +0.20 | 0.98 | 2.95 | −2.76 to +3.15 |
 
-Both meet the 6 mV of the specification. σ is the sample standard deviation, with n − 1.
+All meet the 6 mV of the specification. σ is the sample standard deviation, with n − 1.
 
 ## Planted faults
 
 Two planted faults of the sign-off run change the design source, write the netlist again and run one row.
 
-| Fault | Change | Row | Result at commit 4f891b1 |
+| Fault | Change | Row | Result at commit 624d4dc |
 |---|---|---|---|
-| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −4.4° at ff, 85 °C, and under 22° at every point |
+| miller_quarter | CC1 and CC2 at a quarter of their capacitance | phase_margin | caught: −3.8° at ff, 85 °C, and under 22° at every point |
 | pmos_half_width | MPOUT at half its width | swing_high | not caught: `troic size` refuses the design, so no bench runs |
 
-`troic size` refuses the half-width MPOUT because A − B across the class-AB control falls to −38 mV at ss, 85 °C. signoff counts a failed build as no catch. Written past the refusal, the halved netlist still meets swing_high, at most 32.3 mV at ss, 85 °C against 100 mV. The troic architecture, section Verification, expects this fault to go uncaught, because half of MPOUT still sources far more than the 6 uA that the swing bench draws. The design is not weakened to catch it.
+`troic size` refuses the half-width MPOUT because A − B across the class-AB control falls to −38 mV at ss, 85 °C. signoff counts a failed build as no catch. Written past the refusal in a scratch run at commit 4f891b1, which was not repeated, the halved netlist still met swing_high, at most 32.3 mV at ss, 85 °C against 100 mV. The troic architecture, section Verification, expects this fault to go uncaught, because half of MPOUT still sources far more than the 6 uA that the swing bench draws. The design is not weakened to catch it.

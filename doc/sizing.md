@@ -155,6 +155,8 @@ The first sized design met the specification on the schematic, but the loop benc
 | MNOUT at IC 8.5 | that with `nmos_ic = 8.5` | commit 4f891b1 | 65.8 | 1.180 | 61.2 | 13.82 | −0.305 |
 | Committed as 4f891b1 | that with `nmos_ic = 9.0` | commit 4f891b1 | 65.8 | 1.164 | 61.5 | 13.78 | −0.283 |
 
+The last row is the present design, for which the sign-off run of `make` at commit 624d4dc finds 65.8 dB, 1.156 MHz, 62.7°, 13.78 uA and −0.283 mV on the hierarchical schematic.
+
 `troic size` refused six more attempts with CC at 0.91 to 0.95 pF for a negative headroom margin. `cascode_n_ratio` at 3.24, at 3.25, at 3.3 with 10 um cascodes and at 3.4 with the cascodes at IC 0.25 each left node B short at ff, 85 °C, by up to 3 mV. `mirror_ic = 5.0` with `cascode_n_ratio = 3.2` and `mirror_ic = 4.0` with 3.0 left D5 short, by 27 mV at fs, 85 °C and 5 mV at tt, 85 °C. The window for VCN is narrow because raising it gives MN4 more VDS at −40 °C, where the gain is short, and takes the same VDS from MN6 at 85 °C, where node B has the least room.
 
 Commit 4f891b1 also changed the prediction. Until then troic took the replica stack MNOR as one device of twice the length, which put VABN about 18 mV low. The trim of the class-AB control then left 4.65 uA in the output at tt, 27 °C where 4.1 uA was asked, and the margins of 410ca73 rested on that current. Sized again with the stack solved device by device, 410ca73 gives the current it asks for and misses the GBW target and vos_sys. The last four rows restore them.
@@ -181,7 +183,7 @@ The total supply current adds the core's two branches, the start-up leak, the fi
 
 ## Results at tt, 27 °C
 
-These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote at commit 4f891b1, `build/size/bb_buffer.md`.
+These figures come from the sizing report that `troic size amp specs/bb_buffer.toml` wrote at commit 46e997a, `build/size/bb_buffer.md`.
 
 ### Devices
 
@@ -270,7 +272,7 @@ At 1.0 V the report prints 20 negative margins. A − B is negative at all three
 
 | Figure | tt, 27 °C | Range over the 15 points |
 |---|---|---|
-| Predicted output quiescent current | 4.522 uA | |
+| Predicted output quiescent current | 4.521 uA | |
 | IDmax at a peak of 20 times the quiescent current | 90.0 uA | |
 | gm of the input stage | 16.2 uS | |
 | Output pole | 1.61 MHz | |
@@ -283,25 +285,25 @@ The sizing report also gives the common mode at which the switch splits the tail
 
 ## Predicted against simulated
 
-The predicted figures come from `build/size/bb_buffer.json`, written by `troic size amp specs/bb_buffer.toml`. The simulated figures are `iq_ua` and `ib_na` of the op bench in `signoff run signoff/bb_buffer.toml` at commit 4f891b1, on the schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
+The predicted figures come from `build/size/bb_buffer.json`, which `troic size amp specs/bb_buffer.toml` wrote at commit 46e997a. The simulated figures are `iq_ua` and `ib_na` of the op bench in the sign-off run of `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`, on the hierarchical schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. Both commits write the same netlists. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
 
 | Corner | Temp (°C) | Iq predicted (uA) | Iq simulated (uA) | Error | IB predicted (nA) | IB simulated (nA) | Error |
 |---|---|---|---|---|---|---|---|
-| tt | −40 | 7.04 | 7.10 | +0.8% | 197.2 | 199.8 | +1.3% |
+| tt | −40 | 7.04 | 7.09 | +0.8% | 197.1 | 199.7 | +1.3% |
 | tt | 27 | 9.49 | 9.61 | +1.2% | 253.2 | 256.6 | +1.3% |
-| tt | 85 | 11.98 | 11.97 | −0.1% | 305.4 | 308.9 | +1.2% |
-| ss | −40 | 6.62 | 6.45 | −2.7% | 177.5 | 178.4 | +0.5% |
-| ss | 27 | 8.77 | 8.59 | −2.0% | 227.8 | 229.4 | +0.7% |
-| ss | 85 | 10.77 | 10.55 | −2.1% | 273.5 | 275.6 | +0.8% |
-| ff | −40 | 7.71 | 7.92 | +2.7% | 221.3 | 225.8 | +2.0% |
-| ff | 27 | 10.34 | 10.67 | +3.2% | 284.6 | 289.9 | +1.9% |
-| ff | 85 | 13.60 | 13.78 | +1.3% | 346.3 | 352.3 | +1.7% |
-| sf | −40 | 6.22 | 6.25 | +0.5% | 177.5 | 179.9 | +1.3% |
-| sf | 27 | 8.29 | 8.41 | +1.5% | 227.7 | 230.8 | +1.4% |
-| sf | 85 | 10.42 | 10.51 | +0.8% | 273.6 | 277.2 | +1.3% |
-| fs | −40 | 8.19 | 8.25 | +0.7% | 221.5 | 224.3 | +1.3% |
-| fs | 27 | 10.98 | 11.03 | +0.4% | 284.9 | 288.4 | +1.2% |
-| fs | 85 | 13.83 | 13.69 | −1.1% | 345.0 | 348.6 | +1.0% |
+| tt | 85 | 11.99 | 11.98 | −0.1% | 305.6 | 309.2 | +1.2% |
+| ss | −40 | 6.63 | 6.45 | −2.7% | 177.5 | 178.5 | +0.5% |
+| ss | 27 | 8.78 | 8.60 | −2.0% | 228.0 | 229.7 | +0.7% |
+| ss | 85 | 10.79 | 10.57 | −2.1% | 274.0 | 276.1 | +0.8% |
+| ff | −40 | 7.69 | 7.91 | +2.8% | 220.8 | 225.3 | +2.0% |
+| ff | 27 | 10.33 | 10.65 | +3.2% | 284.2 | 289.5 | +1.9% |
+| ff | 85 | 13.60 | 13.78 | +1.3% | 346.1 | 352.2 | +1.7% |
+| sf | −40 | 6.22 | 6.25 | +0.5% | 177.5 | 179.9 | +1.4% |
+| sf | 27 | 8.30 | 8.42 | +1.5% | 227.9 | 231.1 | +1.4% |
+| sf | 85 | 10.44 | 10.52 | +0.8% | 274.1 | 277.8 | +1.3% |
+| fs | −40 | 8.17 | 8.23 | +0.7% | 221.0 | 223.8 | +1.3% |
+| fs | 27 | 10.97 | 11.01 | +0.4% | 284.5 | 288.0 | +1.2% |
+| fs | 85 | 13.83 | 13.68 | −1.1% | 344.8 | 348.4 | +1.0% |
 
 The prediction puts the worst total at fs, 85 °C and the simulation at ff, 85 °C. The prediction falls short by 0.33 uA at most, at ff, 27 °C, which the margin of the refusal limit covers.
 
@@ -341,43 +343,43 @@ The report's column Short of names each target that a point misses, and a figure
 
 ### Sensitivity to capacitance on A and B
 
-The report gives, at ff, 85 °C, the change of the predicted phase margin for capacitance added from node A, from node B or from both to VSS, from 30 fF on each node. The layout rule of the troic architecture, section Layout, limits the extracted capacitance on A and B beyond the device gates, and these figures turn that capacitance into phase margin. The figures of this section come from commit 4f891b1. The bench's figure is that of the test `test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85`, which runs the loop bench at ff, 85 °C with and without 30 fF from A and from B to VSS.
+The report gives, at ff, 85 °C, the change of the predicted phase margin for capacitance added from node A, from node B or from both to VSS, from 30 fF on each node. The layout rule of the troic architecture, section Layout, limits the extracted capacitance on A and B beyond the device gates, and these figures turn that capacitance into phase margin. The predicted figures come from the sizing report at commit 46e997a. The bench's figure is the one that the test `test_the_predicted_loop_and_its_sensitivity_match_the_loop_bench_at_ff_85` printed when it ran on commit 46e997a. It runs the loop bench at ff, 85 °C with and without 30 fF from A and from B to VSS.
 
 | Capacitance added on | Predicted (° per fF) | Loop bench (° per fF) |
 |---|---|---|
-| A | −0.0494 | not run |
-| B | −0.0326 | not run |
-| A and B, each | −0.0814 | −0.0822 |
+| A | −0.0498 | not run |
+| B | −0.0320 | not run |
+| A and B, each | −0.0811 | −0.0820 |
 
-The model puts 71.1 fF on node A and 79.3 fF on node B at tt, 27 °C, which gives RZ poles of 11.7 MHz at A and 10.5 MHz at B. The lowest, 10.4 MHz at A and 9.4 MHz at B, lie at ss, 85 °C.
+The model puts 59.3 fF on node A and 67.5 fF on node B at tt, 27 °C, where RZ1 and RZ2 each add only the end of their ladder. That gives RZ poles of 14.0 MHz at A and 12.3 MHz at B. The lowest, 12.5 MHz at A and 11.1 MHz at B, lie at ss, 85 °C.
 
 ### Predicted against the loop bench
 
-The table compares the prediction with the loop bench at the 15 points at 1.2 V, on the schematic. Both come from commit 4f891b1. `troic size amp specs/bb_buffer.toml` wrote the predictions to `build/size/bb_buffer.json`, and `signoff run signoff/bb_buffer.toml` left the bench's figures in `build/signoff/bb_buffer/spec/loop/<corner>_temp_<t>/run.log`. The errors of gain and phase margin are the predicted less the simulated figure, and that of GBW is the predicted over the simulated one, less 1.
+The table compares the prediction with the loop bench at the 15 points at 1.2 V, on the hierarchical schematic. `troic size amp specs/bb_buffer.toml` wrote the predictions to `build/size/bb_buffer.json` at commit 46e997a. The sign-off run of `make` at commit 624d4dc, on the same netlists, left the bench's figures in `build/signoff/bb_buffer/spec/loop/<corner>_temp_<t>/run.log`. The errors of gain and phase margin are the predicted less the simulated figure, and that of GBW is the predicted over the simulated one, less 1.
 
 | Corner | Temp (°C) | Gain predicted (dB) | Gain simulated (dB) | Error (dB) | GBW predicted (MHz) | GBW simulated (MHz) | Error | PM predicted (°) | PM simulated (°) | Error (°) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 70.9 | 70.9 | −0.0 | 1.26 | 1.33 | −5% | 73.5 | 72.7 | +0.8 |
-| tt | 27 | 73.3 | 73.4 | −0.1 | 1.35 | 1.46 | −7% | 70.4 | 71.1 | −0.7 |
-| tt | 85 | 74.9 | 73.9 | +1.0 | 1.49 | 1.56 | −4% | 70.7 | 70.9 | −0.2 |
-| ss | −40 | 77.3 | 77.9 | −0.7 | 1.31 | 1.31 | −0% | 81.3 | 81.9 | −0.6 |
-| ss | 27 | 78.0 | 78.2 | −0.2 | 1.38 | 1.40 | −1% | 79.8 | 80.7 | −0.9 |
-| ss | 85 | 77.5 | 76.9 | +0.6 | 1.39 | 1.41 | −1% | 78.3 | 79.1 | −0.8 |
-| ff | −40 | 67.0 | 65.8 | +1.2 | 1.29 | 1.36 | −5% | 68.2 | 67.4 | +0.9 |
-| ff | 27 | 68.4 | 67.9 | +0.5 | 1.42 | 1.53 | −7% | 64.9 | 64.1 | +0.7 |
-| ff | 85 | 71.3 | 70.8 | +0.5 | 1.67 | 1.70 | −2% | 62.7 | 61.5 | +1.2 |
-| sf | −40 | 66.9 | 66.4 | +0.6 | 1.11 | 1.16 | −5% | 71.7 | 71.2 | +0.5 |
-| sf | 27 | 68.5 | 68.2 | +0.3 | 1.20 | 1.27 | −5% | 68.4 | 67.7 | +0.7 |
-| sf | 85 | 69.9 | 69.1 | +0.8 | 1.21 | 1.33 | −9% | 65.1 | 66.4 | −1.3 |
-| fs | −40 | 76.5 | 77.2 | −0.7 | 1.50 | 1.28 | +18% | 75.3 | 73.9 | +1.5 |
-| fs | 27 | 78.3 | 78.4 | −0.1 | 1.61 | 1.71 | −6% | 74.5 | 74.8 | −0.3 |
-| fs | 85 | 79.2 | 78.0 | +1.2 | 1.69 | 1.73 | −2% | 74.3 | 74.0 | +0.2 |
+| tt | −40 | 70.9 | 70.9 | −0.0 | 1.25 | 1.32 | −5% | 74.3 | 73.7 | +0.6 |
+| tt | 27 | 73.3 | 73.4 | −0.1 | 1.34 | 1.45 | −7% | 71.4 | 72.2 | −0.8 |
+| tt | 85 | 74.9 | 73.9 | +1.0 | 1.49 | 1.55 | −4% | 71.6 | 72.0 | −0.4 |
+| ss | −40 | 77.3 | 77.9 | −0.7 | 1.30 | 1.30 | +0% | 82.2 | 82.8 | −0.6 |
+| ss | 27 | 78.0 | 78.2 | −0.2 | 1.38 | 1.39 | −1% | 80.7 | 81.6 | −1.0 |
+| ss | 85 | 77.5 | 76.9 | +0.6 | 1.39 | 1.40 | −1% | 79.1 | 80.1 | −0.9 |
+| ff | −40 | 67.0 | 65.8 | +1.2 | 1.28 | 1.35 | −5% | 68.8 | 68.1 | +0.7 |
+| ff | 27 | 68.4 | 67.9 | +0.5 | 1.40 | 1.52 | −7% | 65.8 | 65.3 | +0.5 |
+| ff | 85 | 71.3 | 70.8 | +0.5 | 1.66 | 1.70 | −2% | 63.7 | 62.7 | +1.0 |
+| sf | −40 | 66.9 | 66.4 | +0.6 | 1.10 | 1.16 | −5% | 72.2 | 71.9 | +0.3 |
+| sf | 27 | 68.5 | 68.2 | +0.3 | 1.19 | 1.26 | −5% | 69.2 | 68.8 | +0.4 |
+| sf | 85 | 69.9 | 69.1 | +0.8 | 1.21 | 1.32 | −9% | 66.1 | 67.5 | −1.5 |
+| fs | −40 | 76.5 | 77.1 | −0.6 | 1.49 | 1.27 | +18% | 76.4 | 74.9 | +1.4 |
+| fs | 27 | 78.3 | 78.4 | −0.1 | 1.60 | 1.70 | −6% | 75.5 | 75.9 | −0.4 |
+| fs | 85 | 79.2 | 78.0 | +1.2 | 1.69 | 1.72 | −2% | 75.2 | 75.0 | +0.1 |
 
-The aim is a prediction within 3 dB of gain, 15% of GBW and 5° of phase margin. The DC gain lies within 1.2 dB and the phase margin within 1.5° at every point. GBW lies within 9% at 14 points and 18% over the bench at fs, −40 °C. It comes out low at most points, so the report marks sf, −40 °C short of the GBW target with 1.11 MHz, where the bench gives 1.16 MHz.
+The aim is a prediction within 3 dB of gain, 15% of GBW and 5° of phase margin. The DC gain lies within 1.2 dB and the phase margin within 1.5° at every point. GBW lies within 9% at 14 points and 18% over the bench at fs, −40 °C. It comes out low at most points, so the report marks sf, −40 °C short of the GBW target with 1.10 MHz, where the bench gives 1.16 MHz.
 
-The model itself is not what limits the prediction. Given ngspice's own small signal of every device, it comes within 0.16 dB, 0.6% and 0.18° of the bench at ff, 85 °C at commit 4f891b1 (the test `test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench`). The error is that of the predicted operating point. At commit 6207fe0 the gain lay up to 3.4 dB and GBW up to 22% off, mostly because the output quiescent current was predicted 7 to 16% under ngspice. Solving the replica stack MNOR device by device, at commit 4f891b1, removed that error.
+The model itself is not what limits the prediction. Given ngspice's own small signal of every device, it comes within 0.16 dB, 0.6% and 0.03° of the bench at ff, 85 °C, as the test `test_the_loop_model_with_the_small_signal_of_ngspice_matches_the_loop_bench` printed when it ran on commit 46e997a. The error is that of the predicted operating point. At commit 6207fe0 the gain lay up to 3.4 dB and GBW up to 22% off, mostly because the output quiescent current was predicted 7 to 16% under ngspice. Solving the replica stack MNOR device by device, at commit 4f891b1, removed that error.
 
-The outlier at fs, −40 °C comes from the floating source MPF and MNF. In operating points of the follower in ngspice at commit 4f891b1, MPF carries under 2 nA at tt, 27 °C, ss, −40 °C and both fs points shown here, and MNF carries the whole branch. At fs, 27 °C MNF runs in triode with 59 mV across it, and at fs, −40 °C it is saturated with 208 mV. The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode, so at fs, −40 °C it stays at FL, and the bench's GBW drops to 1.28 MHz against 1.71 MHz at fs, 27 °C. The prediction keeps MPF conducting there. The floating source therefore does not copy the class-AB control at most points, which the design has yet to mend.
+The outlier at fs, −40 °C comes from the floating source MPF and MNF. In the op bench's operating points on the netlists of commit 624d4dc, run again in ngspice with the currents of MPF and MNF printed, MPF carries 2.0 nA at most at tt, 27 °C, ss, −40 °C and both fs points shown here, and MNF carries the whole branch. At fs, 27 °C MNF runs in triode with 59 mV across it, and at fs, −40 °C it is saturated with 210 mV. The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode, so at fs, −40 °C it stays at FL, and the bench's GBW drops to 1.27 MHz against 1.70 MHz at fs, 27 °C. The prediction keeps MPF conducting there. The floating source therefore does not copy the class-AB control at most points, which the design has yet to mend.
 
 ## The op bench
 
@@ -405,7 +407,7 @@ The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the
 | vos_sys | `op.vos_sys_mv` | within ±0.3 mV | met at all 15 points |
 | stack_saturation | `op.sat_min_mv` | at least 0 mV | met at all 15 points |
 
-ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
+ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer's top level has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
 
 | Corner | Temp (°C) | vos_sys_mv | sat_min_mv | nmos_share | cascode_drains_mv | cm_switch_v |
 |---|---|---|---|---|---|---|
@@ -413,19 +415,19 @@ ib_prediction exists because a core stuck at zero current still meets iq_total. 
 | tt | 27 | +0.12 | 44 | 0.65 | −47 | 0.580 |
 | tt | 85 | +0.19 | 52 | 0.77 | −84 | 0.554 |
 | ss | −40 | +0.12 | 32 | 0.73 | −76 | 0.575 |
-| ss | 27 | +0.15 | 44 | 0.84 | −104 | 0.548 |
+| ss | 27 | +0.15 | 43 | 0.84 | −104 | 0.548 |
 | ss | 85 | +0.20 | 55 | 0.87 | −130 | 0.527 |
-| ff | −40 | −0.28 | 28 | 0.15 | +50 | 0.643 |
+| ff | −40 | −0.28 | 28 | 0.14 | +50 | 0.644 |
 | ff | 27 | −0.11 | 41 | 0.40 | +25 | 0.613 |
 | ff | 85 | +0.10 | 41 | 0.65 | −34 | 0.576 |
 | sf | −40 | +0.02 | 28 | 0.19 | −4 | 0.635 |
 | sf | 27 | +0.11 | 41 | 0.44 | −28 | 0.608 |
 | sf | 85 | +0.21 | 55 | 0.60 | −60 | 0.585 |
 | fs | −40 | +0.05 | 33 | 0.67 | −28 | 0.582 |
-| fs | 27 | +0.10 | 45 | 0.82 | −63 | 0.552 |
+| fs | 27 | +0.10 | 45 | 0.82 | −63 | 0.553 |
 | fs | 85 | +0.15 | 17 | 0.88 | −99 | 0.523 |
 
-`iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
+The table comes from the sign-off run of `make` at commit 624d4dc, on the hierarchical schematic at 1.2 V. `iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
 
 ### Offset over the hand-over
 
