@@ -34,12 +34,12 @@ The command prints one line per stage and ends with the worst predicted total an
 
 troic refuses a design when a headroom margin at 1.2 V is negative at any of the 15 points, or when the predicted total supply current at any point exceeds 14 uA. The limit keeps 1 uA of the specification's 15 uA for the error of the prediction. It then prints `troic: error:` with the offending point and figure, exits with status 1 and writes no file. The files of a run are written beside their places first and moved only when every one of them is made, so a failed run also leaves the previous outputs as they were.
 
-These refusals come from `troic size amp` on a copy of `specs/bb_buffer.toml` with one key changed.
+These refusals come from `troic size amp` at commit 8313481 on a copy of `specs/bb_buffer.toml` with one key changed.
 
 | Key changed | What you get |
 |---|---|
-| `[output] quiescent = 5e-6` | `the predicted total current of 14.55 uA at ff, 85 °C exceeds 14 uA` |
-| `[summing] mirror_ic = 2.0` | `negative headroom at tt, 85 °C: D5: MN3 VGS over MN3 and MN5 is -87 mV` |
+| `[output] quiescent = 5e-6` | `the predicted total current of 14.34 uA at ff, 85 °C exceeds 14 uA` |
+| `[summing] mirror_ic = 2.0` | `negative headroom at tt, 85 °C: D5: MN3 VGS over MN3 and MN5 is -84 mV` |
 
 At the stretch supply of 1.0 V troic prints the margins and refuses nothing.
 
