@@ -51,6 +51,22 @@ def test_a_long_row_mirrors_its_halves_about_the_centre():
     assert names[:6] == names[-6:][::-1]
 
 
+def test_a_row_too_long_folds_with_both_halves_on_one_centroid():
+    # Sixteen fingers of 5.5 um exceed ROW_FOLD; each half becomes a row of its own.
+    units = [part(name, "pmos", (drain, "VBP", "VDD", "VDD"), 3.3e-6 * count, 5.5e-6, count)
+             for name, drain, count in (("MB3", "VBP", 1), ("MB4", "N1", 1), ("MPT", "TP", 4), ("MP3", "TL", 4),
+                                        ("MP4", "TR", 4), ("MBN", "VCN", 1), ("MBABN", "VABN", 1))]
+    rows = mirror.row_orders(units)
+    assert [len(row) for row in rows] == [8, 8]
+    for name in ("MPT", "MP3", "MP4"):
+        places = [index for row in rows for index, element in enumerate(row) if element.name == name]
+        counts = [sum(element.name == name for element in row) for row in rows]
+        assert counts == [2, 2] and sum(places) / len(places) == 3.5, name
+    # A row of the same fingers at 1 um stays one row.
+    short = [part(unit.name, "pmos", unit.nodes, unit.w, 1e-6, unit.fingers) for unit in units]
+    assert len(mirror.row_orders(short)) == 1
+
+
 def test_diffusion_is_shared_where_the_nets_allow():
     # A diode and a copy on one source share it; a device on another source starts its own island.
     order = [mirror.Element("MN7", "SW", "SW", "VSS", "VSS", 1, ""),

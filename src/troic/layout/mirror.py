@@ -35,6 +35,8 @@ WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2
 STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
 METAL1_AREA = 90000     # nm², M1.d
 STACK_FOLD = 4          # devices of a long series stack in one row
+ROW_FOLD = 60000        # gate pitches summed (nm) over which a mirrored row folds into two
+GATE_SPACE = 380        # gate to gate across a shared diffusion in the kit's PCells
 SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
 SEARCH_ORDERS = 20000
 
@@ -216,14 +218,22 @@ def row_orders(parts):
     """Finger orders of the rows that one row of the plan becomes.
 
     A row that is a single long series stack folds into rows of STACK_FOLD
-    devices, joined through the buses of their end nets.
+    devices, joined through the buses of their end nets. A row longer than
+    ROW_FOLD, whose order mirrors its left half, folds in two: the left half
+    below the right, so each device's centroid stays in the middle in x and
+    y.
     """
     if len(parts) == 1 and parts[0].series > STACK_FOLD:
         chain = [element for element in elements(parts[0]) for _ in range(element.fingers)]
         count = -(-len(chain) // STACK_FOLD)
         size = -(-len(chain) // count)
         return [chain[start:start + size] for start in range(0, len(chain), size)]
-    return [finger_order(parts)]
+    order = finger_order(parts)
+    pitch = row_size(parts)[2] + GATE_SPACE
+    if len(order) * pitch > ROW_FOLD and len(order) > SEARCH_ITEMS and not any(element.stack for element in order):
+        # Stack the mirrored halves, so each device has fingers on both rows at both ends
+        return [order[:len(order) // 2], order[len(order) // 2:]]
+    return [order]
 
 
 def row_variants(parts):
