@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from troic.layout import draw, layers, ring
+from troic.layout import draw, layers, quad, ring
 
 # Generator margins (nm)
 ISLAND_GAP = 400        # active edge to active edge between islands
@@ -36,7 +36,6 @@ STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
 METAL1_AREA = 90000     # nm², M1.d
 STACK_FOLD = 4          # devices of a long series stack in one row
 ROW_FOLD = 60000        # gate pitches summed (nm) over which a mirrored row folds into two
-GATE_SPACE = 380        # gate to gate across a shared diffusion in the kit's PCells
 SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
 SEARCH_ORDERS = 20000
 
@@ -229,7 +228,7 @@ def row_orders(parts):
         size = -(-len(chain) // count)
         return [chain[start:start + size] for start in range(0, len(chain), size)]
     order = finger_order(parts)
-    pitch = row_size(parts)[2] + GATE_SPACE
+    pitch = row_size(parts)[2] + quad.GATE_GAP
     if len(order) * pitch > ROW_FOLD and len(order) > SEARCH_ITEMS and not any(element.stack for element in order):
         # Stack the mirrored halves, so each device has fingers on both rows at both ends
         return [order[:len(order) // 2], order[len(order) // 2:]]

@@ -8,7 +8,7 @@ Every device of bb_buffer's device table lies in one of thirteen leaf cells, so 
 |---|---|---|---|
 | bias_core | MB1, MB2, MS3, MB1C, MB2C, MNR, MSP, MSABP, MSSW, MS1 | 62.47 × 35.41 | 2212 |
 | startup_stack | MS2 (16 in series) | 71.78 × 15.54 | 1116 |
-| unit_sources | MB3, MB4, MBN, MBABN, MPT, MP3, MP4 | 121.08 × 12.72 | 1540 |
+| unit_sources | MB3, MB4, MBN, MBABN, MPT, MP3, MP4 | 71.24 × 20.06 | 1429 |
 | bias_resistors | RB, RCN, RCP, RSW | 127.64 × 28.44 | 3630 |
 | input_quad_n | MN1, MN2 | 21.77 × 11.53 | 251 |
 | input_quad_p | MP1, MP2 | 16.42 × 18.64 | 306 |
@@ -20,7 +20,7 @@ Every device of bb_buffer's device table lies in one of thirteen leaf cells, so 
 | zero_resistors | RZ1, RZ2 | 25.76 × 28.49 | 734 |
 | miller_array | CC1, CC2 | 61.82 × 34.06 | 2106 |
 
-The leaf cells add up to 16,266 um² against the 20,000 um² of the specification's area row. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
+The leaf cells add up to 16,155 um² against the 20,000 um² of the specification's stretch row area, which judges the bounding box of the top level. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
 
 The groups follow doc/sizing.md with three changes. The start-up devices MS1 and MS3 sit in the bias core, because they are NMOS and can share its ring, while the PMOS stack MS2 has a cell of its own. The sink copies MNR, MSP, MSABP and MSSW share the bias core's ring for the same reason. The class-AB control holds only the control devices and their replicas MNABR and MPABR, while the output replicas MPOR and MNOR sit beside MPOUT and MNOUT in the same rows, where they match their devices best.
 
@@ -33,6 +33,8 @@ The top level's instances are in bias-first order (bias_core, startup_stack, uni
 ### Order
 
 A row of twelve fingers or fewer takes the best of all its orders. The best order puts each device's centroid nearest the row's centre and then breaks the diffusion least often. The cascode row reads MP5 MP6 MP6 MPR MP5 MP5 MP6, so MP5, MP6 and their replica MPR all have their centroid on the row's centre. A longer row deals the left half out in pairs of fingers, puts odd fingers and series stacks in the middle, and mirrors the left half on the right. The PMOS unit sources read MP3 MP3 MP4 MP4 MPT MPT MB3 MB4 MBN MBABN MPT MPT MP4 MP4 MP3 MP3.
+
+Such a mirrored row folds in two when its gates and gaps add up to more than 60 um. Its left half becomes the lower row and its right half the upper, so each device of the mirrored pairs has half its fingers in each row, at opposite ends, and keeps its centroid in the middle in x and in y. The unit sources, sixteen fingers of 5.5 um, fold this way.
 
 ### Diffusion
 
@@ -141,13 +143,13 @@ Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`
 
 ## Results
 
-These results come from `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`. It ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
+These results come from `make` at commit 59fabeb, whose last step is `signoff run signoff/bb_buffer.toml`. It ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
 
 | Cell | DRC | LVS | Extracted wiring |
 |---|---|---|---|
 | bias_core | no violation | 10 devices and 9 ports match | 177.4 fF, 335 resistors |
 | startup_stack | no violation | 16 devices and 3 ports match | 79.6 fF, 199 resistors |
-| unit_sources | no violation | 7 devices and 8 ports match | 158.5 fF, 190 resistors |
+| unit_sources | no violation | 7 devices and 8 ports match | 131.2 fF, 200 resistors |
 | bias_resistors | no violation | 173 devices and 8 ports match | 654.4 fF, 617 resistors |
 | input_quad_n | no violation | 2 devices and 6 ports match | 29.4 fF, 160 resistors |
 | input_quad_p | no violation | 2 devices and 6 ports match | 31.2 fF, 125 resistors |
