@@ -32,13 +32,13 @@ The top level's instances are in bias-first order (bias_core, startup_stack, uni
 
 ### Order
 
-A row of twelve fingers or fewer takes the best of all its orders. The best order puts each device's centroid nearest the row's centre and then breaks the diffusion least often. The cascode row reads MP5 MP6 MP6 MPR MP5 MP5 MP6, so MP5, MP6 and their replica MPR all have their centroid on the row's centre. A longer row deals the left half out in pairs of fingers, puts odd fingers and series stacks in the middle, and mirrors the left half on the right. The PMOS unit sources read MP3 MP3 MP4 MP4 MPT MPT MB3 MB4 MBN MBABN MPT MPT MP4 MP4 MP3 MP3.
+A row of twelve fingers or fewer takes the best of all its orders. The best order puts each device's centroid nearest the row's centre and then breaks the diffusion least often. The cascode row reads MP5 MP6 MP6 MPR MP5 MP5 MP6, so MP5, MP6 and their replica MPR all have their centroid on the row's centre. A longer row deals the left half out in pairs of fingers, puts odd fingers and series stacks in the middle, and mirrors the left half on the right. The PMOS unit sources read MPT MPT MP3 MP3 MP4 MP4 MB3 MB4 MBN MBABN MP4 MP4 MP3 MP3 MPT MPT.
 
-Such a mirrored row folds in two when its gates and gaps add up to more than 60 um. Its left half becomes the lower row and its right half the upper, so each device of the mirrored pairs has half its fingers in each row, at opposite ends, and keeps its centroid in the middle in x and in y. The unit sources, sixteen fingers of 5.5 um, fold this way.
+Such a mirrored row folds in two when its gates and gaps add up to more than 60 um. Its left half becomes the lower row and its right half the upper, so each device of the mirrored pairs has half its fingers in each row, at opposite ends, and keeps its centroid in the middle in x and in y. The unit sources, sixteen fingers of 5.5 um, fold this way, into MPT MPT MP3 MP3 MP4 MP4 MB3 MB4 below and MBN MBABN MP4 MP4 MP3 MP3 MPT MPT above.
 
 ### Diffusion
 
-Neighbouring fingers share a diffusion wherever they have a net in common there. A row is therefore a few kit PCells (`nmos` or `pmos` of SG13_dev) side by side, each with its own shared diffusion, 0.4 um apart. The unit sources make three such islands. PCell islands of a PMOS row stand closer than the pSD spacing, so the row's pSD is drawn as one rectangle over the whole row.
+Neighbouring fingers share a diffusion wherever they have a net in common there. A row is therefore a few kit PCells (`nmos` or `pmos` of SG13_dev) side by side, each with its own shared diffusion, 0.4 um apart. Each of the two rows of the unit sources makes four such islands. PCell islands of a PMOS row stand closer than the pSD spacing, so the row's pSD is drawn as one rectangle over the whole row.
 
 ### Wiring
 
@@ -81,7 +81,7 @@ The rail is labelled on the ring's Metal1, the other ports on their Metal3 strap
 
 `troic.layout.resistor` draws `bias_resistors` (RB, RCN, RCP, RSW) and `zero_resistors` (RZ1, RZ2). Each resistor is a serpentine of equal kit rppd segments of 0.5 um width, standing side by side and joined end to end on Metal1, alternately at the top and the bottom. Each resistor's array has one dummy segment at each end, with both heads tied to the ring. One closed ptap1 ring on VSS encloses the cell, so the substrate terminal of every segment is VSS.
 
-`troic size` chooses the segments. It takes the number of segments nearest to the whole length over the spec file's `[resistors] segment` of 25 um, and solves one segment's length so that all of them, each with its two heads, give the resistance. The kit's rppd heads add about 140 ohm each, so a resistor drawn as fourteen segments of the whole length over fourteen would run 1.2% high.
+`troic size` chooses the segments. It takes the number of segments nearest to the whole length over the spec file's `[resistors] segment` of 25 um, and solves one segment's length so that all of them, each with its two heads, give the resistance. The kit's rppd heads add about 140 ohm for each segment, so RB drawn as fourteen segments of a fourteenth of its single length would run 1.0% high.
 
 | Resistor | Segments | Segment length |
 |---|---|---|
