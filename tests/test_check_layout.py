@@ -308,24 +308,19 @@ def test_ring_with_one_grid_step_gap_fails(quads, kind):
 
 
 @pytest.mark.parametrize("kind", ["n", "p"])
-def test_ring_cut_in_activ_alone_fails(quads, kind):
-    # Cut only the tap active of the ring's left side; its pSD and Metal1 stay.
+@pytest.mark.parametrize("layer", ["activ", "metal1"])
+def test_ring_cut_in_one_layer_alone_fails(quads, kind, layer):
+    # Cut only one layer of the ring's left side; the other layers stay closed.
     layout = fresh(quads, kind)
     top = flat_top(layout)
-    clip(layout, top, layers.ACTIV, quad_side_gap(kind))
-    assert_fails_with(check_layout(layout), "ring is open")
-
-
-@pytest.mark.parametrize("kind", ["n", "p"])
-def test_ring_cut_in_metal1_alone_fails(quads, kind):
-    # Cut only the ring's Metal1 on its left side; the tap active stays closed.
-    layout = fresh(quads, kind)
-    top = flat_top(layout)
-    clip(layout, top, layers.METAL1, quad_side_gap(kind))
+    clip(layout, top, {"activ": layers.ACTIV, "metal1": layers.METAL1}[layer], quad_side_gap(kind))
     report = check_layout(layout)
-    polarity = {"n": "NMOS", "p": "PMOS"}[kind]
-    assert_fails_with(report, "%s: the ring's Metal1 is open" % polarity)
-    assert not any("ring is open" in finding for finding in report.findings), report.findings
+    if layer == "activ":
+        assert_fails_with(report, "ring is open")
+    else:
+        polarity = {"n": "NMOS", "p": "PMOS"}[kind]
+        assert_fails_with(report, "%s: the ring's Metal1 is open" % polarity)
+        assert not any("ring is open" in finding for finding in report.findings), report.findings
 
 
 def test_ring_without_contacts_fails(quads):

@@ -15,18 +15,13 @@ from troic.sizing.amp import Part
 QUADS = {"input_quad_n": ("n", "MN1"), "input_quad_p": ("p", "MP1")}
 
 
-def quad_sizes(build):
-    """Each quad's pair size from build/size/bb_buffer.json."""
-    path = Path(build) / "size" / "bb_buffer.json"
-    if not path.is_file():
-        raise RuntimeError("the device table %s is missing; run `troic size amp specs/bb_buffer.toml` first" % path)
-    try:
-        devices = {row["name"]: row for row in json.loads(path.read_text())["devices"]}
-        return {cell: (kind, quad.PairSize(w=devices[name]["w"], l=devices[name]["l"],
-                                           fingers=devices[name]["fingers"]))
-                for cell, (kind, name) in QUADS.items()}
-    except (ValueError, KeyError, TypeError) as error:
-        raise RuntimeError("the device table %s is garbled: %r" % (path, error))
+def quad_sizes(parts):
+    """Each quad's pair size from the device table."""
+    missing = sorted(name for _, name in QUADS.values() if name not in parts)
+    if missing:
+        raise RuntimeError("the device table is garbled: it lacks %s" % ", ".join(missing))
+    return {cell: (kind, quad.PairSize(w=parts[name].w, l=parts[name].l, fingers=parts[name].fingers))
+            for cell, (kind, name) in QUADS.items()}
 
 
 def write_cell(cell, path):
@@ -56,17 +51,21 @@ def mos_rows(parts, cell):
     return [[parts[name] for name in row] for row in cells.MOS_CELLS[cell]]
 
 
-def report(cell, path):
+def emit(cell, build):
+    """Write a leaf cell to build/gds/{cell}.gds, report its size and return the path."""
+    path = build / "gds" / ("%s.gds" % cell.name)
+    write_cell(cell, path)
     x0, y0, x1, y1 = (v for corner in cell.bounding_box() for v in corner)
     print("layout: %s %.2f x %.2f um, %.0f um2 -> %s" % (cell.name, x1 - x0, y1 - y0, (x1 - x0) * (y1 - y0), path),
           flush=True)
+    return path
 
 
 def layout_amp(build="build"):
     """Make every leaf cell's GDS under build/gds and return their paths."""
     build = Path(build)
-    sizes = quad_sizes(build)
     parts = device_table(build)
+    sizes = quad_sizes(parts)
 
     # Devices of every cell in one KLayout run
     variants = {}
@@ -99,30 +98,11 @@ def layout_amp(build="build"):
         print("layout: making %d guard ring variants" % len(rings), flush=True)
         pcells.update(bridge.make_pcells(list(rings.values()), build / "pcells" / "bb_buffer_rings.gds"))
 
-    written = []
-    for name, (kind, size) in sizes.items():
-        cell = quad.input_quad(name, kind, size, pcells)
-        path = build / "gds" / ("%s.gds" % name)
-        write_cell(cell, path)
-        report(cell, path)
-        written.append(path)
-    for name in cells.MOS_CELLS:
-        ports = cells.ports(parts, name, netlist.TOP_PORTS)
-        cell = mirror.mos_cell(name, mos_rows(parts, name), pcells, ports)["cell"]
-        path = build / "gds" / ("%s.gds" % name)
-        write_cell(cell, path)
-        report(cell, path)
-        written.append(path)
-    for name, members in resistors.items():
-        cell = resistor.resistor_cell(name, members, pcells)
-        path = build / "gds" / ("%s.gds" % name)
-        write_cell(cell, path)
-        report(cell, path)
-        written.append(path)
-    cell = miller.miller_array("miller_array", capacitors, pcells)
-    path = build / "gds" / "miller_array.gds"
-    write_cell(cell, path)
-    report(cell, path)
-    written.append(path)
+    written = [emit(quad.input_quad(name, kind, size, pcells), build) for name, (kind, size) in sizes.items()]
+    written += [emit(mirror.mos_cell(name, mos_rows(parts, name), pcells,
+                                     cells.ports(parts, name, netlist.TOP_PORTS))["cell"], build)
+                for name in cells.MOS_CELLS]
+    written += [emit(resistor.resistor_cell(name, members, pcells), build) for name, members in resistors.items()]
+    written.append(emit(miller.miller_array("miller_array", capacitors, pcells), build))
     print("layout: bb_buffer's top level is not built yet", flush=True)
     return written

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from troic.layout import draw, layers, quad, ring
+from troic.sizing import cells
 
 # Generator margins (nm)
 ISLAND_GAP = 400        # active edge to active edge between islands
@@ -96,7 +97,7 @@ def elements(part):
     drain, gate, source, bulk = part.nodes
     if part.series == 1:
         return [Element(part.name, drain, gate, source, bulk, part.fingers, "")]
-    nodes = [drain] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [source]
+    nodes = cells.stack_nodes(part, drain, source)
     return [Element("%s_%d" % (part.name, index + 1), nodes[index], gate, nodes[index + 1], bulk, part.fingers,
                     part.name) for index in range(part.series)]
 

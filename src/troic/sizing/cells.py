@@ -24,8 +24,9 @@ PASSIVE_CELLS = {
 }
 RAILS = ("VDD", "VSS")
 # Order of the instances in the top level. Bias before signal path lets
-# ngspice find the operating point without gmin stepping, where the order of
-# the three tables above needed it and met a missing pivot on the way.
+# ngspice find the follower's operating point at tt, 27 °C without gmin
+# stepping, where the order of the three tables above needed it and met a
+# missing pivot on the way.
 ORDER = ("bias_core", "startup_stack", "unit_sources", "bias_resistors", "input_quad_n", "input_quad_p",
          "current_switch", "summing_mirror", "pmos_cascodes", "classab_control", "output_stage", "zero_resistors",
          "miller_array")
@@ -62,15 +63,18 @@ def assign(parts):
         part.cell = owner[name]
 
 
+def stack_nodes(part, first, last):
+    """Nodes of a series stack from one end to the other: a MOS stack's or an rppd's segments."""
+    return [first] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [last]
+
+
 def nets(part):
     """Every net of a part, the inner nodes of a series stack included."""
     if part.kind in ("nmos", "pmos"):
         drain, gate, source, bulk = part.nodes
-        inner = ["%s_S%d" % (part.name, index) for index in range(1, part.series)]
-        return [drain, gate, source, bulk] + inner
+        return stack_nodes(part, drain, source) + [gate, bulk]
     if part.kind == "rppd":
-        inner = ["%s_S%d" % (part.name, index) for index in range(1, part.series)]
-        return list(part.nodes) + inner + ["VSS"]
+        return stack_nodes(part, *part.nodes) + ["VSS"]
     return list(part.nodes)
 
 

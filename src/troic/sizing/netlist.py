@@ -24,7 +24,7 @@ def mos_lines(part):
     if part.series == 1:
         return ["X%s %s %s %s %s %s %s" % (part.name, drain, gate, source, bulk, device, size)]
     lines = []
-    nodes = [drain] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [source]
+    nodes = cells.stack_nodes(part, drain, source)
     for index in range(part.series):
         lines.append("X%s_%d %s %s %s %s %s %s" % (part.name, index + 1, nodes[index], gate, nodes[index + 1], bulk,
                                                    device, size))
@@ -36,11 +36,6 @@ def exact_micro(value):
     return "%gu" % (round(value * 1e9) / 1000)
 
 
-def stack_nodes(part, first, last):
-    # Nodes from one end of a series stack to the other.
-    return [first] + ["%s_S%d" % (part.name, index) for index in range(1, part.series)] + [last]
-
-
 def part_lines(part):
     """Instance lines of any part: a MOS, an rppd of equal segments or cap_cmim units."""
     if part.kind in ("nmos", "pmos"):
@@ -49,7 +44,7 @@ def part_lines(part):
         size = "w=%s l=%s" % (exact_micro(part.w), exact_micro(part.l))
         if part.series == 1:
             return ["X%s %s %s VSS rppd %s" % (part.name, *part.nodes, size)]
-        nodes = stack_nodes(part, *part.nodes)
+        nodes = cells.stack_nodes(part, *part.nodes)
         return ["X%s_%d %s %s VSS rppd %s" % (part.name, index + 1, nodes[index], nodes[index + 1], size)
                 for index in range(part.series)]
     if part.kind == "cap_cmim":
