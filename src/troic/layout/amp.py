@@ -1,14 +1,15 @@
 # bb_buffer layout
 #
-# Lays out the leaf cells of bb_buffer from the device table of `troic size`.
-# The kit's PCells are made in two KLayout runs: the devices first, then the
-# guard rings, whose size follows from the rows.
+# Lays out the leaf cells of bb_buffer from the device table of `troic size`,
+# and the top level from the leaf cells. The kit's PCells are made in two
+# KLayout runs: the devices first, then the guard rings, whose size follows
+# from the rows.
 import json
 from pathlib import Path
 
 import gdstk
 
-from troic.layout import bridge, miller, mirror, quad, resistor
+from troic.layout import bridge, miller, mirror, quad, resistor, top
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
 
@@ -62,7 +63,7 @@ def emit(cell, build):
 
 
 def layout_amp(build="build"):
-    """Make every leaf cell's GDS under build/gds and return their paths."""
+    """Make the GDS of every leaf cell and of bb_buffer under build/gds and return their paths."""
     build = Path(build)
     parts = device_table(build)
     sizes = quad_sizes(parts)
@@ -98,11 +99,16 @@ def layout_amp(build="build"):
         print("layout: making %d guard ring variants" % len(rings), flush=True)
         pcells.update(bridge.make_pcells(list(rings.values()), build / "pcells" / "bb_buffer_rings.gds"))
 
-    written = [emit(quad.input_quad(name, kind, size, pcells), build) for name, (kind, size) in sizes.items()]
-    written += [emit(mirror.mos_cell(name, mos_rows(parts, name), pcells,
-                                     cells.ports(parts, name, netlist.TOP_PORTS))["cell"], build)
-                for name in cells.MOS_CELLS]
-    written += [emit(resistor.resistor_cell(name, members, pcells), build) for name, members in resistors.items()]
-    written.append(emit(miller.miller_array("miller_array", capacitors, pcells), build))
-    print("layout: bb_buffer's top level is not built yet", flush=True)
+    leaves = {name: quad.input_quad(name, kind, size, pcells) for name, (kind, size) in sizes.items()}
+    leaves.update({name: mirror.mos_cell(name, mos_rows(parts, name), pcells,
+                                         cells.ports(parts, name, netlist.TOP_PORTS))["cell"]
+                   for name in cells.MOS_CELLS})
+    leaves.update({name: resistor.resistor_cell(name, members, pcells) for name, members in resistors.items()})
+    leaves["miller_array"] = miller.miller_array("miller_array", capacitors, pcells)
+    written = [emit(cell, build) for cell in leaves.values()]
+
+    # Top level from the leaf cells
+    print("layout: placing and routing bb_buffer", flush=True)
+    joined = {name: dict(netlist.connections(parts, name)) for name in leaves}
+    written.append(emit(top.build(leaves, joined)["cell"], build))
     return written

@@ -62,14 +62,19 @@ def header(title, command):
 TOP_PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
 
 
+def connections(parts, cell):
+    """A leaf cell's ports paired with the top-level nets its instance joins them to."""
+    if cell in QUADS:
+        first, second = (parts[label] for label in QUADS[cell]["pair"])
+        rail = QUADS[cell]["rail"]
+        nodes = (first.nodes[1], second.nodes[1], first.nodes[0], second.nodes[0], first.nodes[2], rail)
+        return list(zip(QUAD_PORTS + (rail,), nodes))
+    return [(port, port) for port in cells.ports(parts, cell, TOP_PORTS)]
+
+
 def instance_line(design, cell):
     # One leaf cell's instance in the top level.
-    if cell in QUADS:
-        first, second = (design.parts[label] for label in QUADS[cell]["pair"])
-        nodes = (first.nodes[1], second.nodes[1], first.nodes[0], second.nodes[0], first.nodes[2],
-                 QUADS[cell]["rail"])
-    else:
-        nodes = cells.ports(design.parts, cell, TOP_PORTS)
+    nodes = [net for _, net in connections(design.parts, cell)]
     return "X%s %s %s" % (cell.upper(), " ".join(nodes), cell)
 
 
