@@ -1,5 +1,6 @@
 # troic command line
 import argparse
+import math
 import os
 import re
 import shlex
@@ -92,6 +93,34 @@ def command_check_layout(arguments):
             print("  %s: %s" % (path, finding), flush=True)
     print("check layout: %d of %d GDS passed" % (len(arguments.paths) - failed, len(arguments.paths)), flush=True)
     return 1 if failed else 0
+
+
+def counted(count, noun):
+    return "%d %s%s" % (count, noun, "" if count == 1 else "s")
+
+
+def command_check_nodes(arguments):
+    from troic.checks import nodes
+    if arguments.limit is not None and not (math.isfinite(arguments.limit) and arguments.limit > 0):
+        raise ValueError("--limit takes a capacitance in fF above 0, not %g" % arguments.limit)
+    sums = nodes.run_check(arguments.netlist, arguments.net)
+    # Report progress on stderr, since a command bench's output holds figures only
+    print("check nodes: %s, %s" % (arguments.netlist, ", ".join(
+        "%s in %s with %s" % (one.net, counted(len(one.pieces), "piece"), counted(one.capacitors, "capacitor"))
+        for one in sums)),
+        file=sys.stderr, flush=True)
+    for one in sums:
+        print("%s = %.4f" % (one.figure, one.femtofarads), flush=True)
+    if arguments.limit is None:
+        return 0
+    above = nodes.over_limit(sums, arguments.limit)
+    if above:
+        print("check nodes: FAIL, %s above the limit of %g fF" % (
+            " and ".join("%s (%.4f fF)" % (one.net, one.femtofarads) for one in above), arguments.limit), flush=True)
+        return 1
+    print("check nodes: PASS, %s at or under the limit of %g fF" % (" and ".join(one.net for one in sums), arguments.limit),
+          flush=True)
+    return 0
 
 
 def command_fit(arguments):
@@ -224,6 +253,13 @@ def main(argv=None):
     check_gmid.add_argument("--corner", nargs="+", default=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
                             metavar="CORNER", help="corners to check (default: all five)")
     check_gmid.set_defaults(handler=command_check_gmid)
+    check_nodes = checks.add_parser("nodes", help="sum the extracted capacitance on named nets of a flat netlist")
+    check_nodes.add_argument("netlist", metavar="NETLIST", help="flat extracted SPICE netlist, such as signoff writes")
+    check_nodes.add_argument("--net", action="append", required=True, metavar="NET",
+                             help="net to sum, with its pieces NET__*; give it once for each net")
+    check_nodes.add_argument("--limit", type=float, default=None, metavar="FF",
+                             help="fail when a net's sum is above this many fF (default: print the sums only)")
+    check_nodes.set_defaults(handler=command_check_nodes)
 
     mismatch = commands.add_parser("mc", help="judge a row's mismatch samples that signoff sim ran, and report them")
     mismatch.add_argument("runs", metavar="RUNS", help="the --out folder of signoff sim, such as build/signoff/bb_buffer.mc")
