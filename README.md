@@ -39,6 +39,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Layout of the thirteen leaf cells | `troic layout amp` | built; writes `build/gds/{cell}.gds` for every leaf cell, which holds every device of the device table |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
 | DRC, LVS and extraction of the leaf cells | `signoff run signoff/bb_buffer.toml` | passing |
+| Capacitance check of nodes A and B | `troic check nodes NETLIST --net A --net B` | built; the sign-off rows wait for the top-level layout |
 | Offset over 500 mismatch samples | `make mc` | built; writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
 | Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because `troic size` refuses it before any bench runs |

@@ -180,6 +180,44 @@ The hierarchy alone changes nothing. The loop bench run by hand in ngspice on th
 
 `make` runs `troic check layout` on every cell with MOS rows. It fails a cell unless every gate lies in a closed tap ring of its kind, closed in Activ and in Metal1, every PMOS ring's gates lie in one n-well, and every row starts and ends with a dummy on its ring's net. Its tests cut a ring in Activ alone and in Metal1 alone and delete one dummy, on in-memory copies of the generated quads, of bias_core, classab_control (the own well of MPAB), output_stage and startup_stack, and each case must fail.
 
+## Nodes A and B
+
+The troic architecture (section Layout) holds the extracted capacitance of node A, the gate of MPOUT, and of node B, the gate of MNOUT, under 40 fF each beyond the device gates. `troic check nodes` reads it from an extracted netlist.
+
+```
+troic check nodes build/signoff/bb_buffer/netlists/output_stage.spice --net A --net B --limit 40
+```
+
+For each net the check sums every capacitor element that has at least one terminal on the net, and prints one line such as `cap_a_ff = 12.0307`. The pieces of a net count as the net. With resistance extraction, signoff names them NET__something, such as A__label0xt14, while AB and xdut_A are other nets. A capacitor between two pieces of one net adds nothing, and a capacitor between A and B counts on both. Gate capacitance lives in the MOS models and not in capacitor elements, so the sum is the capacitance beyond the gates. Subcircuit instances, such as the MOS devices and cap_cmim, are not summed.
+
+The check reads values with the scales f, p, n, u and m, plain exponents, the forms `c=` and `m=`, and continuation lines. It fails when the file cannot be read, when a named net has no piece or no capacitor, and when a capacitor line cannot be read, for example a garbled value, a model name, a negative value or an unknown key. It reads one flat subcircuit only, so it also refuses a hierarchy such as the schematic of bb_buffer, and a netlist that includes other files. With `--limit` it prints every figure and then exits non-zero if any net lies above the limit.
+
+### In the sign-off run
+
+The bench nodes of `signoff/bb_buffer.toml` runs the check on the netlist that signoff hands it in `$SIGNOFF_NETLIST`, without a limit. The rows node_a_cap and node_b_cap judge its two figures at 40 fF. Magic extracts one netlist for every corner, so the bench gives this as its `no_corners` reason, and signoff runs it at each of the five corners with the same result.
+
+bb_buffer has no layout yet. signoff then hands the command the schematic of bb_buffer in place of an extracted netlist, the check refuses it, and both rows stand in `signoff/pending`.
+
+### Figures
+
+| Netlist | A | B |
+|---|---|---|
+| output_stage, extracted alone | 12.03 fF | 12.22 fF |
+| bb_buffer | not measured, no layout yet | not measured, no layout yet |
+
+The leaf cell holds only the part of each net that lies inside output_stage. The top level adds the parts in pmos_cascodes, summing_mirror, classab_control and zero_resistors, and the wiring between the cells.
+
+### Hand check
+
+Two Metal2 rectangles, 100 um long and 1 um and 10 um wide, each labelled A, were extracted alone with `signoff extract` in a scratch configuration with `parasitics = "c"`. The nominal Metal2 values of the kit's Magic extraction rules are 18.180 aF/um² to the substrate and 34.798 aF/um of perimeter.
+
+| Wire | Area term | Perimeter term | By hand | Check |
+|---|---|---|---|---|
+| 100 × 1 um | 1.818 fF | 7.029 fF | 8.847 fF | 8.8472 fF |
+| 100 × 10 um | 18.180 fF | 7.656 fF | 25.836 fF | 25.8356 fF |
+
+`tests/test_check_nodes.py` reads both values from the kit and holds the check on the two extracted netlists within 2% of the hand figure. It also holds the sums of the output_stage netlist to a second, plain sum of its capacitor lines.
+
 ## The PCell bridge
 
 `troic layout amp` collects every device variant that its generators need and makes them in one KLayout run, then the guard rings, whose size follows from the rows, in a second. The bridge script `src/troic/layout/pcell_bridge.py` runs in `klayout -zz -r` with `KLAYOUT_PATH` set to the kit's klayout folder and the technology sg13g2. gdstk reads the result and places the cells. The bridge stops with an error that names the variant when a device or parameter name is unknown, when a value cannot be read, or when a PCell draws no body or a MOS no contacts.
