@@ -196,7 +196,7 @@ The check reads values with the scales f, p, n, u and m, plain exponents, the fo
 
 The bench nodes of `signoff/bb_buffer.toml` runs the check on the netlist that signoff hands it in `$SIGNOFF_NETLIST`, without a limit. The rows node_a_cap and node_b_cap judge its two figures at 40 fF. Magic extracts one netlist for every corner, so the bench gives this as its `no_corners` reason, and signoff runs it at each of the five corners with the same result.
 
-bb_buffer has no layout yet. signoff then hands the command the schematic of bb_buffer in place of an extracted netlist, the check refuses it, and both rows stand in `signoff/pending`.
+bb_buffer has no layout yet. signoff then hands the command the schematic of bb_buffer in place of an extracted netlist, and the check refuses it at every corner. signoff counts each row as failed for want of a layout, and its item on the schematic, such as node_a_cap/schematic, as a run that gave no value. `signoff/pending` lists all four items as open.
 
 ### Figures
 
