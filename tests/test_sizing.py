@@ -275,13 +275,20 @@ def test_the_core_current_matches_ngspice(sized, tmp_path):
     for name in CORE:
         lines += netlist.part_lines(parts[name])
     lines += [".ends core", "xcore vdd 0 core", "vdd vdd 0 %g" % sized.design.spec["supply"]["vdd"],
-              ".control", "op", "let ib = @n.xcore.xmb1.nsg13_lv_nmos[ids]", "settype notype ib",
-              "write %s ib" % spice.RAW, ".endc", ".end", ""]
-    simulated = float(spice.run("\n".join(lines), tmp_path / "core", rows=1)["ib"][0])
+              ".control", "op", "let ib = @n.xcore.xmb1.nsg13_lv_nmos[ids]", "let ns = v(xcore.ns)",
+              "settype notype ib ns", "write %s ib ns" % spice.RAW, ".endc", ".end", ""]
+    vectors = spice.run("\n".join(lines), tmp_path / "core", rows=1)
+    simulated, across = float(vectors["ib"][0]), float(vectors["ns"][0])
     print("\nIB: predicted %.2f nA (device table %.2f nA), ngspice %.2f nA, error %+.2f %%" % (
         predicted * 1e9, sized.point().nodes["IB"] * 1e9, simulated * 1e9, (predicted / simulated - 1) * 100))
+    print("VNS: device table %.2f mV, IB times RB %.2f mV, ngspice %.2f mV, error %+.2f %%" % (
+        sized.point().nodes["VNS"] * 1e3, predicted * ohms * 1e3, across * 1e3,
+        (sized.point().nodes["VNS"] / across - 1) * 100))
     assert predicted == pytest.approx(sized.point().nodes["IB"], rel=1e-6)
     assert predicted == pytest.approx(simulated, rel=0.05)
+    # The drop across RB is the guard's figure; check it against the net
+    assert sized.point().nodes["VNS"] == pytest.approx(predicted * ohms, rel=1e-6)
+    assert sized.point().nodes["VNS"] == pytest.approx(across, rel=0.05)
 
 
 def test_the_replica_stack_of_mnout_matches_ngspice(sized, tmp_path):

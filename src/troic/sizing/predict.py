@@ -290,9 +290,11 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
         "input tail": tail, "summing": 2 * top, "output": loops["quiescent"],
     }
     node_a, node_b = loops["a"], loops["b"]
-    point.nodes = {"IB": bias, "VBP": vbp, "VCN": vcn, "VCP": vcp, "VABP": vabp, "VABN": vabn, "VSW": vsw,
-                   "TP": tail_node, "A": node_a, "B": node_b, "D5": mirror_gate, "VDS(MN3)": mirror_vds,
-                   "split": nmos_tail / tail, "I(MPAB)": loops["p"], "I(MNAB)": loops["n"], "TL": tl}
+    # VNS, the drop across RB, is what the op bench's dead-core guard measures
+    point.nodes = {"IB": bias, "VNS": bias * ohms["RB"], "VBP": vbp, "VCN": vcn, "VCP": vcp, "VABP": vabp,
+                   "VABN": vabn, "VSW": vsw, "TP": tail_node, "A": node_a, "B": node_b, "D5": mirror_gate,
+                   "VDS(MN3)": mirror_vds, "split": nmos_tail / tail, "I(MPAB)": loops["p"], "I(MNAB)": loops["n"],
+                   "TL": tl}
 
     # Headroom of each stack
     saturation = tables.saturation

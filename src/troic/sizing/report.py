@@ -47,14 +47,14 @@ def passive_lines(design):
 
 
 def point_lines(points):
-    # Markdown table of the predicted currents at every corner.
+    # Markdown table of the predicted core and currents at every corner.
     keys = list(points[0].currents)
-    lines = ["| Corner | Temp (°C) | IB (nA) | " + " | ".join("%s (uA)" % key for key in keys) +
+    lines = ["| Corner | Temp (°C) | IB (nA) | VNS (mV) | " + " | ".join("%s (uA)" % key for key in keys) +
              " | Total (uA) | Split to NMOS pair |",
-             "|---|---|---|" + "---|" * len(keys) + "---|---|"]
+             "|---|---|---|---|" + "---|" * len(keys) + "---|---|"]
     for point in points:
-        lines.append("| %s | %g | %.1f | %s | %.2f | %.2f |" % (
-            point.corner, point.temp, point.nodes["IB"] * 1e9,
+        lines.append("| %s | %g | %.1f | %.2f | %s | %.2f | %.2f |" % (
+            point.corner, point.temp, point.nodes["IB"] * 1e9, point.nodes["VNS"] * 1e3,
             " | ".join("%.3f" % (value * 1e6) for value in point.currents.values()), point.total * 1e6,
             point.nodes["split"]))
     return lines
