@@ -1,8 +1,9 @@
-# Core current against its prediction
+# Dead-core guard of the op bench
 #
-# Runs after each run of the op bench: reads ib_na from the run's log, finds
-# the prediction of `troic size` for the run's corner, temperature and
-# supply in build/size/bb_buffer.json, and prints ib_error_pct.
+# Runs after each run of the op bench: reads vns_mv, the voltage across RB,
+# from the run's log, finds the VNS that `troic size` predicts for the run's
+# corner, temperature and supply in build/size/bb_buffer.json, and prints
+# ns_error_pct. A core that stays dead leaves VNS near zero, about -100%.
 import json
 import os
 import re
@@ -10,7 +11,7 @@ import sys
 from pathlib import Path
 
 TABLE = Path("build/size/bb_buffer.json")
-FIGURE = re.compile(r"^\s*ib_na\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"^\s*vns_mv\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def fail(message):
@@ -19,20 +20,32 @@ def fail(message):
     sys.exit(1)
 
 
-def measured_current(log):
-    """The one ib_na value of a run's log, in A."""
-    values = [float(match.group(1)) for match in map(FIGURE.match, log.read_text().splitlines()) if match]
+def measured_voltage(log):
+    """The one vns_mv value of a run's log, in V."""
+    values = []
+    for match in map(FIGURE.match, log.read_text().splitlines()):
+        if match:
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                fail("%s holds a vns_mv line that is no number: %s" % (log, match.group(0).strip()))
     if len(values) != 1:
-        fail("%s holds %d lines of ib_na, not one" % (log, len(values)))
-    return values[0] * 1e-9
+        fail("%s holds %d lines of vns_mv, not one" % (log, len(values)))
+    return values[0] * 1e-3
 
 
-def predicted_current(table, corner, temp, vdd):
-    """The predicted core current of one corner, temperature and supply, in A."""
-    data = json.loads(table.read_text())
+def predicted_voltage(table, corner, temp, vdd):
+    """The predicted VNS of one corner, temperature and supply, in V."""
+    try:
+        data = json.loads(table.read_text())
+    except ValueError as error:
+        fail("%s cannot be read: %s" % (table, error))
     for point in data.get("predicted", []) + data.get("predicted_stretch", []):
         if point["corner"] == corner and abs(point["temp"] - temp) < 1e-6 and abs(point["vdd"] - vdd) < 1e-6:
-            return point["ib"]
+            value = point.get("nodes", {}).get("VNS")
+            if not (isinstance(value, (int, float)) and value > 0):
+                fail("%s holds no positive VNS for %s, %g °C, %g V; run troic size again" % (table, corner, temp, vdd))
+            return value
     fail("%s holds no prediction for %s, %g °C, %g V" % (table, corner, temp, vdd))
 
 
@@ -46,9 +59,9 @@ def main():
     for path in (folder / "run.log", TABLE):
         if not path.is_file():
             fail("%s is missing" % path)
-    measured = measured_current(folder / "run.log")
-    predicted = predicted_current(TABLE, corner, temp, vdd)
-    print("ib_error_pct = %.4f" % (100.0 * (measured / predicted - 1.0)))
+    measured = measured_voltage(folder / "run.log")
+    predicted = predicted_voltage(TABLE, corner, temp, vdd)
+    print("ns_error_pct = %.4f" % (100.0 * (measured / predicted - 1.0)))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,19 @@
 # Bench tests
 #
-# Runs the loop and swing benches of bb_buffer outside signoff, on the
+# Runs the loop, swing and op benches of bb_buffer outside signoff, on the
 # committed netlists at tt, 27 °C, and holds each kind of figure against a
 # second way of getting it.
 import math
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import sized_table
 from scipy.optimize import brentq
 
 from troic import spice
@@ -101,3 +107,60 @@ def test_swing_agrees_with_the_follower_driven_to_each_rail(tmp_path):
     assert abs(follower["follower_low_mv"] / follower["follower_high_mv"] - 1) > 0.25
     assert swing["high_headroom_mv"] == pytest.approx(follower["follower_high_mv"], rel=0.1)
     assert swing["low_headroom_mv"] == pytest.approx(follower["follower_low_mv"], rel=0.1)
+
+
+def post_op(folder, corner="tt", temp=27, vdd=1.2):
+    """Feed an op bench run's log to its post script as signoff does, and return ns_error_pct."""
+    shutil.copyfile(Path(folder) / "deck.log", Path(folder) / "run.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_TEMP=str(temp),
+                       SIGNOFF_VDD=str(vdd))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "op_post.py")], cwd=ROOT, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    match = re.search(r"^ns_error_pct = (\S+)$", result.stdout, re.MULTILINE)
+    assert match, result.stdout
+    print("bench: ns_error_pct = %s" % match.group(1), flush=True)
+    return float(match.group(1))
+
+
+def without_start_up(folder, held=False):
+    """A copy of bb_buffer's schematic without its start-up stack; with held, VBP is also held at VDD."""
+    lines = (ROOT / "cells" / "bb_buffer.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("XSTARTUP_STACK ")]
+    assert len(kept) == len(lines) - 1
+    if held:
+        kept.insert(kept.index(".ends bb_buffer"), "VDEAD_CORE VBP VDD 0")
+    copy = Path(folder) / "bb_buffer.spice"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text("\n".join(kept) + "\n")
+    return [copy] + CELLS[1:]
+
+
+def test_the_dead_core_guard_passes_the_running_core(tmp_path):
+    sized_table()
+    run_bench(ROOT / "benches" / "op.sp", CELLS, tmp_path / "running")
+    assert abs(post_op(tmp_path / "running")) < 20
+
+
+# ngspice's operating point of the copy without the start-up stack finds the
+# running core, with a .nodeset of the dead state too, so no DC run of that
+# copy shows a dead core; the first two cases stay in as expected failures.
+# A core that stays dead, as the start-up bench's fast ramp is to show, is
+# represented by the copy with VBP held at VDD, which keeps the core's PMOS
+# mirror off. That copy still meets iq_total, which is why the guard exists.
+@pytest.mark.parametrize("case", [
+    pytest.param("removed", marks=pytest.mark.xfail(
+        reason="the DC operating point of the copy is the running core, so ns_prediction passes it")),
+    pytest.param("removed, with a nodeset of the dead state", marks=pytest.mark.xfail(
+        reason="ngspice leaves the nodeset for the running core, so ns_prediction passes it")),
+    "removed, with VBP held at VDD"])
+def test_the_dead_core_guard_fails_a_core_without_its_start_up(tmp_path, case):
+    sized_table()
+    cells = without_start_up(tmp_path / "copy", held=case.endswith("VDD"))
+    if "nodeset" in case:
+        cells.append(CASES / "dead_core_nodeset.sp")
+    figures = run_bench(ROOT / "benches" / "op.sp", cells, tmp_path / "dead")
+    error = post_op(tmp_path / "dead")
+    print("start-up stack %s: v(xdut.ns) %.3f mV, ns_error_pct %+.2f%%, iq_ua %.3f" % (
+        case, figures["vns_mv"], error, figures["iq_ua"]))
+    assert error < -90
