@@ -31,7 +31,7 @@ MC_JOBS ?= $(shell nproc)
 MC_RUNS := build/signoff/bb_buffer.mc
 MC_SIMULATION := signoff sim signoff/bb_buffer.toml offset --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_RUNS)
 
-.PHONY: all fit size check-gmid layout check-layout signoff test test-classab mc clean
+.PHONY: all fit size check-gmid check-op layout check-layout signoff test test-classab mc clean
 
 all: signoff
 
@@ -59,6 +59,11 @@ size: $(SIZED)
 $(SIZED): $(FITTED) $(SIZE_SOURCES)
 	$(TROIC) size amp specs/bb_buffer.toml
 
+# Stack margins, core current and pair hand-over of the schematic netlists
+# at every corner and temperature; fails on a margin below zero
+check-op: size
+	$(TROIC) check op
+
 # Leaf cells of bb_buffer, from the device table
 layout: size
 	$(TROIC) layout amp
@@ -68,7 +73,7 @@ check-layout: layout
 	$(TROIC) check layout $(MOS_CELLS:%=build/gds/%.gds)
 
 # Sign-off; only a last line of SIGNOFF PASS signs the block off
-signoff: check-gmid size layout check-layout
+signoff: check-gmid size check-op layout check-layout
 	signoff run signoff/bb_buffer.toml
 
 # Unit tests, on the tables of `make fit` and the device table of `make size`

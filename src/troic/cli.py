@@ -146,6 +146,14 @@ def command_check_gmid(arguments):
     return 0 if verdict.passed else 1
 
 
+def command_check_op(arguments):
+    from troic.checks import op
+    verdict, points = op.run_check(arguments.build, cells=arguments.cells, jobs=job_count(arguments.jobs))
+    path = op.report(verdict, points, arguments.build)
+    print("check op: wrote %s" % path, flush=True)
+    return 0 if verdict.passed else 1
+
+
 def command_mc(arguments):
     from troic import mc
     if arguments.samples < 2:
@@ -224,6 +232,13 @@ def main(argv=None):
     check_gmid.add_argument("--corner", nargs="+", default=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
                             metavar="CORNER", help="corners to check (default: all five)")
     check_gmid.set_defaults(handler=command_check_gmid)
+    check_op = checks.add_parser("op", help="read the stack margins, the core current and the hand-over of "
+                                             "bb_buffer's schematic in ngspice at every corner and temperature")
+    check_op.add_argument("--build", default="build",
+                          help="build folder for the runs and the report (default: build)")
+    check_op.add_argument("--cells", default="cells", help="folder of the schematic netlists (default: cells)")
+    check_op.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    check_op.set_defaults(handler=command_check_op)
 
     mismatch = commands.add_parser("mc", help="judge a row's mismatch samples that signoff sim ran, and report them")
     mismatch.add_argument("runs", metavar="RUNS", help="the --out folder of signoff sim, such as build/signoff/bb_buffer.mc")
