@@ -295,17 +295,18 @@ def run_check(build="build", cells=CELLS, bench=BENCH, limits=LIMITS, corners=pr
 def table_lines(points):
     """A markdown table of every point, margins in mV."""
     lines = ["| Corner | Temp (°C) | IB (nA) | " + " | ".join("%s (mV)" % device for device, _, _ in STACK) +
-             " | Least (mV) | cm_start_v | cm_switch_v | cm_end_v | vos_start_mv | vos_end_mv |",
-             "|---|---|---|" + "---|" * len(STACK) + "---|---|---|---|---|---|"]
+             " | Least (mV) | Least at | cm_start_v | cm_switch_v | cm_end_v | vos_start_mv | vos_end_mv |",
+             "|---|---|---|" + "---|" * len(STACK) + "---|---|---|---|---|---|---|"]
     for point in points:
         if point.error:
             lines.append("| %s | %g | failed: %s |" % (point.corner, point.temp, point.error.replace("|", "/")))
             continue
         figures = point.figures
-        lines.append("| %s | %g | %.1f | %s | %+.1f | %.3f | %.3f | %.3f | %+.3f | %+.3f |" % (
+        least = min(point.margins, key=point.margins.get)
+        lines.append("| %s | %g | %.1f | %s | %+.1f | %s | %.3f | %.3f | %.3f | %+.3f | %+.3f |" % (
             point.corner, point.temp, figures["mb1_ids"] * 1e9,
             " | ".join("%+.1f" % (point.margins[device] * 1e3) for device, _, _ in STACK),
-            min(point.margins.values()) * 1e3, figures["cm_start_v"], figures["cm_switch_v"], figures["cm_end_v"],
+            point.margins[least] * 1e3, least, figures["cm_start_v"], figures["cm_switch_v"], figures["cm_end_v"],
             figures["vos_start_mv"], figures["vos_end_mv"]))
     return lines
 
