@@ -29,8 +29,9 @@ tests and runs are still open.
        included, and takes RB from the source voltage it finds. The GBW
        budget carries n and g(IC).
      - A sizing test holds the predicted IB to an ngspice operating point of
-       the core within 5% at tt, 27 °C, and the row ``ib_prediction`` holds
-       the IB of the op bench within 20% of the prediction at all 15 points.
+       the core within 5% at tt, 27 °C, and the row ``ns_prediction`` holds
+       the op bench's voltage across RB within 20% of the predicted IB·RB at
+       all 15 points.
        The loop bench at ss, 85 °C gives 1.41 MHz against the 1 MHz row.
    * - 2
      - Offset and headroom could not both hold for the summing devices.
@@ -41,9 +42,9 @@ tests and runs are still open.
      - High
      - MP3 and MP4 move to IC ≈ 2 with W·L ≈ 75 um², sized against both the
        offset and the headroom tables. MN3 and MN4 follow findings 15 and 17.
-     - The headroom table of ``troic size`` at all 15 points, and the row
-       ``stack_saturation`` of the op bench, which takes MN5 and MN6 in place
-       of MN3 and MN4. The loop bench at ff, 85 °C, the offset row (3σ of
+     - The headroom table of ``troic size`` at all 15 points, and
+       ``troic check op`` in ``make``, which judges the saturation of MN5 and
+       MN6 in place of MN3 and MN4. The loop bench at ff, 85 °C, the offset row (3σ of
        6 mV or less) at tt with 40 samples, and ``make mc`` with 500.
    * - 3
      - The headroom check took 4·UT as the saturation voltage of every
@@ -153,7 +154,7 @@ tests and runs are still open.
        from a diode in moderate inversion. ``troic size`` solves the core
        with the fit.
      - The sizing test of IB within 5% at tt, 27 °C and the row
-       ``ib_prediction`` (finding 1). The ``iq_ua`` figure of the op bench
+       ``ns_prediction`` (finding 1). The ``iq_ua`` figure of the op bench
        against 15 uA at ff and fs, 85 °C.
    * - 12
      - The kit's model depends on the finger width.
@@ -188,8 +189,8 @@ tests and runs are still open.
      - VCN is the VGS of a replica of MN6 plus IB times a resistor of the
        same rppd as RB, and VCP likewise on a replica of MP6. The cascode
        margin then scales with UT.
-     - The row ``stack_saturation`` of the op bench at all 15 points. The
-       loop bench against 60 dB and troic's target of 64 dB.
+     - ``troic check op`` at all 15 points. The loop bench against 60 dB and
+       troic's target of 64 dB.
    * - 15
      - MN5 runs in triode and causes a systematic offset.
      - At ff and fs, 85 °C the VGS of MN3, 0.17 to 0.24 V, cannot hold MN3
@@ -223,9 +224,9 @@ tests and runs are still open.
      - The mirror needs equal VDS of MN3 and MN4, not their saturation.
        MN5 and MN6 stay saturated with VCN on a replica, and the systematic
        offset stays under 0.3 mV at every point.
-     - The op bench prints VDS(MN3) − VDS(MN4) at all 15 points. The rows
-       ``stack_saturation`` and ``vos_sys`` judge the saturation of MN5 and
-       MN6 and the systematic offset.
+     - The op bench prints VDS(MN3) − VDS(MN4) at all 15 points.
+       ``troic check op`` judges the saturation of MN5 and MN6, and the row
+       ``vos_sys`` the systematic offset.
    * - 18
      - The switch referred to VDD turns a split-dependent offset into poor
        ``psrr_vdd``.
@@ -234,8 +235,8 @@ tests and runs are still open.
        and ``psrr_vdd`` ≈ 37 dB against 60 dB.
      - Medium, stretch row
      - Finding 17 first. 60 dB needs the split-dependent offset under
-       0.15 mV at 85 °C, and the op bench prints the offset at both ends of
-       the hand-over.
+       0.15 mV at 85 °C, and ``troic check op`` prints the offset at both
+       ends of the hand-over.
      - The psrr bench at ff and fs, 85 °C, not built yet.
    * - 19
      - The compensation rule contradicted its own values.
@@ -272,8 +273,15 @@ tests and runs are still open.
        VDSsat margins move to troic's own op check on the schematic in
        ``make``.
      - The sign-off run with the op bench on the extracted netlist at all 15
-       points, and a dead-core case that must fail the guard. Neither is
-       built yet.
+       points, not run yet, because bb_buffer has no layout. On the
+       schematic the row ``ns_prediction`` is met at all 15 points and
+       ``troic check op`` passes in ``make``. In
+       ``test_the_dead_core_guard_fails_a_core_without_its_start_up``, a copy
+       with the start-up stack removed still finds the running core in
+       ngspice's operating point, with a nodeset of the dead state too, and
+       passes the guard. These two cases are expected failures. The copy with
+       VBP also held at VDD stands for a core that stays dead and fails the
+       guard at −99%.
    * - 22
      - The troic architecture put 15 to 25 times too much capacitance on
        nodes A and B, so its layout rule guarded the wrong nodes.

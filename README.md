@@ -7,7 +7,7 @@ troic sizes analog CMOS blocks by the inversion coefficient. It lays the blocks 
 You need two commands in a fresh clone.
 
 ```
-make        # sets up .venv, fits the devices, sizes bb_buffer, lays out the cells built so far and runs the sign-off
+make        # sets up .venv, fits the devices, sizes bb_buffer, checks its operating point, lays out the cells built so far and runs the sign-off
 make test   # sets up .venv, fits the devices if they are not fitted yet and runs the unit tests
 ```
 
@@ -21,7 +21,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | KLayout | the kit's PCells, run as `klayout -zz -r` |
 | IHP SG13G2 kit | device cells, models and rule decks, found under `PDK_ROOT` |
 | Magic and Netgen | extraction and LVS inside `signoff` |
-| ngspice | the device fit, the gm/ID check and the benches inside `signoff`; troic starts it and reads its raw files through spicelib |
+| ngspice | the device fit, the gm/ID check, the op check and the benches inside `signoff`; troic starts it and reads its raw files through spicelib |
 | `signoff` | the project's sign-off command |
 
 `signoff run signoff/bb_buffer.toml` is the sign-off. Only a run whose last line is `SIGNOFF PASS` signs a design off. A run that ends in `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`. Such a design is not signed off.
@@ -35,7 +35,8 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
-| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt |
+| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents |
+| Operating-point check of bb_buffer | `troic check op` | built; `make` runs it at all 15 corner-temperatures on the schematic and fails on a stack device out of saturation |
 | Layout of the thirteen leaf cells | `troic layout amp` | built; writes `build/gds/{cell}.gds` for every leaf cell, which holds every device of the device table |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
 | DRC, LVS and extraction of the leaf cells | `signoff run signoff/bb_buffer.toml` | passing |
@@ -46,7 +47,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches and their results, `doc/layout.md` for the leaf cells and their layout and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches, the op check and their results, `doc/layout.md` for the leaf cells and their layout and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 

@@ -6,16 +6,40 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 
 | Bench | Circuit | Analysis | Prints | Rows |
 |---|---|---|---|---|
-| op | follower at mid-supply | DC operating point and a common-mode sweep | `iq_ua`, `ib_na`, `vos_sys_mv`, the saturation margins `sat_*_mv` and the offset at both ends of the pair hand-over | iq_total, ib_prediction, vos_sys, stack_saturation, iq_target |
+| op | follower at mid-supply | DC operating point | `iq_ua`, `vns_mv`, `vos_sys_mv`, `vds_mn3_mn4_mv`, `cascode_drains_mv`, and `ns_error_pct` from its post script | iq_total, ns_prediction, vos_sys, iq_target |
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
 
-Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. The loop, swing and offset benches touch only top-level nets and supply currents, so they will run unchanged on the extracted netlist. The op bench also reads device currents and saturation voltages of the schematic, and troic's own op check is to take these over once the top level is extracted.
+Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it will run unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
 ### op
 
-The op bench holds INP at mid-supply with OUT fed back to INN. It prints the supply current, the core current MB1 carries, the systematic offset and the saturation margin, VDS less VDSsat, of each device of the summing and output stacks. It then sweeps the common mode from 0.2 V to 1.0 V and prints where the current switch hands the tail from one pair to the other. `benches/op_post.py` reads the core current of the run and prints its error against the prediction of `troic size` for that corner and temperature.
+The op bench holds INP at mid-supply with OUT fed back to INN and runs one operating point.
+
+| Figure | Meaning |
+|---|---|
+| `iq_ua` | current from VDD, in uA |
+| `vns_mv` | v(xdut.ns), the voltage across RB, in mV |
+| `vos_sys_mv` | OUT less INP, the systematic offset, in mV |
+| `vds_mn3_mn4_mv` | BL less BR, the VDS of MN3 less that of MN4, in mV |
+| `cascode_drains_mv` | D5 less B, the drains of MN5 and MN6, in mV |
+| `ns_error_pct` | from `benches/op_post.py`, `vns_mv` against the predicted VNS, in % |
+
+The post script reads `vns_mv` from the run's log and finds the VNS that `troic size` predicts for the run's corner, temperature and supply in `build/size/bb_buffer.json`. It prints `ns_error_pct`, which is 100·(measured/predicted − 1). So you run `troic size` before the sign-off run. The script fails the run when the log is missing, when the log holds no `vns_mv` line or more than one, when the device table is missing or cannot be read, and when the table holds no VNS for the point.
+
+The row ns_prediction holds `ns_error_pct` within ±20% and is the dead-core guard. A core stuck at zero current still meets iq_total, but it leaves almost no voltage across RB, so its `ns_error_pct` lies near −100%. The guard reads a net rather than the current of MB1, because the extracted netlist's devices are renumbered.
+
+Two tests in `tests/test_benches.py` run the bench at tt, 27 °C and feed its log to the post script.
+
+| Test | Netlist | ns_error_pct |
+|---|---|---|
+| `test_the_dead_core_guard_passes_the_running_core` | the schematic | +0.42% |
+| `test_the_dead_core_guard_fails_a_core_without_its_start_up`, removed | a copy without XSTARTUP_STACK | +0.42%, expected to fail |
+| `test_the_dead_core_guard_fails_a_core_without_its_start_up`, with a nodeset | the same copy with a `.nodeset` of the dead core | +0.42%, expected to fail |
+| `test_the_dead_core_guard_fails_a_core_without_its_start_up`, with VBP held | the same copy with VBP held at VDD | −99.33% |
+
+ngspice's operating point of the copy without the start-up stack finds the running core, even from a `.nodeset` of the dead state. A DC bench therefore cannot show that copy's core dead, and the two cases stay in the suite as expected failures. Holding VBP at VDD keeps the core's PMOS mirror off and stands for a core that stays dead. That copy draws 5.78 uA and so meets iq_total, while ns_prediction fails it. Whether a core without its start-up stays dead after a fast supply ramp is for the start-up bench, which is not built yet.
 
 ### loop
 
@@ -42,7 +66,60 @@ The swing bench holds INP at mid-supply and feeds INN through 1 MΩ from the inp
 
 ### offset
 
-The offset bench is the op bench's follower without the device probes. signoff runs it once for each of 40 mismatch samples at tt, 27 °C and judges 3σ about the mean. `make mc` runs it with 500 samples and writes `runs/mc_offset.md`, as `doc/mc.md` describes.
+The offset bench runs the op bench's follower and prints only `vos_mv`. signoff runs it once for each of 40 mismatch samples at tt, 27 °C and judges 3σ about the mean. `make mc` runs it with 500 samples and writes `runs/mc_offset.md`, as `doc/mc.md` describes.
+
+## The op check
+
+`troic check op` reads on the schematic what the op bench cannot read on the extracted netlist. `make` runs it as `make check-op` before the sign-off run, and a miss stops `make`. The check takes the circuit of `benches/op.sp`, the follower at mid-supply, and runs it on `cells/bb_buffer.spice` and the leaf cells under `cells/` at 1.2 V. It runs the 15 points of the sizing, one ngspice process each, in `build/check_op/<corner>_<temp>/`.
+
+| Corner | MOS | Resistors | MIM capacitors |
+|---|---|---|---|
+| tt | mos_tt | res_typ | cap_typ |
+| ss | mos_ss | res_wcs | cap_wcs |
+| ff | mos_ff | res_bcs | cap_bcs |
+| sf | mos_sf | res_wcs | cap_bcs |
+| fs | mos_fs | res_bcs | cap_wcs |
+
+Each corner runs at −40, 27 and 85 °C with the rload and cload of that corner in the locked limits file. At each point the check reads these figures.
+
+| Figure | Meaning |
+|---|---|
+| margin of MP3, MP4, MP5, MP6, MN5, MN6, MPOUT and MNOUT | \|VDS\| − \|VDSsat\| at the operating point, from ngspice's `vds` and `vdss` of the device |
+| IB | drain current of MB1 |
+| `cm_start_v`, `cm_switch_v`, `cm_end_v` | the common modes at which MPSW carries 10%, 50% and 90% of the current of MPT, the NMOS pair's share of the tail |
+| `vos_start_mv`, `vos_end_mv` | OUT less INP at `cm_start_v` and at `cm_end_v` |
+
+The hand-over figures come from two DC sweeps of the input in 2 mV steps, from mid-supply down to 0.2 V and from mid-supply up to 1.0 V, read by linear interpolation. Both sweeps start at mid-supply, because ngspice solves a sweep's first point from scratch. A single sweep from 0.2 V needed source stepping at tt, 85 °C, with a missing pivot on the way, which the project's ngspice runner counts as a failed run.
+
+The check prints a table with one line a point, the least margin and where it lies, and then `check op: PASS` or a line that starts with `check op: FAIL`. It also writes the table and the verdict to `build/check_op/report.md`. It fails, and exits non-zero, on any of these:
+
+- a margin below 0 mV at any point
+- a run that fails, such as an ngspice error line, a non-zero exit or a time-out
+- a figure that is missing, printed twice or no number
+- a point that did not run
+
+MN3 and MN4 are not judged, because they run below VDSsat by design (the troic architecture, section Offset budget).
+
+| Option | Meaning | Default |
+|---|---|---|
+| `--build` | folder that holds `check_op/` | `build` |
+| `--cells` | folder of the schematic netlists | `cells` |
+| `--jobs` | ngspice processes at once | the core count |
+
+### Tests of the op check
+
+The tests in `tests/test_check_op.py` hold the judging and the reading to hand-made values: a margin of −0.1 mV fails and one of +0.1 mV passes, the least margin is found whichever point or device comes first, and a missing device line, a garbled number, a missing point and a failed run each fail the check. One test runs the check at tt, 27 °C and compares each kind of figure with a second reading.
+
+| Figure | Compared with | Tolerance | Result |
+|---|---|---|---|
+| VDS of MN6 | v(B) − v(BR) of the same run, its drain and source | 1 mV | equal to 1 uV |
+| VDS of MNOUT | v(OUT) of the same run, its drain, with its source on VSS | 1 mV | equal to 1 uV |
+| VDSsat of each judged device | UT·(2·sqrt(IC + 0.25) + 3) at the device's IC in the device table | 20% | 3 to 13% under the hand figure |
+| IB | the IB that `troic size` predicts | 20% | +1.3% |
+| MPSW's share at `cm_start_v` and `cm_end_v` | an operating point at each of these common modes | 0.002 | 0.0999 and 0.8999 |
+| `vos_start_mv`, `vos_end_mv` | OUT less INP of the same operating points | 0.02 mV | within 0.001 mV |
+
+A further test takes MN6 out of a copy of the summing mirror and runs the check at tt, 27 °C, which must fail.
 
 ## Running one bench
 
@@ -77,6 +154,32 @@ The table gives the figures of the sign-off run of `make` at commit 624d4dc, who
 | fs | 85 | 78.0 | 1.722 | 75.0 | 16.4 | 38.7 | 13.68 |
 
 Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
+
+### op bench and op check
+
+The table gives `ns_error_pct` of `signoff sim signoff/bb_buffer.toml op --schematic -j 3` and the figures of `troic check op`, both at commit 8ab876a on the hierarchical schematic at 1.2 V. Margins, offsets and common modes come from the op check. At every point its least margin and its switch point agree within 1 mV with those of the op bench that still read devices, in the sign-off run of `make` at commit 624d4dc.
+
+| Corner | Temp (°C) | ns_error_pct (%) | IB (nA) | Least margin (mV) | Device | cm_switch_v (V) | vos_start_mv | vos_end_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | −40 | +0.47 | 199.7 | 30.0 | MP4 | 0.608 | −0.134 | +0.061 |
+| tt | 27 | +0.42 | 256.6 | 43.5 | MP4 | 0.580 | −0.337 | +0.100 |
+| tt | 85 | +0.07 | 309.2 | 51.9 | MN5 | 0.554 | −0.612 | +0.159 |
+| ss | −40 | +0.03 | 178.5 | 31.5 | MP4 | 0.575 | +0.063 | +0.083 |
+| ss | 27 | +0.10 | 229.7 | 43.5 | MP4 | 0.548 | −0.062 | +0.126 |
+| ss | 85 | −0.01 | 276.1 | 55.4 | MP4 | 0.527 | −0.275 | +0.186 |
+| ff | −40 | +0.85 | 225.3 | 28.4 | MP3 | 0.644 | −0.342 | +0.046 |
+| ff | 27 | +0.69 | 289.5 | 40.8 | MP3 | 0.613 | −0.628 | +0.081 |
+| ff | 85 | +0.14 | 352.2 | 41.2 | MP6 | 0.576 | −0.931 | +0.153 |
+| sf | −40 | +0.47 | 179.9 | 28.2 | MP4 | 0.635 | −0.025 | +0.068 |
+| sf | 27 | +0.46 | 231.1 | 40.8 | MP4 | 0.608 | −0.171 | +0.108 |
+| sf | 85 | +0.25 | 277.8 | 55.3 | MP4 | 0.585 | −0.393 | +0.168 |
+| fs | −40 | +0.45 | 223.8 | 32.8 | MP4 | 0.582 | −0.257 | +0.054 |
+| fs | 27 | +0.35 | 288.0 | 45.3 | MP4 | 0.553 | −0.527 | +0.091 |
+| fs | 85 | −0.10 | 348.4 | 17.0 | MN5 | 0.523 | −0.854 | +0.150 |
+
+ns_prediction is met at every point, within +0.85% at ff, −40 °C. The least margin is 17.0 mV, of MN5 at fs, 85 °C, where MN3's VGS leaves MN5 little room (the troic architecture, section Offset budget). The same runs at 1.0 V give `ns_error_pct` from −0.83% to +0.17%. `build/check_op/report.md` holds every device's margin and `cm_start_v` and `cm_end_v`.
+
+### Offset
 
 The offset at tt, 27 °C is the same in the runs below within their sampling error. The 40 samples of the runs at 4f891b1 and 624d4dc differ because the mismatch draws follow the devices' order in the netlist, which became a hierarchy of leaf cells between the two.
 

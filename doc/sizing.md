@@ -170,6 +170,7 @@ The fit holds each device at |VDS| = 0.6 V. A device at another VDS gets its cur
 | Quantity | How troic predicts it |
 |---|---|
 | IB | the core balance VGS(MB1) = VGS(MB2, VSB = IB·RB) + IB·RB, with the drain of MB2 set by the cascodes, solved for IB |
+| VNS | IB·RB, with RB at the resistor corner and temperature of the point. The sizing report gives it beside IB, and the op bench's row ns_prediction compares v(xdut.ns) with it |
 | Branch currents | each PMOS copy at its own drain voltage against MB3, each NMOS sink at its own drain voltage against MNR |
 | References | VCN, VCP, VABP, VABN and VSW, each settled with the current of its sink at its own voltage |
 | Tail split at mid-supply | the tail node TP where the PMOS pair and MPSW together carry MPT's current. MN7 and MNT mirror the current of MPSW into the NMOS pair, with MNT's drain at the pair's common source TN, and the PMOS pair keeps the tail less the current of MPSW |
@@ -281,11 +282,11 @@ At 1.0 V the report prints 20 negative margins. A − B is negative at all three
 
 GBW, phase margin and the RZ poles come from the nodal model of section Predicted loop.
 
-The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. The op bench measures the same point as `cm_switch_v`, in the table of section The op bench, within 6 mV of the prediction at every point.
+The sizing report also gives the common mode at which the switch splits the tail equally at each point. It runs from 0.519 V at fs, 85 °C to 0.648 V at ff, −40 °C. troic's op check measures the same point as `cm_switch_v` (the guide Benches of bb_buffer, section The op check), within 6 mV of the prediction at every point.
 
 ## Predicted against simulated
 
-The predicted figures come from `build/size/bb_buffer.json`, which `troic size amp specs/bb_buffer.toml` wrote at commit 46e997a. The simulated figures are `iq_ua` and `ib_na` of the op bench in the sign-off run of `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`, on the hierarchical schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. Both commits write the same netlists. The error is the simulated value over the predicted one, less 1. The IB error is the figure that the row ib_prediction judges.
+The predicted figures come from `build/size/bb_buffer.json`, which `troic size amp specs/bb_buffer.toml` wrote at commit 46e997a. The simulated figures are `iq_ua` and `ib_na` of the op bench in the sign-off run of `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`, on the hierarchical schematic at 1.2 V, from `build/signoff/bb_buffer/spec/op/<corner>_temp_<t>/run.log`. Both commits write the same netlists. The error is the simulated value over the predicted one, less 1. The op bench no longer reads `ib_na`. Its row ns_prediction judges the voltage across RB against the predicted VNS, IB·RB, and troic's op check reads IB.
 
 | Corner | Temp (°C) | Iq predicted (uA) | Iq simulated (uA) | Error | IB predicted (nA) | IB simulated (nA) | Error |
 |---|---|---|---|---|---|---|---|
@@ -383,54 +384,21 @@ The outlier at fs, −40 °C comes from the floating source MPF and MNF. In the 
 
 ## The op bench
 
-The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the input at mid-supply and the load of the corner to mid-supply. It runs an operating point and then sweeps the input from 0.2 to 1.0 V to follow the hand-over of the tail between the pairs. Its post script, `benches/op_post.py`, reads `ib_na` from the run's log, finds the prediction for that corner, temperature and supply in `build/size/bb_buffer.json` and prints `ib_error_pct`. So you run `troic size` before the sign-off run.
-
-| Figure | Meaning |
-|---|---|
-| `iq_ua` | current from VDD |
-| `ib_na` | drain current of MB1, the core current |
-| `vos_sys_mv` | OUT less INP at mid-supply, with no mismatch |
-| `vds_mn3_mn4_mv` | VDS of MN3 less VDS of MN4 |
-| `cascode_drains_mv` | D5 less B, the drains of MN5 and MN6 |
-| `nmos_share` | the current of MPSW over that of MPT, the NMOS pair's share of the tail |
-| `sat_mp3_mv` to `sat_mnout_mv`, `sat_min_mv` | \|VDS\| − \|VDSsat\| of MP3, MP4, MP5, MP6, MN5, MN6, MPOUT and MNOUT, and the smallest of them |
-| `cm_start_v`, `cm_switch_v`, `cm_end_v` | the common modes where the NMOS pair takes 10%, 50% and 90% of the tail |
-| `vos_start_mv`, `vos_end_mv` | the offset at 10% and at 90% |
-| `ib_error_pct` | from the post script, `ib_na` against the prediction |
+The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the input at mid-supply and the load of the corner to mid-supply, and runs one operating point. It reads only nets and supply currents, so that it runs on the extracted netlist too. Its post script, `benches/op_post.py`, reads the voltage across RB, finds the VNS that `troic size` predicts for that corner, temperature and supply in `build/size/bb_buffer.json` and prints `ns_error_pct`. So you run `troic size` before the sign-off run. The guide Benches of bb_buffer, section op, lists the figures.
 
 `signoff/bb_buffer.toml` judges four rows on these figures at every corner and temperature. iq_total is a row of the locked specification. The other three are the project's own rows.
 
 | Row | Figure | Limit | Result on the schematic |
 |---|---|---|---|
 | iq_total | `op.iq_ua` | at most 15 uA | met at all 15 points |
-| ib_prediction | `op.ib_error_pct` | within ±20% | met at all 15 points |
+| ns_prediction | `op.ns_error_pct` | within ±20% | met at all 15 points |
 | vos_sys | `op.vos_sys_mv` | within ±0.3 mV | met at all 15 points |
-| stack_saturation | `op.sat_min_mv` | at least 0 mV | met at all 15 points |
+| iq_target | `op.iq_ua` | at most 14 uA | met at all 15 points |
 
-ib_prediction exists because a core stuck at zero current still meets iq_total. stack_saturation leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer's top level has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
-
-| Corner | Temp (°C) | vos_sys_mv | sat_min_mv | nmos_share | cascode_drains_mv | cm_switch_v |
-|---|---|---|---|---|---|---|
-| tt | −40 | +0.04 | 30 | 0.42 | −12 | 0.608 |
-| tt | 27 | +0.12 | 44 | 0.65 | −47 | 0.580 |
-| tt | 85 | +0.19 | 52 | 0.77 | −84 | 0.554 |
-| ss | −40 | +0.12 | 32 | 0.73 | −76 | 0.575 |
-| ss | 27 | +0.15 | 43 | 0.84 | −104 | 0.548 |
-| ss | 85 | +0.20 | 55 | 0.87 | −130 | 0.527 |
-| ff | −40 | −0.28 | 28 | 0.14 | +50 | 0.644 |
-| ff | 27 | −0.11 | 41 | 0.40 | +25 | 0.613 |
-| ff | 85 | +0.10 | 41 | 0.65 | −34 | 0.576 |
-| sf | −40 | +0.02 | 28 | 0.19 | −4 | 0.635 |
-| sf | 27 | +0.11 | 41 | 0.44 | −28 | 0.608 |
-| sf | 85 | +0.21 | 55 | 0.60 | −60 | 0.585 |
-| fs | −40 | +0.05 | 33 | 0.67 | −28 | 0.582 |
-| fs | 27 | +0.10 | 45 | 0.82 | −63 | 0.553 |
-| fs | 85 | +0.15 | 17 | 0.88 | −99 | 0.523 |
-
-The table comes from the sign-off run of `make` at commit 624d4dc, on the hierarchical schematic at 1.2 V. `iq_ua` and `ib_na` of these runs are the simulated columns of the table in section Predicted against simulated.
+ns_prediction exists because a core stuck at zero current still meets iq_total. The saturation of the summing and output stacks, the core current and the hand-over of the tail between the pairs need device figures, so troic's op check reads them on the schematic in `make` (the guide Benches of bb_buffer, section The op check). It leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer's top level has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
 
 ### Offset over the hand-over
 
-The offset at the start of the hand-over, `vos_start_mv`, reaches −0.93 mV at ff, 85 °C and +0.06 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.19 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
+The offset at the start of the hand-over, `vos_start_mv` of the op check, reaches −0.93 mV at ff, 85 °C and +0.06 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.19 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
 
 The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.63 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
