@@ -254,46 +254,50 @@ def place(cell, orientation, left, bottom):
 def floorplan(cells):
     """Cell orientations and origins (nm).
 
-    Two core columns face a routing channel: the left column's straps on
-    its right, the right column mirrored so its straps are on its left.
-    PMOS cells sit at the top, NMOS cells at the bottom, the bias at the
-    left, the Miller array at the right and the bias resistors below all.
+    Two core columns face a routing channel, the hub. The left column's
+    straps lie on its right; the right column is mirrored so that its
+    straps lie on its left. The class-AB control, the output stage, the
+    PMOS cascodes, the summing mirror and the zero resistors hold nodes A
+    and B, so they gather round one stretch of the hub. PMOS cells sit at
+    the top, NMOS cells at the bottom, the bias at the left, the Miller
+    array at the right and the bias resistors below all.
     """
     size = {name: size_of(cell, "N") for name, cell in cells.items()}
     width = lambda name: size[name][0]
     height = lambda name: size[name][1]
     placements = {}
 
+    def put(name, orientation, left, bottom):
+        placements[name] = place(cells[name], orientation, left, bottom)
+
     # Bias resistors along the bottom, pins facing up
-    bottom = 0
-    placements["bias_resistors"] = place(cells["bias_resistors"], "FS", 0, bottom)
-    bottom += height("bias_resistors") + GAP
+    put("bias_resistors", "FS", 0, 0)
+    floor = height("bias_resistors") + GAP
 
-    # Left core column, right-aligned to the channel
-    left_stack = ("startup_stack", "summing_mirror", "classab_control", "pmos_cascodes", "unit_sources")
-    channel_left = max(width(name) for name in left_stack)
-    channel_left = max(channel_left, width("bias_core") + GAP + width("classab_control"))
-    y = bottom
-    for name in left_stack:
-        placements[name] = place(cells[name], "N", channel_left - width(name), y)
-        y += height(name) + GAP
-    # Bias core beside the class-AB control
-    classab_bottom = bottom + height("startup_stack") + GAP + height("summing_mirror") + GAP
-    placements["bias_core"] = place(cells["bias_core"], "N", channel_left - width("classab_control") - GAP
-                                    - width("bias_core"), classab_bottom)
+    # Left column from the bottom up, right-aligned to the hub
+    hub_left = max(width("summing_mirror"), width("startup_stack"), width("unit_sources"),
+                   width("bias_core") + GAP + width("classab_control"),
+                   width("input_quad_n") + GAP + width("startup_stack"))
+    put("startup_stack", "N", hub_left - width("startup_stack"), floor)
+    put("input_quad_n", "N", hub_left - width("startup_stack") - GAP - width("input_quad_n"), floor)
+    summing_bottom = floor + height("startup_stack") + GAP
+    put("summing_mirror", "N", hub_left - width("summing_mirror"), summing_bottom)
+    classab_bottom = summing_bottom + height("summing_mirror") + GAP
+    put("classab_control", "N", hub_left - width("classab_control"), classab_bottom)
+    put("bias_core", "N", hub_left - width("classab_control") - GAP - width("bias_core"), classab_bottom)
+    put("unit_sources", "N", hub_left - width("unit_sources"), classab_bottom + height("classab_control") + GAP)
 
-    # Right core column, mirrored, left-aligned to the channel
-    channel_right = channel_left + CHANNEL
-    right_stack = ("input_quad_n", "zero_resistors", "output_stage", "current_switch", "input_quad_p")
-    y = bottom
-    for name in right_stack:
-        orientation = "N" if name == "zero_resistors" else "FN"
-        placements[name] = place(cells[name], orientation, channel_right, y)
+    # Right column, mirrored, left-aligned to the hub; the output stage level with the control's A and B straps
+    hub_right = hub_left + CHANNEL
+    output_bottom = classab_bottom
+    put("output_stage", "FN", hub_right, output_bottom)
+    zero_top = output_bottom - GAP
+    put("zero_resistors", "FN", hub_right, zero_top - height("zero_resistors"))
+    put("miller_array", "N", hub_right + width("zero_resistors") + GAP, zero_top - height("miller_array"))
+    y = output_bottom + height("output_stage") + GAP
+    for name in ("pmos_cascodes", "current_switch", "input_quad_p"):
+        put(name, "FN", hub_right, y)
         y += height(name) + GAP
-    # Miller array beside the zero resistors
-    zero_bottom = bottom + height("input_quad_n") + GAP
-    placements["miller_array"] = place(cells["miller_array"], "N", channel_right + width("zero_resistors") + GAP,
-                                       zero_bottom)
     return placements
 
 
