@@ -4,9 +4,10 @@
 # generated cells come from the project's device table through the kit's
 # PCells, once for the session.
 import gdstk
+import klayout.db as db
 import pytest
 
-from troic.layout import amp, mirror
+from troic.layout import amp, layers, mirror
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
 
@@ -148,3 +149,114 @@ def test_each_mos_cell_labels_its_ports_and_draws_its_fingers(leaf_cells, name):
             gates += int(reference.cell.name.rsplit("_ng", 1)[1])
     assert variants
     assert gates == working + 2 * rows
+
+
+# Quiet nets
+
+def test_quiet_bands_come_nearest_the_row_and_quiet_buses_outermost():
+    gap = mirror.QUIET_TRACKS
+    bands = mirror.track_levels(["N2", "B", "P1"], {"B"}, True)
+    buses = mirror.track_levels(["B", "D5", "BR", "BL"], {"B"}, False)
+    print("\nbands %s, buses %s" % (bands, buses))
+    assert bands == {"B": 0, "N2": 1 + gap, "P1": 2 + gap}
+    assert buses == {"D5": 0, "BR": 1, "BL": 2, "B": 3 + gap}
+    # Two quiet nets keep the free tracks between them too
+    assert mirror.track_levels(["A", "B", "D5"], {"A", "B"}, False) == {"D5": 0, "A": 1 + gap, "B": 2 + 2 * gap}
+    assert mirror.track_levels(["D5", "FL"], set(), False) == {"D5": 0, "FL": 1}
+
+
+def test_an_island_turns_its_quiet_net_inwards_and_to_the_right():
+    pair = [mirror.Element("MN6", "B", "VCN", "BR", "VSS", 1, "")] * 2
+    single = [mirror.Element("MN6", "B", "VCN", "BR", "VSS", 1, "")]
+    assert [island.strips for island in mirror.share_diffusion(pair)] == [["B", "BR", "B"]]
+    assert [island.strips for island in mirror.share_diffusion(pair, {"B"})] == [["BR", "B", "BR"]]
+    assert [island.strips for island in mirror.share_diffusion(single, {"B"})] == [["BR", "B"]]
+    # Both nets quiet, or two devices in one island: the island stays as it is
+    both = [mirror.Element("MNAB", "A", "VABN", "B", "VSS", 1, "")] * 2
+    assert [island.strips for island in mirror.share_diffusion(both, {"A", "B"})] == [["A", "B", "A"]]
+    mixed = [mirror.Element("MN7", "SW", "SW", "VSS", "VSS", 1, ""),
+             mirror.Element("MNT", "TN", "SW", "VSS", "VSS", 1, "")]
+    assert [island.strips for island in mirror.share_diffusion(mixed, {"TN"})] == [["SW", "VSS", "TN"]]
+
+
+def test_rows_with_a_quiet_net_face_the_other_regions():
+    rows = [[part("MNAB", "nmos", ("A", "VABN", "B", "VSS"), 1e-6, 1e-6)],
+            [part("MNABR", "nmos", ("VABN", "VABN", "N2", "VSS"), 1e-6, 1e-6)],
+            [part("MPX", "pmos", ("X", "G", "VDD", "VDD"), 1e-6, 1e-6)],
+            [part("MPOUT", "pmos", ("OUT", "A", "VDD", "VDD"), 1e-6, 1e-6)]]
+    names = lambda regions: [[parts[0].name for parts in region["rows"]] for region in regions]
+    assert names(mirror.region_rows(rows)) == [["MNAB", "MNABR"], ["MPX", "MPOUT"]]
+    assert names(mirror.region_rows(rows, {"A", "B"})) == [["MNABR", "MNAB"], ["MPOUT", "MPX"]]
+
+
+def net_shapes(path, layer):
+    """Merged shapes of each labelled net on one metal of a generated cell, and of every net together."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    metals = [extractor.make_layer(layout.layer(*metal), name) for metal, name in
+              ((layers.METAL1, "m1"), (layers.METAL2, "m2"), (layers.METAL3, "m3"))]
+    vias = [extractor.make_layer(layout.layer(*via), name) for via, name in ((layers.VIA1, "v1"), (layers.VIA2, "v2"))]
+    text = extractor.make_text_layer(layout.layer(*layers.METAL3_TEXT), "t3")
+    for metal in metals:
+        extractor.connect(metal)
+    for below, via, above in zip(metals, vias, metals[1:]):
+        extractor.connect(below, via)
+        extractor.connect(via, above)
+    extractor.connect(metals[2], text)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    chosen = metals[[layers.METAL1, layers.METAL2, layers.METAL3].index(layer)]
+    shapes = {net.name: extractor.shapes_of_net(net, chosen, True).merged() for net in circuit.each_net() if net.name}
+    return shapes, db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def gaps(quiet, others):
+    # Edge-to-edge gaps (nm) to the other shapes that share the quiet shape's x span, below and above it.
+    box = quiet.bbox()
+    below, above = [], []
+    for polygon in others.each():
+        other = polygon.bbox()
+        if other.right <= box.left or other.left >= box.right:
+            continue
+        if other.top <= box.bottom:
+            below.append(box.bottom - other.top)
+        elif other.bottom >= box.top:
+            above.append(other.bottom - box.top)
+    return min(below, default=None), min(above, default=None)
+
+
+def test_the_quiet_bus_has_free_tracks_below_and_the_ring_apart_above(generated):
+    shapes, every = net_shapes(generated[1]["summing_mirror"], layers.METAL2)
+    bus = shapes["B"]
+    below, above = gaps(bus, every - bus)
+    print("\nsumming_mirror: B's bus %s, %s nm above the next bus, %s nm below the next Metal2"
+          % (bus.bbox(), below, above))
+    assert bus.count() == 1
+    assert below == (mirror.QUIET_TRACKS + 1) * mirror.BUS_PITCH - mirror.BUS_WIDTH
+    assert above >= mirror.RING_CLEARANCE + mirror.QUIET_RING_TRACKS * mirror.BUS_PITCH
+
+
+def test_a_long_quiet_strap_has_free_tracks_beside_it(generated):
+    shapes, every = net_shapes(generated[1]["classab_control"], layers.METAL3)
+    least = (mirror.QUIET_TRACKS + 1) * mirror.STRAP_PITCH - mirror.STRAP_WIDTH
+    for net in ("A", "B"):
+        strap = shapes[net]
+        box = strap.bbox()
+        beside = [abs(other.bbox().center().x - box.center().x) - mirror.STRAP_WIDTH
+                  for other in (every - strap).each() if other.bbox().top > box.bottom and other.bbox().bottom < box.top]
+        print("\nclassab_control: strap %s %s, nearest strap beside it %d nm" % (net, box, min(beside)))
+        assert box.height() > mirror.STRAP_MINIMUM
+        assert min(beside) >= least
+
+
+def test_a_quiet_gate_band_has_narrow_heads(generated):
+    # Each gate of MNOUT is 3 um long; its head below the row is one contact wide.
+    layout = db.Layout()
+    layout.read(str(generated[1]["output_stage"]))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*layers.GATPOLY)))
+    heads = [box for box in (polygon.bbox() for polygon in poly.each()) if box.width() == mirror.NECK]
+    print("\noutput_stage: %d poly heads of %d nm" % (len(heads), mirror.NECK))
+    assert len(heads) >= 18 + 9

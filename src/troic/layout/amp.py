@@ -90,7 +90,8 @@ def layout_amp(build="build"):
     rings = {}
     for cell in cells.MOS_CELLS:
         ports = cells.ports(parts, cell, netlist.TOP_PORTS)
-        drawn = mirror.mos_cell(cell, mos_rows(parts, cell), pcells, ports, draw_rings=False)
+        drawn = mirror.mos_cell(cell, mos_rows(parts, cell), pcells, ports, draw_rings=False,
+                                quiet=cells.QUIET_NETS)
         for variant in drawn["ring_variants"]:
             rings[variant["name"]] = variant
     rings = {name: variant for name, variant in rings.items() if name not in pcells}
@@ -99,8 +100,8 @@ def layout_amp(build="build"):
         pcells.update(bridge.make_pcells(list(rings.values()), build / "pcells" / "bb_buffer_rings.gds"))
 
     written = [emit(quad.input_quad(name, kind, size, pcells), build) for name, (kind, size) in sizes.items()]
-    written += [emit(mirror.mos_cell(name, mos_rows(parts, name), pcells,
-                                     cells.ports(parts, name, netlist.TOP_PORTS))["cell"], build)
+    written += [emit(mirror.mos_cell(name, mos_rows(parts, name), pcells, cells.ports(parts, name, netlist.TOP_PORTS),
+                                     quiet=cells.QUIET_NETS)["cell"], build)
                 for name in cells.MOS_CELLS]
     written += [emit(resistor.resistor_cell(name, members, pcells), build) for name, members in resistors.items()]
     written.append(emit(miller.miller_array("miller_array", capacitors, pcells), build))

@@ -6,7 +6,9 @@
 # Gates leave the row downwards into contacted bands, one band per gate
 # net, and diffusions leave it upwards to one Metal2 bus per net. Metal2
 # lines run right to one Metal3 strap per net outside the rings. Each row
-# ends in a one-finger dummy tied to its ring. doc/layout.md describes it.
+# ends in a one-finger dummy tied to its ring. Quiet nets, which the caller
+# names, get free tracks beside their bands, buses and straps.
+# doc/layout.md describes it.
 from dataclasses import dataclass, field
 
 import gdstk
@@ -31,6 +33,7 @@ STRAP_PITCH = 600
 STRAP_WIDTH = 300
 STRAP_MINIMUM = 600     # strap length, for the Metal3 minimum area
 POLY_OVERLAP = 100      # gate head overlap onto the PCell's gate end
+NECK = layers.CONT_SIZE + 2 * layers.CONT_POLY_ENCLOSURE   # head of a quiet gate, one contact wide
 VIA_REACH = layers.VIA_SIZE // 2 + layers.VIA_ENDCAP
 WIRE_SIDE = (BUS_WIDTH - layers.VIA_SIZE) // 2
 STRIP_SIDE = 25         # Metal1 beside a via across a diffusion strip's pad
@@ -39,6 +42,8 @@ STACK_FOLD = 4          # devices of a long series stack in one row
 ROW_FOLD = 60000        # gate pitches summed (nm) over which a mirrored row folds into two
 SEARCH_ITEMS = 12       # rows of at most this many items get an exhaustive order search
 SEARCH_ORDERS = 20000
+QUIET_TRACKS = 2        # free tracks between a quiet net's band, bus or long strap and another net's
+QUIET_RING_TRACKS = 1   # free tracks between a quiet band or bus and the ring of another net
 
 KINDS = {
     "nmos": {"tap": "ptap1", "rail": "VSS"},
@@ -189,8 +194,12 @@ def unique_orders(found):
     yield from extend([], len(found))
 
 
-def share_diffusion(order):
-    """Group fingers into islands whose neighbours share a diffusion net."""
+def share_diffusion(order, quiet=frozenset()):
+    """Group fingers into islands whose neighbours share a diffusion net.
+
+    An island of one device with one quiet net is turned so that the quiet
+    net takes the inner strips and, where the ends differ, the right end.
+    """
     islands = []
     for index, element in enumerate(order):
         following = order[index + 1] if index + 1 < len(order) else None
@@ -207,6 +216,12 @@ def share_diffusion(order):
         right = element.source if left == element.drain else element.drain
         island.gates.append(element)
         island.strips.append(right)
+    for island in islands:
+        nets = set(island.strips)
+        if len({element.name for element in island.gates}) == 1 and len(nets) == 2 and len(nets & quiet) == 1:
+            # Put the quiet net on the odd places, inside and at an odd island's right end
+            kept, other = (nets & quiet).pop(), (nets - quiet).pop()
+            island.strips = [kept if place % 2 else other for place in range(len(island.strips))]
     return islands
 
 
@@ -265,26 +280,47 @@ def pcell_shape(cell, count):
     return activ, gates, strips
 
 
-def cell_nets(parts_by_row):
+def cell_nets(parts_by_row, quiet=frozenset()):
     # Count the strips of each net in a cell and collect its gate nets.
     strips, gates = {}, set()
     for parts in parts_by_row:
         for order in row_orders(parts):
-            for island in share_diffusion(order):
+            for island in share_diffusion(order, quiet):
                 for net in island.strips:
                     strips[net] = strips.get(net, 0) + 1
                 gates.update(element.gate for element in island.gates)
     return strips, gates
 
 
-def draw_row(cell, parts, order, pcells, base, connect, lines):
+def track_levels(nets, quiet, quiet_first):
+    """Track of each net, counted from the row outwards, with free tracks beside each quiet net.
+
+    nets come in the order of their tracks. Quiet nets go nearest the row
+    when quiet_first is set, else outermost, and QUIET_TRACKS free tracks
+    part each of them from any other net of the row.
+    """
+    others = [net for net in nets if net not in quiet]
+    kept = [net for net in nets if net in quiet]
+    levels, level, previous = {}, 0, None
+    for net in kept + others if quiet_first else others + kept:
+        if previous is not None and (net in quiet or previous in quiet):
+            level += QUIET_TRACKS
+        levels[net] = level
+        level += 1
+        previous = net
+    return levels
+
+
+def draw_row(cell, parts, order, pcells, base, connect, lines, quiet=frozenset()):
     """Draw one row with its active bottom at y = base and x from 0; return its extents and ends.
 
     connect(net) tells whether a net leaves the row. lines collects the
-    Metal2 lines of each net as {net: [(y, x_start)]}.
+    Metal2 lines of each net as {net: [(y, x_start)]}. Quiet nets get their
+    band nearest the row and their bus outermost, each with free tracks
+    beside it.
     """
     kind, finger, length = row_size(parts)
-    islands = share_diffusion(order)
+    islands = share_diffusion(order, quiet)
     dummy = pcells[variant_name(kind, finger, length, 1)]
     dummy_activ, dummy_gates, dummy_strips = pcell_shape(dummy, 1)
 
@@ -317,11 +353,16 @@ def draw_row(cell, parts, order, pcells, base, connect, lines):
         for element, gate in zip(island.gates, gates):
             gate_nets.setdefault(element.gate, []).append((origin + gate[0], origin + gate[2]))
     band_order = sorted(gate_nets, key=lambda net: (-len(gate_nets[net]), net))
-    contact_of = {net: activ_low - HEAD_CONTACT - layers.CONT_SIZE - level * BAND_PITCH
-                  for level, net in enumerate(band_order)}
+    band_levels = track_levels(band_order, quiet, True)
+    contact_of = {net: activ_low - HEAD_CONTACT - layers.CONT_SIZE - band_levels[net] * BAND_PITCH
+                  for net in band_order}
     for net in band_order:
         contact = contact_of[net]
         heads = sorted(gate_nets[net])
+        if net in quiet or any(band_levels[other] < band_levels[net] for other in band_order if other in quiet):
+            # Narrow the heads of a quiet band and those that pass under one to a contact's width
+            heads = [(draw.snap((x0 + x1 - NECK) / 2), draw.snap((x0 + x1 - NECK) / 2) + NECK) if x1 - x0 > NECK
+                     else (x0, x1) for x0, x1 in heads]
         for x0, x1 in heads:
             draw.rect(cell, layers.GATPOLY, x0, contact - layers.CONT_POLY_ENCLOSURE, x1, poly_low + POLY_OVERLAP)
             draw.contact_row(cell, x0 + layers.CONT_POLY_ENCLOSURE, x1 - layers.CONT_POLY_ENCLOSURE, contact)
@@ -341,9 +382,10 @@ def draw_row(cell, parts, order, pcells, base, connect, lines):
             strip_nets.setdefault(net, []).append((origin + strip[0], base + strip[3], origin + strip[2]))
     bused = sorted((net for net, found in strip_nets.items() if len(found) > 1 or connect(net)),
                    key=lambda net: (-len(strip_nets[net]), net))
+    bus_levels = track_levels(bused, quiet, False)
     top = activ_high
-    for level, net in enumerate(bused):
-        y = activ_high + BUS_START + level * BUS_PITCH
+    for net in sorted(bused, key=bus_levels.get):
+        y = activ_high + BUS_START + bus_levels[net] * BUS_PITCH
         first = None
         for x0, strip_top, x1 in strip_nets[net]:
             centre = draw.snap((x0 + x1) / 2)
@@ -372,12 +414,19 @@ def draw_row(cell, parts, order, pcells, base, connect, lines):
                          contact)
         dummies.append((origin + strips[0][0], contact - layers.CONT_POLY_ENCLOSURE, origin + strips[-1][2],
                         base + max(strip[3] for strip in strips)))
+    outermost = max(bused, key=bus_levels.get) if bused else None
     return {"bottom": bottom, "top": top, "left": placed[0][1] + placed[0][2][0],
-            "right": placed[-1][1] + placed[-1][2][2], "dummies": dummies}
+            "right": placed[-1][1] + placed[-1][2][2], "dummies": dummies,
+            "quiet_bottom": max(band_order, key=band_levels.get) in quiet, "quiet_top": outermost in quiet}
 
 
-def region_rows(parts_by_row):
-    """Group rows into regions: NMOS, PMOS on VDD, and one for each PMOS row on its own well."""
+def region_rows(parts_by_row, quiet=frozenset()):
+    """Group rows into regions: NMOS, PMOS on VDD, and one for each PMOS row on its own well.
+
+    Rows that carry a quiet net go to the side of their region that faces
+    the other regions: the top of the NMOS region and the bottom of the
+    others, so that the quiet net's straps stay short.
+    """
     regions = []
     for parts in parts_by_row:
         kind = row_size(parts)[0]
@@ -394,9 +443,18 @@ def region_rows(parts_by_row):
                 break
         else:
             regions.append({"key": key, "rows": [parts]})
+    for region in regions:
+        lowest = region["key"][0] == "nmos"
+        region["rows"].sort(key=lambda parts: carries(parts, quiet) == lowest)
     # NMOS at the bottom, wells of their own next, PMOS on VDD at the top
     rank = {("nmos", "VSS"): 0, ("pmos", "VDD"): 2}
     return sorted(regions, key=lambda region: rank.get(region["key"], 1))
+
+
+def carries(parts, quiet):
+    # Tell whether any device of a row has a terminal on a quiet net.
+    return any(net in quiet for part in parts for element in elements(part)
+               for net in (element.drain, element.gate, element.source))
 
 
 def pcell_variants(parts_by_row):
@@ -408,32 +466,46 @@ def pcell_variants(parts_by_row):
     return list(variants.values())
 
 
-def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True):
-    """Lay out a MOS leaf cell. Returns {"cell", "ring_variants"}; the cell is complete only with draw_rings."""
+def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True, quiet=()):
+    """Lay out a MOS leaf cell. Returns {"cell", "ring_variants"}; the cell is complete only with draw_rings.
+
+    quiet names the nets whose wiring capacitance the cell keeps low.
+    """
+    quiet = frozenset(quiet)
     cell = gdstk.Cell(name)
-    strips, gates = cell_nets(parts_by_row)
+    strips, gates = cell_nets(parts_by_row, quiet)
     lines = {}
     ring_variants = []
     rings = []
     y = 0
-    for region in region_rows(parts_by_row):
+    for region in region_rows(parts_by_row, quiet):
         kind, bulk = region["key"]
         tap = KINDS[kind]["tap"]
         width = ring.TAP[tap]["width"]
-        # Rows bottom up inside the ring
+        bulk_lines = len(lines.get(bulk, []))
+        apart = 0 if bulk in quiet else QUIET_RING_TRACKS * BUS_PITCH
+        # Rows bottom up inside the ring, free tracks beside a quiet band or bus
         inner_bottom = y + width
         extents = []
         for parts, order in [(parts, order) for parts in region["rows"] for order in row_orders(parts)]:
-            shape = draw_row(gdstk.Cell("probe"), parts, order, pcells, 0, lambda net: True, {})
-            floor = inner_bottom + RING_CLEARANCE if not extents else extents[-1]["top"] + ROW_GAP
+            shape = draw_row(gdstk.Cell("probe"), parts, order, pcells, 0, lambda net: True, {}, quiet)
+            if not extents:
+                floor = inner_bottom + RING_CLEARANCE + (apart if shape["quiet_bottom"] else 0)
+            else:
+                floor = extents[-1]["top"] + ROW_GAP
+                if extents[-1]["quiet_top"] or shape["quiet_bottom"]:
+                    floor += QUIET_TRACKS * BUS_PITCH
             extent = draw_row(cell, parts, order, pcells, floor - shape["bottom"],
-                              lambda net: net in ports or strips[net] > 1 or net in gates or net == bulk, lines)
+                              lambda net: net in ports or strips[net] > 1 or net in gates or net == bulk, lines,
+                              quiet)
             extents.append(extent)
         inner = ring.fit_inner(tap, (min(extent["left"] for extent in extents) - RING_CLEARANCE, inner_bottom,
                                      max(extent["right"] for extent in extents) + RING_CLEARANCE,
-                                     extents[-1]["top"] + RING_CLEARANCE))
+                                     extents[-1]["top"] + RING_CLEARANCE
+                                     + (apart if extents[-1]["quiet_top"] else 0)))
         ring_variants += ring.ring_variants(tap, inner)
-        rings.append({"tap": tap, "inner": inner, "extents": extents, "kind": kind, "bulk": bulk})
+        rings.append({"tap": tap, "inner": inner, "extents": extents, "kind": kind, "bulk": bulk,
+                      "bulk_lines": lines.get(bulk, [])[bulk_lines:]})
         y = inner[3] + width + REGION_GAP
     if not draw_rings:
         return {"cell": cell, "ring_variants": ring_variants}
@@ -454,17 +526,28 @@ def mos_cell(name, parts_by_row, pcells, ports, draw_rings=True):
         side = ring.TAP[entry["tap"]]["width"]
         rail_y = entry["inner"][3] + side // 2
         rail_x = metal_right + (side - 2 * ring.TAP[entry["tap"]]["metal_side"]) // 2
+        if entry["bulk"] in quiet and entry["bulk_lines"]:
+            # Join a quiet ring where its net's own line crosses the right side, with no line of its own
+            draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, rail_x,
+                         min(entry["bulk_lines"])[0], WIRE_SIDE, WIRE_SIDE)
+            continue
         draw.via_pad(cell, layers.VIA1, layers.METAL1, layers.METAL2, rail_x, rail_y, WIRE_SIDE, WIRE_SIDE)
         lines.setdefault(entry["bulk"], []).append((rail_y, rail_x))
 
-    # Metal3 straps right of the rings, ports first
-    strapped = [net for net in ports if net in lines]
+    # Metal3 straps right of the rings, quiet ports first, then the other ports
     missing = [net for net in ports if net not in lines]
     if missing:
         raise ValueError("%s: the ports %s reach no line of the cell" % (name, ", ".join(missing)))
+    strapped = sorted(ports, key=lambda net: net not in quiet)
     strapped += sorted(net for net in lines if net not in ports)
-    for index, net in enumerate(strapped):
-        strap_x = right_edge + STRAP_OFFSET + index * STRAP_PITCH + STRAP_WIDTH // 2
+    # A quiet strap that joins lines at several heights gets free tracks; one of a single line is short
+    long_quiet = {net for net in quiet if len({line_y for line_y, _ in lines.get(net, [])}) > 1}
+    slot, previous = 0, None
+    for net in strapped:
+        if previous is not None:
+            slot += 1 + (QUIET_TRACKS if net in long_quiet or previous in long_quiet else 0)
+        previous = net
+        strap_x = right_edge + STRAP_OFFSET + slot * STRAP_PITCH + STRAP_WIDTH // 2
         ys = []
         for line_y, start in lines[net]:
             draw.rect(cell, layers.METAL2, start - VIA_REACH, line_y - BUS_WIDTH // 2, strap_x + VIA_REACH,

@@ -23,6 +23,10 @@ PASSIVE_CELLS = {
     "miller_array": ("CC1", "CC2"),
 }
 RAILS = ("VDD", "VSS")
+# Nets whose wiring capacitance the leaf cells keep low: the gates of MPOUT
+# and MNOUT, which the troic architecture (section Layout) limits to 40 fF of
+# extracted wiring each, and the Miller nodes beyond RZ1 and RZ2.
+QUIET_NETS = ("A", "B", "Z1", "Z2")
 # Order of the instances in the top level. Bias before signal path lets
 # ngspice find the follower's operating point at tt, 27 °C without gmin
 # stepping, where the order of the three tables above needed it and met a
