@@ -94,6 +94,29 @@ def command_check_layout(arguments):
     return 1 if failed else 0
 
 
+def command_wiring(arguments):
+    from troic.layout import wiring
+    from troic.sizing import cells
+    nets = arguments.net or list(cells.QUIET_NETS)
+    print("wiring: summing the capacitors on %s in %d netlists" % (", ".join(nets), len(arguments.paths)),
+          flush=True)
+    measured = wiring.measure(arguments.paths, nets)
+    for path, cell, found in measured:
+        for net in nets:
+            entry = found[net]
+            if not entry.capacitors:
+                continue
+            partners = ", ".join("%s %.2f" % (partner, value * 1e15) for partner, value in entry.largest(4))
+            print("wiring: %s %s %.2f fF in %d capacitors; largest partners %s (%s)"
+                  % (cell, net, entry.total * 1e15, entry.capacitors, partners, path), flush=True)
+    for net in nets:
+        total = sum(found[net].total for _, _, found in measured)
+        cells_with = sum(1 for _, _, found in measured if found[net].capacitors)
+        print("wiring: %s %.2f fF summed over %d of %d netlists" % (net, total * 1e15, cells_with, len(measured)),
+              flush=True)
+    return 0
+
+
 def command_fit(arguments):
     from troic import fit
     requests = [(device, corner, temp) for device in arguments.device for corner in arguments.corner
@@ -224,6 +247,13 @@ def main(argv=None):
     check_gmid.add_argument("--corner", nargs="+", default=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"],
                             metavar="CORNER", help="corners to check (default: all five)")
     check_gmid.set_defaults(handler=command_check_gmid)
+
+    measure = commands.add_parser("wiring", help="sum the extracted capacitance on nets of extracted netlists")
+    measure.add_argument("paths", nargs="+", metavar="NETLIST",
+                         help="extracted netlist, such as build/signoff/bb_buffer/netlists/output_stage.spice")
+    measure.add_argument("--net", action="append", metavar="NET",
+                         help="net to measure, with its pieces NET__*; may repeat (default: A, B, Z1 and Z2)")
+    measure.set_defaults(handler=command_wiring)
 
     mismatch = commands.add_parser("mc", help="judge a row's mismatch samples that signoff sim ran, and report them")
     mismatch.add_argument("runs", metavar="RUNS", help="the --out folder of signoff sim, such as build/signoff/bb_buffer.mc")
