@@ -38,6 +38,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt |
 | Layout of the thirteen leaf cells | `troic layout amp` | built; writes `build/gds/{cell}.gds` for every leaf cell, which holds every device of the device table |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
+| Wiring of the quiet nets A and B | `troic wiring NETLIST ...` | built; sums the extracted capacitance on A, B, Z1 and Z2 in signoff's pex netlists |
 | DRC, LVS and extraction of the leaf cells | `signoff run signoff/bb_buffer.toml` | passing |
 | Offset over 500 mismatch samples | `make mc` | built; writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |

@@ -13,14 +13,14 @@ Every device of bb_buffer's device table lies in one of thirteen leaf cells, so 
 | input_quad_n | MN1, MN2 | 21.77 × 11.53 | 251 |
 | input_quad_p | MP1, MP2 | 16.42 × 18.64 | 306 |
 | current_switch | MPSW, MPSWR, MN7, MNT | 27.70 × 27.29 | 756 |
-| summing_mirror | MN3, MN4, MN5, MN6 | 77.63 × 19.62 | 1523 |
-| pmos_cascodes | MP5, MP6, MPR | 33.96 × 13.64 | 463 |
-| classab_control | MNAB, MNF, MNABR, MPAB, MPF, MPABR | 16.94 × 40.40 | 684 |
-| output_stage | MPOUT, MPOR, MNOUT, MNOR (2 in series) | 54.94 × 17.22 | 946 |
+| summing_mirror | MN3, MN4, MN5, MN6 | 77.63 × 21.42 | 1663 |
+| pmos_cascodes | MP5, MP6, MPR | 33.96 × 15.44 | 524 |
+| classab_control | MNAB, MNF, MNABR, MPAB, MPF, MPABR | 19.34 × 44.54 | 861 |
+| output_stage | MPOUT, MPOR, MNOUT, MNOR (2 in series) | 54.94 × 19.62 | 1078 |
 | zero_resistors | RZ1, RZ2 | 25.76 × 28.49 | 734 |
 | miller_array | CC1, CC2 | 61.82 × 34.06 | 2106 |
 
-The leaf cells add up to 16,155 um² against the 20,000 um² of the specification's stretch row area, which judges the bounding box of the top level. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
+The leaf cells add up to 16,666 um² against the 20,000 um² of the specification's stretch row area, which judges the bounding box of the top level. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
 
 The groups follow doc/sizing.md with three changes. The start-up devices MS1 and MS3 sit in the bias core, because they are NMOS and can share its ring, while the PMOS stack MS2 has a cell of its own. The sink copies MNR, MSP, MSABP and MSSW share the bias core's ring for the same reason. The class-AB control holds only the control devices and their replicas MNABR and MPABR, while the output replicas MPOR and MNOR sit beside MPOUT and MNOUT in the same rows, where they match their devices best.
 
@@ -42,7 +42,7 @@ Neighbouring fingers share a diffusion wherever they have a net in common there.
 
 ### Wiring
 
-The gates leave the row downwards into contacted bands, one band for each gate net, 0.6 um apart. The diffusions leave the row upwards on Metal1 to one Metal2 bus for each net that leaves its strip. A strip that stays alone, as in a series stack, is lengthened to the Metal1 minimum area. Each band and bus runs right on Metal2 to one Metal3 strap for its net, right of the rings. Each port is labelled on its strap.
+The gates leave the row downwards into contacted bands, one band for each gate net, 0.6 um apart. The diffusions leave the row upwards on Metal1 to one Metal2 bus for each net that leaves its strip. A strip that stays alone, as in a series stack, is lengthened to the Metal1 minimum area. Each band and bus runs right on Metal2 to one Metal3 strap for its net, right of the rings. Each port is labelled on its strap. The nets A and B follow the rules of the section Quiet nets instead.
 
 ### Dummies and rings
 
@@ -55,6 +55,51 @@ The kit's ntap1 of 1 um puts its outer contacts 80 nm inside its long edge. Wher
 ### Long stacks
 
 A series stack of more than four devices folds into rows of four. MS2's sixteen devices become four rows, whose end nodes join through their buses and straps like any other net.
+
+### Quiet nets
+
+`troic layout amp` hands the mirror rows a set of quiet nets, `troic.sizing.cells.QUIET_NETS`, which names A, B, Z1 and Z2. A and B are the gates of MPOUT and MNOUT. The troic architecture (section Layout) allows each of them at most 40 fF of extracted wiring over the whole block, so the leaf cells keep their share small and leave room for the top level's wiring. Z1 and Z2 lie only in zero_resistors and miller_array, which the mirror rows do not draw.
+
+| Shape | Rule for a quiet net |
+|---|---|
+| Gate band | nearest the row, with two free tracks below it before the next band |
+| Gate heads | one contact wide (0.3 um) instead of the gate's length, also for every band below a quiet band, whose heads pass under it |
+| Diffusion bus | outermost, with two free tracks between it and the next bus, and one more track of clearance to the ring of another net |
+| Island | an island of one device turns so that the quiet net takes the inner strips, and the right end where the two ends differ |
+| Rows | rows with a quiet net go to the top of the NMOS region and to the bottom of the other regions, so that straps between regions stay short |
+| Strap | nearest the rings; a strap that joins lines at several heights gets two free tracks on each side |
+| Ring | a ring on a quiet net joins it where the net's own line crosses the ring's right side, with no line of its own |
+
+Poly over field is the costliest wiring per area, so the narrow heads matter most under the long gates of MNOUT. The island rule gives MN6 in summing_mirror the strips BR B BR, so B has two strips instead of three and its bus starts one finger further right. MP6 in pmos_cascodes turns the same way. In classab_control, MPAB's own well is on A, so its ring joins A's line from the MPAB row.
+
+Of the cells with MOS rows, only summing_mirror, pmos_cascodes, classab_control and output_stage hold A or B, and the other cells are drawn exactly as before. The four cells grow from 3,617 to 4,126 um² in all.
+
+### Capacitance of A and B
+
+`troic wiring` sums the extracted capacitance of nets. It reads the netlists that signoff's pex leaves in `build/signoff/bb_buffer/netlists` and adds every capacitor with a terminal on the net or on one of its pieces `NET__*`. A capacitor between two pieces of the net counts once, and a capacitor between A and B counts for both.
+
+```
+troic wiring build/signoff/bb_buffer/netlists/*.spice --net A --net B
+```
+
+It prints each cell's figure with its largest partner nets and the sum over the cells. Without `--net` it measures A, B, Z1 and Z2. It fails on a missing netlist, on a capacitor line that it cannot read and on a net that no netlist holds.
+
+The table compares two runs of `signoff run signoff/bb_buffer.toml --only drc,lvs,pex`: one on the layout of commit 7b5dec1, before the quiet nets, and one at commit 0db2354. Values are in fF.
+
+| Cell | A before | A after | B before | B after | Largest partners after |
+|---|---|---|---|---|---|
+| summing_mirror | | | 14.45 | 6.56 | B to VSS 3.99, BL 1.36, VCN 1.09 |
+| output_stage | 12.03 | 9.00 | 12.22 | 9.50 | A to VDD 6.18, OUT 1.42; B to VSS 8.44, N2 0.75 |
+| classab_control | 8.26 | 4.66 | 8.99 | 3.59 | A to VSS 1.79, B 1.45, VABP 1.01; B to VSS 1.56, D5 0.31 |
+| pmos_cascodes | 6.90 | 4.10 | | | A to VDD 2.60, VCP 0.55 |
+| zero_resistors | 0.49 | 0.49 | 0.50 | 0.50 | A and B to VSS 0.37 each |
+| Sum | 27.69 | 18.26 | 36.16 | 20.14 | |
+
+Before, most of it came from neighbours at the least spacing. B's bus in summing_mirror ran 0.3 um beside D5's bus for 55 um, and B coupled 9.55 fF to D5. A's bus in pmos_cascodes ran beside FL's for 22 um (3.81 fF to FL). In classab_control the straps and buses of A and B lay side by side (4.92 fF from A to B). In output_stage the gate heads of MNOUT were as wide as its 3 um gates, and the bands and lines of P1 and N2 ran 0.3 um below those of A and B (3.70 and 2.81 fF).
+
+What is left is mostly the kit's PCells and the substrate. The end caps of the PCell gates and the PCell drain strips stay as they are, and under MNOUT's nine gates of 3 um they are a large part of B's 9.50 fF in output_stage. B's bus in summing_mirror is still 47 um long, because MN6's fingers lie on both sides of the row's centroid. The extraction reports no junction capacitance of the n-well, so the own well of MPAB, which is on A, loads A by more than its figure shows.
+
+The wiring tests hold one figure against a hand calculation. In the run at commit 0db2354, B's bus in summing_mirror couples 1.36 fF to BL's bus. The kit's Magic coefficient for Metal2 beside Metal2, 40.981 aF·um/um over the spacing less 0.033 um, gives 1.30 fF for the 1.5 um spacing and 46.67 um of overlap.
 
 ## Input quads
 
@@ -125,7 +170,7 @@ In classab_control, A, FL and P1 are also the n-wells of MPAB, MPF and MPABR. cu
 
 ## Pictures
 
-Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`, without contacts and vias. Run it after `troic layout amp` to draw them again.
+Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`, without contacts and vias. Run it after `troic layout amp` to draw them again. All thirteen pictures show the layout of commit 0db2354. Those of summing_mirror, pmos_cascodes, classab_control and output_stage were drawn at that commit, and the other nine cells have not changed since commit 59fabeb.
 
 ![bias_core](layout_bias_core.svg)
 ![startup_stack](layout_startup_stack.svg)
@@ -143,7 +188,7 @@ Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`
 
 ## Results
 
-These results come from `make` at commit 59fabeb, whose last step is `signoff run signoff/bb_buffer.toml`. It ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
+These results come from `signoff run signoff/bb_buffer.toml --only drc,lvs,pex` at commit 0db2354, which passed drc, lvs and pex on all thirteen cells and ran no other check. The last full sign-off, `make` at commit 59fabeb, ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. Between the two commits only summing_mirror, pmos_cascodes, classab_control and output_stage changed. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
 
 | Cell | DRC | LVS | Extracted wiring |
 |---|---|---|---|
@@ -154,10 +199,10 @@ These results come from `make` at commit 59fabeb, whose last step is `signoff ru
 | input_quad_n | no violation | 2 devices and 6 ports match | 29.4 fF, 160 resistors |
 | input_quad_p | no violation | 2 devices and 6 ports match | 31.2 fF, 125 resistors |
 | current_switch | no violation | 4 devices and 6 ports match | 45.9 fF, 146 resistors |
-| summing_mirror | no violation | 4 devices and 6 ports match | 125.9 fF, 136 resistors |
-| pmos_cascodes | no violation | 3 devices and 7 ports match | 43.3 fF, 67 resistors |
-| classab_control | no violation | 6 devices and 9 ports match | 36.7 fF, 256 resistors |
-| output_stage | no violation | 5 devices and 7 ports match | 68.2 fF, 206 resistors |
+| summing_mirror | no violation | 4 devices and 6 ports match | 120.3 fF, 165 resistors |
+| pmos_cascodes | no violation | 3 devices and 7 ports match | 42.0 fF, 67 resistors |
+| classab_control | no violation | 6 devices and 9 ports match | 33.8 fF, 227 resistors |
+| output_stage | no violation | 5 devices and 7 ports match | 63.0 fF, 216 resistors |
 | zero_resistors | no violation | 30 devices and 5 ports match | 124.9 fF, 147 resistors |
 | miller_array | no violation | 2 devices and 3 ports match | 70.5 fF, 18 resistors |
 
