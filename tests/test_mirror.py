@@ -2,12 +2,13 @@
 #
 # The order, diffusion sharing and refusals run on made-up parts; the
 # generated cells come from the project's device table through the kit's
-# PCells, once for the session.
+# PCells, once for the session. One made-up cell of two rows is drawn from
+# PCells of its own, for the free tracks between rows.
 import gdstk
 import klayout.db as db
 import pytest
 
-from troic.layout import amp, layers, mirror
+from troic.layout import amp, bridge, layers, mirror
 from troic.sizing import cells, netlist
 from troic.sizing.amp import Part
 
@@ -260,3 +261,21 @@ def test_a_quiet_gate_band_has_narrow_heads(generated):
     heads = [box for box in (polygon.bbox() for polygon in poly.each()) if box.width() == mirror.NECK]
     print("\noutput_stage: %d poly heads of %d nm" % (len(heads), mirror.NECK))
     assert len(heads) >= 18 + 9
+
+
+def test_a_quiet_bus_below_another_row_keeps_free_tracks_to_its_band(tmp_path):
+    # Two PMOS rows on VDD: the row with the quiet drain A goes to the bottom, under the row of MPX.
+    rows = [[part("MPX", "pmos", ("X", "H", "VDD", "VDD"), 2e-6, 1e-6)],
+            [part("MPQ", "pmos", ("A", "G", "VDD", "VDD"), 4e-6, 1e-6, 2)]]
+    ports = ["A", "G", "H", "X", "VDD"]
+    pcells = bridge.make_pcells(mirror.pcell_variants(rows), tmp_path / "devices.gds")
+    rings = mirror.mos_cell("probe", rows, pcells, ports, draw_rings=False, quiet={"A"})["ring_variants"]
+    pcells.update(bridge.make_pcells(rings, tmp_path / "rings.gds"))
+    cell = mirror.mos_cell("probe", rows, pcells, ports, quiet={"A"})["cell"]
+    path = tmp_path / "probe.gds"
+    amp.write_cell(cell, path)
+    buses, _ = net_shapes(path, layers.METAL2)
+    bands, _ = net_shapes(path, layers.METAL1)
+    gap = bands["H"].bbox().bottom - buses["A"].bbox().top
+    print("\nA's bus to H's band: %d nm" % gap)
+    assert gap == mirror.ROW_GAP + mirror.QUIET_TRACKS * mirror.BUS_PITCH

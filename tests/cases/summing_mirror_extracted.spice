@@ -1,7 +1,8 @@
 * Test input of tests/test_wiring.py: the netlist of summing_mirror that
 * `signoff run signoff/bb_buffer.toml --only drc,lvs,pex` left in
-* build/signoff/bb_buffer/netlists, for the layout whose quiet net B has two
-* free tracks beside its bus. signoff gave summing_mirror.wiring_fF = 120.31625.
+* build/signoff/bb_buffer/netlists at commit 0db2354, whose quiet net B has
+* two free tracks beside its bus. signoff gave summing_mirror.wiring_fF =
+* 120.31625.
 * summing_mirror, extracted by Magic
 .subckt summing_mirror B BL BR D5 VCN VSS
 X0 BL__label1xt1 VCN__label4xt2 D5__label3xt1 VSS__label5xt6 sg13_lv_nmos ad=1.5637p pd=8.61u as=2.7982p ps=17.14u w=8.23u l=8u pre_layout=0
