@@ -104,6 +104,8 @@ def test_a_net_that_no_netlist_holds_fails():
         wiring.measure([HAND], ["A", "Z1"])
     with pytest.raises(wiring.WiringError, match="no net"):
         wiring.measure([HAND], [])
+    with pytest.raises(wiring.WiringError, match="named twice"):
+        wiring.measure([HAND], ["A", "a"])
 
 
 def test_cli_prints_each_net_and_fails_on_a_missing_netlist(tmp_path, capsys):

@@ -110,6 +110,8 @@ def measure(paths, nets):
     """[(path, cell, {net: NetWiring})] of every netlist, refusing a net that none of them holds."""
     if not nets:
         raise WiringError("no net to measure")
+    if len({net.upper() for net in nets}) != len(nets):
+        raise WiringError("a net is named twice in %s" % ", ".join(nets))
     measured = []
     for path in paths:
         cell, capacitors = read_capacitors(path)
