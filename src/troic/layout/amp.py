@@ -91,7 +91,8 @@ def layout_amp(build="build"):
     rings = {}
     for cell in cells.MOS_CELLS:
         ports = cells.ports(parts, cell, netlist.TOP_PORTS)
-        drawn = mirror.mos_cell(cell, mos_rows(parts, cell), pcells, ports, draw_rings=False)
+        drawn = mirror.mos_cell(cell, mos_rows(parts, cell), pcells, ports, draw_rings=False,
+                                quiet=cells.QUIET_NETS)
         for variant in drawn["ring_variants"]:
             rings[variant["name"]] = variant
     rings = {name: variant for name, variant in rings.items() if name not in pcells}
@@ -101,7 +102,8 @@ def layout_amp(build="build"):
 
     leaves = {name: quad.input_quad(name, kind, size, pcells) for name, (kind, size) in sizes.items()}
     leaves.update({name: mirror.mos_cell(name, mos_rows(parts, name), pcells,
-                                         cells.ports(parts, name, netlist.TOP_PORTS))["cell"]
+                                         cells.ports(parts, name, netlist.TOP_PORTS),
+                                         quiet=cells.QUIET_NETS)["cell"]
                    for name in cells.MOS_CELLS})
     leaves.update({name: resistor.resistor_cell(name, members, pcells) for name, members in resistors.items()})
     leaves["miller_array"] = miller.miller_array("miller_array", capacitors, pcells)
