@@ -34,6 +34,13 @@ class Grid:
         self.via_cost = via_cost
         self.bend_cost = bend_cost
 
+    def copy(self):
+        # A grid with the same nodes, owners and costs, changed apart from this one.
+        other = Grid(self.origin, self.pitch, *self.shape, via_cost=self.via_cost, bend_cost=self.bend_cost)
+        other.owner[...] = self.owner
+        other.extra[...] = self.extra
+        return other
+
     def point(self, node):
         # Node to its centre in nm.
         _, column, row = node

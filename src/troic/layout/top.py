@@ -12,6 +12,7 @@ from dataclasses import dataclass
 import gdstk
 
 from troic.layout import draw, layers, router
+from troic.sizing.cells import QUIET_NETS
 
 # Routing grid and margins (nm)
 PITCH = 600             # track pitch; a 300 nm wire leaves 300 nm to the next
@@ -23,8 +24,10 @@ CHANNEL = 12000         # the routing channel between the two core columns
 MARGIN = 6000           # cell boxes to the block's edge, room for a rail and a track beside it
 RAIL = 2000             # VDD and VSS rails on Metal3
 PORT = 1000             # side of a port pad
-QUIET = ("A", "B", "Z1", "Z2")
+PORT_ROOM = 3           # free tracks round a port when it is placed
+
 QUIET_COST = 6          # cost of a node beside a quiet net, in track lengths
+ROUTE_ATTEMPTS = 8
 SUPPLIES = ("VDD", "VSS")
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT")
 
@@ -130,7 +133,8 @@ def strap_access(cell_box, pins, metal2, vias):
     Returns {net: (shapes, (x, y))} in the cell's own coordinates. The
     Metal2 stub runs under the straps to the right of its own, clear of
     every Metal2 and Via2 shape there, the strap's own lines included, so
-    that it makes no notch with them.
+    that it makes no notch with them. Stubs keep a free row between them,
+    so that each access node can leave on Metal2 as well as on Metal3.
     """
     access_x = beyond_high(cell_box[2])
     taken = []
@@ -146,7 +150,8 @@ def strap_access(cell_box, pins, metal2, vias):
                                              abs(y - middle), y))
         for y in ranked:
             stub = (centre - layers.VIA_SIZE // 2 - layers.VIA_ENDCAP, y - HALF, access_x + HALF, y + HALF)
-            if apart(stub, in_the_way, layers.METAL_SPACE) and apart(via_box(centre, y), vias, layers.VIA_SPACE):
+            if (apart(stub, in_the_way, layers.METAL_SPACE) and apart(via_box(centre, y), vias, layers.VIA_SPACE)
+                    and all(abs(y - other[1] - HALF) >= 2 * PITCH for other in taken)):
                 break
         else:
             raise TopError("no free Metal2 row reaches the strap of %s" % pin.net)
@@ -224,8 +229,20 @@ def terminals_of(name, cell, orientation, origin, joined):
     terminals = []
     for net, (shapes, point, layer) in sorted(reached.items()):
         placed = [(shape_layer, transform_box(orientation, origin, shape)) for shape_layer, shape in shapes]
+        # Keep a Metal3 node one track outwards for the net, so that no other net walls the access in
+        escape = escape_point(box, point)
+        placed.append((None, transform_box(orientation, origin, (escape[0], escape[1], escape[0], escape[1]))))
         terminals.append((joined[net], placed, transform(orientation, origin, point), layer))
     return terminals
+
+
+def escape_point(cell_box, point):
+    # The grid point one track further from the cell's box than an access point.
+    x, y = point
+    distances = {(-PITCH, 0): x - cell_box[0], (PITCH, 0): cell_box[2] - x,
+                 (0, -PITCH): y - cell_box[1], (0, PITCH): cell_box[3] - y}
+    dx, dy = min(distances, key=lambda step: distances[step])
+    return (x + dx, y + dy)
 
 
 def block_box(cells, placements):
@@ -259,8 +276,8 @@ def floorplan(cells):
     straps lie on its left. The class-AB control, the output stage, the
     PMOS cascodes, the summing mirror and the zero resistors hold nodes A
     and B, so they gather round one stretch of the hub. PMOS cells sit at
-    the top, NMOS cells at the bottom, the bias at the left, the Miller
-    array at the right and the bias resistors below all.
+    the top and NMOS cells at the bottom, the bias at the left, and the
+    bias resistors and the Miller array along the bottom edge.
     """
     size = {name: size_of(cell, "N") for name, cell in cells.items()}
     width = lambda name: size[name][0]
@@ -270,16 +287,16 @@ def floorplan(cells):
     def put(name, orientation, left, bottom):
         placements[name] = place(cells[name], orientation, left, bottom)
 
-    # Bias resistors along the bottom, pins facing up
+    # Bias resistors and Miller array along the bottom, pins facing up
     put("bias_resistors", "FS", 0, 0)
+    put("miller_array", "FS", width("bias_resistors") + GAP, 0)
     floor = height("bias_resistors") + GAP
+    miller_top = height("miller_array") + GAP
 
     # Left column from the bottom up, right-aligned to the hub
     hub_left = max(width("summing_mirror"), width("startup_stack"), width("unit_sources"),
-                   width("bias_core") + GAP + width("classab_control"),
-                   width("input_quad_n") + GAP + width("startup_stack"))
+                   width("bias_core") + GAP + width("classab_control"))
     put("startup_stack", "N", hub_left - width("startup_stack"), floor)
-    put("input_quad_n", "N", hub_left - width("startup_stack") - GAP - width("input_quad_n"), floor)
     summing_bottom = floor + height("startup_stack") + GAP
     put("summing_mirror", "N", hub_left - width("summing_mirror"), summing_bottom)
     classab_bottom = summing_bottom + height("summing_mirror") + GAP
@@ -287,17 +304,16 @@ def floorplan(cells):
     put("bias_core", "N", hub_left - width("classab_control") - GAP - width("bias_core"), classab_bottom)
     put("unit_sources", "N", hub_left - width("unit_sources"), classab_bottom + height("classab_control") + GAP)
 
-    # Right column, mirrored, left-aligned to the hub; the output stage level with the control's A and B straps
+    # Right column, mirrored, left-aligned to the hub
     hub_right = hub_left + CHANNEL
-    output_bottom = classab_bottom
-    put("output_stage", "FN", hub_right, output_bottom)
-    zero_top = output_bottom - GAP
-    put("zero_resistors", "FN", hub_right, zero_top - height("zero_resistors"))
-    put("miller_array", "N", hub_right + width("zero_resistors") + GAP, zero_top - height("miller_array"))
-    y = output_bottom + height("output_stage") + GAP
-    for name in ("pmos_cascodes", "current_switch", "input_quad_p"):
-        put(name, "FN", hub_right, y)
-        y += height(name) + GAP
+    # The output stage level with the control's A and B straps, the zero resistors just below it
+    put("output_stage", "FN", hub_right, classab_bottom)
+    put("zero_resistors", "FN", hub_right, classab_bottom - GAP - height("zero_resistors"))
+    put("input_quad_n", "FN", hub_right + width("zero_resistors") + GAP, max(floor, miller_top))
+    cascodes_bottom = classab_bottom + height("output_stage") + GAP
+    put("pmos_cascodes", "FN", hub_right, cascodes_bottom)
+    put("current_switch", "FN", hub_right + width("pmos_cascodes") + GAP, cascodes_bottom)
+    put("input_quad_p", "FN", hub_right, cascodes_bottom + height("pmos_cascodes") + GAP)
     return placements
 
 
@@ -366,16 +382,11 @@ def build(cells, connections, name="bb_buffer"):
                                   for row in range(low, high + 1)])
 
     # Route the quiet nets first, then the rest, the supplies last
-    order = [net for net in QUIET if net in terminals]
-    order += sorted((net for net in terminals if net not in QUIET and net not in SUPPLIES),
+    order = [net for net in QUIET_NETS if net in terminals]
+    order += sorted((net for net in terminals if net not in QUIET_NETS and net not in SUPPLIES),
                     key=lambda net: (-len(terminals[net]), net))
     order += [net for net in SUPPLIES if net in terminals]
-    routed = {}
-    for net in order:
-        routed[net] = router.route_net(grid, index[net], net, terminals[net])
-        print("layout: routed %s, %d terminals" % (net, len(terminals[net])), flush=True)
-        if net in QUIET:
-            keep_clear(grid, routed[net])
+    routed = route_all(grid, order, terminals, index)
 
     # Draw
     top = gdstk.Cell(name)
@@ -385,7 +396,8 @@ def build(cells, connections, name="bb_buffer"):
                                 rotation=turns * math.pi / 2, x_reflection=reflect))
     for _, shapes in fixed:
         for layer, box in shapes:
-            draw.rect(top, layer, *box)
+            if layer is not None:
+                draw.rect(top, layer, *box)
     for net, paths in routed.items():
         for path in paths:
             draw_path(top, grid, path)
@@ -395,22 +407,56 @@ def build(cells, connections, name="bb_buffer"):
             "routed": routed, "grid": grid}
 
 
+def route_all(grid, order, terminals, index):
+    """Route the nets in order on a copy of the grid; a net that finds no path moves up and all start again."""
+    order = list(order)
+    for attempt in range(1, ROUTE_ATTEMPTS + 1):
+        trial = grid.copy()
+        routed = {}
+        try:
+            for net in order:
+                routed[net] = router.route_net(trial, index[net], net, terminals[net])
+                if net in QUIET_NETS:
+                    keep_clear(trial, routed[net])
+        except router.RouteError as error:
+            if attempt == ROUTE_ATTEMPTS:
+                raise TopError("routing failed after %d attempts: %s" % (attempt, error))
+            # Move the blocked net just behind the quiet nets
+            failed = order.pop(len(routed))
+            order.insert(len([net for net in order if net in QUIET_NETS]), failed)
+            print("layout: attempt %d blocked %s; routing it earlier" % (attempt, failed), flush=True)
+            continue
+        grid.owner[...] = trial.owner
+        grid.extra[...] = trial.extra
+        print("layout: routed %d nets in attempt %d" % (len(routed), attempt), flush=True)
+        return routed
+
+
 def claim_shapes(grid, net, shapes):
-    # Give the grid nodes near a net's fixed Metal2 and Metal3 shapes to that net.
+    # Give the grid nodes near a net's fixed Metal2 and Metal3 shapes to that net; a shape of no layer
+    # is a point that only reserves its Metal3 node.
     for layer, box in shapes:
-        if layer == layers.METAL2:
+        if layer is None:
+            grid.block(router.METAL3, box, 0, net)
+        elif layer == layers.METAL2:
             grid.block(router.METAL2, box, HALO, net)
         elif layer == layers.METAL3:
             grid.block(router.METAL3, box, HALO, net)
 
 
 def pick_port_row(grid, x, y):
-    # The free grid row nearest y for a port pad at the block's side.
+    """The grid row nearest y where a port pad at the block's side has free nodes around it.
+
+    A port keeps PORT_ROOM tracks free on each side and inwards on both
+    layers, so that a neighbouring port's wire cannot wall it in.
+    """
     rows = sorted(range(grid.origin[1] + 4 * PITCH, grid.origin[1] + (grid.shape[1] - 4) * PITCH, PITCH),
                   key=lambda row: (abs(row - y), row))
+    reach = range(-PORT_ROOM, PORT_ROOM + 1)
     for row in rows:
-        nodes = [grid.node(router.METAL3, x + dx, row + dy) for dx in (-PITCH, 0, PITCH) if
-                 0 <= x + dx - grid.origin[0] < grid.shape[0] * PITCH for dy in (-PITCH, 0, PITCH)]
+        nodes = [grid.node(layer, x + dx * PITCH, row + dy * PITCH) for layer in (router.METAL2, router.METAL3)
+                 for dx in reach for dy in reach
+                 if 0 <= x + dx * PITCH - grid.origin[0] < grid.shape[0] * PITCH]
         if all(grid.owner[node] == router.FREE for node in nodes):
             return row
     raise TopError("no free row for a port pad at x = %d nm" % x)
