@@ -25,11 +25,11 @@ MOS_CELLS := input_quad_n input_quad_p bias_core startup_stack unit_sources curr
 	pmos_cascodes classab_control output_stage
 SIZE_SOURCES := specs/bb_buffer.toml src/troic/device.py src/troic/classab.py $(wildcard src/troic/sizing/*.py)
 
-# Mismatch run of the offset bench: schematic, corner tt at its 27 °C and 1.2 V
+# Mismatch run of the offset bench: extracted netlist, corner tt at its 27 °C and 1.2 V
 MC_SAMPLES := 500
 MC_JOBS ?= $(shell nproc)
 MC_RUNS := build/signoff/bb_buffer.mc
-MC_SIMULATION := signoff sim signoff/bb_buffer.toml offset --corner tt --schematic --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_RUNS)
+MC_SIMULATION := signoff sim signoff/bb_buffer.toml offset --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_RUNS)
 
 .PHONY: all fit size check-gmid check-op layout check-layout signoff test test-classab mc clean
 
@@ -64,7 +64,7 @@ $(SIZED): $(FITTED) $(SIZE_SOURCES)
 check-op: size
 	$(TROIC) check op
 
-# Leaf cells of bb_buffer, from the device table
+# Leaf cells and top level of bb_buffer, from the device table
 layout: size
 	$(TROIC) layout amp
 
@@ -84,10 +84,10 @@ test: fit size
 test-classab: $(INSTALLED)
 	PYTHONPATH=src $(BIN)/pytest -q tests/test_classab.py
 
-# Offset over mismatch samples, judged in runs/mc_offset.md
+# Offset over mismatch samples of the extracted netlist, judged in runs/mc_offset.md
 # The statistics run even when signoff sim fails, so that a missed limit still
 # has its report; make then fails with the status of signoff sim.
-mc: $(INSTALLED)
+mc: layout
 	status=0; $(MC_SIMULATION) || status=$$?; \
 	$(TROIC) mc $(MC_RUNS) --samples $(MC_SAMPLES) --simulation "$(MC_SIMULATION)" --report runs/mc_offset.md \
 		&& exit $$status

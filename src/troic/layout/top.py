@@ -261,11 +261,17 @@ def size_of(cell, orientation):
     return x1 - x0, y1 - y0
 
 
-def place(cell, orientation, left, bottom):
-    """The grid origin that puts a cell's box at or just beyond (left, bottom)."""
+def origin_for(cell, orientation, x, y, from_right=False, from_top=False):
+    """The grid origin that puts a cell's box edge on (x, y) or just inside the free side of it.
+
+    By default the box's left and bottom edges go at or beyond x and y;
+    from_right and from_top put its right or top edge at or short of them.
+    """
     box = tuple(int(round(v * 1000)) for corner in cell.bounding_box() for v in corner)
-    x0, y0, _, _ = transform_box(orientation, (0, 0), box)
-    return (orientation, (up_to_grid(left - x0), up_to_grid(bottom - y0)))
+    x0, y0, x1, y1 = transform_box(orientation, (0, 0), box)
+    origin_x = down_to_grid(x - x1) if from_right else up_to_grid(x - x0)
+    origin_y = down_to_grid(y - y1) if from_top else up_to_grid(y - y0)
+    return (orientation, (origin_x, origin_y))
 
 
 def floorplan(cells):
@@ -275,45 +281,45 @@ def floorplan(cells):
     straps lie on its right; the right column is mirrored so that its
     straps lie on its left. The class-AB control, the output stage, the
     PMOS cascodes, the summing mirror and the zero resistors hold nodes A
-    and B, so they gather round one stretch of the hub. PMOS cells sit at
-    the top and NMOS cells at the bottom, the bias at the left, and the
-    bias resistors and the Miller array along the bottom edge.
+    and B, so they gather round one stretch of the hub, and each input pair
+    lies beside the cells that take its drains, the folding nodes TL, TR,
+    BL and BR. The PMOS sources sit at the top and the NMOS mirrors at the
+    bottom, the bias at the left, and the bias resistors and the Miller
+    array along the bottom edge. Every position follows from the boxes
+    placed before it, GAP apart.
     """
-    size = {name: size_of(cell, "N") for name, cell in cells.items()}
-    width = lambda name: size[name][0]
-    height = lambda name: size[name][1]
+    width = {name: size_of(cell, "N")[0] for name, cell in cells.items()}
     placements = {}
+    boxes = {}
 
-    def put(name, orientation, left, bottom):
-        placements[name] = place(cells[name], orientation, left, bottom)
+    def put(name, orientation, x, y, **sides):
+        placements[name] = origin_for(cells[name], orientation, x, y, **sides)
+        boxes[name] = block_box(cells, {name: placements[name]})[name]
+        return boxes[name]
 
     # Bias resistors and Miller array along the bottom, pins facing up
-    put("bias_resistors", "FS", 0, 0)
-    put("miller_array", "FS", width("bias_resistors") + GAP, 0)
-    floor = height("bias_resistors") + GAP
-    miller_top = height("miller_array") + GAP
+    resistors = put("bias_resistors", "FS", 0, 0)
+    put("miller_array", "FS", resistors[2] + GAP, 0)
 
     # Left column from the bottom up, right-aligned to the hub
-    hub_left = max(width("summing_mirror"), width("startup_stack"), width("unit_sources"),
-                   width("bias_core") + GAP + width("classab_control"))
-    put("startup_stack", "N", hub_left - width("startup_stack"), floor)
-    summing_bottom = floor + height("startup_stack") + GAP
-    put("summing_mirror", "N", hub_left - width("summing_mirror"), summing_bottom)
-    classab_bottom = summing_bottom + height("summing_mirror") + GAP
-    put("classab_control", "N", hub_left - width("classab_control"), classab_bottom)
-    put("bias_core", "N", hub_left - width("classab_control") - GAP - width("bias_core"), classab_bottom)
-    put("unit_sources", "N", hub_left - width("unit_sources"), classab_bottom + height("classab_control") + GAP)
+    hub_left = max(width["summing_mirror"], width["startup_stack"], width["unit_sources"],
+                   width["bias_core"] + GAP + width["classab_control"])
+    startup = put("startup_stack", "N", hub_left, resistors[3] + GAP, from_right=True)
+    summing = put("summing_mirror", "N", hub_left, startup[3] + GAP, from_right=True)
+    control = put("classab_control", "N", hub_left, summing[3] + GAP, from_right=True)
+    put("bias_core", "N", control[0] - GAP, control[1], from_right=True)
+    put("unit_sources", "N", hub_left, control[3] + GAP, from_right=True)
 
-    # Right column, mirrored, left-aligned to the hub
+    # Right column, mirrored, left-aligned to the hub. The output stage lies level with the
+    # control's A and B straps. The NMOS pair sits high, by the PMOS sources and cascodes that
+    # take its drains, and the PMOS pair low, by the summing mirror that takes its drains.
     hub_right = hub_left + CHANNEL
-    # The output stage level with the control's A and B straps, the zero resistors just below it
-    put("output_stage", "FN", hub_right, classab_bottom)
-    put("zero_resistors", "FN", hub_right, classab_bottom - GAP - height("zero_resistors"))
-    put("input_quad_n", "FN", hub_right + width("zero_resistors") + GAP, max(floor, miller_top))
-    cascodes_bottom = classab_bottom + height("output_stage") + GAP
-    put("pmos_cascodes", "FN", hub_right, cascodes_bottom)
-    put("current_switch", "FN", hub_right + width("pmos_cascodes") + GAP, cascodes_bottom)
-    put("input_quad_p", "FN", hub_right, cascodes_bottom + height("pmos_cascodes") + GAP)
+    output = put("output_stage", "FN", hub_right, control[1])
+    pair_p = put("input_quad_p", "FN", hub_right, output[1] - GAP, from_top=True)
+    zero = put("zero_resistors", "FN", pair_p[2] + GAP, output[1] - GAP, from_top=True)
+    cascodes = put("pmos_cascodes", "FN", hub_right, output[3] + GAP)
+    pair_n = put("input_quad_n", "FN", hub_right, cascodes[3] + GAP)
+    put("current_switch", "FN", max(cascodes[2], pair_n[2]) + GAP, cascodes[1])
     return placements
 
 
@@ -404,7 +410,7 @@ def build(cells, connections, name="bb_buffer"):
     for net, box in ports.items():
         draw.pin(top, layers.METAL3, net, *box)
     return {"cell": top, "placements": placements, "boxes": boxes, "outline": (x0, y0, x1, y1),
-            "routed": routed, "grid": grid}
+            "routed": routed, "grid": grid, "rails": rails}
 
 
 def route_all(grid, order, terminals, index):
