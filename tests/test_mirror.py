@@ -235,7 +235,8 @@ def test_the_quiet_bus_has_free_tracks_below_and_the_ring_apart_above(generated)
     print("\nsumming_mirror: B's bus %s, %s nm above the next bus, %s nm below the next Metal2"
           % (bus.bbox(), below, above))
     assert bus.count() == 1
-    assert below == (mirror.QUIET_TRACKS + 1) * mirror.BUS_PITCH - mirror.BUS_WIDTH
+    # D5, BL and BR are quiet too, so the bus below B may lie further off than the two free tracks
+    assert below >= (mirror.QUIET_TRACKS + 1) * mirror.BUS_PITCH - mirror.BUS_WIDTH
     assert above >= mirror.RING_CLEARANCE + mirror.QUIET_RING_TRACKS * mirror.BUS_PITCH
 
 

@@ -23,10 +23,14 @@ PASSIVE_CELLS = {
     "miller_array": ("CC1", "CC2"),
 }
 RAILS = ("VDD", "VSS")
-# Nets whose wiring capacitance the leaf cells keep low: the gates of MPOUT
-# and MNOUT, which the troic architecture (section Layout) limits to 40 fF of
-# extracted wiring each, and the Miller nodes beyond RZ1 and RZ2.
-QUIET_NETS = ("A", "B", "Z1", "Z2")
+# Nets whose wiring capacitance the leaf cells and the top level keep low:
+# the gates of MPOUT and MNOUT, which the troic architecture (section Layout)
+# limits to 40 fF of extracted wiring each, the Miller nodes beyond RZ1 and
+# RZ2, and the folding nodes and the two ends of the floating source. On the
+# extracted netlist at fs, -40 °C, where MPF carries almost no current, the
+# wiring on FL alone took the loop's GBW from 1.23 to 0.95 MHz, and at ff,
+# 85 °C the wiring on TL, TR, BL, BR, FL and D5 cost about 4° of phase margin.
+QUIET_NETS = ("A", "B", "Z1", "Z2", "FL", "D5", "TL", "TR", "BL", "BR")
 # Order of the instances in the top level. Bias before signal path lets
 # ngspice find the follower's operating point at tt, 27 °C without gmin
 # stepping, where the order of the three tables above needed it and met a
