@@ -1,4 +1,4 @@
-# Plan views of the leaf cells
+# Plan views of the leaf cells and the floor plan
 import argparse
 import sys
 from pathlib import Path
@@ -234,14 +234,82 @@ def draw_figure(cell, path):
     say("wrote %s (%d bytes)" % (path, path.stat().st_size))
 
 
+# Top level: cell boxes and the top cell's own wiring
+TOP_WIRES = (
+    ("Metal2", (10, 0), dict(facecolor="#e6550d", edgecolor="none", alpha=0.8)),
+    ("Metal3", (30, 0), dict(facecolor="#756bb1", edgecolor="none", alpha=0.6)),
+)
+
+
+def draw_floorplan(path, figure_path):
+    """Draw the top level's cell boxes with their names, its own Metal2 and Metal3 wiring and its ports."""
+    if not path.is_file():
+        fail("%s is missing; run `troic layout amp` first" % path)
+    layout = db.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        fail("%s holds %d top cells, not one" % (path, len(tops)))
+    top = tops[0]
+    box = top.dbbox()
+    instances = [(instance.cell.name, instance.dbbox()) for instance in top.each_inst()]
+    if not instances:
+        fail("%s places no cell" % path)
+    say("read %s: %d cells, %.2f x %.2f um" % (path, len(instances), box.width(), box.height()))
+
+    plt.rcParams["svg.fonttype"] = "none"
+    plt.rcParams["svg.hashsalt"] = "troic layout %s" % top.name
+    plt.rcParams["savefig.bbox"] = "tight"
+    scale = min(PLOT_WIDTH / box.width(), 6.0 / box.height())
+    figure = plt.figure(figsize=(box.width() * scale + 1.0, box.height() * scale + 1.0))
+    axes = figure.add_axes((0.5 / figure.get_figwidth(), 0.5 / figure.get_figheight(),
+                            box.width() * scale / figure.get_figwidth(), box.height() * scale / figure.get_figheight()))
+    handles = []
+    for name, (layer, datatype), style in TOP_WIRES:
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        region = db.Region(top.shapes(index)).merged()
+        polygons = [polygon.to_dtype(layout.dbu) for polygon in region.each()]
+        if polygons:
+            axes.add_patch(matplotlib.patches.PathPatch(layer_path(polygons), zorder=2, **style))
+            handles.append(matplotlib.patches.Patch(label="%s of the top cell" % name, **style))
+    for name, extent in instances:
+        axes.add_patch(matplotlib.patches.Rectangle((extent.left, extent.bottom), extent.width(), extent.height(),
+                                                    facecolor="#f0f0f0", edgecolor="0.3", linewidth=0.6, zorder=1))
+        axes.text(extent.center().x, extent.center().y, name.replace("_", " "), ha="center", va="center",
+                  fontsize=6.5, zorder=3, rotation=90 if extent.height() > 1.5 * extent.width() else 0)
+    handles.append(matplotlib.patches.Patch(facecolor="#f0f0f0", edgecolor="0.3", linewidth=0.6, label="leaf cell"))
+    # Port labels of the top cell
+    index = layout.find_layer(30, 25)
+    if index is not None:
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                axes.plot([text.x], [text.y], marker="o", markersize=2.5, color="black", zorder=4)
+                axes.annotate(text.string, xy=(text.x, text.y), xytext=(3, 3), textcoords="offset points",
+                              fontsize=LABEL_SIZE, zorder=4)
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.tick_params(labelsize=8)
+    axes.set_xlabel("x (um)", fontsize=8)
+    axes.set_ylabel("y (um)", fontsize=8)
+    axes.set_title("%s floor plan, %.2f × %.2f um" % (top.name, box.width(), box.height()), fontsize=10)
+    axes.legend(handles=handles, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=3,
+                frameon=False)
+    write_svg(figure, figure_path, HEADER % path)
+    say("wrote %s (%d bytes)" % (figure_path, figure_path.stat().st_size))
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw a plan view of each leaf cell of bb_buffer as "
-                                     "doc/layout_{cell}.svg.")
+                                     "doc/layout_{cell}.svg, and its floor plan as doc/layout_bb_buffer.svg.")
     parser.add_argument("cells", nargs="*", metavar="cell",
-                        help="leaf cells to draw (default: every leaf cell of bb_buffer)")
+                        help="cells to draw, bb_buffer for the floor plan (default: every leaf cell and the floor plan)")
     parser.add_argument("--build", default="build", help="build folder that holds gds/{cell}.gds (default: build)")
     arguments = parser.parse_args()
-    names = arguments.cells or list(cells.members())
+    names = [name for name in arguments.cells if name != "bb_buffer"] if arguments.cells else list(cells.members())
 
     # Read every cell before writing any figure
     found = []
@@ -254,6 +322,8 @@ def main():
     # Figures
     for cell in found:
         draw_figure(cell, FOLDER / ("layout_%s.svg" % cell.name))
+    if not arguments.cells or "bb_buffer" in arguments.cells:
+        draw_floorplan(Path(arguments.build) / "gds" / "bb_buffer.gds", FOLDER / "layout_bb_buffer.svg")
 
 
 if __name__ == "__main__":
