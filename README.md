@@ -7,7 +7,7 @@ troic sizes analog CMOS blocks by the inversion coefficient. It lays the blocks 
 You need two commands in a fresh clone.
 
 ```
-make        # sets up .venv, fits the devices, sizes bb_buffer, checks its operating point, lays out the cells built so far and runs the sign-off
+make        # sets up .venv, fits the devices, sizes bb_buffer, checks its operating point, lays it out and runs the sign-off
 make test   # sets up .venv, fits the devices if they are not fitted yet and runs the unit tests
 ```
 
@@ -35,20 +35,20 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
-| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the schematic at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents |
+| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist of the layout at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents |
 | Operating-point check of bb_buffer | `troic check op` | built; `make` runs it at all 15 corner-temperatures on the schematic and fails on a stack device out of saturation |
-| Layout of the thirteen leaf cells | `troic layout amp` | built; writes `build/gds/{cell}.gds` for every leaf cell, which holds every device of the device table |
+| Layout of bb_buffer | `troic layout amp` | built; writes `build/gds/{cell}.gds` for the thirteen leaf cells, which hold every device of the device table, and `build/gds/bb_buffer.gds`, the placed and routed top level |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
-| DRC, LVS and extraction of the leaf cells | `signoff run signoff/bb_buffer.toml` | passing |
-| Capacitance check of nodes A and B | `troic check nodes NETLIST --net A --net B` | built; the sign-off rows wait for the top-level layout |
-| Offset over 500 mismatch samples | `make mc` | built; writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
+| DRC, LVS and extraction of the leaf cells and the top level | `signoff run signoff/bb_buffer.toml` | passing |
+| Capacitance check of nodes A and B | `troic check nodes NETLIST --net A --net B` | built; a command bench of the sign-off reads the extracted netlist, and both rows are met |
+| Offset over 500 mismatch samples | `make mc` | built; runs the offset bench on the extracted netlist and writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
 | Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because `troic size` refuses it before any bench runs |
-| Top-level layout, the other benches, views, datasheet | | not built yet |
+| The other benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 
-`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches, the op check and their results, `doc/layout.md` for the leaf cells and their layout and `doc/design_review.rst` for the findings of the design review.
+`signoff/pending` lists every row, cell, bench, view and fault that is not built or not met yet. CI prints it after each run. See `doc/fit.md` for the device fit and its Python API, `doc/classab.md` for the class-AB study, `doc/distortion.md` for the distortion study, `doc/sizing.md` for the sizing of bb_buffer, `doc/benches.md` for its benches, the op check and their results, `doc/layout.md` for the layout of the leaf cells and the top level and `doc/design_review.rst` for the findings of the design review.
 
 ## Repository
 

@@ -1,6 +1,6 @@
-# Leaf cells of bb_buffer
+# Layout of bb_buffer
 
-Every device of bb_buffer's device table lies in one of thirteen leaf cells, so that the top level only places and wires cells. You make all of them with `troic layout amp`, which reads the device table `build/size/bb_buffer.json` and writes `build/gds/{cell}.gds`. `troic size amp` writes each cell's schematic into `build/cells` and `cells/`, and `cells/bb_buffer.spice` instantiates the thirteen cells.
+Every device of bb_buffer's device table lies in one of thirteen leaf cells, and the top level only places and wires cells. You make all of them with `troic layout amp`, which reads the device table `build/size/bb_buffer.json` and writes `build/gds/{cell}.gds` for each leaf cell and `build/gds/bb_buffer.gds` for the top level. `troic size amp` writes each cell's schematic into `build/cells` and `cells/`, and `cells/bb_buffer.spice` instantiates the thirteen cells.
 
 ## Cells
 
@@ -8,19 +8,19 @@ Every device of bb_buffer's device table lies in one of thirteen leaf cells, so 
 |---|---|---|---|
 | bias_core | MB1, MB2, MS3, MB1C, MB2C, MNR, MSP, MSABP, MSSW, MS1 | 62.47 × 35.41 | 2212 |
 | startup_stack | MS2 (16 in series) | 71.78 × 15.54 | 1116 |
-| unit_sources | MB3, MB4, MBN, MBABN, MPT, MP3, MP4 | 71.24 × 20.06 | 1429 |
+| unit_sources | MB3, MB4, MBN, MBABN, MPT, MP3, MP4 | 73.64 × 26.66 | 1963 |
 | bias_resistors | RB, RCN, RCP, RSW | 127.64 × 28.44 | 3630 |
 | input_quad_n | MN1, MN2 | 21.77 × 11.53 | 251 |
 | input_quad_p | MP1, MP2 | 16.42 × 18.64 | 306 |
 | current_switch | MPSW, MPSWR, MN7, MNT | 27.70 × 27.29 | 756 |
-| summing_mirror | MN3, MN4, MN5, MN6 | 77.63 × 21.42 | 1663 |
-| pmos_cascodes | MP5, MP6, MPR | 33.96 × 15.44 | 524 |
-| classab_control | MNAB, MNF, MNABR, MPAB, MPF, MPABR | 19.34 × 44.54 | 861 |
+| summing_mirror | MN3, MN4, MN5, MN6 | 82.43 × 28.02 | 2310 |
+| pmos_cascodes | MP5, MP6, MPR | 33.96 × 19.04 | 647 |
+| classab_control | MNAB, MNF, MNABR, MPAB, MPF, MPABR | 21.74 × 46.88 | 1019 |
 | output_stage | MPOUT, MPOR, MNOUT, MNOR (2 in series) | 54.94 × 19.62 | 1078 |
 | zero_resistors | RZ1, RZ2 | 25.76 × 28.49 | 734 |
 | miller_array | CC1, CC2 | 61.82 × 34.06 | 2106 |
 
-The leaf cells add up to 16,666 um² against the 20,000 um² of the specification's stretch row area, which judges the bounding box of the top level. The top level's wiring and spacing come on top. The areas are the `area_um2` figures of the sign-off run in the section Results.
+The leaf cells add up to 18,127 um² against the 20,000 um² of the specification's stretch row area, which judges the bounding box of the top level. The section Area gives the top level's. The areas are the `area_um2` figures of the sign-off run in the section Results.
 
 The groups follow doc/sizing.md with three changes. The start-up devices MS1 and MS3 sit in the bias core, because they are NMOS and can share its ring, while the PMOS stack MS2 has a cell of its own. The sink copies MNR, MSP, MSABP and MSSW share the bias core's ring for the same reason. The class-AB control holds only the control devices and their replicas MNABR and MPABR, while the output replicas MPOR and MNOR sit beside MPOUT and MNOUT in the same rows, where they match their devices best.
 
@@ -58,7 +58,7 @@ A series stack of more than four devices folds into rows of four. MS2's sixteen 
 
 ### Quiet nets
 
-`troic layout amp` hands the mirror rows a set of quiet nets, `troic.sizing.cells.QUIET_NETS`, which names A, B, Z1 and Z2. A and B are the gates of MPOUT and MNOUT. The troic architecture (section Layout) allows each of them at most 40 fF of extracted wiring over the whole block, so the leaf cells keep their share small and leave room for the top level's wiring. Z1 and Z2 lie only in zero_resistors and miller_array, which the mirror rows do not draw.
+`troic layout amp` hands the mirror rows and the top-level router a set of quiet nets, `troic.sizing.cells.QUIET_NETS`. It names A and B, the gates of MPOUT and MNOUT, Z1 and Z2, the Miller nodes beyond RZ1 and RZ2, the folding nodes TL, TR, BL and BR, and FL and D5, the two ends of the floating source. The troic architecture (section Layout) allows A and B at most 40 fF of extracted wiring each over the whole block, so the leaf cells keep their share small and leave room for the top level's wiring. Z1 and Z2 lie only in zero_resistors and miller_array, which the mirror rows do not draw. The folding nodes and the floating source's ends joined the set after the first extracted runs of the top level, where their wiring cost the loop its phase margin at ff, 85 °C and its GBW at fs, −40 °C (section Top level).
 
 | Shape | Rule for a quiet net |
 |---|---|
@@ -72,7 +72,7 @@ A series stack of more than four devices folds into rows of four. MS2's sixteen 
 
 Poly over field is the costliest wiring per area, so the narrow heads matter most under the long gates of MNOUT. The island rule gives MN6 in summing_mirror the strips BR B BR, so B has two strips instead of three and its bus starts one finger further right. MP6 in pmos_cascodes turns the same way. In classab_control, MPAB's own well is on A, so its ring joins A's line from the MPAB row.
 
-Of the cells with MOS rows, only summing_mirror, pmos_cascodes, classab_control and output_stage hold A or B, and the other cells are drawn exactly as before. The four cells grow from 3,617 to 4,126 um² in all.
+With A and B alone quiet, at commit 0db2354, summing_mirror, pmos_cascodes, classab_control and output_stage grew from 3,617 to 4,126 um² in all. With the folding nodes and FL and D5 quiet too, unit_sources, summing_mirror, pmos_cascodes and classab_control grow again, and the leaf cells add up to the 18,127 um² of the section Cells.
 
 ### Capacitance of A and B
 
