@@ -79,11 +79,13 @@ tests and runs are still open.
      - None, because catching this fault would mean weakening the design.
        The ``[[fault]]`` entry stays, and its miss goes into the pending list
        with the headroom it reached.
-     - The fault run of ``signoff run``. ``troic size`` now refuses the
-       half-width MPOUT at the class-AB control, so the fault reaches no
-       bench. Written past the refusal, the halved netlist meets
-       ``swing_high`` with 32.3 mV at ss, 85 °C, and the miss stands in the
-       pending list.
+     - The fault run of ``signoff run``. The patch halves MPOUT in the
+       device table after the checks of ``troic size``, which would refuse
+       it, and the fault's build remakes the netlists and the layout, so the
+       extracted netlist holds 9 of MPOUT's 18 fingers (finding 30 of the
+       second review). At commit 40270ad it meets ``swing_high`` with
+       34.96 mV at ss, 85 °C against 18.61 mV unfaulted, and the miss stands
+       in the pending list.
    * - 6
      - The committed views could never pass the rebuilt check.
      - The views were written straight into ``views/`` before the extracted
@@ -272,10 +274,10 @@ tests and runs are still open.
        dead-core guard compares v(xdut.ns) with the VNS that troic predicts.
        VDSsat margins move to troic's own op check on the schematic in
        ``make``.
-     - The sign-off run with the op bench on the extracted netlist at all 15
-       points, not run yet, because bb_buffer has no layout. On the
-       schematic the row ``ns_prediction`` is met at all 15 points and
-       ``troic check op`` passes in ``make``. In
+     - The sign-off run at commit 40270ad runs the op bench on the extracted
+       netlist at all 15 points, and ``iq_total``, ``vos_sys`` and
+       ``ns_prediction`` are met there, ``ns_prediction`` within +0.78% to
+       +1.78%. ``troic check op`` passes on the schematic in ``make``. In
        ``test_the_dead_core_guard_fails_a_core_without_its_start_up``, a copy
        with the start-up stack removed still finds the running core in
        ngspice's operating point, with a nodeset of the dead state too, and
@@ -293,12 +295,15 @@ tests and runs are still open.
      - At most 40 fF of extracted capacitance on each of A and B beyond the
        gates, with A and B kept short and on one metal level. ``troic size``
        prints the phase margin's sensitivity to it.
-     - A project check that reads the capacitance of A and B from the
-       extracted netlist, and the loop bench after extraction at ff, 85 °C.
-       Neither is built yet. On the schematic, ``troic size`` predicts
-       −0.081° per fF on each of A and B at ff, 85 °C, and a test in
-       ``make test`` holds the prediction to the loop bench with 30 fF
-       added, which gives −0.082° per fF.
+     - ``troic check nodes`` runs as a command bench of the sign-off, and
+       the rows ``node_a_cap`` and ``node_b_cap`` hold A and B at 40 fF. At
+       commit 40270ad the extracted netlist gives 31.51 fF on A and 32.57 fF
+       on B, and the loop bench at ff, 85 °C gives 55.24° against 62.72° on
+       the schematic. ``troic size`` predicts −0.0498° per fF on A and
+       −0.0320° per fF on B there, 2.61° for these figures, and removing
+       the capacitors of A and B from the extracted netlist gives back
+       2.92°. The rest of the loss comes from other nets (``doc/layout.md``,
+       section Schematic and extracted netlist).
    * - 23
      - The start-up rule's expected current was the formula that finding 11
        replaced.

@@ -25,18 +25,17 @@ class RouteError(RuntimeError):
 class Grid:
     """Nodes on two layers; each is free, blocked, or owned by one net."""
 
-    def __init__(self, origin, pitch, columns, rows, via_cost=4, bend_cost=1):
+    def __init__(self, origin, pitch, columns, rows, via_cost=4):
         self.origin = origin            # (x, y) of node (0, 0), nm
         self.pitch = pitch
         self.shape = (columns, rows)
         self.owner = np.full((2, columns, rows), FREE, dtype=np.int32)
         self.extra = np.zeros((2, columns, rows), dtype=np.float64)
         self.via_cost = via_cost
-        self.bend_cost = bend_cost
 
     def copy(self):
         # A grid with the same nodes, owners and costs, changed apart from this one.
-        other = Grid(self.origin, self.pitch, *self.shape, via_cost=self.via_cost, bend_cost=self.bend_cost)
+        other = Grid(self.origin, self.pitch, *self.shape, via_cost=self.via_cost)
         other.owner[...] = self.owner
         other.extra[...] = self.extra
         return other

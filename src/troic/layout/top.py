@@ -4,15 +4,15 @@
 # Layout), brings every leaf pin out to the routing grid, and routes the
 # nets on Metal2 (vertical) and Metal3 (horizontal) between the cells, with
 # a VDD rail on Metal3 along the top and a VSS rail along the bottom. The
-# quiet nets A, B, Z1 and Z2 are routed first, and the other nets pay for
-# running beside them.
+# quiet nets of troic.sizing.cells are routed first, and the other nets pay
+# for running beside them.
 import math
 from dataclasses import dataclass
 
 import gdstk
 
 from troic.layout import draw, layers, router
-from troic.sizing.cells import QUIET_NETS
+from troic.sizing.cells import MOS_CELLS, QUAD_CELLS, QUIET_NETS
 
 # Routing grid and margins (nm)
 PITCH = 600             # track pitch; a 300 nm wire leaves 300 nm to the next
@@ -36,8 +36,7 @@ ORIENTATIONS = {"N": (False, 0), "S": (False, 2), "R90": (False, 1), "R270": (Fa
                 "FS": (True, 0), "FN": (True, 2)}
 
 # Leaf cells whose Metal3 pins are straps beside the rows, reached from their right
-STRAP_CELLS = ("input_quad_n", "input_quad_p", "bias_core", "startup_stack", "unit_sources", "current_switch",
-               "summing_mirror", "pmos_cascodes", "classab_control", "output_stage")
+STRAP_CELLS = tuple(QUAD_CELLS) + tuple(MOS_CELLS)
 
 
 class TopError(RuntimeError):
@@ -49,13 +48,6 @@ class Pin:
     net: str
     layer: tuple
     box: tuple          # nm, in the cell's own coordinates
-
-
-@dataclass
-class Terminal:
-    net: str
-    nodes: list         # grid nodes
-    shapes: list        # (layer, box) in top coordinates, drawn with the terminal
 
 
 def transform(orientation, origin, point):
@@ -206,7 +198,7 @@ def terminals_of(name, cell, orientation, origin, joined):
 
     `joined` maps the cell's ports to the top-level nets of its instance.
     """
-    box = tuple(int(round(v * 1000)) for corner in cell.bounding_box() for v in corner)
+    box = draw.bbox_nm(cell)
     pins = cell_pins(cell)
     labelled = sorted(pin.net for pin in pins)
     if labelled != sorted(joined):
@@ -249,14 +241,14 @@ def block_box(cells, placements):
     """Each placed cell's box in top coordinates (nm)."""
     boxes = {}
     for name, (orientation, origin) in placements.items():
-        box = tuple(int(round(v * 1000)) for corner in cells[name].bounding_box() for v in corner)
+        box = draw.bbox_nm(cells[name])
         boxes[name] = transform_box(orientation, origin, box)
     return boxes
 
 
 def size_of(cell, orientation):
     # Width and height of a cell in an orientation (nm).
-    box = tuple(int(round(v * 1000)) for corner in cell.bounding_box() for v in corner)
+    box = draw.bbox_nm(cell)
     x0, y0, x1, y1 = transform_box(orientation, (0, 0), box)
     return x1 - x0, y1 - y0
 
@@ -267,7 +259,7 @@ def origin_for(cell, orientation, x, y, from_right=False, from_top=False):
     By default the box's left and bottom edges go at or beyond x and y;
     from_right and from_top put its right or top edge at or short of them.
     """
-    box = tuple(int(round(v * 1000)) for corner in cell.bounding_box() for v in corner)
+    box = draw.bbox_nm(cell)
     x0, y0, x1, y1 = transform_box(orientation, (0, 0), box)
     origin_x = down_to_grid(x - x1) if from_right else up_to_grid(x - x0)
     origin_y = down_to_grid(y - y1) if from_top else up_to_grid(y - y0)

@@ -43,7 +43,7 @@ Both create the Python environment in `.venv` on first use. Everything they writ
 | Capacitance check of nodes A and B | `troic check nodes NETLIST --net A --net B` | built; a command bench of the sign-off reads the extracted netlist, and both rows are met |
 | Offset over 500 mismatch samples | `make mc` | built; runs the offset bench on the extracted netlist and writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
-| Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because `troic size` refuses it before any bench runs |
+| Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | both faults remake the netlists and the layout; the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because the extracted netlist with half of MPOUT still meets swing_high |
 | The other benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.

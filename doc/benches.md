@@ -1,6 +1,6 @@
 # Benches of bb_buffer
 
-The benches are ngspice decks under `benches/`. signoff runs each of them at the five corners of the specification and at −40, 27 and 85 °C, with the load of 100 kΩ and 10 pF to mid-supply, and judges the figures that they print against the rows of `signoff/bb_buffer.limits.toml` and `signoff/bb_buffer.toml`. Until bb_buffer is laid out, signoff runs them on the schematic netlists under `cells/`.
+The benches are ngspice decks under `benches/`. signoff runs each of them at the five corners of the specification and at −40, 27 and 85 °C, with the load of 100 kΩ and 10 pF to mid-supply, and judges the figures that they print against the rows of `signoff/bb_buffer.limits.toml` and `signoff/bb_buffer.toml`. signoff runs them on the netlist that it extracts from the layout of bb_buffer, with the wiring's resistance and capacitance. `signoff sim` with `--schematic` runs them on the schematic netlists under `cells/` instead.
 
 ## Benches
 
@@ -11,7 +11,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
 
-Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it will run unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
+Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
 ### op
 
@@ -123,7 +123,7 @@ A further test takes MN6 out of a copy of the summing mirror and runs the check 
 
 ## Running one bench
 
-You run one bench at one corner on the schematic with `signoff sim`.
+You run one bench at one corner with `signoff sim`. Without `--schematic` it runs on the extracted netlist.
 
 ```
 signoff sim signoff/bb_buffer.toml loop --corner tt --schematic --at temp=27
@@ -133,7 +133,29 @@ Without `--at`, the bench runs at each temperature of its rows and at the stretc
 
 ## Results
 
-The table gives the figures of the sign-off run of `make` at commit 624d4dc, whose last step is `signoff run signoff/bb_buffer.toml`, on the hierarchical schematic at 1.2 V.
+The first table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 40270ad, on the extracted netlist of bb_buffer at 1.2 V. This is the sign-off.
+
+| Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | −40 | 71.2 | 1.305 | 67.5 | 13.0 | 23.8 | 7.12 |
+| tt | 27 | 73.7 | 1.398 | 64.8 | 15.6 | 32.2 | 9.64 |
+| tt | 85 | 74.2 | 1.507 | 64.9 | 17.9 | 41.1 | 12.01 |
+| ss | −40 | 78.2 | 1.288 | 76.7 | 13.3 | 25.6 | 6.47 |
+| ss | 27 | 78.4 | 1.368 | 75.1 | 16.2 | 34.7 | 8.62 |
+| ss | 85 | 77.1 | 1.370 | 73.5 | 18.6 | 44.2 | 10.59 |
+| ff | −40 | 66.0 | 1.343 | 64.3 | 12.6 | 22.5 | 7.93 |
+| ff | 27 | 68.2 | 1.513 | 59.5 | 15.1 | 30.4 | 10.70 |
+| ff | 85 | 71.2 | 1.626 | 55.2 | 17.4 | 38.7 | 13.83 |
+| sf | −40 | 66.6 | 1.139 | 67.3 | 12.7 | 24.7 | 6.26 |
+| sf | 27 | 68.4 | 1.203 | 61.7 | 15.3 | 33.4 | 8.45 |
+| sf | 85 | 69.3 | 1.273 | 60.2 | 17.5 | 42.6 | 10.56 |
+| fs | −40 | 77.5 | 1.015 | 69.2 | 13.1 | 23.1 | 8.26 |
+| fs | 27 | 78.7 | 1.659 | 68.7 | 15.8 | 31.3 | 11.05 |
+| fs | 85 | 78.2 | 1.667 | 68.3 | 18.2 | 39.9 | 13.72 |
+
+Every point meets the specification. The least room is in the phase margin at ff, 85 °C, 0.24° over its 55°, and the GBW at fs, −40 °C, 1.5% over its 1 MHz. troic's design targets of 1.15 MHz and 60° (the troic architecture, section Margins of the sized design) are missed at four points, and the gain and current targets of 64 dB and 14 uA are met. The offset row gives a 3σ of 3.52 mV over its 40 samples, the systematic offset stays within its 0.3 mV at worst −0.27 mV at ff, −40 °C, and ns_prediction lies between +0.78% and +1.78%. `doc/layout.md` (section Schematic and extracted netlist) compares each row with the schematic.
+
+The second table gives the figures of the sign-off run of `make` at commit 624d4dc, on the hierarchical schematic at 1.2 V, before bb_buffer was laid out. The schematic has not changed since.
 
 | Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
 |---|---|---|---|---|---|---|---|
@@ -153,7 +175,7 @@ The table gives the figures of the sign-off run of `make` at commit 624d4dc, who
 | fs | 27 | 78.4 | 1.703 | 75.9 | 14.1 | 30.1 | 11.01 |
 | fs | 85 | 78.0 | 1.722 | 75.0 | 16.4 | 38.7 | 13.68 |
 
-Every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA (the troic architecture, section Margins of the sized design). The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
+On the schematic every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA. The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
 
 ### op bench and op check
 

@@ -26,6 +26,87 @@ The groups follow doc/sizing.md with three changes. The start-up devices MS1 and
 
 The top level's instances are in bias-first order (bias_core, startup_stack, unit_sources, bias_resistors, then the signal path). ngspice finds the operating point of the follower directly in this order. In the order of the cell tables it needed gmin stepping at tt, 27 °C and met a missing pivot on the way, which troic's own ngspice runs count as a failure.
 
+## Top level
+
+`troic layout amp` places the thirteen leaf cells in a floor plan, brings every leaf pin out to a routing grid and routes the nets between the cells. The code is in `src/troic/layout/top.py` and `src/troic/layout/router.py`. It writes `build/gds/bb_buffer.gds`, which holds the top cell, the leaf cells and the kit's PCells.
+
+![bb_buffer floor plan](layout_bb_buffer.svg)
+
+The picture shows each leaf cell as a box and the top cell's own Metal2 and Metal3, drawn by `doc/layout_figures.py` from the layout of commit 40270ad.
+
+### Floor plan
+
+Two columns of cells face a routing channel 12 um wide, the hub. The left column keeps its Metal3 straps on its right. The right column is mirrored, so its straps lie on its left, and both columns reach the hub without crossing a cell. The bias resistors and the Miller array lie along the bottom edge with their pins facing up.
+
+| Cell | Orientation | Lower left (um) | Size (um) |
+|---|---|---|---|
+| unit_sources | N | 20.96, 143.16 | 73.64 × 26.66 |
+| input_quad_n | FN | 107.42, 139.50 | 21.77 × 11.53 |
+| current_switch | FN | 145.74, 116.37 | 27.70 × 27.29 |
+| pmos_cascodes | FN | 107.08, 116.16 | 33.96 × 19.04 |
+| bias_core | N | 6.39, 91.77 | 62.47 × 35.41 |
+| classab_control | N | 73.16, 91.77 | 21.74 × 46.88 |
+| output_stage | FN | 107.10, 91.77 | 54.94 × 19.62 |
+| input_quad_p | FN | 107.40, 68.87 | 16.42 × 18.64 |
+| summing_mirror | N | 12.39, 59.37 | 82.43 × 28.02 |
+| zero_resistors | FN | 128.05, 58.78 | 25.76 × 28.49 |
+| startup_stack | N | 22.76, 39.36 | 71.78 × 15.54 |
+| bias_resistors | FS | 6.99, 6.38 | 127.64 × 28.44 |
+| miller_array | FS | 139.10, 6.34 | 61.82 × 34.06 |
+
+Positions are measured from the block's lower left corner. N is the cell as drawn, FN mirrors it left to right and FS top to bottom. The cells keep 4.2 um between their boxes, more than the 3.7 um that the buried n layer of the ntap1 rings needs (NBL.c).
+
+The placement follows the signal. The class-AB control, the output stage, the PMOS cascodes and the zero resistors, which hold nodes A and B, gather round one stretch of the hub, and the output stage sits level with the control's A and B straps. The NMOS input pair sits high, beside the unit sources and the PMOS cascodes that take its drains TL and TR. The PMOS input pair sits low, beside the summing mirror that takes its drains BL and BR. The PMOS sources lie at the top, the NMOS mirrors and the start-up stack at the bottom and the bias core at the left. The Miller array lies at the right, and no net runs over it.
+
+### Routing
+
+The router works on a grid of 0.6 um. Metal2 runs only vertically and Metal3 only horizontally, each wire 0.3 um wide, and a Via2 with a pad on both metals joins them at a grid node. Each node carries one net at most, so wires of two nets keep 0.3 um apart, over the 0.21 um that M2.b and M3.b ask. A node within 0.36 um of a cell's box, a pin stub or a rail of another net is blocked.
+
+Each leaf pin reaches the grid in one of three ways.
+
+| Pin | Reached by |
+|---|---|
+| Metal3 strap beside MOS rows | a Metal2 stub from a Via2 on the strap, under the straps to its right, at a free row clear of the cell's Metal2 and Via2, with a free row between two stubs |
+| Metal3 pad at the edge of a resistor or the Miller array | the pad's own metal, run straight out of the cell's nearest side |
+| Metal1 ring of an input quad | the ring's Metal1, run up out of the cell to a Via1 and a Metal2 pad |
+
+Each pin also keeps the Metal3 node one track further out for its net, so that no other net can wall it in.
+
+The quiet nets of `troic.sizing.cells.QUIET_NETS` are routed first. Every track beside a quiet net's wire then costs six track lengths more for the nets that follow. The other nets follow with the most terminals first, and VDD and VSS come last. A net with several terminals grows as one tree, joining the nearest terminal first. When a net finds no path, the router moves it up behind the quiet nets and starts again, at most eight times, and then stops with an error that names the net.
+
+VDD and VSS run on Metal3 rails 2 um wide along the top and the bottom edge. Each leaf cell's supply pin joins its rail through the grid.
+
+### Ports
+
+| Port | Metal | Place (um from the lower left corner) |
+|---|---|---|
+| VDD | Metal3, the top rail, labelled at its left end | 4.0, 175.4 |
+| VSS | Metal3, the bottom rail, labelled at its left end | 4.0, 1.0 |
+| INP | Metal3 pad of 1 × 1 um on the right edge | 206.4, 111.6 |
+| INN | Metal3 pad of 1 × 1 um on the right edge | 206.4, 108.6 |
+| OUT | Metal3 pad of 1 × 1 um on the right edge | 206.4, 63.0 |
+
+A signal port goes to the block edge nearest the mean of its pins, at the nearest grid row with three free tracks round it.
+
+### Area
+
+The block is 207.0 × 176.4 um, 36,515 um², against the 20,000 um² of the stretch row area, which it misses. The share of each group is the sum of its cells' boxes.
+
+| Group | Cells | Area (um²) | Share of the block |
+|---|---|---|---|
+| Bias | bias_core, startup_stack, bias_resistors | 6,958 | 19% |
+| Input stage | input_quad_n, input_quad_p, current_switch, unit_sources | 3,276 | 9% |
+| Folding and summing | pmos_cascodes, summing_mirror | 2,956 | 8% |
+| Class-AB control and output | classab_control, output_stage | 2,097 | 6% |
+| Compensation | zero_resistors, miller_array | 2,839 | 8% |
+| Routing, gaps and margin | the hub, the gaps between cells, the rails and the 6 um margin | 18,388 | 50% |
+
+The leaf cells alone take 18,127 um², so the stretch row needs smaller leaf cells as well as a tighter floor plan. The two core columns are of unequal height, which leaves the top right and the lower left corners empty.
+
+### Simulator
+
+signoff simulates the benches with the KLU solver on one thread (`[spice]` in `signoff/bb_buffer.toml`). On the extracted netlist, ngspice's default Sparse 1.3 took about 110 s for the loop bench's operating point and 165 s for its AC sweep at tt, 27 °C, where KLU took under 15 s for the whole run and printed the same gain, GBW and phase margin to six digits. On the schematic, `signoff sim signoff/bb_buffer.toml op loop swing --schematic` at commit 71cfe6c gave all 270 figures of both supplies within 2.6·10⁻⁴ of each other with and without KLU, the largest difference being 0.0046° of phase margin at sf, 85 °C.
+
 ## Mirror rows
 
 `troic.layout.mirror` draws the ten MOS cells other than the input quads. A cell is a list of rows, and each row holds devices of one type, length and finger width. `troic.sizing.cells` lists the rows of each cell.
@@ -166,7 +247,7 @@ In classab_control, A, FL and P1 are also the n-wells of MPAB, MPF and MPABR. cu
 
 ## Pictures
 
-Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`, without contacts and vias. Run it after `troic layout amp` to draw them again. All thirteen pictures show the layout of commit 0db2354. Those of summing_mirror, pmos_cascodes, classab_control and output_stage were drawn at that commit, and the other nine cells have not changed since commit 59fabeb.
+Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`, without contacts and vias. Run it from the project's root after `troic layout amp` to draw them again, with the floor plan of the section Top level. All thirteen pictures show the layout of commit 40270ad. Those of unit_sources, summing_mirror, pmos_cascodes and classab_control were drawn at that commit, output_stage has not changed since commit 0db2354, and the other eight cells have not changed since commit 59fabeb.
 
 ![bias_core](layout_bias_core.svg)
 ![startup_stack](layout_startup_stack.svg)
@@ -184,38 +265,54 @@ Each picture is a plan view drawn from the cell's GDS by `doc/layout_figures.py`
 
 ## Results
 
-These results come from `signoff run signoff/bb_buffer.toml --only drc,lvs,pex` at commit 0db2354, which passed drc, lvs and pex on all thirteen cells and ran no other check. The last full sign-off, `make` at commit 59fabeb, ended SIGNOFF OPEN, with drc, lvs, pex, rebuilt and lock passing and only rows of the pending list open. Between the two commits only summing_mirror, pmos_cascodes, classab_control and output_stage changed. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
+These results come from `signoff run signoff/bb_buffer.toml` at commit 40270ad, which ended SIGNOFF OPEN. drc, lvs, pex, rebuilt and lock passed, and only items of the pending list stayed open: the two design targets gbw_target and phase_margin_target, and the fault pmos_half_width, which the troic architecture expects to go uncaught. The DRC run leaves out the density and antenna rules, as signoff does for a cell without `density = true`.
 
 | Cell | DRC | LVS | Extracted wiring |
 |---|---|---|---|
+| bb_buffer | no violation | 264 devices and 5 ports match | 1933 fF, 3821 resistors |
 | bias_core | no violation | 10 devices and 9 ports match | 177.4 fF, 335 resistors |
 | startup_stack | no violation | 16 devices and 3 ports match | 79.6 fF, 199 resistors |
-| unit_sources | no violation | 7 devices and 8 ports match | 131.2 fF, 200 resistors |
+| unit_sources | no violation | 7 devices and 8 ports match | 116.8 fF, 210 resistors |
 | bias_resistors | no violation | 173 devices and 8 ports match | 654.4 fF, 617 resistors |
 | input_quad_n | no violation | 2 devices and 6 ports match | 29.4 fF, 160 resistors |
 | input_quad_p | no violation | 2 devices and 6 ports match | 31.2 fF, 125 resistors |
 | current_switch | no violation | 4 devices and 6 ports match | 45.9 fF, 146 resistors |
-| summing_mirror | no violation | 4 devices and 6 ports match | 120.3 fF, 165 resistors |
-| pmos_cascodes | no violation | 3 devices and 7 ports match | 42.0 fF, 67 resistors |
-| classab_control | no violation | 6 devices and 9 ports match | 33.8 fF, 227 resistors |
+| summing_mirror | no violation | 4 devices and 6 ports match | 96.7 fF, 137 resistors |
+| pmos_cascodes | no violation | 3 devices and 7 ports match | 38.4 fF, 67 resistors |
+| classab_control | no violation | 6 devices and 9 ports match | 31.9 fF, 219 resistors |
 | output_stage | no violation | 5 devices and 7 ports match | 63.0 fF, 216 resistors |
 | zero_resistors | no violation | 30 devices and 5 ports match | 124.9 fF, 147 resistors |
 | miller_array | no violation | 2 devices and 3 ports match | 70.5 fF, 18 resistors |
 
-The benches still run on bb_buffer's schematic, which is now the hierarchy of leaf cells. Two runs of `signoff run signoff/bb_buffer.toml --only spec` compare it with the flat netlist that came before: one at commit d305f33 (flat, one rppd and one cap_cmim square each) and one on the netlists of commit df3acec (hierarchical, rppd segments and cap_cmim units). Over all 286 figures of both supplies, these are the largest changes.
+LVS of bb_buffer matches the flattened layout against the hierarchical schematic `cells/bb_buffer.spice`, after signoff merges the series rppd segments and drops the shorted dummies.
 
-| Figure | Largest change | Where |
+### Schematic and extracted netlist
+
+Every binding row now runs on the extracted netlist of bb_buffer at all 15 corner-temperatures, the offset row with its 40 samples at tt. The table sets the worst point of each row in that sign-off run beside the worst point of `signoff sim signoff/bb_buffer.toml op loop swing offset --schematic` at the same commit, 40270ad.
+
+| Row | Limit | Schematic | Extracted | Change at the same point, largest |
+|---|---|---|---|---|
+| iq_total | at most 15 uA | 13.778 uA at ff, 85 °C | 13.833 uA at ff, 85 °C | +0.055 uA at ff, 85 °C |
+| dc_gain | at least 60 dB | 65.79 dB at ff, −40 °C | 65.99 dB at ff, −40 °C | +0.39 dB at fs, −40 °C |
+| gbw | at least 1 MHz | 1.156 MHz at sf, −40 °C | 1.015 MHz at fs, −40 °C | −0.250 MHz at fs, −40 °C (1.265 to 1.015) |
+| phase_margin | at least 55° | 62.72° at ff, 85 °C | 55.24° at ff, 85 °C | −7.48° at ff, 85 °C |
+| swing_high | at most 100 mV | 16.91 mV at ss, 85 °C | 18.61 mV at ss, 85 °C | +1.80 mV at ff, 85 °C |
+| swing_low | at most 100 mV | 43.07 mV at ss, 85 °C | 44.23 mV at ss, 85 °C | +1.21 mV at ff, 27 °C |
+| offset, mean ± 3σ of 40 samples | within ±6 mV | −2.76 to 3.15 mV | −2.91 to 3.52 mV | +0.37 mV on the upper bound |
+
+All seven binding rows are met after extraction, phase_margin by 0.24° and gbw by 1.5%. Extraction costs 3.8° to 7.5° of phase margin over the 15 points and up to 4% of GBW, except at fs, −40 °C, where GBW falls by 20%. The design targets of the troic architecture (section Margins of the sized design) leave room for extraction, but not this much. gbw_target misses 1.15 MHz at fs and sf, −40 °C, and phase_margin_target misses 60° at ff, 27 °C and ff, 85 °C. Both stay in `signoff/pending` with their figures.
+
+At fs, −40 °C MPF carries almost no current, so FL is a high-impedance node and its wiring sets a low pole. In the extracted netlist of commit 89978c8, removing only the capacitors on FL took GBW there from 0.948 to 1.227 MHz. At ff, 85 °C removing every extracted capacitor gave back 63.5° of phase margin, and no single net's capacitors held more than 3.2° of the loss. These layouts were tried in this order, each on the extracted netlist:
+
+| Layout | gbw at fs, −40 °C | phase_margin at ff, 85 °C |
 |---|---|---|
-| iq_total | +0.018 uA | sf, 85 °C |
-| dc_gain | −0.014 dB | fs, −40 °C |
-| gbw | −0.012 MHz (−0.9%) | tt, −40 °C |
-| phase_margin | +1.21° (61.51° to 62.72°) | ff, 85 °C |
-| swing_high, swing_low | under 0.001 mV | |
-| vos_sys | under 0.001 mV | |
-| stack_saturation | +0.06 mV | tt, 85 °C |
-| offset, mean ± 3σ of 40 samples | −2.79 to 2.65 mV became −2.76 to 3.15 mV | tt |
+| First top level, leaf cells before the quiet nets, A at 46.3 fF and B at 47.3 fF, commit e367693 | 0.867 MHz | 51.79° |
+| A and B quiet in the leaf cells, the cells of A and B round the hub, commit 690950f | 0.930 MHz | 53.51° |
+| Each input pair beside the cells that take its drains, commit 89978c8 | 0.948 MHz | 54.57° |
+| Folding nodes, FL and D5 quiet too, commit 71cfe6c | 1.015 MHz | 55.24° |
+| Zero resistors at the hub and the PMOS pair beside them, not kept | 1.018 MHz | 55.20° |
 
-The hierarchy alone changes nothing. The loop bench run by hand in ngspice on the hierarchical netlist and on a flat netlist with the same segments and units agrees to five digits at tt, 27 °C and at ff, 85 °C. The phase margin rises because RZ1 and RZ2 are now simulated as the fifteen segments that the layout draws, which spread their capacitance to the substrate along the resistor instead of putting half of it on A and B. GBW falls by under 1% with the units' capacitance. The offset samples differ because the mismatch draws follow the devices' order in the netlist. Over 500 samples, `make mc` gives a 3σ of 3.14 mV on the hierarchical netlist (commit a29a740, `runs/mc_offset.md`) against 3.20 mV on the flat one (commit a530a73).
+The figures of commits e367693, 690950f and 71cfe6c come from `signoff run` with `--only drc,lvs,pex,spec`, the others from `signoff sim signoff/bb_buffer.toml loop --corner ff,fs`.
 
 ## Checks of the project
 
@@ -237,16 +334,25 @@ The check reads values with the scales f, p, n, u and m, plain exponents, the fo
 
 The bench nodes of `signoff/bb_buffer.toml` runs the check on the netlist that signoff hands it in `$SIGNOFF_NETLIST`, without a limit. The rows node_a_cap and node_b_cap judge its two figures at 40 fF. Magic extracts one netlist for every corner, so the bench gives this as its `no_corners` reason, and signoff runs it at each of the five corners with the same result.
 
-bb_buffer has no layout yet. signoff then hands the command the schematic of bb_buffer in place of an extracted netlist, and the check refuses it at every corner. signoff counts each row as failed for want of a layout, and its item on the schematic, such as node_a_cap/schematic, as a run that gave no value. `signoff/pending` lists all four items as open.
+signoff hands the command the extracted netlist of bb_buffer. Before the top level was drawn it handed the schematic instead, which the check refuses.
 
 ### Figures
 
+The figures come from the sign-off run at commit 40270ad. The leaf rows are the check on each leaf cell's own extracted netlist, and the top row is the check on the extracted netlist of bb_buffer, which holds the leaf cells' part and the wiring between the cells.
+
 | Netlist | A | B |
 |---|---|---|
-| output_stage, extracted alone | 12.03 fF | 12.22 fF |
-| bb_buffer | not measured, no layout yet | not measured, no layout yet |
+| summing_mirror | | 8.01 fF |
+| output_stage | 9.00 fF | 9.50 fF |
+| classab_control | 4.87 fF | 3.77 fF |
+| pmos_cascodes | 5.08 fF | |
+| zero_resistors | 0.49 fF | 0.50 fF |
+| Sum of the leaf cells | 19.45 fF | 21.78 fF |
+| bb_buffer, extracted | 31.51 fF | 32.57 fF |
 
-The leaf cell holds only the part of each net that lies inside output_stage. The top level adds the parts in pmos_cascodes, summing_mirror, classab_control and zero_resistors, and the wiring between the cells.
+Both rows are met. The top level adds 12.1 fF on A and 10.8 fF on B. Its router joins A's four cells with 88.8 um of track and B's with 75.0 um, and the rest is coupling to the nets beside them.
+
+The phase margin at ff, 85 °C is 62.72° on the schematic and 55.24° on the extracted netlist. `troic size` predicts −0.0498° per fF on A and −0.0320° per fF on B there (the sizing report, section Phase margin sensitivity), so the figures above should cost 1.57° + 1.04° = 2.61°. Removing every capacitor on A and B from the extracted netlist of commit 71cfe6c and running its loop bench again at ff, 85 °C gave 58.16° against 55.24°, a loss of 2.92°. The rest of the 7.48° comes from the other nets, mostly through their capacitance to the substrate (section Schematic and extracted netlist).
 
 ### Hand check
 
