@@ -196,7 +196,10 @@ def test_output_stage_fixture(capsys):
 
 def kit_metal2_values():
     """Metal2 to substrate in the kit's Magic extraction rules, nominal variant: (aF/um², aF/um)."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+    # A missing kit is a failure, not a skip.
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; the kit's extraction rules cannot be read")
+    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
     text = path.read_text()
     # Take the section of nominal capacitances, from its variants line to the next
     nominal = re.search(r"(?ms)^variants \(\)\n# Nominal capacitances\n(.*?)^variants ", text)

@@ -388,14 +388,14 @@ The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the
 
 `signoff/bb_buffer.toml` judges four rows on these figures at every corner and temperature. iq_total is a row of the locked specification. The other three are the project's own rows.
 
-| Row | Figure | Limit | Result on the schematic |
+| Row | Figure | Limit | Result on the extracted netlist |
 |---|---|---|---|
-| iq_total | `op.iq_ua` | at most 15 uA | met at all 15 points |
-| ns_prediction | `op.ns_error_pct` | within ±20% | met at all 15 points |
-| vos_sys | `op.vos_sys_mv` | within ±0.3 mV | met at all 15 points |
+| iq_total | `op.iq_ua` | at most 15 uA | met at all 15 points, at most 13.83 uA |
+| ns_prediction | `op.ns_error_pct` | within ±20% | met at all 15 points, +0.78% to +1.78% |
+| vos_sys | `op.vos_sys_mv` | within ±0.3 mV | met at all 15 points, at worst −0.27 mV |
 | iq_target | `op.iq_ua` | at most 14 uA | met at all 15 points |
 
-ns_prediction exists because a core stuck at zero current still meets iq_total. The saturation of the summing and output stacks, the core current and the hand-over of the tail between the pairs need device figures, so troic's op check reads them on the schematic in `make` (the guide Benches of bb_buffer, section The op check). It leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. bb_buffer's top level has no layout yet, so every row is met on the schematic only, and the sign-off run ends OPEN.
+ns_prediction exists because a core stuck at zero current still meets iq_total. The saturation of the summing and output stacks, the core current and the hand-over of the tail between the pairs need device figures, so troic's op check reads them on the schematic in `make` (the guide Benches of bb_buffer, section The op check). It leaves out MN3 and MN4, which run below VDSsat by design, and judges the cascodes MN5 and MN6 that must stay saturated. The results come from the sign-off run at commit 40270ad, which simulates the extracted netlist of the layout.
 
 ### Offset over the hand-over
 
