@@ -1,6 +1,6 @@
 # Offset over mismatch samples
 
-`make mc` runs the offset bench of bb_buffer over 500 fixed-seed mismatch samples and judges them against the offset row of the specification. It runs on the schematic at the typical corner tt, at 27 °C and 1.2 V. The locked row takes 40 samples in the sign-off, so this run gives you a closer look at the spread.
+`make mc` runs the offset bench of bb_buffer over 500 fixed-seed mismatch samples and judges them against the offset row of the specification. It runs on the netlist that signoff extracts from the layout of bb_buffer, at the typical corner tt, at 27 °C and 1.2 V. `make mc` lays the block out first if it needs to. The locked row takes 40 samples in the sign-off, so this run gives you a closer look at the spread.
 
 ## Running it
 
@@ -17,7 +17,7 @@ make mc MC_JOBS=4
 
 | Step | Command | What it does |
 |---|---|---|
-| Simulation | `signoff sim signoff/bb_buffer.toml offset --corner tt --schematic --samples 500 -j N --out build/signoff/bb_buffer.mc` | runs the offset bench once for each sample, with signoff's seeds 1 to 500 |
+| Simulation | `signoff sim signoff/bb_buffer.toml offset --corner tt --samples 500 -j N --out build/signoff/bb_buffer.mc` | runs the offset bench once for each sample, with signoff's seeds 1 to 500 |
 | Statistics | `troic mc build/signoff/bb_buffer.mc --samples 500 --simulation "..." --report runs/mc_offset.md` | reads every sample's `vos_mv`, judges the samples and writes the report |
 
 The offset bench holds the input of the unity-gain follower at mid-supply and prints `vos_mv`, the output minus the input in mV. The offset row has no `at`, so signoff runs it at the temperature of the tt corner, 27 °C, and you need no `--at temp=27`. Every run's log shows the analysis at 27 °C, and `troic mc` refuses samples that ran at more than one temperature.
@@ -49,9 +49,9 @@ The source commit is `git rev-parse HEAD`, with `-dirty` when a tracked file dif
 
 ## Results
 
-The run of `make mc MC_JOBS=8` at commit a29a740, on the hierarchical netlist of the leaf cells, gives a mean of 0.134 mV and σ of 1.047 mV over its 500 samples, so 3σ is 3.140 mV and mean ± 3σ spans −3.006 to 3.273 mV. The row is met. The same design on the flat netlist, at commit a530a73, gave σ of 1.066 mV and −3.095 to 3.299 mV. The mismatch draws follow the order of the devices in the netlist, so the two runs draw different samples. An earlier run of `make mc MC_JOBS=4`, at commit d77390e on a previous design, took 88 s of wall time on 4 cores.
+The run of `taskset -c 2-7 make mc MC_JOBS=6` at commit 0b2bb43, on the extracted netlist of the layout, gives a mean of 0.178 mV and σ of 1.055 mV over its 500 samples, so 3σ is 3.165 mV and mean ± 3σ spans −2.987 to 3.343 mV. The row is met. Its 500 simulations took 5 minutes of wall time on the 6 cores. The same design on the schematic, at commit a29a740, gave a mean of 0.134 mV and σ of 1.047 mV, so extraction widens σ by under 1%.
 
-The 40 samples of the locked row are seeds 1 to 40, the first 40 of these 500, and the sign-off run of `make` at commit 624d4dc gives each of them the same offset as the run at a29a740. They have σ of 0.985 mV and mean ± 3σ from −2.759 to 3.150 mV. The 40 samples read σ 6% lower than the 500 do. That lies inside the 95% interval of a σ taken from 40 samples, 0.78 to 1.22 times the true σ.
+The 40 samples of the locked row are seeds 1 to 40, the first 40 of these 500, and the sign-off run at commit 40270ad gives each of them the same offset as this run. They have σ of 1.071 mV and mean ± 3σ from −2.910 to 3.517 mV. The 40 samples read σ 1.5% higher than the 500 do. That lies inside the 95% interval of a σ taken from 40 samples, 0.78 to 1.22 times the true σ.
 
 ## Exit status
 
