@@ -86,7 +86,7 @@ VDD and VSS run on Metal3 rails 2 um wide along the top and the bottom edge. Eac
 | INN | Metal3 pad of 1 × 1 um on the right edge | 206.4, 108.6 |
 | OUT | Metal3 pad of 1 × 1 um on the right edge | 206.4, 63.0 |
 
-A signal port goes to the block edge nearest the mean of its pins, at the nearest grid row with three free tracks round it.
+A signal port goes to the left or the right edge, whichever is nearer the mean of its pins, at the grid row nearest their mean height that has three free tracks round it.
 
 ### Area
 
