@@ -105,7 +105,7 @@ The leaf cells alone take 18,127 um², so the stretch row needs smaller leaf cel
 
 ### Simulator
 
-signoff simulates the benches with the KLU solver on one thread (`[spice]` in `signoff/bb_buffer.toml`). On the extracted netlist, ngspice's default Sparse 1.3 took about 110 s for the loop bench's operating point and 165 s for its AC sweep at tt, 27 °C, where KLU took under 15 s for the whole run and printed the same gain, GBW and phase margin to six digits. On the schematic, `signoff sim signoff/bb_buffer.toml op loop swing --schematic` at commit 71cfe6c gave all 270 figures of both supplies within 2.6·10⁻⁴ of each other with and without KLU, the largest difference being 0.0046° of phase margin at sf, 85 °C.
+signoff simulates the benches with the KLU solver on one thread (`[spice]` in `signoff/bb_buffer.toml`). On the first extracted netlist of the top level, at commit a14fbb5, ngspice's default Sparse 1.3 took about 110 s for the loop bench's operating point and 165 s for its AC sweep at tt, 27 °C. KLU took under 15 s for the whole run and printed the same gain, GBW and phase margin to six digits. On the schematic, `signoff sim signoff/bb_buffer.toml op loop swing --schematic` at commit 71cfe6c gave all 270 figures of both supplies within 2.6·10⁻⁴ of each other with and without KLU, the largest difference being 0.0046° of phase margin at sf, 85 °C.
 
 ## Mirror rows
 
@@ -146,12 +146,12 @@ A series stack of more than four devices folds into rows of four. MS2's sixteen 
 | Gate band | nearest the row, with two free tracks below it before the next band |
 | Gate heads | one contact wide (0.3 um) instead of the gate's length, also for every band below a quiet band, whose heads pass under it |
 | Diffusion bus | outermost, with two free tracks between it and the next bus, and one more track of clearance to the ring of another net |
-| Island | an island of one device turns so that the quiet net takes the inner strips, and the right end where the two ends differ |
+| Island | an island of one device with one quiet net turns so that the quiet net takes the inner strips, and the right end where the two ends differ |
 | Rows | rows with a quiet net go to the top of the NMOS region and to the bottom of the other regions, so that straps between regions stay short |
 | Strap | nearest the rings; a strap that joins lines at several heights gets two free tracks on each side |
 | Ring | a ring on a quiet net joins it where the net's own line crosses the ring's right side, with no line of its own |
 
-Poly over field is the costliest wiring per area, so the narrow heads matter most under the long gates of MNOUT. The island rule gives MN6 in summing_mirror the strips BR B BR, so B has two strips instead of three and its bus starts one finger further right. MP6 in pmos_cascodes turns the same way. In classab_control, MPAB's own well is on A, so its ring joins A's line from the MPAB row.
+Poly over field is the costliest wiring per area, so the narrow heads matter most under the long gates of MNOUT. The island rule turns only an island with one quiet net. With A and B alone quiet, at commit 0db2354, it gave MN6 in summing_mirror the strips BR B BR, so that B had two strips instead of three, and turned MP6 in pmos_cascodes the same way. Since BR and TR are quiet too, both nets of those islands are quiet, and MN6 and MP6 keep their drawn order B BR B and A TR A. In classab_control, MPAB's own well is on A, so its ring joins A's line from the MPAB row.
 
 With A and B alone quiet, at commit 0db2354, summing_mirror, pmos_cascodes, classab_control and output_stage grew from 3,617 to 4,126 um² in all. With the folding nodes and FL and D5 quiet too, unit_sources, summing_mirror, pmos_cascodes and classab_control grow again, and the leaf cells add up to the 18,127 um² of the section Cells.
 
