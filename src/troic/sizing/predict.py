@@ -52,6 +52,7 @@ class Point:
     margins: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
     loop: dict = field(default_factory=dict)
+    devices: dict = field(default_factory=dict)
 
     @property
     def total(self):
@@ -327,6 +328,8 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
                        "MP6": control, "MPF": floating["pmos"], "MNF": floating["nmos"], "MN5": control,
                        "MN6": control, "MN3": mirror, "MN4": mirror, "MPAB": loops["p"], "MNAB": loops["n"],
                        "MPOUT": loops["quiescent"], "MNOUT": loops["quiescent"]}
+    point.devices = {key: {"id": current, "ic": tables.ic(parts[key], current), "gm": tables.gm(parts[key], current)}
+                     for key, current in device_currents.items()}
     network = loop.follower(design, tables, voltages, device_currents, ohms, cap)
     response = loop.figures(network)
     point.loop = {"gain_db": response["gain_db"], "gbw_mhz": response["gbw_hz"] * 1e-6, "pm_deg": response["pm_deg"]}

@@ -165,7 +165,7 @@ def point_row(point):
     # One predicted point as plain values.
     return {"corner": point.corner, "temp": point.temp, "vdd": point.vdd, "ib": point.nodes["IB"],
             "total": point.total, "currents": point.currents, "nodes": point.nodes, "margins": point.margins,
-            "figures": point.figures, "loop": point.loop}
+            "figures": point.figures, "loop": point.loop, "devices": point.devices}
 
 
 def write_outputs(design, points, stretch, switches, build, command):
