@@ -1,8 +1,8 @@
 # Bench tests
 #
-# Runs the loop, swing and op benches of bb_buffer outside signoff, on the
-# committed netlists at tt, 27 °C, and holds each kind of figure against a
-# second way of getting it.
+# Runs the loop, swing, op, psrr and cmrr benches of bb_buffer outside
+# signoff, on the committed netlists at tt, 27 °C, and holds each kind of
+# figure against a second way of getting it.
 import math
 import os
 import re
@@ -107,6 +107,51 @@ def test_swing_agrees_with_the_follower_driven_to_each_rail(tmp_path):
     assert abs(follower["follower_low_mv"] / follower["follower_high_mv"] - 1) > 0.25
     assert swing["high_headroom_mv"] == pytest.approx(follower["follower_high_mv"], rel=0.1)
     assert swing["low_headroom_mv"] == pytest.approx(follower["follower_low_mv"], rel=0.1)
+
+
+# The corner as signoff's header gives it, with its solver, and the hand-over
+# ends that `troic check op` reads on the schematic at tt, 27 °C
+SIGNOFF_TYPICAL = TYPICAL + [".option klu", ".param handover_start=0.511 handover_end=0.649"]
+
+
+def written_table(path):
+    """A table that a bench wrote with wrdata, as a structured array by column name."""
+    table = np.genfromtxt(path, names=True)
+    print("bench: %s holds %s" % (Path(path).name, ", ".join(table.dtype.names)), flush=True)
+    return np.atleast_1d(table)
+
+
+def test_psrr_agrees_with_two_operating_points(tmp_path):
+    figures = run_bench(ROOT / "benches" / "psrr.sp", CELLS, tmp_path / "ac", SIGNOFF_TYPICAL)
+    middle = written_table(tmp_path / "ac" / "psrr_table.txt")[0]
+    assert middle["common"] == pytest.approx(0.6, abs=1e-9)
+    steps = run_bench(CASES / "psrr_supply_step.sp", CELLS, tmp_path / "dc", SIGNOFF_TYPICAL)
+    print("psrr at 1 Hz against +-1 mV steps: VDD %.3f / %.3f dB, VSS %.3f / %.3f dB; at 1 kHz VDD %.3f, VSS %.3f dB"
+          % (middle["vdd_1hz"], steps["vdd_dc_db"], middle["vss_1hz"], steps["vss_dc_db"], figures["vdd_1k_db"],
+             figures["vss_1k_db"]))
+    # The printed figures are the table's first row
+    assert figures["vdd_1k_db"] == pytest.approx(middle["vdd_1k"], abs=1e-3)
+    assert figures["vss_1k_db"] == pytest.approx(middle["vss_1k"], abs=1e-3)
+    # The two supplies differ by more than the tolerance, so swapped supplies fail, and so does a
+    # swapped frequency on VSS
+    assert abs(steps["vdd_dc_db"] - steps["vss_dc_db"]) > 3
+    assert abs(middle["vss_1hz"] - middle["vss_1k"]) > 1
+    assert middle["vdd_1hz"] == pytest.approx(steps["vdd_dc_db"], abs=1.0)
+    assert middle["vss_1hz"] == pytest.approx(steps["vss_dc_db"], abs=1.0)
+
+
+def test_cmrr_agrees_with_two_operating_points(tmp_path):
+    figures = run_bench(ROOT / "benches" / "cmrr.sp", CELLS, tmp_path / "ac", SIGNOFF_TYPICAL)
+    table = written_table(tmp_path / "ac" / "cmrr_table.txt")
+    assert table["common"] == pytest.approx([0.1, 0.3, 0.6, 0.9, 1.1], abs=1e-9)
+    steps = run_bench(CASES / "cmrr_input_step.sp", CELLS, tmp_path / "dc", SIGNOFF_TYPICAL)
+    print("cmrr at 0.3 V and 1 Hz against +-1 mV steps: %.3f / %.3f dB; at mid-supply and 1 kHz %.3f dB" % (
+        table["cmrr_1hz"][1], steps["cmrr_dc_db"], figures["cmrr_1k_db"]))
+    # The printed figure is the table's at mid-supply
+    assert figures["cmrr_1k_db"] == pytest.approx(table["cmrr_1k"][2], abs=1e-3)
+    # Both inputs moved by the 2 mV of the two steps
+    assert steps["common_step_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert table["cmrr_1hz"][1] == pytest.approx(steps["cmrr_dc_db"], abs=1.0)
 
 
 def post_op(folder, corner="tt", temp=27, vdd=1.2):
