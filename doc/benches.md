@@ -10,8 +10,10 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
+| psrr | follower at mid-supply and at both ends of the pair hand-over | two AC runs at each common mode | `vdd_1k_db`, `vss_1k_db` and the same at each end and at the worst | psrr_vdd, psrr_vss (stretch) |
+| cmrr | amplifier closed for DC only, at five common modes | two AC runs at each common mode | `cmrr_1k_db`, and `cmrr_min_db` with `cmrr_min_cm_v` from its post script | none, for the datasheet |
 
-Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
+Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground (the psrr bench feeds it from a source) and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
 ### op
 
@@ -67,6 +69,61 @@ The swing bench holds INP at mid-supply and feeds INN through 1 MΩ from the inp
 ### offset
 
 The offset bench runs the op bench's follower and prints only `vos_mv`. signoff runs it once for each of 40 mismatch samples at tt, 27 °C and judges 3σ about the mean. `make mc` runs it with 500 samples and writes `runs/mc_offset.md`, as `doc/mc.md` describes.
+
+### psrr
+
+The psrr bench measures how much of a supply's ripple reaches the output of the unity-gain follower. INP sits at a common mode, OUT drives INN, and the load of 100 kΩ and 10 pF goes to a mid-supply source. VSS is fed from a source of 0 V, so that it can carry AC. One AC run puts 1 V on VDD and the next puts 1 V on VSS. The closed-loop gain is 1, so the rejection of a supply is −20·log10|v(OUT)| in dB, positive when the ripple is attenuated.
+
+The bench runs at three common modes, each with both runs.
+
+| Common mode | Source | Figures |
+|---|---|---|
+| mid-supply | VDD/2 | `vdd_1k_db`, `vss_1k_db` |
+| start of the pair hand-over | `cm_start_v` of the prediction, where MPSW carries 10% of the tail current | `vdd_start_1k_db`, `vss_start_1k_db` |
+| end of the pair hand-over | `cm_end_v` of the prediction, where MPSW carries 90% of it | `vdd_end_1k_db`, `vss_end_1k_db` |
+| worst of the three | the least figure of each supply | `vdd_worst_1k_db`, `vss_worst_1k_db` |
+
+All figures are taken at 1 kHz. The rows psrr_vdd and psrr_vss judge the mid-supply figures against 60 dB. They are stretch rows, so they gate nothing. The figures at the ends and the worst go to the datasheet. Finding 18 of the design review expects the poorest rejection near the hand-over, because VSW is referred to VDD, so the split of the tail between the pairs moves with VDD.
+
+The extracted netlist has no device currents, so the bench cannot find the hand-over itself. It takes both ends from the prediction that `troic size` writes for the run's corner, temperature and supply in `build/size/bb_buffer.json`, the entries `cm_start_v` and `cm_end_v` under `common`. A deck cannot read that table, so signoff runs the bench as a command, `benches/psrr.py`. The command reads the prediction, writes a deck from signoff's header, the netlist and `benches/psrr.sp` with the two ends as the parameters `handover_start` and `handover_end`, runs ngspice in the run's folder and prints the figures. The deck also writes `psrr_table.txt`, which holds the rejection of both supplies at 1 Hz and at 1 kHz at each common mode.
+
+The command fails the run, and prints no figure, on any of these:
+
+- a missing or garbled device table, or one without a prediction for the run's point
+- a prediction without both ends, or with ends that do not lie in order between 0 V and VDD
+- a missing or garbled environment variable of signoff, or a missing header or netlist
+- an ngspice error or a figure that the deck did not print
+
+The worst of three common modes is not the least over every common mode. The rejection changes steeply inside the hand-over, and the bench does not sweep it. Each AC run solves its own operating point, which takes most of its time on the extracted netlist, so a sweep fine enough to interpolate the ends would cost many times the three common modes.
+
+### cmrr
+
+The cmrr bench measures the common-mode rejection of the open-loop amplifier. A 1 GH inductor from OUT to INN closes the follower for DC, so the output settles at the common mode. A 1 F capacitor from INN to a source drives INN for AC. At each common mode two AC runs follow.
+
+| Run | INP | INN | Output |
+|---|---|---|---|
+| first | 1 V | 1 V through the capacitor | Ac, the common-mode gain |
+| second | 1 V | 0 V | Ad + Ac/2 |
+
+The rejection is |Ad|/|Ac| in dB, with Ad taken as the second output less half the first. Both gains come from the same frequency. Finding 27 of the design review showed that dividing the loop gain at 1 Hz by the common-mode gain at 1 kHz reads 8 to 18 dB too good.
+
+The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row, so both figures go to the datasheet.
+
+Five common modes cannot resolve the hand-over. At the 15 points `troic check op` puts it between 0.44 and 0.70 V on the schematic, and only mid-supply lies in it. `cmrr_min_db` is therefore the least of the five, not the least over every common mode.
+
+### Second methods of psrr and cmrr
+
+Two tests in `tests/test_benches.py` hold the AC figures at 1 Hz, read from the bench's table, to the same figure from two DC operating points. Both run at tt, 27 °C on the committed netlists, with KLU as signoff runs it. The DC decks in `tests/cases` set reltol to 1e-7, vntol to 1e-10 V and abstol to 1e-15 A, because the change of the output that they divide by is microvolts for psrr and tens of nanovolts for cmrr.
+
+| Test | DC method | AC at 1 Hz | DC | Tolerance |
+|---|---|---|---|---|
+| `test_psrr_agrees_with_two_operating_points`, VDD | the follower at mid-supply with VDD 1 mV above and below 1.2 V, 20·log10(2 mV / change of OUT) | 62.134 dB | 62.107 dB | 1 dB |
+| the same test, VSS | the same with VSS 1 mV above and below 0 V | 71.390 dB | 71.387 dB | 1 dB |
+| `test_cmrr_agrees_with_two_operating_points` | INN held at OUT plus INP less 0.3 V by a controlled source, INP 1 mV above and below 0.3 V, 20·log10(change of the common mode / change of INP less INN) | 95.342 dB | 95.347 dB | 1 dB |
+
+The psrr test also checks that the two supplies differ by more than 3 dB and that VSS differs between 1 Hz and 1 kHz by more than 1 dB, so swapped supplies or a swapped frequency fail it. The cmrr test checks that both inputs moved by 2 mV. In the cmrr DC method the output is held within microvolts, so the gain error of the follower does not enter. The figures are those that `PYTHONPATH=src .venv/bin/pytest -s tests/test_benches.py -k "psrr or cmrr"` printed at commit d8cafe1.
+
+`tests/test_psrr_bench.py` holds the command to hand-made predictions and figures: each point takes its own ends, ends just inside the rails pass and ends on or past a rail or out of order fail, the worst is the least of each supply whichever common mode holds it, and a missing table, point, end, figure, environment variable or netlist fails. One test runs the command as signoff does at tt, 27 °C on the committed netlists, with the ends that `troic check op` reads on the schematic standing in for the prediction (`tests/cases/handover_prediction.json`), and checks that the deck ran at mid-supply, the start and the end in that order and that each printed figure is its table row's. `tests/test_cmrr_post.py` does the same for the post script, with the least at the first, the middle and the last common mode, equal figures, a common mode 0.9 uV and 1.1 uV off the deck's, and garbled and missing tables.
 
 ## The op check
 
@@ -176,6 +233,54 @@ The second table gives the figures of the sign-off run of `make` at commit 624d4
 | fs | 85 | 78.0 | 1.722 | 75.0 | 16.4 | 38.7 | 13.68 |
 
 On the schematic every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA. The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
+
+### Supply and common-mode rejection
+
+The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The prediction of `troic size` at that commit does not yet hold the hand-over ends, so the ends that `troic check op` read on the schematic of the same sources stood in for them in `build/size/bb_buffer.json`. The mid-supply figures do not depend on the ends. All figures are in dB at 1 kHz.
+
+| Corner | Temp (°C) | VDD, mid-supply | VDD, start | VDD, end | VDD, worst | VSS, mid-supply | VSS, start | VSS, end | VSS, worst |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 52.1 | 50.5 | 65.8 | 50.5 | 64.4 | 61.5 | 69.9 | 61.5 |
+| tt | 27 | 63.9 | 46.5 | 64.5 | 46.5 | 68.6 | 57.4 | 70.0 | 57.4 |
+| tt | 85 | 67.6 | 43.8 | 63.6 | 43.8 | 70.8 | 54.2 | 70.1 | 54.2 |
+| ss | −40 | 58.6 | 56.2 | 62.3 | 56.2 | 67.3 | 62.9 | 67.4 | 62.9 |
+| ss | 27 | 59.4 | 50.6 | 61.6 | 50.6 | 67.4 | 59.0 | 67.5 | 59.0 |
+| ss | 85 | 59.5 | 46.6 | 60.5 | 46.6 | 67.4 | 55.5 | 67.5 | 55.5 |
+| ff | −40 | 44.8 | 46.4 | 70.6 | 44.8 | 59.0 | 59.7 | 72.5 | 59.0 |
+| ff | 27 | 43.7 | 43.3 | 69.0 | 43.3 | 57.5 | 55.8 | 72.6 | 55.8 |
+| ff | 85 | 52.4 | 41.7 | 72.2 | 41.7 | 63.6 | 53.0 | 72.5 | 53.0 |
+| sf | −40 | 51.5 | 53.4 | 64.6 | 51.5 | 63.0 | 63.1 | 69.9 | 63.0 |
+| sf | 27 | 51.6 | 48.8 | 63.4 | 48.8 | 63.0 | 58.9 | 69.8 | 58.9 |
+| sf | 85 | 58.5 | 45.4 | 62.1 | 45.4 | 66.0 | 55.4 | 69.8 | 55.4 |
+| fs | −40 | 56.1 | 47.9 | 67.3 | 47.9 | 67.3 | 59.9 | 70.1 | 59.9 |
+| fs | 27 | 68.8 | 44.5 | 66.2 | 44.5 | 70.5 | 55.9 | 70.2 | 55.9 |
+| fs | 85 | 65.7 | 42.3 | 65.9 | 42.3 | 70.5 | 53.0 | 70.4 | 53.0 |
+
+psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes for VDD and for VSS, except at ff and sf, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
+
+The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The sign-off run takes the cmrr bench at each corner's own 27 °C only, because no row names its figures. Figures are in dB at 1 kHz, and the common mode is in V.
+
+| Corner | Temp (°C) | cmrr_1k_db | cmrr_min_db | cmrr_min_cm_v |
+|---|---|---|---|---|
+| tt | −40 | 50.4 | 50.4 | 0.6 |
+| tt | 27 | 60.9 | 60.9 | 0.6 |
+| tt | 85 | 69.3 | 61.7 | 1.1 |
+| ss | −40 | 57.8 | 57.8 | 0.6 |
+| ss | 27 | 58.5 | 58.5 | 0.6 |
+| ss | 85 | 58.6 | 58.6 | 0.6 |
+| ff | −40 | 43.3 | 43.3 | 0.6 |
+| ff | 27 | 42.1 | 42.1 | 0.6 |
+| ff | 85 | 50.3 | 46.9 | 1.1 |
+| sf | −40 | 49.6 | 49.6 | 0.6 |
+| sf | 27 | 49.6 | 49.6 | 0.6 |
+| sf | 85 | 55.6 | 55.6 | 0.6 |
+| fs | −40 | 54.0 | 54.0 | 0.6 |
+| fs | 27 | 71.9 | 71.9 | 0.6 |
+| fs | 85 | 67.2 | 58.0 | 1.1 |
+
+The least rejection lies at mid-supply, inside the hand-over, at 12 points, and at 1.1 V at tt, ff and fs, 85 °C. The poorest figure is at ff, 27 °C.
+
+One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `-j 1` on a shared machine. The 15 points took 2 min 56 s for psrr and 4 min 51 s for cmrr with `-j 3`.
 
 ### op bench and op check
 

@@ -399,6 +399,6 @@ ns_prediction exists because a core stuck at zero current still meets iq_total. 
 
 ### Offset over the hand-over
 
-The offset at the start of the hand-over, `vos_start_mv` of the op check, reaches −0.93 mV at ff, 85 °C and +0.06 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.19 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd, and the psrr bench is not built yet.
+The offset at the start of the hand-over, `vos_start_mv` of the op check, reaches −0.93 mV at ff, 85 °C and +0.06 mV at ss, −40 °C. At the end of the hand-over, `vos_end_mv` lies between +0.05 and +0.19 mV, so the offset of this follower still moves with the tail split. The split moves with VDD, because VSW is referred to VDD. No row judges either figure. The troic architecture, section Offset budget, shows how such a split-dependent offset sets psrr_vdd. The psrr bench measures the rejection at both ends of the hand-over, as Benches of bb_buffer, section psrr, describes.
 
 The op bench also runs at 1.0 V for the stretch row low_supply_iq, which is met at all 15 points with 13.63 uA at most, at ff, 85 °C. Those runs lie in the folders whose names end in `_vdd_1.0`.
