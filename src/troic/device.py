@@ -158,12 +158,17 @@ class Device:
     # Interpolation
 
     def _corners(self, l, finger_width):
-        # Return the four grid points around (l, finger_width) with their weights.
-        check_range("L", l, LENGTH_RANGE, 1e-6, "%g um")
-        check_range("finger width", finger_width, FINGER_RANGE, 1e-6, "%g um")
-        i, a = bracket(self.lengths, math.log(l))
-        j, b = bracket(self.widths, math.log(finger_width))
-        return [(i, j, (1 - a) * (1 - b)), (i + 1, j, a * (1 - b)), (i, j + 1, (1 - a) * b), (i + 1, j + 1, a * b)]
+        # Return the four grid points around (l, finger_width) with their weights, kept for later calls.
+        key = (l, finger_width)
+        cache = self.__dict__.setdefault("_corner_cache", {})
+        if key not in cache:
+            check_range("L", l, LENGTH_RANGE, 1e-6, "%g um")
+            check_range("finger width", finger_width, FINGER_RANGE, 1e-6, "%g um")
+            i, a = bracket(self.lengths, math.log(l))
+            j, b = bracket(self.widths, math.log(finger_width))
+            cache[key] = [(i, j, (1 - a) * (1 - b)), (i + 1, j, a * (1 - b)), (i, j + 1, (1 - a) * b),
+                          (i + 1, j + 1, a * b)]
+        return cache[key]
 
     def _parameter(self, key, l, finger_width, logarithmic=False):
         # Interpolate a fitted parameter.

@@ -68,14 +68,13 @@ class Signal:
     capacitance: np.ndarray
 
 
-def small_signal(tables, part, current, vsb, vds):
-    """The Signal of a part at a current, |VSB| and |VDS|, from the fitted tables of its corner."""
+def conductances(tables, part, current, vsb, vds):
+    """gm, gmb, gds and |VGS| of a part at a current, |VSB| and |VDS|, from the fitted tables of its corner."""
     current = max(current, OFF_CURRENT)
     vsb = min(max(vsb, 0.0), 0.6)
     vds = max(vds, 2 * STEP)
     gate = tables.gate(part, current, vsb, vds)
 
-    # Conductances
     def drain_current(gate=gate, vsb=vsb, vds=vds):
         return tables.current(part, gate, vsb, vds)
 
@@ -83,6 +82,14 @@ def small_signal(tables, part, current, vsb, vds):
     gds = (drain_current(vds=vds + STEP) - drain_current(vds=vds - STEP)) / (2 * STEP)
     low, high = max(vsb - STEP, 0.0), min(vsb + STEP, 0.6)
     gmb = -(drain_current(vsb=high) - drain_current(vsb=low)) / (high - low)
+    return gm, gmb, gds, gate
+
+
+def small_signal(tables, part, current, vsb, vds):
+    """The Signal of a part at a current, |VSB| and |VDS|, from the fitted tables of its corner."""
+    gm, gmb, gds, gate = conductances(tables, part, current, vsb, vds)
+    vsb = min(max(vsb, 0.0), 0.6)
+    vds = max(vds, 2 * STEP)
 
     # Capacitances: the charge model, then overlap and junctions
     # The charge splits between channel and depletion by the body factor

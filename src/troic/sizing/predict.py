@@ -34,6 +34,8 @@ TOTAL_LIMIT = 14e-6
 IC_GRID = np.logspace(-2, math.log10(30.0), 241)
 SWITCH_SEARCH = (0.25, 0.85)    # common modes searched for the switch point, as fractions of VDD
 SENSITIVITY_STEP = 30e-15       # capacitance added on A and B for the phase margin's sensitivity, F
+COMMON_STEP = 0.025             # step of the input common mode, as the cmgm bench takes it, V
+PAIR_FLOOR = 1e-11              # pair current under which a device counts as off for its gm, A
 
 
 class PredictionError(ValueError):
@@ -53,6 +55,7 @@ class Point:
     figures: dict = field(default_factory=dict)
     loop: dict = field(default_factory=dict)
     devices: dict = field(default_factory=dict)
+    common: dict = field(default_factory=dict)
 
     @property
     def total(self):
@@ -82,6 +85,7 @@ class Tables:
                 self.devices[kind] = Device.fit(device, corner, temp, build=build, say=say)
         self.temp = temp
         self.curves = {}
+        self.units = {}
 
     def ic(self, part, current):
         """IC of a part at a current; a series stack counts as one device of its whole length."""
@@ -89,10 +93,13 @@ class Tables:
         return table.ic_for(part.w, part.l, current, part.fingers) * part.series
 
     def unit(self, part):
-        """Current of a part at IC = 1."""
-        table = self.devices[part.kind]
-        length = min(part.l * part.series, 10e-6)
-        return table.is_square(length, part.finger_width) * part.w / (part.l * part.series)
+        """Current of a part at IC = 1, kept for later calls."""
+        key = (part.name, part.kind, part.w, part.l, part.series, part.finger_width)
+        if key not in self.units:
+            table = self.devices[part.kind]
+            length = min(part.l * part.series, 10e-6)
+            self.units[key] = table.is_square(length, part.finger_width) * part.w / (part.l * part.series)
+        return self.units[key]
 
     def curve(self, part, vsb):
         """|VGS| of a part over the IC grid at one |VSB|, kept for later calls."""
@@ -218,8 +225,12 @@ def core_current(tables, parts, ohms):
         raise PredictionError("the core has no running state between %g and %g A (%s)" % (low, high, error))
 
 
-def predict_point(design, tables, resistors, corner, temp, vdd):
-    """The operating point of the design at one corner, temperature and supply."""
+def predict_point(design, tables, resistors, corner, temp, vdd, sweep=False):
+    """The operating point of the design at one corner, temperature and supply.
+
+    With sweep, the input stage over the common mode too, which takes most
+    of the time.
+    """
     name, _, res, cap = corner
     parts, spec = design.parts, design.spec
     point = Point(name, temp, vdd)
@@ -270,16 +281,9 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     tail, nmos_tail, tail_node = split["tail"], split["nmos"], split["tail_node"]
 
     # Summing circuit
-    # The cascodes' sources sit off their bulk, so each pass takes VSB from the last.
-    top, tl, mirror_vds = pmos_copy("MP3", vdd - 0.2), vdd - 0.2, 0.0
-    for _ in range(3):
-        control = top - nmos_tail / 2
-        tl = vcp + tables.gate(parts["MP5"], control, vsb=vdd - tl)
-        top = pmos_copy("MP3", tl)
-        control = top - nmos_tail / 2
-        mirror_vds = vcn - tables.gate(parts["MN6"], control, vsb=max(mirror_vds, 0.0), vds=0.3)
-    mirror = top - nmos_tail / 2 + (tail - split["switch"]) / 2
-    mirror_gate = tables.gate(parts["MN3"], mirror, vds=max(mirror_vds, 0.05))
+    summing = summing_point(tables, parts, split, pmos_copy, vcp, vcn, vdd)
+    top, tl, control = summing["top"], summing["tl"], summing["control"]
+    mirror_vds, mirror, mirror_gate = summing["mirror_vds"], summing["mirror"], summing["mirror_gate"]
 
     # Output quiescent current from the two translinear loops
     loops = output_loops(tables, parts, control, sink_ab, stack_n, vdd)
@@ -336,6 +340,11 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
     for key, nets in (("pm_per_ff_a", ("A",)), ("pm_per_ff_b", ("B",)), ("pm_per_ff_ab", ("A", "B"))):
         point.loop[key] = loop.phase_margin_sensitivity(network, nets, SENSITIVITY_STEP, response["pm_deg"]) * 1e-15
 
+    # Input stage over the common mode, with the hand-over's ends
+    if sweep:
+        point.common = common_mode(tables, parts, {"vsw": vsw, "vcp": vcp, "vcn": vcn, "a": node_a, "b": node_b},
+                                   pmos_copy, vdd)
+
     # Small-signal figures
     capacitance = sum(passives.capacitance(cap, parts[name].w, parts[name].units) for name in ("CC1", "CC2"))
     gm_in = tables.gm(parts["MN1"], pair_n) + tables.gm(parts["MP1"], pair_p)
@@ -358,6 +367,117 @@ def predict_point(design, tables, resistors, corner, temp, vdd):
         "rz_pole_b_mhz": 1e-6 / (2 * math.pi * ohms["RZ2"] * node_b_capacitance),
     }
     return point
+
+
+def summing_point(tables, parts, split, pmos_copy, vcp, vcn, vdd):
+    """Currents and nodes of the summing circuit at a split of the tail between the pairs.
+
+    Returns the current of each top source (top) and of each cascode
+    (control), the net TL, the VDS of MN3 and MN4, their current (mirror)
+    and their gate D5.
+    """
+    nmos_tail = split["nmos"]
+    # The cascodes' sources sit off their bulk, so each pass takes VSB from the last.
+    top, tl, mirror_vds = pmos_copy("MP3", vdd - 0.2), vdd - 0.2, 0.0
+    for _ in range(3):
+        control = top - nmos_tail / 2
+        tl = vcp + tables.gate(parts["MP5"], control, vsb=vdd - tl)
+        top = pmos_copy("MP3", tl)
+        control = top - nmos_tail / 2
+        mirror_vds = vcn - tables.gate(parts["MN6"], control, vsb=max(mirror_vds, 0.0), vds=0.3)
+    mirror = top - nmos_tail / 2 + (split["tail"] - split["switch"]) / 2
+    mirror_gate = tables.gate(parts["MN3"], mirror, vds=max(mirror_vds, 0.05))
+    return {"top": top, "tl": tl, "control": control, "mirror_vds": mirror_vds, "mirror": mirror,
+            "mirror_gate": mirror_gate}
+
+
+def input_stage(tables, parts, common, nodes, pmos_copy, vdd):
+    """Share of the switch, gm of each pair and the effective Gm of the input stage at one common mode.
+
+    Each pair's signal current meets a division at the folding nodes. The
+    PMOS pair folds into BL and BR, where the cascode MN6 takes
+    gms/(gms + gds(MN4) + gds(MP1)) of it, and the NMOS pair into TL and TR,
+    where MP6 takes gms/(gms + gds(MP4) + gds(MN1)). The half that reaches
+    the diode side returns through the mirror, whose input side gains by
+    the inverse of the same division, so each pair's whole signal meets its
+    division once. MN3 and MN4 in triode make the PMOS pair's division the
+    lower. Returns the figures in S.
+    """
+    split = pair_split(tables, parts, common, nodes["vsw"], pmos_copy, vdd)
+    summing = summing_point(tables, parts, split, pmos_copy, nodes["vcp"], nodes["vcn"], vdd)
+    pair_p, pair_n = max(split["tail"] - split["switch"], 0.0) / 2, split["nmos"] / 2
+    bottom, tl, control = max(summing["mirror_vds"], 0.05), summing["tl"], summing["control"]
+    tail_node, pair_source = split["tail_node"], max(split["pair_source"], 0.0)
+
+    def pair(part, current, vsb, vds):
+        # gm and gds of a pair device; one that is nearly off is taken in weak inversion at VDS = 0.6 V.
+        if current < PAIR_FLOOR:
+            return tables.gm(part, current), tables.gds_ratio(part, current) * current
+        gm, _, gds, _ = loop.conductances(tables, part, current, vsb, vds)
+        return gm, gds
+
+    # Pairs at their drains' voltages
+    # pair_split places the NMOS pair's source as if the pair were saturated.
+    # Near VDD its drains at TL leave it in triode, so its source is solved
+    # again at the drain voltage.
+    if pair_n >= PAIR_FLOOR:
+        def excess(source):
+            return tables.current(parts["MN1"], common - source, max(source, 0.0), tl - source) - pair_n
+        # A pair that still carries its current at the least VDS stays there.
+        upper = min(common, tl) - 1e-4
+        pair_source = brentq(excess, common - 2.0, upper, xtol=1e-7) if excess(upper) < 0 else upper
+    gm_p, gds_p = pair(parts["MP1"], pair_p, vdd - tail_node, tail_node - bottom)
+    gm_n, gds_n = pair(parts["MN1"], pair_n, max(pair_source, 0.0), tl - pair_source)
+
+    # Division at the bottom folding nodes
+    _, _, gds_mirror, _ = loop.conductances(tables, parts["MN4"], summing["mirror"], 0.0, bottom)
+    gm, gmb, gds, _ = loop.conductances(tables, parts["MN6"], control, bottom, nodes["b"] - bottom)
+    bottom_share = (gm + gmb + gds) / (gm + gmb + gds + gds_mirror + gds_p)
+
+    # Division at the top folding nodes
+    _, _, gds_source, _ = loop.conductances(tables, parts["MP4"], summing["top"], 0.0, vdd - tl)
+    gm, gmb, gds, _ = loop.conductances(tables, parts["MP6"], control, vdd - tl, tl - nodes["a"])
+    top_share = (gm + gmb + gds) / (gm + gmb + gds + gds_source + gds_n)
+    return {"share": split["switch"] / split["tail"], "gm_p": gm_p, "gm_n": gm_n, "bottom_share": bottom_share,
+            "top_share": top_share, "gm": gm_p * bottom_share + gm_n * top_share}
+
+
+def common_mode(tables, parts, nodes, pmos_copy, vdd):
+    """The input stage over the common mode from VSS to VDD in COMMON_STEP, as the cmgm bench steps it.
+
+    Returns lists of the common modes in V, the switch's share of the tail,
+    the pairs' gm and the effective Gm in uS, the ratio of the two, and
+    the common modes at which the switch carries 10%, 50% and 90% of the
+    tail, the ends and the middle of the hand-over.
+    """
+    count = int(round(vdd / COMMON_STEP)) + 1
+    stages = [input_stage(tables, parts, index * COMMON_STEP, nodes, pmos_copy, vdd) for index in range(count)]
+    common = {"cm_v": [index * COMMON_STEP for index in range(count)],
+              "share": [stage["share"] for stage in stages],
+              "gm_pairs_us": [(stage["gm_p"] + stage["gm_n"]) * 1e6 for stage in stages],
+              "gm_us": [stage["gm"] * 1e6 for stage in stages]}
+    common["gm_ratio"] = [gm / pairs for gm, pairs in zip(common["gm_us"], common["gm_pairs_us"])]
+
+    def share(level):
+        # Solve for the common mode at which the switch's share first rises through a level.
+        def excess(value):
+            return input_stage_share(tables, parts, value, nodes, pmos_copy, vdd) - level
+        for index in range(1, count):
+            if common["share"][index - 1] < level <= common["share"][index]:
+                return brentq(excess, common["cm_v"][index - 1], common["cm_v"][index], xtol=1e-4)
+        raise PredictionError("the switch's share never rises through %g from 0 to %g V" % (level, vdd))
+
+    for key, level in (("cm_start_v", 0.1), ("cm_switch_v", 0.5), ("cm_end_v", 0.9)):
+        common[key] = share(level)
+    gm = common["gm_us"]
+    common["gm_dev_pct"] = float(100 * (max(gm) - min(gm)) / (max(gm) + min(gm)))
+    return common
+
+
+def input_stage_share(tables, parts, common, nodes, pmos_copy, vdd):
+    """The switch's share of the tail at a common mode."""
+    split = pair_split(tables, parts, common, nodes["vsw"], pmos_copy, vdd)
+    return split["switch"] / split["tail"]
 
 
 def floating_source(tables, parts, control, vabp, vabn, bottom_gate, vdd):
@@ -469,9 +589,9 @@ def predict_corner(design, build, resistors, corner, temp, supplies):
     """
     tables = Tables(build, corner[1], temp, print)
     prediction = Prediction(corner[0], temp)
-    for vdd in supplies:
+    for index, vdd in enumerate(supplies):
         try:
-            prediction.points.append(predict_point(design, tables, resistors, corner, temp, vdd))
+            prediction.points.append(predict_point(design, tables, resistors, corner, temp, vdd, sweep=index == 0))
         except (RangeError, ValueError) as error:
             prediction.points.append(PredictionError("no operating point at %s, %g °C, VDD = %g V: %s"
                                                      % (corner[0], temp, vdd, error)))

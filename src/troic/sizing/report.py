@@ -80,6 +80,23 @@ def figure_lines(points):
     return field_lines(points, "figures", lambda value: "%.3g" % value)
 
 
+def common_lines(points):
+    # Markdown table of the input stage over the common mode.
+    lines = ["| Corner | Temp (°C) | Hand-over from (V) | Equal split (V) | Hand-over to (V) | Least Gm (uS) | "
+             "at (V) | Greatest Gm (uS) | at (V) | Gm at mid-supply (uS) | Least Gm over the pairs' gm | "
+             "Deviation (%) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        common = point.common
+        gm, cm = common["gm_us"], common["cm_v"]
+        least, greatest = gm.index(min(gm)), gm.index(max(gm))
+        middle = min(range(len(cm)), key=lambda index: abs(cm[index] - point.vdd / 2))
+        lines.append("| %s | %g | %.3f | %.3f | %.3f | %.2f | %.3f | %.2f | %.3f | %.2f | %.3f | %.1f |" % (
+            point.corner, point.temp, common["cm_start_v"], common["cm_switch_v"], common["cm_end_v"],
+            gm[least], cm[least], gm[greatest], cm[greatest], gm[middle], min(common["gm_ratio"]),
+            common["gm_dev_pct"]))
+    return lines
+
+
 def loop_lines(design, points):
     # Markdown tables of the predicted loop against the design targets, and of the phase margin's sensitivity.
     targets, vdd = design.spec["targets"], design.spec["supply"]["vdd"]
@@ -152,6 +169,12 @@ def report_text(design, points, stretch, switches, command):
               "| Quiescent current of each output device | %.2f uA |" % (classab["iq"] * 1e6),
               "| Width scale of the class-AB control after trimming | %.3f |" % design.values["control_scale"],
               "", "## Small-signal figures", ""] + figure_lines(points)
+    lines += ["", "## Input stage over the common mode", "",
+              "Gm is the input stage's effective transconductance into nodes A and B: each pair's gm times the "
+              "share of its signal that the cascode takes at the folding nodes. The common mode runs from 0 to "
+              "%g V in %g mV, as the cmgm bench steps it. The hand-over runs from 10%% to 90%% of the tail in the "
+              "switch. The deviation is 100·(max − min)/(max + min) of Gm, the figure of the gm_flatness row."
+              % (points[0].vdd, predict.COMMON_STEP * 1e3), ""] + common_lines(points)
     lines += [""] + loop_lines(design, points)
     lines += ["", "## Headroom at %g V, in mV, printed only" % design.spec["supply"]["stretch"], ""]
     if isinstance(stretch, str):
@@ -165,7 +188,8 @@ def point_row(point):
     # One predicted point as plain values.
     return {"corner": point.corner, "temp": point.temp, "vdd": point.vdd, "ib": point.nodes["IB"],
             "total": point.total, "currents": point.currents, "nodes": point.nodes, "margins": point.margins,
-            "figures": point.figures, "loop": point.loop, "devices": point.devices}
+            "figures": point.figures, "loop": point.loop, "devices": point.devices,
+            "common": point.common}
 
 
 def write_outputs(design, points, stretch, switches, build, command):
