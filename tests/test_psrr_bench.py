@@ -13,11 +13,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from troic.sizing import cells
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "benches" / "psrr.py"
-CELLS = [ROOT / "cells" / "bb_buffer.spice"] + sorted(path for path in (ROOT / "cells").glob("*.spice")
-                                                      if path.name != "bb_buffer.spice")
+CELLS = [ROOT / "cells" / ("%s.spice" % name) for name in ("bb_buffer",) + tuple(cells.members())]
 # The corner of signoff's header at tt, 27 °C, with its solver
 HEADER = [".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
           ".option klu", ".temp 27", ".param vdd=1.2", ".param rload=100e3", ".param cload=10e-12"]
