@@ -236,27 +236,27 @@ On the schematic every point meets the specification and troic's design targets 
 
 ### Supply and common-mode rejection
 
-The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The prediction of `troic size` at that commit does not yet hold the hand-over ends, so the ends that `troic check op` read on the schematic of the same sources stood in for them in `build/size/bb_buffer.json`. The mid-supply figures do not depend on the ends. All figures are in dB at 1 kHz.
+The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j 3` at commit a050acc, on the extracted netlist at 1.2 V, with the hand-over ends that `troic size` predicts at that commit. All figures are in dB at 1 kHz.
 
 | Corner | Temp (°C) | VDD, mid-supply | VDD, start | VDD, end | VDD, worst | VSS, mid-supply | VSS, start | VSS, end | VSS, worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 52.1 | 50.5 | 65.8 | 50.5 | 64.4 | 61.5 | 69.9 | 61.5 |
-| tt | 27 | 63.9 | 46.5 | 64.5 | 46.5 | 68.6 | 57.4 | 70.0 | 57.4 |
-| tt | 85 | 67.6 | 43.8 | 63.6 | 43.8 | 70.8 | 54.2 | 70.1 | 54.2 |
-| ss | −40 | 58.6 | 56.2 | 62.3 | 56.2 | 67.3 | 62.9 | 67.4 | 62.9 |
-| ss | 27 | 59.4 | 50.6 | 61.6 | 50.6 | 67.4 | 59.0 | 67.5 | 59.0 |
-| ss | 85 | 59.5 | 46.6 | 60.5 | 46.6 | 67.4 | 55.5 | 67.5 | 55.5 |
-| ff | −40 | 44.8 | 46.4 | 70.6 | 44.8 | 59.0 | 59.7 | 72.5 | 59.0 |
-| ff | 27 | 43.7 | 43.3 | 69.0 | 43.3 | 57.5 | 55.8 | 72.6 | 55.8 |
-| ff | 85 | 52.4 | 41.7 | 72.2 | 41.7 | 63.6 | 53.0 | 72.5 | 53.0 |
-| sf | −40 | 51.5 | 53.4 | 64.6 | 51.5 | 63.0 | 63.1 | 69.9 | 63.0 |
-| sf | 27 | 51.6 | 48.8 | 63.4 | 48.8 | 63.0 | 58.9 | 69.8 | 58.9 |
-| sf | 85 | 58.5 | 45.4 | 62.1 | 45.4 | 66.0 | 55.4 | 69.8 | 55.4 |
-| fs | −40 | 56.1 | 47.9 | 67.3 | 47.9 | 67.3 | 59.9 | 70.1 | 59.9 |
-| fs | 27 | 68.8 | 44.5 | 66.2 | 44.5 | 70.5 | 55.9 | 70.2 | 55.9 |
-| fs | 85 | 65.7 | 42.3 | 65.9 | 42.3 | 70.5 | 53.0 | 70.4 | 53.0 |
+| tt | −40 | 52.1 | 49.2 | 66.6 | 49.2 | 64.4 | 61.1 | 69.9 | 61.1 |
+| tt | 27 | 63.9 | 45.2 | 65.6 | 45.2 | 68.6 | 56.8 | 70.0 | 56.8 |
+| tt | 85 | 67.6 | 43.0 | 64.2 | 43.0 | 70.8 | 53.8 | 70.1 | 53.8 |
+| ss | −40 | 58.6 | 55.2 | 63.2 | 55.2 | 67.3 | 62.8 | 67.5 | 62.8 |
+| ss | 27 | 59.4 | 49.3 | 62.6 | 49.3 | 67.4 | 58.6 | 67.6 | 58.6 |
+| ss | 85 | 59.5 | 45.7 | 61.3 | 45.7 | 67.4 | 55.1 | 67.6 | 55.1 |
+| ff | −40 | 44.8 | 44.9 | 70.4 | 44.8 | 59.0 | 59.0 | 72.4 | 59.0 |
+| ff | 27 | 43.7 | 42.0 | 69.2 | 42.0 | 57.5 | 55.1 | 72.5 | 55.1 |
+| ff | 85 | 52.4 | 41.2 | 71.9 | 41.2 | 63.6 | 52.7 | 72.5 | 52.7 |
+| sf | −40 | 51.5 | 52.3 | 65.8 | 51.5 | 63.0 | 62.9 | 70.0 | 62.9 |
+| sf | 27 | 51.6 | 47.4 | 64.9 | 47.4 | 63.0 | 58.4 | 70.0 | 58.4 |
+| sf | 85 | 58.5 | 44.5 | 63.2 | 44.5 | 66.0 | 55.0 | 69.9 | 55.0 |
+| fs | −40 | 56.1 | 46.6 | 67.6 | 46.6 | 67.3 | 59.4 | 70.0 | 59.4 |
+| fs | 27 | 68.8 | 43.2 | 66.6 | 43.2 | 70.5 | 55.3 | 70.2 | 55.3 |
+| fs | 85 | 65.7 | 41.8 | 66.1 | 41.8 | 70.5 | 52.7 | 70.4 | 52.7 |
 
-psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes for VDD and for VSS, except at ff and sf, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
+psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes, except for VDD at ff and sf, −40 °C and for VSS at ff, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
 
 The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The sign-off run takes the cmrr bench at each corner's own 27 °C only, because no row names its figures. Figures are in dB at 1 kHz, and the common mode is in V.
 
@@ -280,7 +280,7 @@ The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr -
 
 The least rejection lies at mid-supply, inside the hand-over, at 12 points, and at 1.1 V at tt, ff and fs, 85 °C. The poorest figure is at ff, 27 °C.
 
-One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `-j 1` on a shared machine. The 15 points took 2 min 56 s for psrr and 4 min 51 s for cmrr with `-j 3`.
+One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `-j 1` on a shared machine. The 15 points took 2 min 11 s for psrr and 4 min 51 s for cmrr with `-j 3`.
 
 ### op bench and op check
 
