@@ -123,7 +123,7 @@ Two tests in `tests/test_benches.py` hold the AC figures at 1 Hz, read from the 
 
 The psrr test also checks that the two supplies differ by more than 3 dB and that VSS differs between 1 Hz and 1 kHz by more than 1 dB, so swapped supplies or a swapped frequency fail it. The cmrr test checks that both inputs moved by 2 mV. In the cmrr DC method the output is held within microvolts, so the gain error of the follower does not enter. The figures are those that `PYTHONPATH=src .venv/bin/pytest -s tests/test_benches.py -k "psrr or cmrr"` printed at commit d8cafe1.
 
-`tests/test_psrr_bench.py` holds the command to hand-made predictions and figures: each point takes its own ends, ends just inside the rails pass and ends on or past a rail or out of order fail, the worst is the least of each supply whichever common mode holds it, and a missing table, point, end, figure, environment variable or netlist fails. One test runs the command as signoff does at tt, 27 °C on the committed netlists, with the ends that `troic check op` reads on the schematic standing in for the prediction (`tests/cases/handover_prediction.json`), and checks that the deck ran at mid-supply, the start and the end in that order and that each printed figure is its table row's. `tests/test_cmrr_post.py` does the same for the post script, with the least at the first, the middle and the last common mode, equal figures, a common mode 0.9 uV and 1.1 uV off the deck's, and garbled and missing tables.
+`tests/test_psrr_bench.py` holds the command to hand-made predictions and figures. Each point takes its own ends. Ends just inside the rails pass, and ends on or past a rail or out of order fail. The worst is the least of each supply whichever common mode holds it. A missing table, point, end, figure, environment variable or netlist fails. One test runs the command as signoff does at tt, 27 °C on the committed netlists, with the ends that `troic check op` reads on the schematic standing in for the prediction (`tests/cases/handover_prediction.json`), and checks that the deck ran at mid-supply, the start and the end in that order and that each printed figure is its table row's. `tests/test_cmrr_post.py` does the same for the post script, with the least at the first, the middle and the last common mode, equal figures, a common mode 0.9 uV and 1.1 uV off the deck's, and garbled and missing tables.
 
 ## The op check
 
