@@ -27,7 +27,7 @@ def plain(prediction):
             [str(point) if isinstance(point, predict.PredictionError) else point for point in prediction.points])
 
 
-def bare_point(design, tables, resistors, corner, temp, vdd):
+def bare_point(design, tables, resistors, corner, temp, vdd, sweep=False):
     # Return a point with no figures, which takes no time to predict.
     return predict.Point(corner[0], temp, vdd)
 
@@ -97,7 +97,7 @@ def test_one_and_two_jobs_give_the_same_points_in_the_same_order(sized):
 def test_a_prediction_error_in_a_worker_fails_the_command_with_its_message(sized, tmp_path, monkeypatch, capsys):
     build, design = sized
 
-    def faulty(design, tables, resistors, corner, temp, vdd):
+    def faulty(design, tables, resistors, corner, temp, vdd, sweep=False):
         # Fail at ss, 85 °C and 1.2 V only.
         if (corner[0], temp, vdd) == ("ss", 85.0, 1.2):
             raise predict.PredictionError("the test's fault")
@@ -112,7 +112,7 @@ def test_a_prediction_error_in_a_worker_fails_the_command_with_its_message(sized
 def test_a_worker_that_crashes_fails_the_command(sized, monkeypatch, capsys):
     build, design = sized
 
-    def crashing(design, tables, resistors, corner, temp, vdd):
+    def crashing(design, tables, resistors, corner, temp, vdd, sweep=False):
         # Stop the worker process at ff, 27 °C as a crash would.
         if (corner[0], temp) == ("ff", 27.0):
             os._exit(3)

@@ -10,6 +10,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
+| cmgm | OUT held at mid-supply by a gain network while INP steps from VSS to VDD | one transient of 49 common-mode steps, with a 100 kHz sine | `gm_dev_pct`, `cm_gm_least_v`, `cm_gm_greatest_v`, `gain_100k_mid` from its post script | gm_flatness (stretch) |
 
 Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
@@ -120,6 +121,47 @@ The tests in `tests/test_check_op.py` hold the judging and the reading to hand-m
 | `vos_start_mv`, `vos_end_mv` | OUT less INP of the same operating points | 0.02 mV | within 0.001 mV |
 
 A further test takes MN6 out of a copy of the summing mirror and runs the check at tt, 27 °C, which must fail.
+
+### cmgm
+
+The cmgm bench measures the input stage's effective transconductance Gm at every common mode from VSS to VDD in 25 mV steps, 49 in all. Gm is the pairs' gm less what the folding nodes lose, and it sets GBW.
+
+| Element | Value |
+|---|---|
+| INP | the common mode VCM, in 25 mV steps, each rising smoothly in 5 us and then held for 10 us |
+| Gain network | 1 MΩ from OUT to INN and 1 MΩ from INN to a reference source, so the feedback factor stays 1/2 |
+| Reference source | 2·VCM − VDD/2, which holds OUT at mid-supply at every step, plus a 20 mV sine at 100 kHz |
+| Load | rload and cload of the corner to mid-supply |
+| Transient | to 750 us with steps of at most 0.5 us, resampled on 0.5 us |
+
+In each held period, one period of the 100 kHz sine, the post script `benches/cmgm_post.py` takes the sine's complex amplitude at OUT and across the inputs, v(INP) − v(INN), by the trapezoidal rule. Their ratio is the open-loop gain A at 100 kHz. There the loop falls at 20 dB a decade, so Gm = |A|·2π·100 kHz·(CC1 + CC2), and the deviation of Gm is that of |A|.
+
+| Figure | Meaning |
+|---|---|
+| `gm_dev_pct` | 100·(max − min)/(max + min) of Gm over the 49 steps, judged by the stretch row gm_flatness, ±15% |
+| `cm_gm_least_v`, `cm_gm_greatest_v` | the common modes of the least and the greatest Gm |
+| `gain_100k_mid` | \|A\| at 100 kHz at mid-supply |
+
+The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. The probe's two AC runs at 49 common modes took 7 minutes at one point, so the bench carries all 49 steps in one transient, which solves each time step from the last one. One run takes about 30 s on the extracted netlist.
+
+The post script fails the run when the transient is missing, when a line is not four numbers with equal times, when the times do not rise, when a held period holds fewer than 16 samples or does not span its period, and when a step has no signal across the inputs. `tests/test_cmgm.py` tests it on made-up transients, with the least and the greatest gain in both orders, a deviation of 15.1% just past the row, a garbled, a missing and a short transient, and a run without its environment. It also holds the deck's steps equal to those that the post script reads.
+
+Two tests hold the bench to a second method at tt, 27 °C on the committed netlists.
+
+| Test | Compared with | Tolerance |
+|---|---|---|
+| `test_the_stepped_transient_agrees_with_the_loop_probe` | \|A\| from the loop probe in AC (`tests/cases/cmgm_probe.sp`) at 0.1, 0.6 and 1.1 V | 3% |
+| `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone` | the Gm that `troic size` predicts at 0.3 V, where the PMOS pair works alone, and at 0.9 V, where the NMOS pair does | 15% |
+
+At commit 2317cc3 the first test printed these figures. The loop probe's \|T\| times 2 agreed with its own \|A\| within 0.1%.
+
+| Common mode | Transient \|A\| | Loop probe \|A\| | Difference |
+|---|---|---|---|
+| 0.1 V | 8.995 | 9.095 | −1.1% |
+| 0.6 V | 12.202 | 12.368 | −1.3% |
+| 1.1 V | 13.312 | 13.446 | −1.0% |
+
+The guide Sizing of bb_buffer, section Input stage over the common mode, gives the second test's figures and how troic predicts Gm.
 
 ## Running one bench
 

@@ -382,6 +382,29 @@ The model itself is not what limits the prediction. Given ngspice's own small si
 
 The outlier at fs, −40 °C comes from the floating source MPF and MNF. In the op bench's operating points on the netlists of commit 624d4dc, run again in ngspice with the currents of MPF and MNF printed, MPF carries 2.0 nA at most at tt, 27 °C, ss, −40 °C and both fs points shown here, and MNF carries the whole branch. At fs, 27 °C MNF runs in triode with 59 mV across it, and at fs, −40 °C it is saturated with 210 mV. The signal of the NMOS pair's INN side reaches D5 only through a conducting MPF or through MNF in triode, so at fs, −40 °C it stays at FL, and the bench's GBW drops to 1.27 MHz against 1.70 MHz at fs, 27 °C. The prediction keeps MPF conducting there. The floating source therefore does not copy the class-AB control at most points, which the design has yet to mend.
 
+### Input stage over the common mode
+
+`troic size` also predicts the input stage at every common mode from 0 to VDD in 25 mV steps, the steps of the cmgm bench, at each of the 15 points at 1.2 V. The sizing report prints it in its section Input stage over the common mode, and `build/size/bb_buffer.json` holds it under `common` for each point.
+
+| Quantity | How troic predicts it |
+|---|---|
+| Split of the tail | as at mid-supply, at each common mode. The common modes at which MPSW carries 10%, 50% and 90% of MPT's current are `cm_start_v`, `cm_switch_v` and `cm_end_v`, the ends and the middle of the hand-over |
+| gm of each pair | at its share of the tail and at its own drain voltage. Near VDD the NMOS pair's drains at TL leave it in triode, so its source is solved again at that drain voltage |
+| Division at the folding nodes | the PMOS pair's signal reaches B through MN6, which takes gms/(gms + gds(MN4) + gds(MP1)) of it at BR. The NMOS pair's signal reaches A through MP6, which takes gms/(gms + gds(MP4) + gds(MN1)) at TR. The half that reaches the diode side returns through the mirror, whose input side gains by the inverse of the same division, so each pair's whole signal meets its division once |
+| Gm | the sum over both pairs of gm times the division, the figure that sets GBW |
+| Deviation | 100·(max − min)/(max + min) of Gm over the common mode, the figure of the row gm_flatness |
+
+MN3 and MN4 run in triode by design, so gds(MN4) is large and the PMOS pair loses the most. At 0.3 V, where the PMOS pair works alone at tt, 27 °C, an ngspice operating point of the cmgm circuit on the committed schematic at commit 2317cc3 gives gds(MN4) = 7.69 uS and gm + gmb + gds of MN6 = 28.0 uS, a division of 0.784, against 0.771 from troic. That operating point is not a committed test.
+
+The test `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone` holds the cmgm bench's Gm at tt, 27 °C within 15% of the prediction. The table gives what it printed when it ran at commit 2317cc3. The bench's Gm is its open-loop gain at 100 kHz times 2π·100 kHz·(CC1 + CC2), with CC1 + CC2 = 1.84 pF at cap_typ.
+
+| Common mode | Pair | Bench Gm (uS) | Predicted Gm (uS) | Error | Pairs' gm, predicted (uS) |
+|---|---|---|---|---|---|
+| 0.3 V | PMOS alone | 10.34 | 11.84 | +14.6% | 15.36 |
+| 0.9 V | NMOS alone | 14.96 | 14.59 | −2.5% | 15.09 |
+
+The PMOS side lies close to the tolerance. The prediction leaves out the output stage, as the troic architecture (section Verification) defines it. The loop model of section The model, driven by a current into node A or into node B at mid-supply, gives 0.90 of the ideal integrator at 100 kHz, because the output stage's gain there is only about 15. The NMOS side does not show this loss, and the cause of the difference between the two sides was not found.
+
 ## The op bench
 
 The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the input at mid-supply and the load of the corner to mid-supply, and runs one operating point. It reads only nets and supply currents, so that it runs on the extracted netlist too. Its post script, `benches/op_post.py`, reads the voltage across RB, finds the VNS that `troic size` predicts for that corner, temperature and supply in `build/size/bb_buffer.json` and prints `ns_error_pct`. So you run `troic size` before the sign-off run. The guide Benches of bb_buffer, section op, lists the figures.
