@@ -1,9 +1,9 @@
 # troic flow
 #
 # `make` runs every stage built so far and ends with the sign-off run.
-# `make test` fits and sizes if needed and runs the unit tests. `make mc`
-# runs the offset bench over 500 mismatch samples. All make the Python
-# environment in .venv on first use.
+# `make test` fits and sizes if needed and runs the unit tests, one worker a
+# core. `make mc` runs the offset bench over 500 mismatch samples. All make
+# the Python environment in .venv on first use.
 
 PYTHON ?= python3.11
 VENV := .venv
@@ -30,6 +30,10 @@ MC_SAMPLES := 500
 MC_JOBS ?= $(shell nproc)
 MC_RUNS := build/signoff/bb_buffer.mc
 MC_SIMULATION := signoff sim signoff/bb_buffer.toml offset --corner tt --samples $(MC_SAMPLES) -j $(MC_JOBS) --out $(MC_RUNS)
+
+# Unit test workers, one a usable core, and how pytest-xdist hands them tests
+TEST_JOBS ?= $(shell nproc)
+TEST_DISTRIBUTION ?= loadfile
 
 .PHONY: all fit size check-gmid check-op layout check-layout signoff test test-classab mc clean
 
@@ -76,9 +80,11 @@ check-layout: layout
 signoff: check-gmid size check-op layout check-layout
 	signoff run signoff/bb_buffer.toml
 
-# Unit tests, on the tables of `make fit` and the device table of `make size`
+# Unit tests, on the tables of `make fit` and the device table of `make size`,
+# spread over TEST_JOBS workers. Each test module runs whole on one worker,
+# so that its fixtures, such as a sizing, are made once.
 test: fit size
-	$(BIN)/pytest -q
+	PYTHONPATH=src $(BIN)/pytest -q -n $(TEST_JOBS) --dist $(TEST_DISTRIBUTION)
 
 # Class-AB test alone, from this tree's sources
 test-classab: $(INSTALLED)

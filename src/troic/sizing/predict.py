@@ -490,15 +490,18 @@ def fit_missing(build, jobs, say):
         fitting.fit_tables(missing, build=build, jobs=jobs, say=say)
 
 
-def predict(design, build, supplies, jobs=1, say=print):
+def predict(design, build, supplies, jobs=1, say=print, tasks=None):
     """Predict every corner and temperature of the specification at each supply, jobs of them at once.
 
     Returns one Prediction a corner and temperature, in the order of CORNERS
-    and TEMPERATURES. A worker that stops fails the whole prediction.
+    and TEMPERATURES. tasks, when given, is a list of (corner, temp) pairs,
+    each corner a row of CORNERS, to predict instead, and the Predictions
+    come in its order. A worker that stops fails the whole prediction.
     """
     fit_missing(build, jobs, say)
     resistors = passives.resistor_table(build, design.spec["resistors"]["width"], TEMPERATURES)
-    tasks = [(corner, temp) for corner in CORNERS for temp in TEMPERATURES]
+    if tasks is None:
+        tasks = [(corner, temp) for corner in CORNERS for temp in TEMPERATURES]
     predictions = [None] * len(tasks)
     started = time.monotonic()
     pool = ProcessPoolExecutor(max_workers=min(jobs, len(tasks)))
