@@ -13,6 +13,17 @@ make test   # sets up .venv, fits the devices if they are not fitted yet and run
 
 Both create the Python environment in `.venv` on first use. Everything they write goes under `build/`.
 
+## Unit tests
+
+`make test` runs pytest with one pytest-xdist worker for each usable core. Each worker takes whole test modules, so that a module's fixtures, such as the sizing of the sizing tests, are made once. The layout tests share one set of leaf cells between the workers. Set `TEST_JOBS` to use fewer workers, as in `make test TEST_JOBS=2`.
+
+| Cores | Command | pytest wall time | Load average of the machine |
+|---|---|---|---|
+| 2 | `taskset -c 0,1 make test` | 213 s and 234 s | 6 to 9 |
+| 3 | `taskset -c 0,1,2 make test` | 227 s | 8 to 9 |
+
+These runs were made at commit 45ab415, with `--durations=10` added, on a machine that ran other work at the same time. Each ended with 630 passed and 3 expected failures. The 2-core runs keep within the 5 minutes that the troic architecture, section CI, allows the unit tests. At commit fc35358, where pytest ran in one process, `taskset -c 0,1 .venv/bin/pytest -q` took 521 s and 530 s. The sizing tests run on one worker and take most of the time, so more cores shorten the run little.
+
 ## Tools
 
 | Tool | Used for |
