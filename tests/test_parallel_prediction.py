@@ -53,7 +53,7 @@ def hold_back(first, marker, monkeypatch):
     """
     point_function, switch_function = predict.predict_point, predict.switch_point
 
-    def held_point(design, tables, resistors, corner, temp, vdd):
+    def held_point(design, tables, resistors, corner, temp, vdd, sweep=False):
         # Wait at the held task's points until the marker exists.
         if (corner[0], temp) == first:
             deadline = time.monotonic() + HOLD_LIMIT
@@ -61,7 +61,7 @@ def hold_back(first, marker, monkeypatch):
                 if time.monotonic() > deadline:
                     raise RuntimeError("no other point finished within %d s of %s, %g °C" % (HOLD_LIMIT, *first))
                 time.sleep(0.05)
-        return point_function(design, tables, resistors, corner, temp, vdd)
+        return point_function(design, tables, resistors, corner, temp, vdd, sweep=sweep)
 
     def marking_switch(design, tables, point):
         # Mark the end of any task but the held one.
@@ -128,7 +128,7 @@ def test_one_and_two_jobs_give_the_same_points_in_the_same_order(sized, tmp_path
     # The sizing's own process predicts tt, 27 °C
     tables = predict.Tables(build, "mos_tt", 27.0, say)
     resistors = predict.passives.resistor_table(build, design.spec["resistors"]["width"], predict.TEMPERATURES)
-    point = predict.predict_point(design, tables, resistors, predict.CORNERS[0], 27.0, supplies[0])
+    point = predict.predict_point(design, tables, resistors, predict.CORNERS[0], 27.0, supplies[0], sweep=True)
     switch = predict.switch_point(design, tables, point)
 
     runs, finished = {}, {}
