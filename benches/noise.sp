@@ -16,10 +16,14 @@ vmid mid 0 {vdd/2}
 .control
 * Noise from 10 Hz to 100 kHz
 * KLU, which the sign-off configuration selects, runs no noise analysis, so
-* this one runs on Sparse 1.3. Sparse is much slower on the extracted
-* netlist, where one run of this bench takes about 4 minutes.
+* this one runs on Sparse 1.3. On the extracted netlist ngspice finds the
+* matrix singular at some wire nodes, and Sparse then spends minutes in gmin
+* stepping, over 16 at fs, 85 °C. A shunt of 1 Tohm from every node to
+* ground lets it solve the operating point at once, and it moved the figures
+* at tt, 27 °C by under 0.3%.
 set sweep = ( dec 20 10 100k )
 option sparse
+option rshunt = 1e12
 noise v(out) vinp $sweep
 
 * Frequency scale for the measures
