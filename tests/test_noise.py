@@ -113,8 +113,8 @@ def schematic(tmp_path_factory, tables):
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "the bench's 76.45 nV/√Hz lies 26.5% above the hand calculation's 60.44 nV/√Hz; the kit's PMOS model scales "
-    "its thermal noise by FNT = 1.85, which 4kT·n·Γ·gm leaves out"))
+    "the bench's 76.42 nV/√Hz lies 26.4% above the hand calculation's 60.44 nV/√Hz; the kit's PMOS model scales "
+    "its channel's thermal noise by FNTO = 1.85, which 4kT·n·Γ·gm leaves out"))
 def test_density_at_100k_agrees_with_the_hand_calculation(schematic):
     figures, devices, slopes = schematic
     hand = noise.input_density(devices, slopes, 27.0) * 1e9
