@@ -10,6 +10,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
+| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | none |
 
 Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
@@ -120,6 +121,94 @@ The tests in `tests/test_check_op.py` hold the judging and the reading to hand-m
 | `vos_start_mv`, `vos_end_mv` | OUT less INP of the same operating points | 0.02 mV | within 0.001 mV |
 
 A further test takes MN6 out of a copy of the summing mirror and runs the check at tt, 27 °C, which must fail.
+
+## The noise bench
+
+The noise bench runs a noise analysis of the unity-gain follower from 10 Hz to 100 kHz, at 20 points a decade, with INP at mid-supply and OUT fed back to INN. ngspice refers the noise at OUT to INP through the follower's gain, and the bench prints four figures of that input-referred noise. No row of the specification judges them. They are figures for the datasheet.
+
+| Figure | Meaning |
+|---|---|
+| `en_1k_nv` | density at 1 kHz, in nV/√Hz |
+| `en_100k_nv` | density at 100 kHz, in nV/√Hz |
+| `vn_rms_uv` | rms noise from 10 Hz to 100 kHz, as ngspice's noise analysis integrates it, in uV |
+| `fc_khz` | flicker corner, the first frequency at which the density falls through √2 times its 100 kHz value, in kHz |
+
+The flicker corner takes the density at 100 kHz as the white floor. Where flicker noise still adds to the density at 100 kHz, the corner lies below the frequency at which flicker noise equals the thermal noise alone.
+
+### Second method
+
+`troic.sizing.noise` works out the thermal noise of the two input pairs and of the summing devices MP3, MP4, MN3 and MN4 by hand. It takes each device's current, IC and gm from the prediction of `troic size` at the corner, temperature and supply, and the slope factor n that troic fitted at the device's length and finger width. Each device's drain-current noise is
+
+    S = 4kT·n·Γ·gm,  with Γ = (1/2 + 2/3·IC)/(1 + IC)
+
+so Γ runs from 1/2 in weak inversion to 2/3 in strong inversion. The pairs turn an input voltage into gm(MP1) + gm(MN1) of output current, and the drain noise of each of the eight devices reaches the output branch whole, so
+
+    en² = (S(MP1) + S(MP2) + S(MN1) + S(MN2) + S(MP3) + S(MP4) + S(MN3) + S(MN4)) / (gm(MP1) + gm(MN1))²
+
+MN1 and MP4 inject at TR, under the cascode MP6. MN2 and MP3 inject at TL and reach the output through MP5 and the bottom mirror. MP1 and MN4 inject at BR, and MP2 and MN3 at BL, where the mirror's input loop turns the noise of MN3 into a current at the drain of MN4. BL and BR pass only a share k = gm6/(gm6 + gds4) on to MN5 and MN6, because MN3 and MN4 run near triode. That share scales the PMOS pair's gm and the noise of MP1, MP2, MN3 and MN4 alike. The troic architecture (section Verification) puts the stage's Gm at 0.68 to 0.87 of the pairs' gm, lowest where the PMOS pair works alone, where that ratio is k itself. At k = 0.68 the hand figure at tt, 27 °C rises by only 2.1%, so the calculation leaves k out.
+
+The hand figure at tt, 27 °C comes from the device table of `troic size amp specs/bb_buffer.toml` at commit a66540e and the tables of `troic fit` at mos_tt, 27 °C.
+
+| Device | ID (uA) | IC | gm (uS) | n | Γ | Share of the hand figure's power |
+|---|---|---|---|---|---|---|
+| MP1, MP2 | 0.213 | 0.041 | 6.59 | 1.201 | 0.507 | 6.9% each |
+| MN1, MN2 | 0.319 | 0.065 | 9.60 | 1.209 | 0.510 | 10.3% each |
+| MP3, MP4 | 1.002 | 2.00 | 15.93 | 1.195 | 0.611 | 20.1% each |
+| MN3, MN4 | 0.896 | 6.26 | 9.38 | 1.211 | 0.644 | 12.7% each |
+
+The tests in `tests/test_noise.py` run the bench on the committed schematic at tt, 27 °C and compare its 100 kHz density with the hand figure. The tolerance is 25% of the hand figure (the troic architecture, section Verification). The results below come from `PYTHONPATH=src .venv/bin/pytest tests/test_noise.py` at commit 1197a3c.
+
+| Hand figure | By hand (nV/√Hz) | Bench (nV/√Hz) | Bench against hand | Test |
+|---|---|---|---|---|
+| all eight devices | 60.44 | 76.42 | +26.4% | fails, kept as an expected failure |
+| without MN3 and MN4 | 52.23 | 76.42 | +46.3% | passes, since it must fall outside 25% |
+
+The first case misses its tolerance by 1.4%, and the test stays in the suite as a strict expected failure. Most of the gap comes from the kit's PMOS model. PSP scales the channel's thermal noise by FNT, and the kit sets FNTO to 1.85 for sg13_lv_pmos and to 1.0 for sg13_lv_nmos. The formula above leaves that factor out. With the four PMOS terms scaled by 1.85, the hand figure becomes 73.04 nV/√Hz, which the bench exceeds by 4.6%, and 66.41 nV/√Hz without MN3 and MN4, which it exceeds by 15.1%. The 25% tolerance would then no longer tell the figure without MN3 and MN4 from the full one.
+
+Three more tests run the bench on stand-ins for bb_buffer and hold every figure to a closed form. In the first stand-in, OUT copies a node that a 100 kΩ resistor with a flicker model feeds from INP, at 1 uA. Its density is 4kT·R + R²·KF·I²/f, with the corner of flicker and thermal noise at 6.03 kHz. The second adds the noise of a tank that resonates at 30 kHz with a Q of 5. Its density falls through the level near 5 kHz, rises above it on the peak and falls through it again near 40 kHz, so a corner read on the wrong crossing or edge fails. The third makes no noise, and its run must fail.
+
+| Stand-in | Figure | Closed form | Bench | Tolerance |
+|---|---|---|---|---|
+| resistor with flicker noise | `en_1k_nv` (nV/√Hz) | 107.97 | 107.97 | 1% |
+| resistor with flicker noise | `en_100k_nv` (nV/√Hz) | 41.92 | 41.92 | 1% |
+| resistor with flicker noise | `vn_rms_uv` (uV) | 16.06 | 16.06 | 1% |
+| resistor with flicker noise | `fc_khz` (kHz) | 5.383 | 5.398 | 1% |
+| with the noise peak | `fc_khz` (kHz) | 5.047 | 5.051 | 1% |
+| without noise | all | none | the measure of the corner fails, so the run fails | must fail |
+
+Further tests hold the hand calculation to hand-worked values, such as the drain noise of a weak-inversion device against 2q·ID. They check that a figure 25.01% above or below its reference fails and one 24.99% from it passes, and that a missing device, slope factor, gm or prediction fails. They also check that a figure that is missing, printed twice, garbled, not positive or left by a failed measure fails the reading of the bench's log.
+
+### Special cases
+
+KLU, which the sign-off configuration selects, runs no noise analysis. The bench therefore selects Sparse 1.3 for the noise analysis and KLU again after it. On the extracted netlist ngspice finds the matrix singular at some wire nodes, and Sparse then falls back on gmin stepping. At commit b571c44, before the shunt below, `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` took 2 to 7 minutes a run, and the run at fs, 85 °C was stopped after 17 minutes. The bench therefore sets `rshunt`, a shunt of 1 TΩ from every node to ground, for its noise analysis. ngspice then solves the operating point at once, and the 14 runs that finished without it agree with the runs below within 0.4%. At commit a66540e one run on the extracted netlist at tt, 27 °C took 29 seconds in `signoff sim signoff/bb_buffer.toml noise --corner tt -j 1`, and 3 seconds with `--schematic`.
+
+ngspice's measures read no noise plot. The bench therefore runs an AC sweep over the same points and copies the spectrum into its plot, where the measures find the 1 kHz density and the corner. Both sweeps take their points from one list, because a measure pairs the copied spectrum with the AC sweep's frequencies by index. A measure finds no interval at the last point of a sweep, so the bench reads the 100 kHz density as the last point of the spectrum.
+
+### Results
+
+The table gives the figures of `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` at commit a66540e, on the extracted netlist of bb_buffer at 1.2 V.
+
+| Corner | Temp (°C) | en_1k_nv (nV/√Hz) | en_100k_nv (nV/√Hz) | vn_rms_uv (uV) | fc_khz (kHz) |
+|---|---|---|---|---|---|
+| tt | −40 | 183.3 | 73.0 | 27.12 | 4.72 |
+| tt | 27 | 186.6 | 77.4 | 28.23 | 4.25 |
+| tt | 85 | 199.7 | 80.5 | 29.90 | 4.65 |
+| ss | −40 | 176.2 | 72.1 | 26.76 | 4.58 |
+| ss | 27 | 194.4 | 78.1 | 29.28 | 4.83 |
+| ss | 85 | 211.8 | 84.0 | 31.64 | 4.97 |
+| ff | −40 | 208.6 | 74.4 | 29.29 | 6.30 |
+| ff | 27 | 194.4 | 76.6 | 28.59 | 4.83 |
+| ff | 85 | 190.7 | 77.7 | 28.45 | 4.39 |
+| sf | −40 | 217.3 | 82.7 | 31.60 | 5.40 |
+| sf | 27 | 207.8 | 89.2 | 31.88 | 3.84 |
+| sf | 85 | 210.5 | 92.5 | 32.73 | 3.62 |
+| fs | −40 | 159.6 | 74.3 | 24.74 | 2.89 |
+| fs | 27 | 176.8 | 67.8 | 25.83 | 5.32 |
+| fs | 85 | 195.5 | 72.8 | 28.13 | 5.74 |
+
+The flicker corner that the bench shows lies between 2.89 kHz at fs, −40 °C and 6.30 kHz at ff, −40 °C, and at 4.25 kHz at tt, 27 °C. The corner moves much more than the densities, because it depends on the difference between flicker noise and the floor. The same command with `--schematic` at commit a66540e gives densities within 3% of these and corners up to 10% higher, except at fs, −40 °C. There the extracted netlist reads 74.3 nV/√Hz at 100 kHz against 65.9 nV/√Hz on the schematic, and a corner of 2.89 kHz against 4.22 kHz. The bench does not show which part of the extracted netlist adds that noise.
+
+`signoff run` runs no bench that no row uses, so the sign-off run does not run the noise bench. You get its figures from `signoff sim` as above.
 
 ## Running one bench
 
