@@ -10,7 +10,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
-| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | none |
+| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | noise_1k, noise_100k, noise_rms (no limit, recorded) |
 | cmgm | OUT held at mid-supply by a gain network while INP steps from VSS to VDD | one transient of 49 common-mode steps, with a 100 kHz sine | `gm_dev_pct`, `cm_gm_least_v`, `cm_gm_greatest_v`, `gain_100k_mid` from its post script | gm_flatness (stretch) |
 
 Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
@@ -197,7 +197,7 @@ The table gives the figures of `signoff sim signoff/bb_buffer.toml noise -j 3 --
 
 The flicker corner that the bench shows lies between 2.89 kHz at fs, −40 °C and 6.30 kHz at ff, −40 °C, and at 4.25 kHz at tt, 27 °C. The corner moves much more than the densities, because it depends on the difference between flicker noise and the floor. The same command with `--schematic` at commit a66540e gives densities within 3% of these and corners up to 10% higher, except at fs, −40 °C. There the extracted netlist reads 74.3 nV/√Hz at 100 kHz against 65.9 nV/√Hz on the schematic, and a corner of 2.89 kHz against 4.22 kHz. The bench does not show which part of the extracted netlist adds that noise.
 
-`signoff run` runs no bench that no row uses, so the sign-off run does not run the noise bench. You get its figures from `signoff sim` as above.
+`signoff run` runs no bench that no row uses. The project's rows noise_1k, noise_100k and noise_rms in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench at all 15 points and record its figures for the datasheet.
 
 ## The op check
 
