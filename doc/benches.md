@@ -10,8 +10,10 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
+| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | noise_1k, noise_100k, noise_rms (no limit, recorded) |
+| cmgm | OUT held at mid-supply by a gain network while INP steps from VSS to VDD | one transient of 49 common-mode steps, with a 100 kHz sine | `gm_dev_pct`, `cm_gm_least_v`, `cm_gm_greatest_v`, `gain_100k_mid` from its post script | gm_flatness (stretch) |
 | psrr | follower at mid-supply and at both ends of the pair hand-over | two AC runs at each common mode | `vdd_1k_db`, `vss_1k_db` and the same at each end and at the worst | psrr_vdd, psrr_vss (stretch) |
-| cmrr | amplifier closed for DC only, at five common modes | two AC runs at each common mode | `cmrr_1k_db`, and `cmrr_min_db` with `cmrr_min_cm_v` from its post script | none, for the datasheet |
+| cmrr | amplifier closed for DC only, at five common modes | two AC runs at each common mode | `cmrr_1k_db`, and `cmrr_min_db` with `cmrr_min_cm_v` from its post script | cmrr_1k, cmrr_min (no limit, recorded) |
 
 Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground (the psrr bench feeds it from a source) and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
@@ -70,6 +72,135 @@ The swing bench holds INP at mid-supply and feeds INN through 1 MΩ from the inp
 
 The offset bench runs the op bench's follower and prints only `vos_mv`. signoff runs it once for each of 40 mismatch samples at tt, 27 °C and judges 3σ about the mean. `make mc` runs it with 500 samples and writes `runs/mc_offset.md`, as `doc/mc.md` describes.
 
+### cmgm
+
+The cmgm bench measures the input stage's effective transconductance Gm at every common mode from VSS to VDD in 25 mV steps, 49 in all. Gm is the pairs' gm less what the folding nodes lose, and it sets GBW.
+
+| Element | Value |
+|---|---|
+| INP | the common mode VCM, in 25 mV steps, each rising smoothly in 5 us and then held for 10 us |
+| Gain network | 1 MΩ from OUT to INN and 1 MΩ from INN to a reference source, so the feedback factor stays 1/2 |
+| Reference source | 2·VCM − VDD/2, which holds OUT at mid-supply at every step, plus a 20 mV sine at 100 kHz |
+| Load | rload and cload of the corner to mid-supply |
+| Transient | to 750 us with steps of at most 0.5 us, resampled on 0.5 us |
+
+In each held period, one period of the 100 kHz sine, the post script `benches/cmgm_post.py` takes the sine's complex amplitude at OUT and across the inputs, v(INP) − v(INN), by the trapezoidal rule. Their ratio is the open-loop gain A at 100 kHz. There the loop falls at 20 dB a decade, so Gm = |A|·2π·100 kHz·(CC1 + CC2), and the deviation of Gm is that of |A|.
+
+| Figure | Meaning |
+|---|---|
+| `gm_dev_pct` | 100·(max − min)/(max + min) of Gm over the 49 steps, judged by the stretch row gm_flatness, ±15% |
+| `cm_gm_least_v`, `cm_gm_greatest_v` | the common modes of the least and the greatest Gm |
+| `gain_100k_mid` | \|A\| at 100 kHz at mid-supply |
+
+The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. The probe's two AC runs at 49 common modes took 7 minutes at one point, so the bench carries all 49 steps in one transient, which solves each time step from the last one. One run takes about 30 s on the extracted netlist.
+
+The post script fails the run when the transient is missing, when a line is not four numbers with equal times, when the times do not rise, when a held period holds fewer than 16 samples or does not span its period, and when a step has no signal across the inputs. `tests/test_cmgm.py` tests it on made-up transients, with the least and the greatest gain in both orders, a deviation of 15.1% just past the row, a garbled, a missing and a short transient, and a run without its environment. It also holds the deck's steps equal to those that the post script reads.
+
+Two tests hold the bench to a second method at tt, 27 °C on the committed netlists.
+
+| Test | Compared with | Tolerance |
+|---|---|---|
+| `test_the_stepped_transient_agrees_with_the_loop_probe` | \|A\| from the loop probe in AC (`tests/cases/cmgm_probe.sp`) at 0.1, 0.6 and 1.1 V | 3% |
+| `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone` | the Gm that `troic size` predicts at 0.3 V, where the PMOS pair works alone, and at 0.9 V, where the NMOS pair does | 15% |
+
+At commit 2317cc3 the first test printed these figures. The loop probe's \|T\| times 2 agreed with its own \|A\| within 0.1%.
+
+| Common mode | Transient \|A\| | Loop probe \|A\| | Difference |
+|---|---|---|---|
+| 0.1 V | 8.995 | 9.095 | −1.1% |
+| 0.6 V | 12.202 | 12.368 | −1.3% |
+| 1.1 V | 13.312 | 13.446 | −1.0% |
+
+The guide Sizing of bb_buffer, section Input stage over the common mode, gives the second test's figures and how troic predicts Gm.
+
+### noise
+
+The noise bench runs a noise analysis of the unity-gain follower from 10 Hz to 100 kHz, at 20 points a decade, with INP at mid-supply and OUT fed back to INN. ngspice refers the noise at OUT to INP through the follower's gain, and the bench prints four figures of that input-referred noise. No row of the specification judges them. They are figures for the datasheet.
+
+| Figure | Meaning |
+|---|---|
+| `en_1k_nv` | density at 1 kHz, in nV/√Hz |
+| `en_100k_nv` | density at 100 kHz, in nV/√Hz |
+| `vn_rms_uv` | rms noise from 10 Hz to 100 kHz, as ngspice's noise analysis integrates it, in uV |
+| `fc_khz` | flicker corner, the first frequency at which the density falls through √2 times its 100 kHz value, in kHz |
+
+The flicker corner takes the density at 100 kHz as the white floor. Where flicker noise still adds to the density at 100 kHz, the corner lies below the frequency at which flicker noise equals the thermal noise alone.
+
+#### Second method
+
+`troic.sizing.noise` works out the thermal noise of the two input pairs and of the summing devices MP3, MP4, MN3 and MN4 by hand. It takes each device's current, IC and gm from the prediction of `troic size` at the corner, temperature and supply, and the slope factor n that troic fitted at the device's length and finger width. Each device's drain-current noise is
+
+    S = 4kT·n·Γ·gm,  with Γ = (1/2 + 2/3·IC)/(1 + IC)
+
+so Γ runs from 1/2 in weak inversion to 2/3 in strong inversion. The pairs turn an input voltage into gm(MP1) + gm(MN1) of output current, and the drain noise of each of the eight devices reaches the output branch whole, so
+
+    en² = (S(MP1) + S(MP2) + S(MN1) + S(MN2) + S(MP3) + S(MP4) + S(MN3) + S(MN4)) / (gm(MP1) + gm(MN1))²
+
+MN1 and MP4 inject at TR, under the cascode MP6. MN2 and MP3 inject at TL and reach the output through MP5 and the bottom mirror. MP1 and MN4 inject at BR, and MP2 and MN3 at BL, where the mirror's input loop turns the noise of MN3 into a current at the drain of MN4. BL and BR pass only a share k = gm6/(gm6 + gds4) on to MN5 and MN6, because MN3 and MN4 run near triode. That share scales the PMOS pair's gm and the noise of MP1, MP2, MN3 and MN4 alike. The troic architecture (section Verification) puts the stage's Gm at 0.68 to 0.87 of the pairs' gm, lowest where the PMOS pair works alone, where that ratio is k itself. At k = 0.68 the hand figure at tt, 27 °C rises by only 2.1%, so the calculation leaves k out.
+
+The hand figure at tt, 27 °C comes from the device table of `troic size amp specs/bb_buffer.toml` at commit a66540e and the tables of `troic fit` at mos_tt, 27 °C.
+
+| Device | ID (uA) | IC | gm (uS) | n | Γ | Share of the hand figure's power |
+|---|---|---|---|---|---|---|
+| MP1, MP2 | 0.213 | 0.041 | 6.59 | 1.201 | 0.507 | 6.9% each |
+| MN1, MN2 | 0.319 | 0.065 | 9.60 | 1.209 | 0.510 | 10.3% each |
+| MP3, MP4 | 1.002 | 2.00 | 15.93 | 1.195 | 0.611 | 20.1% each |
+| MN3, MN4 | 0.896 | 6.26 | 9.38 | 1.211 | 0.644 | 12.7% each |
+
+The tests in `tests/test_noise.py` run the bench on the committed schematic at tt, 27 °C and compare its 100 kHz density with the hand figure. The tolerance is 25% of the hand figure (the troic architecture, section Verification). The results below come from `PYTHONPATH=src .venv/bin/pytest tests/test_noise.py` at commit 1197a3c.
+
+| Hand figure | By hand (nV/√Hz) | Bench (nV/√Hz) | Bench against hand | Test |
+|---|---|---|---|---|
+| all eight devices | 60.44 | 76.42 | +26.4% | fails, kept as an expected failure |
+| without MN3 and MN4 | 52.23 | 76.42 | +46.3% | passes, since it must fall outside 25% |
+
+The first case misses its tolerance by 1.4%, and the test stays in the suite as a strict expected failure. Most of the gap comes from the kit's PMOS model. PSP scales the channel's thermal noise by FNT, and the kit sets FNTO to 1.85 for sg13_lv_pmos and to 1.0 for sg13_lv_nmos. The formula above leaves that factor out. With the four PMOS terms scaled by 1.85, the hand figure becomes 73.04 nV/√Hz, which the bench exceeds by 4.6%, and 66.41 nV/√Hz without MN3 and MN4, which it exceeds by 15.1%. The 25% tolerance would then no longer tell the figure without MN3 and MN4 from the full one.
+
+Three more tests run the bench on stand-ins for bb_buffer and hold every figure to a closed form. In the first stand-in, OUT copies a node that a 100 kΩ resistor with a flicker model feeds from INP, at 1 uA. Its density is 4kT·R + R²·KF·I²/f, with the corner of flicker and thermal noise at 6.03 kHz. The second adds the noise of a tank that resonates at 30 kHz with a Q of 5. Its density falls through the level near 5 kHz, rises above it on the peak and falls through it again near 40 kHz, so a corner read on the wrong crossing or edge fails. The third makes no noise, and its run must fail.
+
+| Stand-in | Figure | Closed form | Bench | Tolerance |
+|---|---|---|---|---|
+| resistor with flicker noise | `en_1k_nv` (nV/√Hz) | 107.97 | 107.97 | 1% |
+| resistor with flicker noise | `en_100k_nv` (nV/√Hz) | 41.92 | 41.92 | 1% |
+| resistor with flicker noise | `vn_rms_uv` (uV) | 16.06 | 16.06 | 1% |
+| resistor with flicker noise | `fc_khz` (kHz) | 5.383 | 5.398 | 1% |
+| with the noise peak | `fc_khz` (kHz) | 5.047 | 5.051 | 1% |
+| without noise | all | none | the measure of the corner fails, so the run fails | must fail |
+
+Further tests hold the hand calculation to hand-worked values, such as the drain noise of a weak-inversion device against 2q·ID. They check that a figure 25.01% above or below its reference fails and one 24.99% from it passes, and that a missing device, slope factor, gm or prediction fails. They also check that a figure that is missing, printed twice, garbled, not positive or left by a failed measure fails the reading of the bench's log.
+
+#### Special cases
+
+KLU, which the sign-off configuration selects, runs no noise analysis. The bench therefore selects Sparse 1.3 for the noise analysis and KLU again after it. On the extracted netlist ngspice finds the matrix singular at some wire nodes, and Sparse then falls back on gmin stepping. At commit b571c44, before the shunt below, `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` took 2 to 7 minutes a run, and the run at fs, 85 °C was stopped after 17 minutes. The bench therefore sets `rshunt`, a shunt of 1 TΩ from every node to ground, for its noise analysis. ngspice then solves the operating point at once, and the 14 runs that finished without it agree with the runs below within 0.4%. At commit a66540e one run on the extracted netlist at tt, 27 °C took 29 seconds in `signoff sim signoff/bb_buffer.toml noise --corner tt -j 1`, and 3 seconds with `--schematic`.
+
+ngspice's measures read no noise plot. The bench therefore runs an AC sweep over the same points and copies the spectrum into its plot, where the measures find the 1 kHz density and the corner. Both sweeps take their points from one list, because a measure pairs the copied spectrum with the AC sweep's frequencies by index. A measure finds no interval at the last point of a sweep, so the bench reads the 100 kHz density as the last point of the spectrum.
+
+#### Results
+
+The table gives the figures of `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` at commit a66540e, on the extracted netlist of bb_buffer at 1.2 V.
+
+| Corner | Temp (°C) | en_1k_nv (nV/√Hz) | en_100k_nv (nV/√Hz) | vn_rms_uv (uV) | fc_khz (kHz) |
+|---|---|---|---|---|---|
+| tt | −40 | 183.3 | 73.0 | 27.12 | 4.72 |
+| tt | 27 | 186.6 | 77.4 | 28.23 | 4.25 |
+| tt | 85 | 199.7 | 80.5 | 29.90 | 4.65 |
+| ss | −40 | 176.2 | 72.1 | 26.76 | 4.58 |
+| ss | 27 | 194.4 | 78.1 | 29.28 | 4.83 |
+| ss | 85 | 211.8 | 84.0 | 31.64 | 4.97 |
+| ff | −40 | 208.6 | 74.4 | 29.29 | 6.30 |
+| ff | 27 | 194.4 | 76.6 | 28.59 | 4.83 |
+| ff | 85 | 190.7 | 77.7 | 28.45 | 4.39 |
+| sf | −40 | 217.3 | 82.7 | 31.60 | 5.40 |
+| sf | 27 | 207.8 | 89.2 | 31.88 | 3.84 |
+| sf | 85 | 210.5 | 92.5 | 32.73 | 3.62 |
+| fs | −40 | 159.6 | 74.3 | 24.74 | 2.89 |
+| fs | 27 | 176.8 | 67.8 | 25.83 | 5.32 |
+| fs | 85 | 195.5 | 72.8 | 28.13 | 5.74 |
+
+The flicker corner that the bench shows lies between 2.89 kHz at fs, −40 °C and 6.30 kHz at ff, −40 °C, and at 4.25 kHz at tt, 27 °C. The corner moves much more than the densities, because it depends on the difference between flicker noise and the floor. The same command with `--schematic` at commit a66540e gives densities within 3% of these and corners up to 10% higher, except at fs, −40 °C. There the extracted netlist reads 74.3 nV/√Hz at 100 kHz against 65.9 nV/√Hz on the schematic, and a corner of 2.89 kHz against 4.22 kHz. The bench does not show which part of the extracted netlist adds that noise.
+
+`signoff run` runs no bench that no row uses. The project's rows noise_1k, noise_100k and noise_rms in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench at all 15 points and record its figures for the datasheet.
+
 ### psrr
 
 The psrr bench measures how much of a supply's ripple reaches the output of the unity-gain follower. INP sits at a common mode, OUT drives INN, and the load of 100 kΩ and 10 pF goes to a mid-supply source. VSS is fed from a source of 0 V, so that it can carry AC. One AC run puts 1 V on VDD and the next puts 1 V on VSS. The closed-loop gain is 1, so the rejection of a supply is −20·log10|v(OUT)| in dB, positive when the ripple is attenuated.
@@ -107,7 +238,7 @@ The cmrr bench measures the common-mode rejection of the open-loop amplifier. A 
 
 The rejection is |Ad|/|Ac| in dB, with Ad taken as the second output less half the first. Both gains come from the same frequency. Finding 27 of the design review showed that dividing the loop gain at 1 Hz by the common-mode gain at 1 kHz reads 8 to 18 dB too good.
 
-The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row, so both figures go to the datasheet.
+The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row. The project's rows cmrr_1k and cmrr_min in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench and record `cmrr_1k_db` and `cmrr_min_db` for the datasheet. They hold at each corner's 27 °C only, because each run solves ten operating points.
 
 Five common modes cannot resolve the hand-over. At the 15 points `troic check op` puts it between 0.44 and 0.70 V on the schematic, and only mid-supply lies in it. `cmrr_min_db` is therefore the least of the five, not the least over every common mode.
 
@@ -258,7 +389,7 @@ The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j
 
 psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes, except for VDD at ff and sf, −40 °C and for VSS at ff, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
 
-The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The sign-off run takes the cmrr bench at each corner's own 27 °C only, because no row names its figures. Figures are in dB at 1 kHz, and the common mode is in V.
+The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The sign-off runs the cmrr bench at each corner's 27 °C only, so `--at` asks for the other temperatures. Figures are in dB at 1 kHz, and the common mode is in V.
 
 | Corner | Temp (°C) | cmrr_1k_db | cmrr_min_db | cmrr_min_cm_v |
 |---|---|---|---|---|
