@@ -238,7 +238,7 @@ The cmrr bench measures the common-mode rejection of the open-loop amplifier. A 
 
 The rejection is |Ad|/|Ac| in dB, with Ad taken as the second output less half the first. Both gains come from the same frequency. Finding 27 of the design review showed that dividing the loop gain at 1 Hz by the common-mode gain at 1 kHz reads 8 to 18 dB too good.
 
-The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row. The project's rows cmrr_1k and cmrr_min in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench and record `cmrr_1k_db` and `cmrr_min_db` for the datasheet. They hold at each corner's 27 °C only, because each run solves ten operating points.
+The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row. The project's rows cmrr_1k and cmrr_min in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench and record `cmrr_1k_db` and `cmrr_min_db` for the datasheet. They hold at all 15 points.
 
 Five common modes cannot resolve the hand-over. At the 15 points `troic check op` puts it between 0.44 and 0.70 V on the schematic, and only mid-supply lies in it. `cmrr_min_db` is therefore the least of the five, not the least over every common mode.
 
@@ -389,7 +389,7 @@ The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j
 
 psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes, except for VDD at ff and sf, −40 °C and for VSS at ff, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
 
-The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. The sign-off runs the cmrr bench at each corner's 27 °C only, so `--at` asks for the other temperatures. Figures are in dB at 1 kHz, and the common mode is in V.
+The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. Figures are in dB at 1 kHz, and the common mode is in V.
 
 | Corner | Temp (°C) | cmrr_1k_db | cmrr_min_db | cmrr_min_cm_v |
 |---|---|---|---|---|
