@@ -2,8 +2,9 @@ Design review
 =============
 
 The table below lists every finding of the design review of the first plan,
-numbered as the review numbers them, and one case from the second review as
-row 26. For each finding you read the failing case, its severity, the fix that
+numbered as the review numbers them, one case from the second review as
+row 26, and findings 27, 28 and 30 of the review of the plan as changed for
+the remaining benches. For each finding you read the failing case, its severity, the fix that
 the troic architecture carries or the reason it has none, and the test or run
 that covers it. The pending list, signoff/pending, tells you which of those
 tests and runs are still open.
@@ -239,7 +240,12 @@ tests and runs are still open.
      - Finding 17 first. 60 dB needs the split-dependent offset under
        0.15 mV at 85 °C, and ``troic check op`` prints the offset at both
        ends of the hand-over.
-     - The psrr bench at ff and fs, 85 °C, not built yet.
+     - The psrr bench at all 15 points in the sign-off run of ``make`` at
+       commit 95159c7, at mid-supply and at both ends of the hand-over that
+       ``troic size`` predicts. At ff, 85 °C ``psrr_vdd`` reads 52.4 dB at
+       mid-supply and 41.2 dB at the start of the hand-over, and at fs,
+       85 °C 65.7 dB and 41.8 dB. The row misses 60 dB at 11 of 15 points
+       and stays in the pending list with its figure.
    * - 19
      - The compensation rule contradicted its own values.
      - CC = 0.8 pF and RZ = 178 kΩ put the zero at 1.2 to 1.3 MHz, under the
@@ -358,3 +364,61 @@ tests and runs are still open.
        CI as a project check, and finding 23 sets the expected value.
      - The start-up bench at all 15 points, not built yet. No simulation was
        run for this case.
+   * - 27
+     - The CMRR at 1 kHz divided the differential gain at 1 Hz by the
+       common-mode gain at 1 kHz.
+     - At tt, 27 °C the differential gain is 73.4 dB at 1 Hz but 61.5 dB at
+       1 kHz. The plan reported 71.1 dB where the true figure is 59.3 dB,
+       and its second method at 1 Hz passed anyway. A supply step of ±10 mV
+       at mid-supply spans the bend of the hand-over and reads the psrr
+       2.4 dB low, which fails a correct bench.
+     - High
+     - The cmrr bench takes both gains from one deck at the same frequency,
+       one AC run with 1 V on both inputs and one with 1 V on INP alone. The
+       DC second methods step by ±1 mV, and the one of cmrr sits at a common
+       mode of 0.3 V, outside the hand-over.
+     - ``test_cmrr_agrees_with_two_operating_points`` reads 95.342 dB at
+       1 Hz against 95.347 dB from DC at 0.3 V, and
+       ``test_psrr_agrees_with_two_operating_points`` reads 62.134 dB
+       against 62.107 dB for VDD and 71.390 dB against 71.387 dB for VSS,
+       each within its 1 dB, at commit d8cafe1. The sign-off run of
+       ``make`` at commit 95159c7 gives ``cmrr_1k_db`` from 42.1 to 71.9 dB
+       over the 15 points.
+   * - 28
+     - \|T(100 kHz)\| does not measure the pairs' gm.
+     - At tt, 27 °C the figure is 0.68 to 0.87 of the pairs' own gm, lowest
+       where the PMOS pair works alone. It varies by ±19.9% where the pairs'
+       gm varies by ±10.2%, and the second method at mid-supply passes
+       anyway.
+     - Medium
+     - The row is judged on the stage's effective Gm, which sets GBW.
+       ``troic size`` predicts Gm over the common mode with the division at
+       the folding nodes, and the second method compares it where each pair
+       works alone. The bench takes the open-loop gain at 100 kHz from one
+       stepped transient, because an AC run at each of the 49 common modes
+       costs seconds on the extracted netlist.
+     - ``test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone``
+       reads 10.34 uS against 11.84 uS predicted at 0.3 V (+14.6%) and
+       14.96 uS against 14.59 uS at 0.9 V (−2.5%), within 15%, at commit
+       2317cc3. ``test_the_stepped_transient_agrees_with_the_loop_probe``
+       holds the transient within 1.3% of the loop probe in AC at 0.1, 0.6
+       and 1.1 V. In the sign-off run of ``make`` at commit 95159c7
+       ``gm_flatness`` is missed at all 15 points, from 19.1% at ss, 85 °C
+       to 73.5% at ff, 85 °C, and stays in the pending list.
+   * - 30
+     - The half-width patch on the written netlist cannot reach an extracted
+       bench.
+     - The layout generators read the device table, so the GDS keeps MPOUT
+       at 18 fingers of 5.58 um. The fault run would simulate the full
+       device after extraction and record a figure of a device never
+       halved, and LVS would flag the width.
+     - Medium
+     - The patch halves MPOUT's fingers in the device table after the checks
+       of ``troic size``, and the fault's build remakes the netlists and the
+       layout from it.
+     - The fault run of ``signoff run`` in the sign-off run of ``make`` at
+       commit 95159c7 simulates 9 of MPOUT's 18 fingers on the extracted
+       netlist. It meets ``swing_high`` with at most 34.96 mV at ss, 85 °C
+       against 100 mV, so the fault is not caught, as the troic
+       architecture (section Verification) expects. The row
+       ``bb_buffer:faults:pmos_half_width`` records the miss.

@@ -47,6 +47,8 @@ These runs were made at commit 45ab415, with `--durations=10` added, on a machin
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
 | op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist of the layout at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents |
+| psrr, cmrr, noise and cmgm benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist at all 15 corner-temperatures, each with a second method at tt, 27 °C in `make test`; psrr_vdd, psrr_vss and gm_flatness are measured and missed, and the cmrr and noise figures are recorded without a limit |
+| Input stage over the common mode | `troic size amp specs/bb_buffer.toml` | built; predicts the tail's split, the pairs' gm, the division at the folding nodes, Gm and the ends of the hand-over from 0 to VDD in 25 mV steps at every point |
 | Operating-point check of bb_buffer | `troic check op` | built; `make` runs it at all 15 corner-temperatures on the schematic and fails on a stack device out of saturation |
 | Layout of bb_buffer | `troic layout amp` | built; writes `build/gds/{cell}.gds` for the thirteen leaf cells, which hold every device of the device table, and `build/gds/bb_buffer.gds`, the placed and routed top level |
 | Ring and dummy check | `troic check layout GDS ...` | built; `make` runs it on every leaf cell with MOS rows |
@@ -55,7 +57,7 @@ These runs were made at commit 45ab415, with `--durations=10` added, on a machin
 | Offset over 500 mismatch samples | `make mc` | built; runs the offset bench on the extracted netlist and writes `runs/mc_offset.md`, described in the guide Offset over mismatch samples |
 | Planted faults of the fit and the class-AB study | `signoff run signoff/bb_buffer.toml` | caught by the gm/ID check and the class-AB test |
 | Planted faults of the Miller capacitors and the output PMOS | `signoff run signoff/bb_buffer.toml` | both faults remake the netlists and the layout; the quarter Miller capacitor is caught by the phase margin row; the half-width MPOUT is not caught, as the troic architecture expects, because the extracted netlist with half of MPOUT still meets swing_high |
-| The other benches, views, datasheet | | not built yet |
+| The step, classab and startup benches, views, datasheet | | not built yet |
 
 The gm/ID check holds its 10% limit at every grid length down to 0.13 um, so `width_for` refuses no length inside the fit's range of 0.13 to 10 um.
 

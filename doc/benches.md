@@ -10,10 +10,10 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
-| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | noise_1k, noise_100k, noise_rms (no limit, recorded) |
-| cmgm | OUT held at mid-supply by a gain network while INP steps from VSS to VDD | one transient of 49 common-mode steps, with a 100 kHz sine | `gm_dev_pct`, `cm_gm_least_v`, `cm_gm_greatest_v`, `gain_100k_mid` from its post script | gm_flatness (stretch) |
 | psrr | follower at mid-supply and at both ends of the pair hand-over | two AC runs at each common mode | `vdd_1k_db`, `vss_1k_db` and the same at each end and at the worst | psrr_vdd, psrr_vss (stretch) |
 | cmrr | amplifier closed for DC only, at five common modes | two AC runs at each common mode | `cmrr_1k_db`, and `cmrr_min_db` with `cmrr_min_cm_v` from its post script | cmrr_1k, cmrr_min (no limit, recorded) |
+| noise | follower at mid-supply | noise analysis from 10 Hz to 100 kHz | `en_1k_nv`, `en_100k_nv`, `vn_rms_uv`, `fc_khz` | noise_1k, noise_100k, noise_rms (no limit, recorded) |
+| cmgm | OUT held at mid-supply by a gain network while INP steps from VSS to VDD | one transient of 49 common-mode steps, with a 100 kHz sine | `gm_dev_pct`, `cm_gm_least_v`, `cm_gm_greatest_v`, `gain_100k_mid` from its post script | gm_flatness (stretch) |
 
 Every bench instantiates the block as `xdut` on the ports VDD, VSS, INP, INN and OUT, ties VSS to ground (the psrr bench feeds it from a source) and takes `{vdd}`, `{rload}` and `{cload}` from signoff. Every bench reads only nets and supply currents, so it runs unchanged on the extracted netlist, where signoff renumbers the devices and a device probe would void the whole run. The figures that need a device, such as a saturation margin, come from troic's own op check on the schematic, described in section The op check.
 
@@ -72,46 +72,60 @@ The swing bench holds INP at mid-supply and feeds INN through 1 MΩ from the inp
 
 The offset bench runs the op bench's follower and prints only `vos_mv`. signoff runs it once for each of 40 mismatch samples at tt, 27 °C and judges 3σ about the mean. `make mc` runs it with 500 samples and writes `runs/mc_offset.md`, as `doc/mc.md` describes.
 
-### cmgm
+### psrr
 
-The cmgm bench measures the input stage's effective transconductance Gm at every common mode from VSS to VDD in 25 mV steps, 49 in all. Gm is the pairs' gm less what the folding nodes lose, and it sets GBW.
+The psrr bench measures how much of a supply's ripple reaches the output of the unity-gain follower. INP sits at a common mode, OUT drives INN, and the load of 100 kΩ and 10 pF goes to a mid-supply source. VSS is fed from a source of 0 V, so that it can carry AC. One AC run puts 1 V on VDD and the next puts 1 V on VSS. The closed-loop gain is 1, so the rejection of a supply is −20·log10|v(OUT)| in dB, positive when the ripple is attenuated.
 
-| Element | Value |
-|---|---|
-| INP | the common mode VCM, in 25 mV steps, each rising smoothly in 5 us and then held for 10 us |
-| Gain network | 1 MΩ from OUT to INN and 1 MΩ from INN to a reference source, so the feedback factor stays 1/2 |
-| Reference source | 2·VCM − VDD/2, which holds OUT at mid-supply at every step, plus a 20 mV sine at 100 kHz |
-| Load | rload and cload of the corner to mid-supply |
-| Transient | to 750 us with steps of at most 0.5 us, resampled on 0.5 us |
+The bench runs at three common modes, each with both runs.
 
-In each held period, one period of the 100 kHz sine, the post script `benches/cmgm_post.py` takes the sine's complex amplitude at OUT and across the inputs, v(INP) − v(INN), by the trapezoidal rule. Their ratio is the open-loop gain A at 100 kHz. There the loop falls at 20 dB a decade, so Gm = |A|·2π·100 kHz·(CC1 + CC2), and the deviation of Gm is that of |A|.
-
-| Figure | Meaning |
-|---|---|
-| `gm_dev_pct` | 100·(max − min)/(max + min) of Gm over the 49 steps, judged by the stretch row gm_flatness, ±15% |
-| `cm_gm_least_v`, `cm_gm_greatest_v` | the common modes of the least and the greatest Gm |
-| `gain_100k_mid` | \|A\| at 100 kHz at mid-supply |
-
-The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. The probe's two AC runs at 49 common modes took 7 minutes at one point, so the bench carries all 49 steps in one transient, which solves each time step from the last one. One run takes about 30 s on the extracted netlist.
-
-The post script fails the run when the transient is missing, when a line is not four numbers with equal times, when the times do not rise, when a held period holds fewer than 16 samples or does not span its period, and when a step has no signal across the inputs. `tests/test_cmgm.py` tests it on made-up transients, with the least and the greatest gain in both orders, a deviation of 15.1% just past the row, a garbled, a missing and a short transient, and a run without its environment. It also holds the deck's steps equal to those that the post script reads.
-
-Two tests hold the bench to a second method at tt, 27 °C on the committed netlists.
-
-| Test | Compared with | Tolerance |
+| Common mode | Source | Figures |
 |---|---|---|
-| `test_the_stepped_transient_agrees_with_the_loop_probe` | \|A\| from the loop probe in AC (`tests/cases/cmgm_probe.sp`) at 0.1, 0.6 and 1.1 V | 3% |
-| `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone` | the Gm that `troic size` predicts at 0.3 V, where the PMOS pair works alone, and at 0.9 V, where the NMOS pair does | 15% |
+| mid-supply | VDD/2 | `vdd_1k_db`, `vss_1k_db` |
+| start of the pair hand-over | `cm_start_v` of the prediction, where MPSW carries 10% of the tail current | `vdd_start_1k_db`, `vss_start_1k_db` |
+| end of the pair hand-over | `cm_end_v` of the prediction, where MPSW carries 90% of it | `vdd_end_1k_db`, `vss_end_1k_db` |
+| worst of the three | the least figure of each supply | `vdd_worst_1k_db`, `vss_worst_1k_db` |
 
-At commit 2317cc3 the first test printed these figures. The loop probe's \|T\| times 2 agreed with its own \|A\| within 0.1%.
+All figures are taken at 1 kHz. The rows psrr_vdd and psrr_vss judge the mid-supply figures against 60 dB. They are stretch rows, so they gate nothing. The figures at the ends and the worst go to the datasheet. Finding 18 of the design review expects the poorest rejection near the hand-over, because VSW is referred to VDD, so the split of the tail between the pairs moves with VDD.
 
-| Common mode | Transient \|A\| | Loop probe \|A\| | Difference |
+The extracted netlist has no device currents, so the bench cannot find the hand-over itself. It takes both ends from the prediction that `troic size` writes for the run's corner, temperature and supply in `build/size/bb_buffer.json`, the entries `cm_start_v` and `cm_end_v` under `common`. A deck cannot read that table, so signoff runs the bench as a command, `benches/psrr.py`. The command reads the prediction, writes a deck from signoff's header, the netlist and `benches/psrr.sp` with the two ends as the parameters `handover_start` and `handover_end`, runs ngspice in the run's folder and prints the figures. The deck also writes `psrr_table.txt`, which holds the rejection of both supplies at 1 Hz and at 1 kHz at each common mode.
+
+The command fails the run, and prints no figure, on any of these:
+
+- a missing or garbled device table, or one without a prediction for the run's point
+- a prediction without both ends, or with ends that do not lie in order between 0 V and VDD
+- a missing or garbled environment variable of signoff, or a missing header or netlist
+- an ngspice error or a figure that the deck did not print
+
+The worst of three common modes is not the least over every common mode. The rejection changes steeply inside the hand-over, and the bench does not sweep it. Each AC run solves its own operating point, which takes most of its time on the extracted netlist, so a sweep fine enough to interpolate the ends would cost many times the three common modes.
+
+### cmrr
+
+The cmrr bench measures the common-mode rejection of the open-loop amplifier. A 1 GH inductor from OUT to INN closes the follower for DC, so the output settles at the common mode. A 1 F capacitor from INN to a source drives INN for AC. At each common mode two AC runs follow.
+
+| Run | INP | INN | Output |
 |---|---|---|---|
-| 0.1 V | 8.995 | 9.095 | −1.1% |
-| 0.6 V | 12.202 | 12.368 | −1.3% |
-| 1.1 V | 13.312 | 13.446 | −1.0% |
+| first | 1 V | 1 V through the capacitor | Ac, the common-mode gain |
+| second | 1 V | 0 V | Ad + Ac/2 |
 
-The guide Sizing of bb_buffer, section Input stage over the common mode, gives the second test's figures and how troic predicts Gm.
+The rejection is |Ad|/|Ac| in dB, with Ad taken as the second output less half the first. Both gains come from the same frequency. Finding 27 of the design review showed that dividing the loop gain at 1 Hz by the common-mode gain at 1 kHz reads 8 to 18 dB too good.
+
+The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row. The project's rows cmrr_1k and cmrr_min in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench and record `cmrr_1k_db` and `cmrr_min_db` for the datasheet. They hold at all 15 points.
+
+Five common modes cannot resolve the hand-over. At the 15 points `troic check op` puts it between 0.44 and 0.70 V on the schematic, and only mid-supply lies in it. `cmrr_min_db` is therefore the least of the five, not the least over every common mode.
+
+### Second methods of psrr and cmrr
+
+Two tests in `tests/test_benches.py` hold the AC figures at 1 Hz, read from the bench's table, to the same figure from two DC operating points. Both run at tt, 27 °C on the committed netlists, with KLU as signoff runs it. The DC decks in `tests/cases` set reltol to 1e-7, vntol to 1e-10 V and abstol to 1e-15 A, because the change of the output that they divide by is microvolts for psrr and tens of nanovolts for cmrr.
+
+| Test | DC method | AC at 1 Hz | DC | Tolerance |
+|---|---|---|---|---|
+| `test_psrr_agrees_with_two_operating_points`, VDD | the follower at mid-supply with VDD 1 mV above and below 1.2 V, 20·log10(2 mV / change of OUT) | 62.134 dB | 62.107 dB | 1 dB |
+| the same test, VSS | the same with VSS 1 mV above and below 0 V | 71.390 dB | 71.387 dB | 1 dB |
+| `test_cmrr_agrees_with_two_operating_points` | INN held at OUT plus INP less 0.3 V by a controlled source, INP 1 mV above and below 0.3 V, 20·log10(change of the common mode / change of INP less INN) | 95.342 dB | 95.347 dB | 1 dB |
+
+The psrr test also checks that the two supplies differ by more than 3 dB and that VSS differs between 1 Hz and 1 kHz by more than 1 dB, so swapped supplies or a swapped frequency fail it. The cmrr test checks that both inputs moved by 2 mV. In the cmrr DC method the output is held within microvolts, so the gain error of the follower does not enter. The figures are those that `PYTHONPATH=src .venv/bin/pytest -s tests/test_benches.py -k "psrr or cmrr"` printed at commit d8cafe1.
+
+`tests/test_psrr_bench.py` holds the command to hand-made predictions and figures. Each point takes its own ends. Ends just inside the rails pass, and ends on or past a rail or out of order fail. The worst is the least of each supply whichever common mode holds it. A missing table, point, end, figure, environment variable or netlist fails. One test runs the command as signoff does at tt, 27 °C on the committed netlists, with the ends that `troic check op` reads on the schematic standing in for the prediction (`tests/cases/handover_prediction.json`), and checks that the deck ran at mid-supply, the start and the end in that order and that each printed figure is its table row's. `tests/test_cmrr_post.py` does the same for the post script, with the least at the first, the middle and the last common mode, equal figures, a common mode 0.9 uV and 1.1 uV off the deck's, and garbled and missing tables.
 
 ### noise
 
@@ -177,84 +191,52 @@ ngspice's measures read no noise plot. The bench therefore runs an AC sweep over
 
 #### Results
 
-The table gives the figures of `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` at commit a66540e, on the extracted netlist of bb_buffer at 1.2 V.
-
-| Corner | Temp (°C) | en_1k_nv (nV/√Hz) | en_100k_nv (nV/√Hz) | vn_rms_uv (uV) | fc_khz (kHz) |
-|---|---|---|---|---|---|
-| tt | −40 | 183.3 | 73.0 | 27.12 | 4.72 |
-| tt | 27 | 186.6 | 77.4 | 28.23 | 4.25 |
-| tt | 85 | 199.7 | 80.5 | 29.90 | 4.65 |
-| ss | −40 | 176.2 | 72.1 | 26.76 | 4.58 |
-| ss | 27 | 194.4 | 78.1 | 29.28 | 4.83 |
-| ss | 85 | 211.8 | 84.0 | 31.64 | 4.97 |
-| ff | −40 | 208.6 | 74.4 | 29.29 | 6.30 |
-| ff | 27 | 194.4 | 76.6 | 28.59 | 4.83 |
-| ff | 85 | 190.7 | 77.7 | 28.45 | 4.39 |
-| sf | −40 | 217.3 | 82.7 | 31.60 | 5.40 |
-| sf | 27 | 207.8 | 89.2 | 31.88 | 3.84 |
-| sf | 85 | 210.5 | 92.5 | 32.73 | 3.62 |
-| fs | −40 | 159.6 | 74.3 | 24.74 | 2.89 |
-| fs | 27 | 176.8 | 67.8 | 25.83 | 5.32 |
-| fs | 85 | 195.5 | 72.8 | 28.13 | 5.74 |
+The section Results, Supply and common-mode rejection, noise and Gm, gives the noise figures of the sign-off run at all 15 points. The same figures came from `signoff sim signoff/bb_buffer.toml noise -j 3 --at temp=-40,27,85` at commit a66540e.
 
 The flicker corner that the bench shows lies between 2.89 kHz at fs, −40 °C and 6.30 kHz at ff, −40 °C, and at 4.25 kHz at tt, 27 °C. The corner moves much more than the densities, because it depends on the difference between flicker noise and the floor. The same command with `--schematic` at commit a66540e gives densities within 3% of these and corners up to 10% higher, except at fs, −40 °C. There the extracted netlist reads 74.3 nV/√Hz at 100 kHz against 65.9 nV/√Hz on the schematic, and a corner of 2.89 kHz against 4.22 kHz. The bench does not show which part of the extracted netlist adds that noise.
 
 `signoff run` runs no bench that no row uses. The project's rows noise_1k, noise_100k and noise_rms in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench at all 15 points and record its figures for the datasheet.
 
-### psrr
+### cmgm
 
-The psrr bench measures how much of a supply's ripple reaches the output of the unity-gain follower. INP sits at a common mode, OUT drives INN, and the load of 100 kΩ and 10 pF goes to a mid-supply source. VSS is fed from a source of 0 V, so that it can carry AC. One AC run puts 1 V on VDD and the next puts 1 V on VSS. The closed-loop gain is 1, so the rejection of a supply is −20·log10|v(OUT)| in dB, positive when the ripple is attenuated.
+The cmgm bench measures the input stage's effective transconductance Gm at every common mode from VSS to VDD in 25 mV steps, 49 in all. Gm is the pairs' gm less what the folding nodes lose, and it sets GBW.
 
-The bench runs at three common modes, each with both runs.
+| Element | Value |
+|---|---|
+| INP | the common mode VCM, in 25 mV steps, each rising smoothly in 5 us and then held for 10 us |
+| Gain network | 1 MΩ from OUT to INN and 1 MΩ from INN to a reference source, so the feedback factor stays 1/2 |
+| Reference source | 2·VCM − VDD/2, which holds OUT at mid-supply at every step, plus a 20 mV sine at 100 kHz |
+| Load | rload and cload of the corner to mid-supply |
+| Transient | to 750 us with steps of at most 0.5 us, resampled on 0.5 us |
 
-| Common mode | Source | Figures |
+In each held period, one period of the 100 kHz sine, the post script `benches/cmgm_post.py` takes the sine's complex amplitude at OUT and across the inputs, v(INP) − v(INN), by the trapezoidal rule. Their ratio is the open-loop gain A at 100 kHz. There the loop falls at 20 dB a decade, so Gm = |A|·2π·100 kHz·(CC1 + CC2), and the deviation of Gm is that of |A|.
+
+| Figure | Meaning |
+|---|---|
+| `gm_dev_pct` | 100·(max − min)/(max + min) of Gm over the 49 steps, judged by the stretch row gm_flatness, ±15% |
+| `cm_gm_least_v`, `cm_gm_greatest_v` | the common modes of the least and the greatest Gm |
+| `gain_100k_mid` | \|A\| at 100 kHz at mid-supply |
+
+The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. The probe's two AC runs at 49 common modes took 7 minutes at one point, so the bench carries all 49 steps in one transient, which solves each time step from the last one. One run takes about 30 s on the extracted netlist.
+
+The post script fails the run when the transient is missing, when a line is not four numbers with equal times, when the times do not rise, when a held period holds fewer than 16 samples or does not span its period, and when a step has no signal across the inputs. `tests/test_cmgm.py` tests it on made-up transients, with the least and the greatest gain in both orders, a deviation of 15.1% just past the row, a garbled, a missing and a short transient, and a run without its environment. It also holds the deck's steps equal to those that the post script reads.
+
+Two tests hold the bench to a second method at tt, 27 °C on the committed netlists.
+
+| Test | Compared with | Tolerance |
 |---|---|---|
-| mid-supply | VDD/2 | `vdd_1k_db`, `vss_1k_db` |
-| start of the pair hand-over | `cm_start_v` of the prediction, where MPSW carries 10% of the tail current | `vdd_start_1k_db`, `vss_start_1k_db` |
-| end of the pair hand-over | `cm_end_v` of the prediction, where MPSW carries 90% of it | `vdd_end_1k_db`, `vss_end_1k_db` |
-| worst of the three | the least figure of each supply | `vdd_worst_1k_db`, `vss_worst_1k_db` |
+| `test_the_stepped_transient_agrees_with_the_loop_probe` | \|A\| from the loop probe in AC (`tests/cases/cmgm_probe.sp`) at 0.1, 0.6 and 1.1 V | 3% |
+| `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alone` | the Gm that `troic size` predicts at 0.3 V, where the PMOS pair works alone, and at 0.9 V, where the NMOS pair does | 15% |
 
-All figures are taken at 1 kHz. The rows psrr_vdd and psrr_vss judge the mid-supply figures against 60 dB. They are stretch rows, so they gate nothing. The figures at the ends and the worst go to the datasheet. Finding 18 of the design review expects the poorest rejection near the hand-over, because VSW is referred to VDD, so the split of the tail between the pairs moves with VDD.
+At commit 2317cc3 the first test printed these figures. The loop probe's \|T\| times 2 agreed with its own \|A\| within 0.1%.
 
-The extracted netlist has no device currents, so the bench cannot find the hand-over itself. It takes both ends from the prediction that `troic size` writes for the run's corner, temperature and supply in `build/size/bb_buffer.json`, the entries `cm_start_v` and `cm_end_v` under `common`. A deck cannot read that table, so signoff runs the bench as a command, `benches/psrr.py`. The command reads the prediction, writes a deck from signoff's header, the netlist and `benches/psrr.sp` with the two ends as the parameters `handover_start` and `handover_end`, runs ngspice in the run's folder and prints the figures. The deck also writes `psrr_table.txt`, which holds the rejection of both supplies at 1 Hz and at 1 kHz at each common mode.
-
-The command fails the run, and prints no figure, on any of these:
-
-- a missing or garbled device table, or one without a prediction for the run's point
-- a prediction without both ends, or with ends that do not lie in order between 0 V and VDD
-- a missing or garbled environment variable of signoff, or a missing header or netlist
-- an ngspice error or a figure that the deck did not print
-
-The worst of three common modes is not the least over every common mode. The rejection changes steeply inside the hand-over, and the bench does not sweep it. Each AC run solves its own operating point, which takes most of its time on the extracted netlist, so a sweep fine enough to interpolate the ends would cost many times the three common modes.
-
-### cmrr
-
-The cmrr bench measures the common-mode rejection of the open-loop amplifier. A 1 GH inductor from OUT to INN closes the follower for DC, so the output settles at the common mode. A 1 F capacitor from INN to a source drives INN for AC. At each common mode two AC runs follow.
-
-| Run | INP | INN | Output |
+| Common mode | Transient \|A\| | Loop probe \|A\| | Difference |
 |---|---|---|---|
-| first | 1 V | 1 V through the capacitor | Ac, the common-mode gain |
-| second | 1 V | 0 V | Ad + Ac/2 |
+| 0.1 V | 8.995 | 9.095 | −1.1% |
+| 0.6 V | 12.202 | 12.368 | −1.3% |
+| 1.1 V | 13.312 | 13.446 | −1.0% |
 
-The rejection is |Ad|/|Ac| in dB, with Ad taken as the second output less half the first. Both gains come from the same frequency. Finding 27 of the design review showed that dividing the loop gain at 1 Hz by the common-mode gain at 1 kHz reads 8 to 18 dB too good.
-
-The common modes are 0.1, 0.3, 0.6, 0.9 and 1.1 V at 1.2 V, as shares of VDD. The deck prints `cmrr_1k_db` at mid-supply and writes `cmrr_table.txt`, which holds at each common mode the rejection at 1 kHz and at 1 Hz, and Ad and Ac at 1 kHz in dB. The post script `benches/cmrr_post.py` reads the table and prints `cmrr_min_db`, the least rejection at 1 kHz over the five common modes, and `cmrr_min_cm_v`, the common mode where it lies. It takes the lower common mode of two equal figures. The script fails the run when the table is missing, when its columns are not those of the deck, when a line holds a field that is no finite number, and when the table's common modes differ from the deck's five by more than 1 uV. The specification has no CMRR row. The project's rows cmrr_1k and cmrr_min in `signoff/bb_buffer.toml` carry no limit, so they gate nothing, but they make the sign-off run the bench and record `cmrr_1k_db` and `cmrr_min_db` for the datasheet. They hold at all 15 points.
-
-Five common modes cannot resolve the hand-over. At the 15 points `troic check op` puts it between 0.44 and 0.70 V on the schematic, and only mid-supply lies in it. `cmrr_min_db` is therefore the least of the five, not the least over every common mode.
-
-### Second methods of psrr and cmrr
-
-Two tests in `tests/test_benches.py` hold the AC figures at 1 Hz, read from the bench's table, to the same figure from two DC operating points. Both run at tt, 27 °C on the committed netlists, with KLU as signoff runs it. The DC decks in `tests/cases` set reltol to 1e-7, vntol to 1e-10 V and abstol to 1e-15 A, because the change of the output that they divide by is microvolts for psrr and tens of nanovolts for cmrr.
-
-| Test | DC method | AC at 1 Hz | DC | Tolerance |
-|---|---|---|---|---|
-| `test_psrr_agrees_with_two_operating_points`, VDD | the follower at mid-supply with VDD 1 mV above and below 1.2 V, 20·log10(2 mV / change of OUT) | 62.134 dB | 62.107 dB | 1 dB |
-| the same test, VSS | the same with VSS 1 mV above and below 0 V | 71.390 dB | 71.387 dB | 1 dB |
-| `test_cmrr_agrees_with_two_operating_points` | INN held at OUT plus INP less 0.3 V by a controlled source, INP 1 mV above and below 0.3 V, 20·log10(change of the common mode / change of INP less INN) | 95.342 dB | 95.347 dB | 1 dB |
-
-The psrr test also checks that the two supplies differ by more than 3 dB and that VSS differs between 1 Hz and 1 kHz by more than 1 dB, so swapped supplies or a swapped frequency fail it. The cmrr test checks that both inputs moved by 2 mV. In the cmrr DC method the output is held within microvolts, so the gain error of the follower does not enter. The figures are those that `PYTHONPATH=src .venv/bin/pytest -s tests/test_benches.py -k "psrr or cmrr"` printed at commit d8cafe1.
-
-`tests/test_psrr_bench.py` holds the command to hand-made predictions and figures. Each point takes its own ends. Ends just inside the rails pass, and ends on or past a rail or out of order fail. The worst is the least of each supply whichever common mode holds it. A missing table, point, end, figure, environment variable or netlist fails. One test runs the command as signoff does at tt, 27 °C on the committed netlists, with the ends that `troic check op` reads on the schematic standing in for the prediction (`tests/cases/handover_prediction.json`), and checks that the deck ran at mid-supply, the start and the end in that order and that each printed figure is its table row's. `tests/test_cmrr_post.py` does the same for the post script, with the least at the first, the middle and the last common mode, equal figures, a common mode 0.9 uV and 1.1 uV off the deck's, and garbled and missing tables.
+The guide Sizing of bb_buffer, section Input stage over the common mode, gives the second test's figures and how troic predicts Gm.
 
 ## The op check
 
@@ -365,9 +347,9 @@ The second table gives the figures of the sign-off run of `make` at commit 624d4
 
 On the schematic every point meets the specification and troic's design targets of 64 dB, 1.15 MHz, 60° and 14 uA. The least room is in the gain at ff, −40 °C, the GBW at sf, −40 °C and the phase margin at ff, 85 °C. The systematic offset of the op bench stays within its 0.3 mV at every point, at worst −0.28 mV at ff, −40 °C.
 
-### Supply and common-mode rejection
+### Supply and common-mode rejection, noise and Gm
 
-The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j 3` at commit a050acc, on the extracted netlist at 1.2 V, with the hand-over ends that `troic size` predicts at that commit. All figures are in dB at 1 kHz.
+The tables of this section give the figures of the sign-off run of `make` at commit 95159c7, on the extracted netlist of bb_buffer at 1.2 V. The psrr bench ran with the hand-over ends that `troic size` predicted at that commit. The first table gives the psrr figures, in dB at 1 kHz.
 
 | Corner | Temp (°C) | VDD, mid-supply | VDD, start | VDD, end | VDD, worst | VSS, mid-supply | VSS, start | VSS, end | VSS, worst |
 |---|---|---|---|---|---|---|---|---|---|
@@ -389,27 +371,29 @@ The first table gives the figures of `signoff sim signoff/bb_buffer.toml psrr -j
 
 psrr_vdd is met at 4 of the 15 points and psrr_vss at 13. Both rows are stretch rows and gate nothing, and `signoff/pending` records the misses. At every point the start of the hand-over is the worst of the three common modes, except for VDD at ff and sf, −40 °C and for VSS at ff, −40 °C, where mid-supply is. The poorest figure of the table is VDD at the start of the hand-over at ff, 85 °C, the point that finding 18 names.
 
-The second table gives the figures of `signoff sim signoff/bb_buffer.toml cmrr --at temp=-40,27,85 -j 3` with the bench files of commit d8cafe1, on the extracted netlist at 1.2 V. Figures are in dB at 1 kHz, and the common mode is in V.
+The second table gives the figures of the cmrr, noise and cmgm benches from the same run. The rejection is in dB at 1 kHz, the common modes are in V, the densities in nV/√Hz, the rms noise from 10 Hz to 100 kHz in uV and the flicker corner in kHz.
 
-| Corner | Temp (°C) | cmrr_1k_db | cmrr_min_db | cmrr_min_cm_v |
-|---|---|---|---|---|
-| tt | −40 | 50.4 | 50.4 | 0.6 |
-| tt | 27 | 60.9 | 60.9 | 0.6 |
-| tt | 85 | 69.3 | 61.7 | 1.1 |
-| ss | −40 | 57.8 | 57.8 | 0.6 |
-| ss | 27 | 58.5 | 58.5 | 0.6 |
-| ss | 85 | 58.6 | 58.6 | 0.6 |
-| ff | −40 | 43.3 | 43.3 | 0.6 |
-| ff | 27 | 42.1 | 42.1 | 0.6 |
-| ff | 85 | 50.3 | 46.9 | 1.1 |
-| sf | −40 | 49.6 | 49.6 | 0.6 |
-| sf | 27 | 49.6 | 49.6 | 0.6 |
-| sf | 85 | 55.6 | 55.6 | 0.6 |
-| fs | −40 | 54.0 | 54.0 | 0.6 |
-| fs | 27 | 71.9 | 71.9 | 0.6 |
-| fs | 85 | 67.2 | 58.0 | 1.1 |
+| Corner | Temp (°C) | cmrr_1k_db | cmrr_min_db at its common mode | en_1k_nv | en_100k_nv | vn_rms_uv | fc_khz | gm_dev_pct (%) | cm_gm_least_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 50.4 | 50.4 at 0.6 | 183.3 | 73.0 | 27.12 | 4.72 | 20.4 | 0.475 |
+| tt | 27 | 60.9 | 60.9 at 0.6 | 186.6 | 77.4 | 28.23 | 4.25 | 20.3 | 0.375 |
+| tt | 85 | 69.3 | 61.7 at 1.1 | 199.7 | 80.5 | 29.90 | 4.65 | 41.2 | 1.200 |
+| ss | −40 | 57.8 | 57.8 at 0.6 | 176.2 | 72.1 | 26.76 | 4.58 | 19.5 | 0.425 |
+| ss | 27 | 58.5 | 58.5 at 0.6 | 194.4 | 78.1 | 29.28 | 4.83 | 20.0 | 0.375 |
+| ss | 85 | 58.6 | 58.6 at 0.6 | 211.8 | 84.0 | 31.64 | 4.97 | 19.1 | 0.325 |
+| ff | −40 | 43.3 | 43.3 at 0.6 | 208.6 | 74.4 | 29.29 | 6.30 | 21.4 | 0.475 |
+| ff | 27 | 42.1 | 42.1 at 0.6 | 194.4 | 76.6 | 28.59 | 4.83 | 20.7 | 0.425 |
+| ff | 85 | 50.3 | 46.9 at 1.1 | 190.7 | 77.7 | 28.45 | 4.39 | 73.5 | 1.200 |
+| sf | −40 | 49.6 | 49.6 at 0.6 | 217.3 | 82.7 | 31.60 | 5.40 | 19.9 | 0.475 |
+| sf | 27 | 49.6 | 49.6 at 0.6 | 207.8 | 89.2 | 31.88 | 3.84 | 20.0 | 0.425 |
+| sf | 85 | 55.6 | 55.6 at 0.6 | 210.5 | 92.5 | 32.73 | 3.62 | 28.7 | 1.200 |
+| fs | −40 | 54.0 | 54.0 at 0.6 | 159.6 | 74.3 | 24.74 | 2.89 | 20.9 | 0.425 |
+| fs | 27 | 71.9 | 71.9 at 0.6 | 176.8 | 67.8 | 25.83 | 5.32 | 20.5 | 0.375 |
+| fs | 85 | 67.2 | 58.0 at 1.1 | 195.5 | 72.8 | 28.13 | 5.74 | 54.0 | 1.200 |
 
-The least rejection lies at mid-supply, inside the hand-over, at 12 points, and at 1.1 V at tt, ff and fs, 85 °C. The poorest figure is at ff, 27 °C.
+The least common-mode rejection lies at mid-supply, inside the hand-over, at 12 points, and at 1.1 V at tt, ff and fs, 85 °C. The poorest figure is at ff, 27 °C. The row gm_flatness is missed at every point. At −40 and 27 °C and at ss, 85 °C Gm varies by 19 to 21%, least where the PMOS pair works alone. At tt, ff, sf and fs, 85 °C the NMOS pair loses saturation near VDD and Gm falls at 1.2 V, which gives the worst figure of 73.5% at ff, 85 °C. The figure below shows Gm over the common mode at tt, 27 °C and at ff, 85 °C, with the Gm that `troic size` predicts. `doc/cmgm_figures.py` draws it from the run's cmgm folders.
+
+![Gm of the input stage over the common mode](benches_cmgm.svg)
 
 One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `-j 1` on a shared machine. The 15 points took 2 min 11 s for psrr and 4 min 51 s for cmrr with `-j 3`.
 

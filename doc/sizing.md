@@ -405,6 +405,21 @@ The test `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alo
 
 The PMOS side lies close to the tolerance. The prediction leaves out the output stage, as the troic architecture (section Verification) defines it. The loop model of section The model, driven by a current into node A or into node B at mid-supply, gives 0.90 of the ideal integrator at 100 kHz, because the output stage's gain there is only about 15. The NMOS side does not show this loss, and the cause of the difference between the two sides was not found.
 
+#### The gm_flatness row
+
+The stretch row gm_flatness allows ±15% of Gm over the common mode. In the sign-off run of `make` at commit 95159c7 it is missed at all 15 points, with 19.1% at best, at ss, 85 °C, and 73.5% at worst, at ff, 85 °C. `troic size` at the same commit predicts 11.4 to 15.5% where only the PMOS side sets the least Gm, and 20 to 79% where its model puts the NMOS pair in triode at 1.2 V, at every 85 °C point and at ff and fs, 27 °C. The bench finds that fall only at tt, ff, sf and fs, 85 °C, so the model's NMOS pair leaves saturation too early. Two causes set it.
+
+| Cause | Where | What it costs |
+|---|---|---|
+| MN3 and MN4 in triode | the PMOS pair's signal at BR, at every point | MN6 takes only about 0.78 of the signal, so Gm where the PMOS pair works alone lies about a fifth under Gm where the NMOS pair does |
+| The NMOS pair in triode near VDD | common modes above about 1.1 V at 85 °C, most at ff | its drains at TL sit about 0.2 V under VDD, so its gm falls and its gds loads TR, and Gm at 1.2 V falls to 2.5 uS at ff, 85 °C |
+
+These changes would mend it. None has been tried.
+
+- Give the PMOS pair more of the tail than the NMOS pair by the inverse of the division at BR, for example with MNT copying MN7 at about 0.78, so that both sides give the same Gm. The hand-over then keeps Gm flat, but the NMOS side gives up a fifth of its Gm, and GBW at sf, −40 °C has little room for that.
+- Lower the gds of MN4 at BR by running MN3 and MN4 nearer saturation. The troic architecture (section Offset budget) shows that node B's headroom caps their VDS, so this costs gain or headroom at ff, 85 °C.
+- Give the NMOS pair room near VDD by a lower TL, that is a lower VCP or a smaller VSG of MP5 and MP6. The room of MP3 and MP4 at ff, 85 °C limits this.
+
 ## The op bench
 
 The op bench, `benches/op.sp`, holds bb_buffer as a unity-gain follower with the input at mid-supply and the load of the corner to mid-supply, and runs one operating point. It reads only nets and supply currents, so that it runs on the extracted netlist too. Its post script, `benches/op_post.py`, reads the voltage across RB, finds the VNS that `troic size` predicts for that corner, temperature and supply in `build/size/bb_buffer.json` and prints `ns_error_pct`. So you run `troic size` before the sign-off run. The guide Benches of bb_buffer, section op, lists the figures.
