@@ -3,7 +3,7 @@ Design review
 
 The table below lists every finding of the design review of the first plan,
 numbered as the review numbers them, one case from the second review as
-row 26, and findings 27, 28 and 30 of the review of the plan as changed for
+row 26, and findings 27, 28 and 30 of the review of the troic architecture as changed for
 the remaining benches. For each finding you read the failing case, its severity, the fix that
 the troic architecture carries or the reason it has none, and the test or run
 that covers it. The pending list, signoff/pending, tells you which of those
@@ -368,7 +368,7 @@ tests and runs are still open.
      - The CMRR at 1 kHz divided the differential gain at 1 Hz by the
        common-mode gain at 1 kHz.
      - At tt, 27 °C the differential gain is 73.4 dB at 1 Hz but 61.5 dB at
-       1 kHz. The plan reported 71.1 dB where the true figure is 59.3 dB,
+       1 kHz. The troic architecture reported 71.1 dB where the true figure is 59.3 dB,
        and its second method at 1 Hz passed anyway. A supply step of ±10 mV
        at mid-supply spans the bend of the hand-over and reads the psrr
        2.4 dB low, which fails a correct bench.
