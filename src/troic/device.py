@@ -93,6 +93,7 @@ class Device:
     def __init__(self, table, source="table"):
         self.source = str(source)
         self.table = table
+        self._corner_cache = {}
         self._read(table)
 
     # Tables
@@ -160,7 +161,7 @@ class Device:
     def _corners(self, l, finger_width):
         # Return the four grid points around (l, finger_width) with their weights, kept for later calls.
         key = (l, finger_width)
-        cache = self.__dict__.setdefault("_corner_cache", {})
+        cache = self._corner_cache
         if key not in cache:
             check_range("L", l, LENGTH_RANGE, 1e-6, "%g um")
             check_range("finger width", finger_width, FINGER_RANGE, 1e-6, "%g um")

@@ -82,7 +82,7 @@ def figure_lines(points):
 
 def common_lines(points):
     # Markdown table of the input stage over the common mode.
-    lines = ["| Corner | Temp (°C) | Hand-over from (V) | Equal split (V) | Hand-over to (V) | Least Gm (uS) | "
+    lines = ["| Corner | Temp (°C) | MPSW at 10% (V) | MPSW at 50% (V) | MPSW at 90% (V) | Least Gm (uS) | "
              "at (V) | Greatest Gm (uS) | at (V) | Gm at mid-supply (uS) | Least Gm over the pairs' gm | "
              "Deviation (%) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
@@ -172,8 +172,9 @@ def report_text(design, points, stretch, switches, command):
     lines += ["", "## Input stage over the common mode", "",
               "Gm is the input stage's effective transconductance into nodes A and B: each pair's gm times the "
               "share of its signal that the cascode takes at the folding nodes. The common mode runs from 0 to "
-              "%g V in %g mV, as the cmgm bench steps it. The hand-over runs from 10%% to 90%% of the tail in the "
-              "switch. The deviation is 100·(max − min)/(max + min) of Gm, the figure of the gm_flatness row."
+              "%g V in %g mV, as the cmgm bench steps it. The hand-over runs from 10%% to 90%% of MPT's current in "
+              "MPSW, as troic's op check reads it. The section Current switch gives where the NMOS tail, which MNT "
+              "copies from MPSW, takes half of it. The deviation is 100·(max − min)/(max + min) of Gm, the figure of the gm_flatness row."
               % (points[0].vdd, predict.COMMON_STEP * 1e3), ""] + common_lines(points)
     lines += [""] + loop_lines(design, points)
     lines += ["", "## Headroom at %g V, in mV, printed only" % design.spec["supply"]["stretch"], ""]

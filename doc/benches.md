@@ -217,7 +217,7 @@ In each held period, one period of the 100 kHz sine, the post script `benches/cm
 | `cm_gm_least_v`, `cm_gm_greatest_v` | the common modes of the least and the greatest Gm |
 | `gain_100k_mid` | \|A\| at 100 kHz at mid-supply |
 
-The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. The probe's two AC runs at 49 common modes took 7 minutes at one point, so the bench carries all 49 steps in one transient, which solves each time step from the last one. One run takes about 30 s on the extracted netlist.
+The troic architecture (section Verification) plans this bench as the loop probe in AC at each common mode. Every AC analysis solves its operating point afresh, with dynamic gmin stepping from zero, which takes 3 to 4 s on the extracted netlist. A first draft of the deck that ran the probe's two AC runs at each of the 49 common modes, never committed, took 7 minutes in `signoff sim signoff/bb_buffer.toml cmgm --corner tt --at temp=27 -j 1` at commit fc35358. The bench therefore carries all 49 steps in one transient, which solves each time step from the last one. The committed deck, run by hand in ngspice on the extracted netlist of that commit at tt, 27 °C, took 28 s.
 
 The post script fails the run when the transient is missing, when a line is not four numbers with equal times, when the times do not rise, when a held period holds fewer than 16 samples or does not span its period, and when a step has no signal across the inputs. `tests/test_cmgm.py` tests it on made-up transients, with the least and the greatest gain in both orders, a deviation of 15.1% just past the row, a garbled, a missing and a short transient, and a run without its environment. It also holds the deck's steps equal to those that the post script reads.
 
@@ -395,7 +395,7 @@ The least common-mode rejection lies at mid-supply, inside the hand-over, at 12 
 
 ![Gm of the input stage over the common mode](benches_cmgm.svg)
 
-One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `-j 1` on a shared machine. The 15 points took 2 min 11 s for psrr and 4 min 51 s for cmrr with `-j 3`.
+One run at tt, 27 °C on the extracted netlist took 45 s for psrr, of which ngspice took 26 s for its six operating points, and 70 s for cmrr, with ten, both with `signoff sim ... --corner tt -j 1` on a shared machine while the benches were written. The commit of those two runs was not recorded. The 15 points took 2 min 11 s for psrr at commit a050acc and 4 min 51 s for cmrr with the bench files of commit d8cafe1, both with `-j 3`. In the clean-clone CI run on 2 cores at commit 8fcdc78, the whole spec group with these benches took 1388 s.
 
 ### op bench and op check
 

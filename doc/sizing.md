@@ -403,7 +403,7 @@ The test `test_the_bench_gm_agrees_with_the_prediction_where_each_pair_works_alo
 | 0.3 V | PMOS alone | 10.34 | 11.84 | +14.6% | 15.36 |
 | 0.9 V | NMOS alone | 14.96 | 14.59 | −2.5% | 15.09 |
 
-The PMOS side lies close to the tolerance. The prediction leaves out the output stage, as the troic architecture (section Verification) defines it. The loop model of section The model, driven by a current into node A or into node B at mid-supply, gives 0.90 of the ideal integrator at 100 kHz, because the output stage's gain there is only about 15. The NMOS side does not show this loss, and the cause of the difference between the two sides was not found.
+The PMOS side lies close to the tolerance. The prediction leaves out the output stage, as the troic architecture (section Verification) defines it. The loop model of section The model at tt, 27 °C, driven by a current into node A or into node B at mid-supply, gives 0.90 of the ideal integrator at 100 kHz, because the output stage's gain there is only about 15. That figure comes from a script run by hand on the model at commit 2317cc3, not from a committed test. The NMOS side does not show this loss, and the cause of the difference between the two sides was not found.
 
 #### The gm_flatness row
 
