@@ -46,7 +46,7 @@ These runs were made at commit 45ab415, with `--durations=10` added, on a machin
 | Class-AB study | `troic classab --theta 1.9 --ipeak 60u` | built; checks equations 6.4 and 6.5 against an FFT |
 | Distortion study | `troic distort diffpair --region weak` | built; recomputes Table A.2 and compares within 3% |
 | Sizing of bb_buffer | `troic size amp specs/bb_buffer.toml` | built; `make size` writes the device table, the netlists and the sizing report under `build/` |
-| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist of the layout at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents |
+| op, loop, swing and offset benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist of the layout at all 15 corner-temperatures, the offset bench with 40 mismatch samples at tt; every bench reads only nets and supply currents; the op and loop benches take the follower at mid-supply with INP driven from an ideal voltage source, and the guide Benches of bb_buffer (section Results) says where the loop and supply-current figures do not hold |
 | psrr, cmrr, noise and cmgm benches | `signoff run signoff/bb_buffer.toml` | built; run on the extracted netlist at all 15 corner-temperatures, each with a second method at tt, 27 °C in `make test`; psrr_vdd, psrr_vss and gm_flatness are measured and missed, and the cmrr and noise figures are recorded without a limit |
 | Input stage over the common mode | `troic size amp specs/bb_buffer.toml` | built; predicts the tail's split, the pairs' gm, the division at the folding nodes, Gm and the ends of the hand-over from 0 to VDD in 25 mV steps at every point |
 | Operating-point check of bb_buffer | `troic check op` | built; `make` runs it at all 15 corner-temperatures on the schematic and fails on a stack device out of saturation |

@@ -7,7 +7,7 @@ The benches are ngspice decks under `benches/`. signoff runs each of them at the
 | Bench | Circuit | Analysis | Prints | Rows |
 |---|---|---|---|---|
 | op | follower at mid-supply | DC operating point | `iq_ua`, `vns_mv`, `vos_sys_mv`, `vds_mn3_mn4_mv`, `cascode_drains_mv`, and `ns_error_pct` from its post script | iq_total, ns_prediction, vos_sys, iq_target |
-| loop | follower broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
+| loop | follower at mid-supply, INP driven from an ideal voltage source, broken between OUT and INN by a loop probe | two AC runs from 1 Hz to 1 GHz | `gain_db`, `gbw_mhz`, `pm_deg` | dc_gain, gbw, phase_margin and their targets |
 | swing | inverting gain of −1 about mid-supply | DC sweep of the input | `high_headroom_mv`, `low_headroom_mv` | swing_high, swing_low |
 | offset | follower at mid-supply, one mismatch sample a run | DC operating point | `vos_mv` | offset |
 | psrr | follower at mid-supply and at both ends of the pair hand-over | two AC runs at each common mode | `vdd_1k_db`, `vss_1k_db` and the same at each end and at the worst | psrr_vdd, psrr_vss (stretch) |
@@ -52,6 +52,8 @@ The loop bench measures the loop gain of the unity-gain follower with Tian's pro
     T = (Tv·Ti − 1) / (Tv + Ti + 2)
 
 The control script writes this over a common denominator, because i is nearly zero at low frequency, where the INN gate draws almost no current. The bench prints the gain at 1 Hz, the frequency where |T| crosses 1 and 180° plus the phase of T there.
+
+The bench holds INP at mid-supply, driven from an ideal voltage source. A source resistance at INP lowers the phase margin, and at ff, 85 °C a source of 10 kΩ takes it under the 55° of the specification. The bench does not show this, and no bench of the sign-off drives INP through a resistance. The case comes from runs by hand on the extracted netlist, whose decks are not committed.
 
 Two tests in `tests/test_benches.py` hold the probe to a second method.
 
@@ -303,7 +305,7 @@ Without `--at`, the bench runs at each temperature of its rows and at the stretc
 
 ## Results
 
-The first table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 40270ad, on the extracted netlist of bb_buffer at 1.2 V. This is the sign-off.
+The first table gives the figures of `signoff run signoff/bb_buffer.toml` at commit 40270ad, on the extracted netlist of bb_buffer at 1.2 V. This is the sign-off. The op and loop benches take their figures with the follower at mid-supply, INP driven from an ideal voltage source and the load to mid-supply. A source resistance at INP lowers the phase margin, as section loop describes.
 
 | Corner | Temp (°C) | Gain (dB) | GBW (MHz) | PM (°) | Swing high (mV) | Swing low (mV) | Iq (uA) |
 |---|---|---|---|---|---|---|---|
@@ -324,6 +326,8 @@ The first table gives the figures of `signoff run signoff/bb_buffer.toml` at com
 | fs | 85 | 78.2 | 1.667 | 68.3 | 18.2 | 39.9 | 13.72 |
 
 Every point meets the specification. The least room is in the phase margin at ff, 85 °C, 0.24° over its 55°, and the GBW at fs, −40 °C, 1.5% over its 1 MHz. troic's design targets of 1.15 MHz and 60° (the troic architecture, section Margins of the sized design) are missed at four points, and the gain and current targets of 64 dB and 14 uA are met. The offset row gives a 3σ of 3.52 mV over its 40 samples, the systematic offset stays within its 0.3 mV at worst −0.27 mV at ff, −40 °C, and ns_prediction lies between +0.78% and +1.78%. `doc/layout.md` (section Schematic and extracted netlist) compares each row with the schematic.
+
+These figures hold with the follower at mid-supply. With the input at 0.2 V and at 0.35 V, where the PMOS pair works alone and OUT sinks the load's current, the loop gain lies under the 60 dB of the specification at every corner and temperature, and at 0.45 V it does so at most of them. Most of that loss comes from the output stage sinking the load's current. From 0.2 to 0.45 V the GBW falls under its 1 MHz at many corners and temperatures, because the input stage's Gm falls where the PMOS pair works alone, as the gm_flatness miss shows. With no load at OUT, the supply current at ff, 85 °C exceeds the 15 uA of the specification with the input at 0.75, 0.9 and 1.0 V. The rows are judged on the op and loop benches at mid-supply only, so these cases miss no row, and no bench of the sign-off measures them. They come from runs by hand on the extracted netlist, whose decks are not committed, and this guide gives none of their measured figures.
 
 The second table gives the figures of the sign-off run of `make` at commit 624d4dc, on the hierarchical schematic at 1.2 V, before bb_buffer was laid out. The schematic has not changed since.
 
