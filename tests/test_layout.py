@@ -1,5 +1,8 @@
 # Layout generator and PCell bridge tests
 
+import concurrent.futures
+import tempfile
+
 import gdstk
 import pytest
 
@@ -90,6 +93,43 @@ def test_bridge_needs_the_kit(tmp_path, monkeypatch):
 def test_bridge_needs_klayout(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(bridge.BridgeError, match="klayout is not on PATH"):
+        bridge.make_pcells([{"name": "n", "device": "nmos", "params": {}}], tmp_path / "n.gds")
+
+
+def test_bridge_keeps_the_kit_out_of_the_shared_temporary_folder(tmp_path, monkeypatch):
+    # Block the name the kit's library writes under the temporary folder.
+    shared = tmp_path / "shared"
+    (shared / "via_stack_code_pre.py").mkdir(parents=True)
+    monkeypatch.setenv("TMPDIR", str(shared))
+    monkeypatch.setattr(tempfile, "tempdir", None)
+    print("making one nmos with the shared temporary folder blocked", flush=True)
+    cells = bridge.make_pcells(
+        [{"name": "probe_nmos", "device": "nmos", "params": {"w": "1u", "l": "1u", "ng": "1"}}],
+        tmp_path / "probe.gds")
+    assert "probe_nmos" in cells
+    assert [path.name for path in shared.iterdir()] == ["via_stack_code_pre.py"]
+
+
+def test_bridges_that_start_together_all_load_the_kit(tmp_path):
+    # Start six KLayout runs at once, as the test workers and make do.
+    variant = {"name": "probe_cmim", "device": "cmim", "params": {"w": "5u", "l": "5u"}}
+    print("making the cmim PCell in six runs at once", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=6) as pool:
+        runs = [pool.submit(bridge.make_pcells, [variant], tmp_path / ("run%d" % index) / "cmim.gds")
+                for index in range(6)]
+        cells = [run.result() for run in runs]
+    assert all("probe_cmim" in made for made in cells)
+
+
+def test_bridge_reports_the_error_of_a_library_that_did_not_load(tmp_path, monkeypatch):
+    # Imitate a kit library that failed to load with a stub klayout.
+    stub = tmp_path / "bin" / "klayout"
+    stub.parent.mkdir()
+    stub.write_text("#!/bin/sh\necho 'ERROR: autorun.lym:8: broken kit library' >&2\n"
+                    "echo 'pcell bridge: library SG13_dev not found' >&2\nexit 2\n")
+    stub.chmod(0o755)
+    monkeypatch.setenv("PATH", str(stub.parent))
+    with pytest.raises(bridge.BridgeError, match="(?s)exit 2.*broken kit library.*SG13_dev not found"):
         bridge.make_pcells([{"name": "n", "device": "nmos", "params": {}}], tmp_path / "n.gds")
 
 

@@ -6,6 +6,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -39,15 +40,22 @@ def make_pcells(variants, output):
     request.write_text(json.dumps({"variants": variants}, indent=1) + "\n")
 
     # Run the bridge script in KLayout's own Python
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit_klayout_folder()))
+    # The kit's PCell library writes preprocessed modules under fixed names in
+    # the temporary folder and deletes them after loading, so runs that start
+    # together share and remove each other's files. Each run gets its own folder.
+    folder = kit_klayout_folder()
     if output.exists():
         output.unlink()
-    result = subprocess.run(
-        [klayout, "-zz", "-r", str(SCRIPT), "-rd", "request=%s" % request, "-rd", "output=%s" % output],
-        env=environment, capture_output=True, text=True, timeout=600)
-    messages = [line for line in (result.stdout + result.stderr).splitlines() if "pcell bridge" in line]
+    with tempfile.TemporaryDirectory(prefix="troic-klayout-") as private:
+        environment = dict(os.environ, KLAYOUT_PATH=str(folder), TMPDIR=private, TMP=private, TEMP=private)
+        result = subprocess.run(
+            [klayout, "-zz", "-r", str(SCRIPT), "-rd", "request=%s" % request, "-rd", "output=%s" % output],
+            env=environment, capture_output=True, text=True, timeout=600)
+    lines = (result.stdout + result.stderr).splitlines()
     if result.returncode != 0 or not output.exists():
-        detail = "\n".join(messages) or (result.stdout + result.stderr)[-2000:]
+        # Give KLayout's own errors too, such as a kit library that failed to load.
+        messages = [line for line in lines if "pcell bridge" in line or line.startswith("ERROR")]
+        detail = "\n".join(messages) or "\n".join(lines)[-2000:]
         raise BridgeError("klayout could not make the PCells (exit %d):\n%s" % (result.returncode, detail))
 
     # Read the cells back and check that each one is there
